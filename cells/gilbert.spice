@@ -1,0 +1,58 @@
+.subckt gilbert lo_p lo_n rf_p rf_n det_p det_n vtest nbias off vss
+* self-heating is off in every npn13g2 (selft=0): its model stalls at zero current,
+* and every device starts there when vtest comes up
+
+* lo coupling, bias resistors high to keep the lo inputs light
+xclp lo_p lo_base_p cap_cmim w=10u l=10u
+xcln lo_n lo_base_n cap_cmim w=10u l=10u
+xrlp quad_bias lo_base_p vss rppd w=0.5u l=29u
+xrln quad_bias lo_base_n vss rppd w=0.5u l=29u
+
+* rf coupling
+xcrp rf_p rf_base_p cap_cmim w=8u l=8u
+xcrn rf_n rf_base_n cap_cmim w=8u l=8u
+xrrp pair_bias rf_base_p vss rppd w=0.5u l=19u
+xrrn pair_bias rf_base_n vss rppd w=0.5u l=19u
+
+* wire
+cwl1 lo_base_p vss 3f
+cwl2 lo_base_n vss 3f
+cwr1 rf_base_p vss 2f
+cwr2 rf_base_n vss 2f
+
+* switching quad
+xq1 out_p lo_base_p node_a vss npn13G2 Nx=1 selft=0
+xq2 out_n lo_base_n node_a vss npn13G2 Nx=1 selft=0
+xq3 out_p lo_base_n node_b vss npn13G2 Nx=1 selft=0
+xq4 out_n lo_base_p node_b vss npn13G2 Nx=1 selft=0
+
+* rf pair at nx=1: each input loads the output tap with about 0.7 ms, against 1.9 ms at nx=3
+xq5 node_a rf_base_p tail vss npn13G2 Nx=1 selft=0
+xq6 node_b rf_base_n tail vss npn13G2 Nx=1 selft=0
+
+* tail, six units of the reference
+xmt tail nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
+
+* loads, 0.4 v drop at tt: conversion follows the drop over vt
+xrop vtest out_p vss rppd w=1u l=3.3u
+xron vtest out_n vss rppd w=1u l=3.3u
+
+* output filter, 0.1 ns with the loads
+xcfp out_p vtest cap_cmim w=8u l=8u
+xcfn out_n vtest cap_cmim w=8u l=8u
+
+* pin isolation: 50 kohm, so that 10 pf of tester lead moves the filter node by under 2 %
+* of a step and never holds a collector up
+xrsp out_p det_p vss rppd w=0.5u l=97u
+xrsn out_n det_n vss rppd w=0.5u l=97u
+
+* collectors tied to vtest when off, so they fall with it on disable
+xmdp out_p off vtest vss sg13_hv_nmos w=5u l=0.45u ng=1
+xmdn out_n off vtest vss sg13_hv_nmos w=5u l=0.45u ng=1
+
+* bias string from vtest, one vbe between the quad and pair bases
+xra vtest quad_bias vss rppd w=0.5u l=20u
+xqd quad_bias quad_bias diode_low vss npn13G2 Nx=1 selft=0
+xrb diode_low pair_bias vss rppd w=0.5u l=9u
+xms pair_bias nbias vss vss sg13_hv_nmos w=2.5u l=0.5u ng=1
+.ends gilbert

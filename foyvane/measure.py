@@ -1,0 +1,237 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+STATES = 16
+MIN_SAMPLES_PER_PERIOD = 8
+SMALL_SIGNAL_POINTS = 3
+
+
+def _checked(values, name, dtype=float):
+    array = np.asarray(values, dtype=dtype)
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return array
+
+
+def _fold(degrees):
+    """Fold angles into (-180, 180]."""
+    return 180.0 - np.mod(180.0 - degrees, 360.0)
+
+
+def tone(t, v, freq, start, stop):
+    """Phasor of v at freq (peak volts, radians against cos(2 pi f t)) over [start, stop]."""
+    t = _checked(t, "t")
+    v = _checked(v, "v")
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"t and v differ in shape: {t.shape} and {v.shape}")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t decreases")
+
+    # whole periods only
+    periods = math.floor((stop - start) * freq + 1e-9)
+    if periods < 2:
+        raise ValueError(f"window of {(stop - start) * freq:.3g} periods, at least 2 needed")
+    period = 1.0 / freq
+    end = start + periods * period
+    slack = 1e-6 * period
+    if start < t[0] - slack or end > t[-1] + slack:
+        raise ValueError(f"window {start:.6g} to {end:.6g} s lies outside the samples")
+    inside = (t >= start - slack) & (t <= end + slack)
+    if np.count_nonzero(inside) < MIN_SAMPLES_PER_PERIOD * periods:
+        raise ValueError(f"{np.count_nonzero(inside)} samples for {periods} periods")
+    t = t[inside]
+    v = v[inside]
+
+    # Each sample is weighted by the time it stands for, because ngspice crowds its
+    # steps around fast edges and an unweighted fit would lean towards them.
+    gaps = np.diff(t)
+    weight = np.zeros_like(t)
+    weight[:-1] += gaps / 2
+    weight[1:] += gaps / 2
+    root = np.sqrt(weight)
+
+    # lock-in fit
+    angle = 2 * np.pi * np.mod(freq * t, 1.0)
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(t)])
+    (a, b, _), *_ = np.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
+    return complex(a, -b)
+
+
+def relative_phase(phases_deg):
+    """Phase shift of each state against state 0, in degrees, unwrapped across the states."""
+    phases = _checked(phases_deg, "phases_deg")
+    if phases.shape != (STATES,):
+        raise ValueError(f"{phases.size} phases given, {STATES} expected")
+
+    # a state adds lag, so its shift is the phase it has lost against state 0
+    shift = np.mod(phases[0] - phases, 360.0)
+
+    steps = _fold(np.diff(shift))
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def rms_phase_error(shift_deg, step=22.5):
+    shift = _checked(shift_deg, "shift_deg")
+    ideal = step * np.arange(shift.size)
+    error = np.mod(shift - ideal + 180.0, 360.0) - 180.0
+    return float(np.sqrt(np.mean(error**2)))
+
+
+def step_errors(shift_deg, step=22.5):
+    """Error of each step k to k + 1, the last one closing from state N-1 back to 0."""
+    shift = _checked(shift_deg, "shift_deg")
+    if shift.ndim != 1 or shift.size < 2:
+        raise ValueError("at least two states needed")
+    steps = np.mod(np.roll(shift, -1) - shift, 360.0)
+    return _fold(steps - step)
+
+
+def worst_step_error(shift_deg, step=22.5):
+    """Largest absolute step error in degrees, and the state k that starts that step."""
+    errors = step_errors(shift_deg, step)
+    k = int(np.argmax(np.abs(errors)))
+    return float(abs(errors[k])), k
+
+
+def iq_distance(i, q):
+    """Least distance between adjacent states' (I, Q) readings, and that pair of states."""
+    i = _checked(i, "i")
+    q = _checked(q, "q")
+    if i.ndim != 1 or i.shape != q.shape:
+        raise ValueError(f"i and q differ in shape: {i.shape} and {q.shape}")
+    if i.size < 2:
+        raise ValueError("at least two states needed")
+    distance = np.hypot(np.roll(i, -1) - i, np.roll(q, -1) - q)
+    k = int(np.argmin(distance))
+    return float(distance[k]), (k, (k + 1) % i.size)
+
+
+def insertion_loss_db(s21):
+    s21 = _checked(s21, "s21", complex)
+    return -20.0 * np.log10(np.abs(s21))
+
+
+def differential_s(vin_p, vin_n, vout_p, vout_n, vs=1.0):
+    """S11dd and S21dd for 100 ohm, vectorised over frequency.
+
+    The two-port is driven by an open-circuit differential AC source vs through
+    50 ohm per side and is loaded by 50 ohm per side.
+    """
+    vin = _checked(vin_p, "vin_p", complex) - _checked(vin_n, "vin_n", complex)
+    vout = _checked(vout_p, "vout_p", complex) - _checked(vout_n, "vout_n", complex)
+
+    # the source matches the reference, so a1 = vs/2, vin = a1 + b1 and vout = b2 into the matched load
+    s11 = 2 * vin / vs - 1
+    s21 = 2 * vout / vs
+    return s11, s21
+
+
+def p1db(pin_dbm, pout_dbm):
+    """Input power where the gain has fallen 1 dB below the mean of the lowest three inputs."""
+    pin = _checked(pin_dbm, "pin_dbm")
+    pout = _checked(pout_dbm, "pout_dbm")
+    if pin.ndim != 1 or pin.shape != pout.shape:
+        raise ValueError(f"pin and pout differ in shape: {pin.shape} and {pout.shape}")
+    if pin.size <= SMALL_SIGNAL_POINTS:
+        raise ValueError(f"{pin.size} points, more than {SMALL_SIGNAL_POINTS} needed")
+    if np.any(np.diff(pin) <= 0):
+        raise ValueError("input power does not increase")
+
+    gain = pout - pin
+    target = np.mean(gain[:SMALL_SIGNAL_POINTS]) - 1.0
+    below = np.flatnonzero(gain <= target)
+    if below.size == 0:
+        raise ValueError("gain never falls 1 dB within the sweep")
+    k = below[0]
+    if k < SMALL_SIGNAL_POINTS:
+        raise ValueError("gain moves by 1 dB within the small-signal points")
+
+    fraction = (gain[k - 1] - target) / (gain[k - 1] - gain[k])
+    return float(pin[k - 1] + fraction * (pin[k] - pin[k - 1]))
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file into (scale, vector, ...) arrays, one vector for each name in columns.
+
+    The deck must set wr_vecnames. The header is the only way to tell a complex
+    vector (written as re and im under its name twice) from two real ones, and it
+    lets the vector order be checked against columns. Decks should also set
+    wr_singlescale. Without it every vector carries its own copy of the scale,
+    which is read as well and must match the first.
+    """
+    names = [columns] if isinstance(columns, str) else list(columns)
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    header = lines[0].split()
+    try:
+        float(header[0])
+    except ValueError:
+        pass
+    else:
+        raise ValueError(f"{path} has no vector names, set wr_vecnames in the deck")
+    if len(lines) < 2:
+        raise ValueError(f"{path} has no data")
+
+    # header layout
+    scale_name = header[0]
+    scale_columns = []
+    vectors = []
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if name == scale_name:
+            scale_columns.append(index)
+            index += 1
+        elif index + 1 < len(header) and header[index + 1] == name:
+            vectors.append((name, index, True))
+            index += 2
+        else:
+            vectors.append((name, index, False))
+            index += 1
+    found = [name for name, _, _ in vectors]
+    if found != names:
+        raise ValueError(f"{path} holds {found}, {names} expected")
+
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2, comments=None)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if data.shape[1] != len(header):
+        raise ValueError(f"{path} has {data.shape[1]} columns, its header {len(header)}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds NaN or infinity")
+
+    scale = data[:, 0]
+    for index in scale_columns:
+        if not np.array_equal(data[:, index], scale):
+            raise ValueError(f"{path}: scale in column {index + 1} differs from column 1")
+    arrays = [
+        data[:, index] + 1j * data[:, index + 1] if is_complex else data[:, index]
+        for _, index, is_complex in vectors
+    ]
+    return (scale, *arrays)
+
+
+def bloch(s11, s12, s21, s22, z0=100.0):
+    """Bloch phase (degrees), attenuation (dB) and impedance (ohm) of a cell repeated without end."""
+    s11, s12, s21, s22 = (_checked(value, name, complex) for value, name in
+                          ((s11, "s11"), (s12, "s12"), (s21, "s21"), (s22, "s22")))
+
+    # abcd from s
+    a = ((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21)
+    b = z0 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)
+    c = ((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * z0)
+    d = ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)
+
+    gamma = np.arccosh((a + d) / 2 + 0j)
+    impedance = np.sqrt(b / c)
+    return np.degrees(np.abs(gamma.imag)), 20 * np.log10(np.e) * np.abs(gamma.real), np.abs(impedance)

@@ -1,0 +1,31 @@
+module foyvane_ctrl (
+  input  logic [3:0] code,
+  input  logic       test_en,
+  input  logic       strobe,
+  input  logic       rst_n,
+  output logic [6:0] therm_n,
+  output logic       swap_n,
+  output logic       swap_b_n
+);
+
+  logic [3:0] count;
+  logic [3:0] state;
+
+  // test counter
+  always_ff @(posedge strobe or negedge rst_n)
+    if (!rst_n)
+      count <= 4'd0;
+    else
+      count <= count + 4'd1;
+
+  assign state = test_en ? count : code;
+
+  // thermometer decode, active low for the inverting drivers
+  for (genvar k = 0; k < 7; k++) begin : decode
+    assign therm_n[k] = !(state[2:0] > 3'(k));
+  end
+
+  assign swap_n   = !state[3];
+  assign swap_b_n = state[3];
+
+endmodule

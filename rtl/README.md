@@ -1,0 +1,49 @@
+# Control logic
+
+`foyvane_ctrl` turns the 4-bit state into the seven section controls and the two swap controls. The state is `code` while `test_en` is low. While `test_en` is high it is a 4-bit counter, which is cleared asynchronously by `rst_n` low and advances on every rising edge of `strobe` (50 MHz at most). The path from `code` to the outputs is combinational and must settle within 2 ns.
+
+Each output drives one `driver` cell, a plain CMOS inverter whose output is the control line, so the outputs are active low. Control line k+1 is at `vdd` when `state[2:0]` is above k (k = 0 to 6), `swap` is at `vdd` when `state[3]` is high, and `swap_b` is at `vdd` when it is low.
+
+| Port | Direction | Function |
+|---|---|---|
+| code[3:0] | in | state outside test mode, code[3] is the 180-degree swap |
+| test_en | in | selects the counter as the state, active high |
+| strobe | in | advances the counter on its rising edge |
+| rst_n | in | clears the counter, active low |
+| therm_n[6:0] | out | therm_n[k] is low when state[2:0] is above k |
+| swap_n | out | inverse of state[3] |
+| swap_b_n | out | equal to state[3] |
+
+## Netlist
+
+The netlist is built with `scripts/synth_ctrl.sh`, which writes `build/ctrl/foyvane_ctrl.spice`. Yosys maps the design onto sg13g2_stdcell with the typical Liberty file (1.20 V, 25 C) and writes it with `write_spice`. Every output ends in a `sg13g2_buf_16`, because a smaller cell cannot drive the driver gate fast enough for a 100 ps control edge at ss_hot.
+
+The instances follow the port order of the kit's SPICE subcircuits. Benches include the netlist with `.include $ROOT/build/ctrl/foyvane_ctrl.spice` and take the standard cells from the PDK. The subcircuit ports are in this order:
+
+| Position | Port | Signal |
+|---|---|---|
+| 1 to 4 | code.0 to code.3 | code[0] to code[3] |
+| 5 | test_en | test_en |
+| 6 | strobe | strobe |
+| 7 | rst_n | rst_n |
+| 8 to 14 | therm_n.0 to therm_n.6 | therm_n[0] to therm_n[6] |
+| 15 | swap_n | swap_n |
+| 16 | swap_b_n | swap_b_n |
+| 17 | vdd | core supply |
+| 18 | vss | ground |
+
+The netlist holds 32 cells with an area of 811 um2: four `sg13g2_dfrbpq_1` flip-flops, 19 logic cells and nine `sg13g2_buf_16`.
+
+## Results
+
+The `drivers` bench runs the transistor-level netlist with nine `driver` cells, each loaded by a capacitor equal to the largest small-signal capacitance of its load plus 20 fF of wire (285 fF on a section control and 147 fF on a swap control). The inputs are driven through 1 kohm with 50 ps edges. The code is stepped through 0, 7, 8, 15, 5, 10 and 3, then the counter is cleared and stepped by four strobe edges in test mode, and the code is changed during test mode to check that it is ignored. `edge_ps` is the slowest 10 to 90 % edge of any control, `delay_ns` the longest delay from a code input to a control at half supply, and `decode_errors` the number of control levels outside 10 % of the expected rail at 14 sample times.
+
+| Corner | edge_ps | delay_ns | decode_errors |
+|---|---|---|---|
+| tt | 54.6 | 0.61 | 0 |
+| ss_hot | 85.5 | 0.95 | 0 |
+| ss_cold | 77.0 | 0.98 | 0 |
+| ff_cold | 38.2 | 0.41 | 0 |
+| ff_hot | 47.8 | 0.44 | 0 |
+
+These figures are from the schematic netlists, without extraction.
