@@ -1,0 +1,80 @@
+foyvane transient, code stepped through the 16 states under a -10 dbm tone
+.param vdd=1.2 vddio=3.3
+.include ../netlists/foyvane.spice
+
+* -10 dbm at 60 ghz from 100 ohm differential
+vsip sip 0 sin(0 0.1414 60g)
+vsin sin 0 sin(0 -0.1414 60g)
+rip sip rfin_p 50
+rin sin rfin_n 50
+
+* output load
+rop rfout_p 0 50
+ron rfout_n 0 50
+
+* supplies
+vdd vdd 0 {vdd}
+vddio vddio 0 {vddio}
+
+* Code counts up from 0.45 ns, one state every 0.6 ns, with 50 ps edges. States 7 and 8
+* are held 0.7 and 0.95 ns and the last state 1.15 ns, because at ss_cold c7 rises up to
+* 0.77 ns and c1 falls up to 1.07 ns after their code change.
+vc0 s0 0 pwl(0 0 0.425n 0 0.475n {vdd} 1.025n {vdd} 1.075n 0 1.625n 0 1.675n {vdd}
++ 2.225n {vdd} 2.275n 0 2.825n 0 2.875n {vdd} 3.425n {vdd} 3.475n 0 4.025n 0 4.075n {vdd}
++ 4.725n {vdd} 4.775n 0 5.675n 0 5.725n {vdd} 6.275n {vdd} 6.325n 0 6.875n 0 6.925n {vdd}
++ 7.475n {vdd} 7.525n 0 8.075n 0 8.125n {vdd} 8.675n {vdd} 8.725n 0 9.275n 0 9.325n {vdd})
+vc1 s1 0 pwl(0 0 1.025n 0 1.075n {vdd} 2.225n {vdd} 2.275n 0 3.425n 0 3.475n {vdd}
++ 4.725n {vdd} 4.775n 0 6.275n 0 6.325n {vdd} 7.475n {vdd} 7.525n 0 8.675n 0 8.725n {vdd})
+vc2 s2 0 pwl(0 0 2.225n 0 2.275n {vdd} 4.725n {vdd} 4.775n 0 7.475n 0 7.525n {vdd})
+vc3 s3 0 pwl(0 0 4.725n 0 4.775n {vdd})
+rc0 s0 code0 1k
+rc1 s1 code1 1k
+rc2 s2 code2 1k
+rc3 s3 code3 1k
+
+* normal mode, test counter held clear
+vten sten 0 0
+vstb sstb 0 0
+vrst srst 0 0
+rten sten test_en 1k
+rstb sstb strobe 1k
+rrst srst rst_n 1k
+
+* input wires
+cw0 code0 0 5f
+cw1 code1 0 5f
+cw2 code2 0 5f
+cw3 code3 0 5f
+cwten test_en 0 5f
+cwstb strobe 0 5f
+cwrst rst_n 0 5f
+
+* meter on the detector pins
+rdip det_i_p 0 10meg
+rdin det_i_n 0 10meg
+rdqp det_q_p 0 10meg
+rdqn det_q_n 0 10meg
+
+xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
++ det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane
+
+* klu halves the run time of this matrix against the default solver
+.option klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* the controls are written too, to place each state's window after they settle
+save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vdd)
+save xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
+tran 0.25p 10.45n 0 0.5p
+
+let vin = v(rfin_p) - v(rfin_n)
+let vout = v(rfout_p) - v(rfout_n)
+let supply = v(vdd)
+wrdata chain.txt vin vout supply
++ xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
+.endc
+.end

@@ -1,0 +1,95 @@
+foyvane compression at 60 ghz, states 0 and 7
+.param vdd=1.2 vddio=3.3
+.include ../netlists/foyvane.spice
+
+* Input steps through -10, -6, -2 dBm, then 2 dB steps from +2 to +18 dBm, 0.13 ns a level
+* after a 0.1 ns lead-in. One run steps every level, because each restart from the
+* operating point costs as much as a level. The envelope ramps over 20 ps to keep the
+* ladder from ringing.
+venv envelope 0 pwl(0 0 0.02n 0.1414 0.23n 0.1414 0.25n 0.2241 0.36n 0.2241 0.38n 0.3552
++ 0.49n 0.3552 0.51n 0.5629 0.62n 0.5629 0.64n 0.7087 0.75n 0.7087 0.77n 0.8922
++ 0.88n 0.8922 0.90n 1.1232 1.01n 1.1232 1.03n 1.4140 1.14n 1.4140 1.16n 1.7801
++ 1.27n 1.7801 1.29n 2.2410 1.40n 2.2410 1.42n 2.8213 1.53n 2.8213 1.55n 3.5518)
+
+* 60 ghz tone from 100 ohm differential
+bsip sip 0 v = v(envelope) * sin(2 * pi * 60e9 * time)
+bsin sin 0 v = -v(envelope) * sin(2 * pi * 60e9 * time)
+rip sip rfin_p 50
+rin sin rfin_n 50
+
+* output load
+rop rfout_p 0 50
+ron rfout_n 0 50
+
+* supplies
+vdd vdd 0 {vdd}
+vddio vddio 0 {vddio}
+
+* static code through 1 kohm, normal mode, test counter held clear
+vc0 s0 0 0
+vc1 s1 0 0
+vc2 s2 0 0
+vc3 s3 0 0
+vten sten 0 0
+vstb sstb 0 0
+vrst srst 0 0
+rc0 s0 code0 1k
+rc1 s1 code1 1k
+rc2 s2 code2 1k
+rc3 s3 code3 1k
+rten sten test_en 1k
+rstb sstb strobe 1k
+rrst srst rst_n 1k
+
+* meter on the detector pins
+rdip det_i_p 0 10meg
+rdin det_i_n 0 10meg
+rdqp det_q_p 0 10meg
+rdqn det_q_n 0 10meg
+
+xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
++ det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane
+
+* klu halves the run time of this matrix against the default solver
+.option klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+op
+let supply = v(vdd)
+set supply = "$&supply"
+
+* source, output, and the terminals of every sg13_lv device on the line
+save v(sip) v(sin) v(rfout_p) v(rfout_n)
+save xdut.inp xdut.inn xdut.xshift.n1p xdut.xshift.n1n xdut.xshift.n2p xdut.xshift.n2n
+save xdut.xshift.n3p xdut.xshift.n3n xdut.xshift.n4p xdut.xshift.n4n xdut.xshift.n5p xdut.xshift.n5n
+save xdut.xshift.n6p xdut.xshift.n6n xdut.xshift.n7p xdut.xshift.n7n
+save xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
+save xdut.xshift.qap xdut.xshift.qan xdut.xshift.qbp xdut.xshift.qbn
+
+* State 0 stops at +14 dBm and state 7 at +18 dBm. At +16 dBm in state 0 and near +20 dBm
+* in state 7, the junctions on the line and in the taps conduct hard and ngspice stops
+* with a timestep too small.
+foreach state 0 7
+  if $state = 7
+    alter vc0 dc = $supply
+    alter vc1 dc = $supply
+    alter vc2 dc = $supply
+    tran 0.25p 1.66n 0 0.5p
+  else
+    tran 0.25p 1.4n 0 0.5p
+  end
+
+  let emf = v(sip) - v(sin)
+  let vout = v(rfout_p) - v(rfout_n)
+  wrdata out_$state emf vout
+  + xdut.inp xdut.inn xdut.xshift.n1p xdut.xshift.n1n xdut.xshift.n2p xdut.xshift.n2n
+  + xdut.xshift.n3p xdut.xshift.n3n xdut.xshift.n4p xdut.xshift.n4n xdut.xshift.n5p xdut.xshift.n5n
+  + xdut.xshift.n6p xdut.xshift.n6n xdut.xshift.n7p xdut.xshift.n7n
+  + xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
+  + xdut.xshift.qap xdut.xshift.qan xdut.xshift.qbp xdut.xshift.qbn
+end
+.endc
+.end

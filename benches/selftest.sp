@@ -1,0 +1,176 @@
+foyvane self-test transient, strobe stepped through the 16 states under a -10 dbm tone
+.param vdd=1.2 vddio=3.3
+.include ../netlists/foyvane.spice
+
+* -10 dbm at 60 ghz from 100 ohm differential
+vsip sip 0 sin(0 0.1414 60g)
+vsin sin 0 sin(0 -0.1414 60g)
+rip sip rfin_p 50
+rin sin rfin_n 50
+
+* output load
+rop rfout_p 0 50
+ron rfout_n 0 50
+
+* supplies
+vdd vdd 0 {vdd}
+vddio vddio 0 {vddio}
+
+* code held at state 0
+vc0 s0 0 0
+vc1 s1 0 0
+vc2 s2 0 0
+vc3 s3 0 0
+rc0 s0 code0 1k
+rc1 s1 code1 1k
+rc2 s2 code2 1k
+rc3 s3 code3 1k
+
+* Test mode from 0.5 ns to 47.5 ns, counter released at 2 ns. The bias has until
+* 10 ns, then each state dwells 2.5 ns, which leaves 0.5 ns of reading after the
+* strobe-to-control delay and the filter's settling at ss. The first dwell is
+* state 0 from the reset, so exactly 15 strobe edges step through the rest.
+vten sten 0 pwl(0 0 0.5n 0 0.55n {vdd} 47.5n {vdd} 47.55n 0)
+vrst srst 0 pwl(0 0 2n 0 2.05n {vdd})
+vstb sstb 0 pulse(0 {vdd} 10n 50p 50p 1.2n 2.5n 15)
+rten sten test_en 1k
+rrst srst rst_n 1k
+rstb sstb strobe 1k
+
+* tester on the detector pins, lead and meter
+cdip det_i_p 0 10p
+cdin det_i_n 0 10p
+cdqp det_q_p 0 10p
+cdqn det_q_n 0 10p
+rdip det_i_p 0 10meg
+rdin det_i_n 0 10meg
+rdqp det_q_p 0 10meg
+rdqn det_q_n 0 10meg
+
+xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
++ det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane
+
+* klu factors this deck in about a third of the time of the default solver
+.option klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* detector filter nodes, and both ends of every npn13G2 in the test mode
+save i(vddio)
++ v(xdut.xtest.xgilbert_i.out_p) v(xdut.xtest.xgilbert_i.out_n)
++ v(xdut.xtest.xgilbert_i.node_a) v(xdut.xtest.xgilbert_i.node_b) v(xdut.xtest.xgilbert_i.tail)
++ v(xdut.xtest.xgilbert_i.quad_bias) v(xdut.xtest.xgilbert_i.diode_low)
++ v(xdut.xtest.xgilbert_q.out_p) v(xdut.xtest.xgilbert_q.out_n)
++ v(xdut.xtest.xgilbert_q.node_a) v(xdut.xtest.xgilbert_q.node_b) v(xdut.xtest.xgilbert_q.tail)
++ v(xdut.xtest.xgilbert_q.quad_bias) v(xdut.xtest.xgilbert_q.diode_low)
++ v(xdut.xtest.ref_p) v(xdut.xtest.ref_n)
++ v(xdut.xtest.xtap_in.lower_p) v(xdut.xtest.xtap_in.lower_n) v(xdut.xtest.xtap_in.emitter)
++ v(xdut.xtest.xtap_in.cascode_bias) v(xdut.xtest.xtap_in.diode_low)
++ v(xdut.xtest.rf_p) v(xdut.xtest.rf_n)
++ v(xdut.xtest.xtap_out.lower_p) v(xdut.xtest.xtap_out.lower_n) v(xdut.xtest.xtap_out.emitter)
++ v(xdut.xtest.xtap_out.cascode_bias) v(xdut.xtest.xtap_out.diode_low)
++ v(xdut.xtest.xbias.reference) v(xdut.xtest.xbias.widlar) v(xdut.xtest.xbias.degeneration)
+tran 1p 52n 0 1p
+
+* The pins settle through 50 kohm into the 10 pF leads in about 0.5 us, far longer than
+* a dwell, so I and Q are read at the gilbert filter nodes. These equal the pins at dc
+* because the meter draws no current through the isolation resistors.
+let det_i = v(xdut.xtest.xgilbert_i.out_p) - v(xdut.xtest.xgilbert_i.out_n)
+let det_q = v(xdut.xtest.xgilbert_q.out_p) - v(xdut.xtest.xgilbert_q.out_n)
+
+* readings over the last 0.5 ns of each dwell, and their drift between its two halves
+let readings_i = vector(16)
+let readings_q = vector(16)
+let drifts_i = vector(16)
+let drifts_q = vector(16)
+let k = 0
+while k < 16
+  let t_end = 10n + k * 2.5n
+  let t_middle = t_end - 0.25n
+  let t_start = t_end - 0.5n
+  meas tran i_$&k avg det_i from = $&t_start to = $&t_end
+  meas tran q_$&k avg det_q from = $&t_start to = $&t_end
+  meas tran i_early_$&k avg det_i from = $&t_start to = $&t_middle
+  meas tran q_early_$&k avg det_q from = $&t_start to = $&t_middle
+  meas tran i_late_$&k avg det_i from = $&t_middle to = $&t_end
+  meas tran q_late_$&k avg det_q from = $&t_middle to = $&t_end
+  let readings_i[k] = 1e3 * i_$&k
+  let readings_q[k] = 1e3 * q_$&k
+  let drifts_i[k] = 1e3 * (i_late_$&k - i_early_$&k)
+  let drifts_q[k] = 1e3 * (q_late_$&k - q_early_$&k)
+  let k = k + 1
+end
+
+* vddio current over the dwells
+meas tran supply avg i(vddio) from = 10n to = 47.5n
+let test_current_ma = -1e3 * supply
+echo "test_current_ma = $&test_current_ma"
+
+* collector to emitter of every npn13G2, whole run
+let vce_tap_in_q1 = v(xdut.xtest.xtap_in.lower_p) - v(xdut.xtest.xtap_in.emitter)
+let vce_tap_in_q2 = v(xdut.xtest.xtap_in.lower_n) - v(xdut.xtest.xtap_in.emitter)
+let vce_tap_in_q3 = v(xdut.xtest.ref_p) - v(xdut.xtest.xtap_in.lower_p)
+let vce_tap_in_q4 = v(xdut.xtest.ref_n) - v(xdut.xtest.xtap_in.lower_n)
+let vce_tap_in_qd = v(xdut.xtest.xtap_in.cascode_bias) - v(xdut.xtest.xtap_in.diode_low)
+let vce_tap_out_q1 = v(xdut.xtest.xtap_out.lower_p) - v(xdut.xtest.xtap_out.emitter)
+let vce_tap_out_q2 = v(xdut.xtest.xtap_out.lower_n) - v(xdut.xtest.xtap_out.emitter)
+let vce_tap_out_q3 = v(xdut.xtest.rf_p) - v(xdut.xtest.xtap_out.lower_p)
+let vce_tap_out_q4 = v(xdut.xtest.rf_n) - v(xdut.xtest.xtap_out.lower_n)
+let vce_tap_out_qd = v(xdut.xtest.xtap_out.cascode_bias) - v(xdut.xtest.xtap_out.diode_low)
+let vce_gilbert_i_q1 = v(xdut.xtest.xgilbert_i.out_p) - v(xdut.xtest.xgilbert_i.node_a)
+let vce_gilbert_i_q2 = v(xdut.xtest.xgilbert_i.out_n) - v(xdut.xtest.xgilbert_i.node_a)
+let vce_gilbert_i_q3 = v(xdut.xtest.xgilbert_i.out_p) - v(xdut.xtest.xgilbert_i.node_b)
+let vce_gilbert_i_q4 = v(xdut.xtest.xgilbert_i.out_n) - v(xdut.xtest.xgilbert_i.node_b)
+let vce_gilbert_i_q5 = v(xdut.xtest.xgilbert_i.node_a) - v(xdut.xtest.xgilbert_i.tail)
+let vce_gilbert_i_q6 = v(xdut.xtest.xgilbert_i.node_b) - v(xdut.xtest.xgilbert_i.tail)
+let vce_gilbert_i_qd = v(xdut.xtest.xgilbert_i.quad_bias) - v(xdut.xtest.xgilbert_i.diode_low)
+let vce_gilbert_q_q1 = v(xdut.xtest.xgilbert_q.out_p) - v(xdut.xtest.xgilbert_q.node_a)
+let vce_gilbert_q_q2 = v(xdut.xtest.xgilbert_q.out_n) - v(xdut.xtest.xgilbert_q.node_a)
+let vce_gilbert_q_q3 = v(xdut.xtest.xgilbert_q.out_p) - v(xdut.xtest.xgilbert_q.node_b)
+let vce_gilbert_q_q4 = v(xdut.xtest.xgilbert_q.out_n) - v(xdut.xtest.xgilbert_q.node_b)
+let vce_gilbert_q_q5 = v(xdut.xtest.xgilbert_q.node_a) - v(xdut.xtest.xgilbert_q.tail)
+let vce_gilbert_q_q6 = v(xdut.xtest.xgilbert_q.node_b) - v(xdut.xtest.xgilbert_q.tail)
+let vce_gilbert_q_qd = v(xdut.xtest.xgilbert_q.quad_bias) - v(xdut.xtest.xgilbert_q.diode_low)
+let vce_bias_qr = v(xdut.xtest.xbias.reference)
+let vce_bias_qw = v(xdut.xtest.xbias.widlar) - v(xdut.xtest.xbias.degeneration)
+
+let vce_max_v = -10
+let vce_min_v = 10
+set highest = none
+set lowest = none
+foreach device tap_in_q1 tap_in_q2 tap_in_q3 tap_in_q4 tap_in_qd
++ tap_out_q1 tap_out_q2 tap_out_q3 tap_out_q4 tap_out_qd
++ gilbert_i_q1 gilbert_i_q2 gilbert_i_q3 gilbert_i_q4 gilbert_i_q5 gilbert_i_q6 gilbert_i_qd
++ gilbert_q_q1 gilbert_q_q2 gilbert_q_q3 gilbert_q_q4 gilbert_q_q5 gilbert_q_q6 gilbert_q_qd
++ bias_qr bias_qw
+  let top = vecmax(vce_{$device})
+  let bottom = vecmin(vce_{$device})
+  if top > vce_max_v
+    let vce_max_v = top
+    set highest = $device
+  end
+  if bottom < vce_min_v
+    let vce_min_v = bottom
+    set lowest = $device
+  end
+end
+echo "vce_max_v = $&vce_max_v"
+echo "highest vce in $highest"
+echo "vce_min_v = $&vce_min_v"
+echo "lowest vce in $lowest"
+
+* readings for the post script, one row a state
+set measured = $curplot
+setplot new
+compose state start=0 stop=15 step=1
+let i_mv = {$measured}.readings_i
+let q_mv = {$measured}.readings_q
+let i_drift_mv = {$measured}.drifts_i
+let q_drift_mv = {$measured}.drifts_q
+setscale state
+wrdata readings.txt i_mv q_mv i_drift_mv q_drift_mv
+.endc
+.end

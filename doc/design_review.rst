@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was reviewed again later on the plan and the specification alone. The table keeps each finding that held, with the run that covers it and the state of that run. Figures are from the schematic, at the corner named, in the runs listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - Sections sized as if the varactor load were spread along the line give a 34 to 36 degree step, 146 to 188 ohm and an RMS error near 44 degrees.
+     - high
+     - Each section is sized from its exact ABCD matrix with the varactor as lumps at its ends.
+     - ``section`` bench (Bloch phase and impedance at 59, 60.5 and 62 GHz) and the ``bloch`` test of the measurement code, then ``sparams``. Run and passed at tt: a 22.97 degree step at 60.5 GHz with 94 to 98 ohm before the final retune.
+   * - R2
+     - The varactor Q budgeted at tt. At ss_hot a Qmax of 4.7 gives a 9.9 dB spread and a 13.2 dB mean loss.
+     - high
+     - The varactor is measured at ss_hot first, and its budget is Qmax of 7 or more, Qmin of 15 or more and a ratio of 2 or more.
+     - ``varactor`` bench at tt and ss_hot, then ``sparams`` at ss_hot. Run. Qmax 11.7 is met, and Qmin 13.6 and the ratio of 1.61 are missed (see the note on varactor Q). ``sparams`` at ss_hot meets the loss rows.
+   * - R3
+     - A 50 fF swap quad at 48 ohm gives 3.4 to 4.0 dB and 6 dB of return loss, because section 7 cannot absorb its capacitance.
+     - high
+     - A 30 um quad whose node capacitance is the end of a matched pi.
+     - ``swap_quad`` bench in both states, then ``sparams`` return loss at every corner. Run. The loss is missed against the budget (3.7 dB at tt, 4.5 dB at ss_hot, see the note on swap quad loss). The paths agree within 1e-13 degree. Return loss is met at every corner.
+   * - R4
+     - The step slope of +/-4.1 % across 59 to 62 GHz and the swap error were left out of the RMS budget, which reaches 11.4 to 13.1 degrees.
+     - high
+     - Cmax - Cmin within 6 % over the corners, swap within 0.5 degree, step centred from the cascade.
+     - ``sparams`` at all five corners, worst of 59 to 62 GHz. Run and passed. Cmax - Cmin moves by -6.6 % at ss_hot, outside the 6 % budget, so the step is centred between ss_hot and ff_cold rather than at tt.
+   * - R5
+     - Detector distance budgeted at typical loss falls to 11 to 13 mV at ss_hot.
+     - medium
+     - Tap gain times conversion of 3.5 or more at ss_hot with the hybrid at its worst.
+     - ``gilbert`` bench at every corner (3.99 at ss_hot), then ``selftest`` at every corner and over mismatch at tt.
+   * - R6
+     - On the disable edge the collectors discharge slowly through the detector pins, leaving 3.3 V collector to emitter at ff_cold.
+     - high
+     - Detector outputs isolated by series rppd, collectors held to ``vtest`` as it falls.
+     - ``testbias`` bench at every corner with 10 pF leads (1.28 V at most), and ``selftest`` with the disable edge inside the run (``vce_max_v``).
+   * - R7
+     - With ``vddio`` present and ``vdd`` absent the level shifter latch may come up on and draw about 9 mA.
+     - medium
+     - A weak pull towards off, so the shifter comes up off without ``vdd``.
+     - ``testbias`` bench with ``vdd`` at 0 V and ``vddio`` ramped to 3.6 V. Run at every corner and at ss_cold with ``vddio`` at 3.6 V, without mismatch: off each time. The mismatch run is not made yet.
+   * - R8
+     - A control at 1.32 V plus the line swing takes an sg13_lv device past 1.5 V at about -2 dBm.
+     - medium
+     - The compression bench prints the largest input at which every gate stays within 1.5 V.
+     - ``compression`` bench (``gate_limit_dbm``) at every corner.
+   * - R9
+     - The CI time estimate left out the mismatch runs of ``selftest``.
+     - low
+     - Estimate corrected.
+     - Wall time of the whole CI run, in the README.
+   * - S1
+     - The four rows that the specification marks as extracted are judged on the schematic in a configuration of kind models, so a layout that lowers the varactor Q would pass unseen.
+     - high
+     - The drawn core (varactor, swap quad, driver) must be extracted and simulated in ``sparams`` at every corner, and the bench must fail when an extracted netlist is missing.
+     - Not built yet. The four rows stand on the pending list as schematic figures until the layout exists.
+   * - S2
+     - A varactor within its 6 % budget leaves the step from state 7 to state 8 about 12 degrees from 22.5 at ss_hot, which fails the ``function`` row while the RMS row passes.
+     - high
+     - Hold the 7 to 8 and 15 to 0 steps in the phase budget, and centre the step between the slowest and fastest corners.
+     - ``chain`` prints the worst step including 7 to 8 and 15 to 0 at every corner. ``sparams`` at ss_hot showed the case (145.5 degrees for state 7 at 60 GHz, a 12.0 degree error), and the line was retuned by +1 % to centre the step.

@@ -1,0 +1,84 @@
+# Foyvane
+
+Foyvane is a 4-bit, 360-degree passive phase shifter for one receive path of a 60 GHz phased array, in IHP SG13G2. Seven varactor-loaded sections of a lumped 100 ohm differential line give eight states 22.5 degrees apart, and a cross-coupled NMOS quad at the output adds the 180-degree swap. A test mode taps the input and the output, mixes them in two Gilbert cells and gives I and Q as DC voltages, so a production tester can check all 16 states without an RF receiver. The shifter runs from the core rail `vdd` (1.08 to 1.32 V) and the test blocks from the I/O rail `vddio` (3.0 to 3.6 V), from -40 to 125 C.
+
+```
+ rfin ─ port ─┬─ sec1 ─ sec2 ─ ... ─ sec7 ─ swap_quad ─┬─ port ─ rfout
+              │    c1     c2           c7   swap swap_b │
+            tap_in      driver x9 ◄── foyvane_ctrl ◄── code[3:0] test_en strobe rst_n
+              │                                        │
+            hybrid ─── lo_i ──► gilbert_i ◄── rf ── tap_out
+                  └─── lo_q ──► gilbert_q ◄── rf ──────┘
+                                det_i_p/n   det_q_p/n     testbias (vtest, nbias, off)
+```
+
+Each varactor is two arrays of sg13_lv PMOS on one control, with the gates on the two conductors and the source, drain and n-well on the control. The line sits at 0 V through the port inductors, so a control at `vdd` inverts the channel fully and a control at 0 V leaves it depleted, and the shared well is a virtual ground for the differential signal. Sections turn on in thermometer order, one for each step of `code[2:0]`, and `code[3]` selects the crossed pair of the quad.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| rfin_p, rfin_n | in | RF | 100 ohm differential input, AC-coupled |
+| rfout_p, rfout_n | out | RF | 100 ohm differential output, AC-coupled |
+| code[3:0] | in | vdd | state, code[3] is the 180-degree swap |
+| test_en | in | vdd | test mode, active high |
+| strobe | in | vdd | steps the state in test mode on its rising edge, 50 MHz at most |
+| rst_n | in | vdd | clears the test counter, active low |
+| det_i_p, det_i_n, det_q_p, det_q_n | out | vddio | detector readings, DC, behind 50 kohm, read by a high-impedance meter |
+| vdd, vddio, vss | supply | | core rail, I/O rail, ground |
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The rows of the specification are held by `signoff run signoff/foyvane.toml`, whose table is left in `build/signoff/foyvane/spec/table.md`.
+
+RESULTS_TABLE
+
+Block benches, run with `signoff sim signoff/foyvane.toml BENCH --corner CORNER` on the schematic:
+
+| Block bench | Figure | tt | ss_hot | ff_cold | Budget |
+|---|---|---|---|---|---|
+| varactor | Cmin per device (fF) | 35.8 | 34.3 | 37.4 | about 21 |
+| varactor | Qmin | 14.1 | 13.6 | 14.3 | 15 or more at ss_hot |
+| varactor | Cmax per device (fF) | 58.2 | 55.2 | 60.7 | about 42 |
+| varactor | Qmax | 14.0 | 11.7 | 15.5 | 7 or more at ss_hot |
+| varactor | Cmax/Cmin | 1.62 | 1.61 | 1.62 | 2.0 or more |
+| section | Bloch phase, depleted, 60.5 GHz (deg) | 72.7 | 71.1 | 74.3 | |
+| section | Bloch phase, inverted, 60.5 GHz (deg) | 95.3 | 92.3 | 97.9 | |
+| section | step at 59 / 60.5 / 62 GHz (deg) | 21.7 / 22.7 / 23.7 | 20.4 / 21.2 / 22.1 | 22.6 / 23.6 / 24.7 | 22.5 |
+| section | Bloch impedance, depleted / inverted, 60.5 GHz (ohm) | 97.0 / 92.5 | 98.0 / 92.1 | 96.2 / 93.0 | about 100 |
+| swap_quad | loss, either path (dB) | 3.73 | 4.50 | 3.41 | 2.0 at tt, 3.2 at ss_hot |
+| swap_quad | return loss (dB) | 11.7 | 11.6 | 11.6 | |
+| swap_quad | crossed against straight path (deg) | under 1e-13 | under 1e-13 | under 1e-13 | 0.5 |
+
+BLOCK_SELFTEST
+
+The varactor, the swap quad and the Gilbert stack miss parts of their block budgets. Each miss, with its attempts, is kept in `doc/failures/`, and stands on the pending list. The design review and the run that covers each of its findings are in `doc/design_review.rst`.
+
+## Use
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | makes a Python venv in `.venv`, builds the control logic netlist, and runs the shifter at typical (`sparams` at tt), printing its 16 states and figures |
+| `make test` | runs the Python tests, then `signoff run` whole on each configuration in `signoff/` |
+
+`.ci/run` installs what it uses, runs `make test` with an empty home folder, and prints the pending list.
+
+The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet.
+
+CI_TIME
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells | leaf cells, one subcircuit each: varactor, line, swap_quad, driver, port, tap, hybrid, gilbert, testbias |
+| netlists | levels above the cells: section, shifter, selftest, foyvane |
+| models | the spiral inductor model (the PDK has none) |
+| rtl | the control logic `foyvane_ctrl` and its notes |
+| scripts | synthesis of the control logic to sg13g2_stdcell transistors |
+| benches | ngspice decks and their post scripts |
+| foyvane | measurement code (phase, RMS error, step error, I/Q distance, S-parameters, Bloch parameters, compression) |
+| signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
+| doc | the design review and the design failure notes |
