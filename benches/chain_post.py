@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from foyvane.measure import read_wrdata, relative_phase, tone, worst_step_error
+from foyvane.measure import control_state, read_wrdata, relative_phase, settled_window, tone, worst_step_error
 
 FREQ = 60e9
 STATES = 16
@@ -18,40 +18,15 @@ CONTROLS = [f"xdut.c{k}" for k in range(1, 8)] + ["xdut.swap", "xdut.swap_b"]
 run = Path(os.environ["SIGNOFF_DIR"])
 
 
-def decode(levels, rail):
-    """State held by the controls at each sample, or -1 while one is off its rail or the pattern is not a code."""
-    high = levels > rail / 2
-    resting = np.all(np.minimum(np.abs(levels), np.abs(levels - rail)) < REST * rail, axis=1)
-    count = high[:, :7].sum(axis=1)
-    thermometer = np.all(high[:, :7] == (np.arange(7) < count[:, None]), axis=1)
-    paired = high[:, 7] != high[:, 8]
-    return np.where(resting & thermometer & paired, count + 8 * high[:, 7], -1)
-
-
-def window(t, held, state):
-    """Measuring window at the end of the longest stretch in which the controls hold state."""
-    inside = np.diff(np.r_[0, (held == state).astype(int), 0])
-    starts = np.flatnonzero(inside == 1)
-    stops = np.flatnonzero(inside == -1) - 1
-    if starts.size == 0:
-        raise ValueError(f"the controls never show state {state}")
-    longest = int(np.argmax(t[stops] - t[starts]))
-    first = max(t[starts[longest]] + SETTLE, TONE_START)
-    stop = t[stops[longest]] - GUARD
-    if stop - first < WINDOW:
-        raise ValueError(f"state {state} is settled for {(stop - first) * 1e12:.0f} ps, {WINDOW * 1e12:.0f} ps needed")
-    return stop - WINDOW, stop
-
-
 try:
     t, vin, vout, supply, *levels = read_wrdata(run / "chain.txt", ["vin", "vout", "supply", *CONTROLS])
-    held = decode(np.column_stack(levels), float(np.mean(supply)))
+    held = control_state(np.column_stack(levels), float(np.mean(supply)), REST)
 
     # output against input in each state, and its drift between the halves of the window
     ratio = []
     drift = []
     for state in range(STATES):
-        start, stop = window(t, held, state)
+        start, stop = settled_window(t, held, state, WINDOW, SETTLE, GUARD, TONE_START)
         middle = (start + stop) / 2
         ratio.append(tone(t, vout, FREQ, start, stop) / tone(t, vin, FREQ, start, stop))
         early = tone(t, vout, FREQ, start, middle) / tone(t, vin, FREQ, start, middle)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from foyvane.measure import SMALL_SIGNAL_POINTS, p1db, read_wrdata, tone
+from foyvane.measure import SMALL_SIGNAL_POINTS, limit_crossing, p1db, read_wrdata, tone
 
 FREQ = 60e9
 LEAD = 0.1e-9
@@ -48,19 +48,6 @@ def sweep(state, levels):
     return np.array(rows)
 
 
-def gate_limit(pin, stress):
-    """Input where the gate voltage reaches LIMIT, taken linear in amplitude between levels."""
-    over = np.flatnonzero(stress > LIMIT)
-    if over.size == 0:
-        raise ValueError(f"gates stay under {LIMIT} V up to {pin[-1]:.1f} dBm")
-    k = over[0]
-    if k == 0:
-        raise ValueError(f"gates exceed {LIMIT} V at the lowest level, {pin[0]:.1f} dBm")
-    low, high = 10 ** (pin[k - 1] / 20), 10 ** (pin[k] / 20)
-    amplitude = low + (LIMIT - stress[k - 1]) / (stress[k] - stress[k - 1]) * (high - low)
-    return 20 * np.log10(amplitude)
-
-
 compression = {}
 above = {}
 limit = {}
@@ -79,7 +66,7 @@ try:
             above[state] = pin[-1]
         else:
             compression[state] = p1db(pin, pout)
-        limit[state] = gate_limit(pin, stress)
+        limit[state] = limit_crossing(pin, stress, LIMIT)
 
     if not compression:
         raise ValueError("no state compresses by 1 dB within the sweep")

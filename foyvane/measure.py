@@ -235,3 +235,58 @@ def bloch(s11, s12, s21, s22, z0=100.0):
     gamma = np.arccosh((a + d) / 2 + 0j)
     impedance = np.sqrt(b / c)
     return np.degrees(np.abs(gamma.imag)), 20 * np.log10(np.e) * np.abs(gamma.real), np.abs(impedance)
+
+
+def control_state(levels, rail, rest=0.05):
+    """State shown by the nine controls (seven thermometer lines, swap, swap_b) at each sample.
+
+    A sample gives -1 while any control is more than rest times the rail from
+    a rail, or while the pattern is no code.
+    """
+    levels = _checked(levels, "levels")
+    if levels.ndim != 2 or levels.shape[1] != 9:
+        raise ValueError(f"levels must be samples by 9 controls, not {levels.shape}")
+    high = levels > rail / 2
+    resting = np.all(np.minimum(np.abs(levels), np.abs(levels - rail)) < rest * rail, axis=1)
+    count = high[:, :7].sum(axis=1)
+    thermometer = np.all(high[:, :7] == (np.arange(7) < count[:, None]), axis=1)
+    paired = high[:, 7] != high[:, 8]
+    return np.where(resting & thermometer & paired, count + 8 * high[:, 7], -1)
+
+
+def settled_window(t, held, state, length, settle=0.0, guard=0.0, earliest=0.0):
+    """Window of the given length at the end of the longest stretch in which held equals state."""
+    t = _checked(t, "t")
+    held = np.asarray(held)
+    if t.shape != held.shape:
+        raise ValueError(f"t and held differ in shape: {t.shape} and {held.shape}")
+    edges = np.diff(np.r_[0, (held == state).astype(int), 0])
+    starts = np.flatnonzero(edges == 1)
+    stops = np.flatnonzero(edges == -1) - 1
+    if starts.size == 0:
+        raise ValueError(f"state {state} is never held")
+    longest = int(np.argmax(t[stops] - t[starts]))
+    first = max(t[starts[longest]] + settle, earliest)
+    stop = t[stops[longest]] - guard
+    if stop - first < length:
+        raise ValueError(f"state {state} is settled for {(stop - first) * 1e12:.0f} ps, {length * 1e12:.0f} ps needed")
+    return stop - length, stop
+
+
+def limit_crossing(pin_dbm, stress, limit):
+    """Input power (dBm) at which stress first reaches limit, linear in amplitude between levels."""
+    pin = _checked(pin_dbm, "pin_dbm")
+    stress = _checked(stress, "stress")
+    if pin.ndim != 1 or pin.shape != stress.shape:
+        raise ValueError(f"pin and stress differ in shape: {pin.shape} and {stress.shape}")
+    if np.any(np.diff(pin) <= 0):
+        raise ValueError("input power does not increase")
+    over = np.flatnonzero(stress > limit)
+    if over.size == 0:
+        raise ValueError(f"stress stays under {limit} up to {pin[-1]:.1f} dBm")
+    k = over[0]
+    if k == 0:
+        raise ValueError(f"stress exceeds {limit} at the lowest level, {pin[0]:.1f} dBm")
+    low, high = 10 ** (pin[k - 1] / 20), 10 ** (pin[k] / 20)
+    amplitude = low + (limit - stress[k - 1]) / (stress[k] - stress[k - 1]) * (high - low)
+    return float(20 * np.log10(amplitude))

@@ -2,6 +2,9 @@ import numpy as np
 import pytest
 
 from foyvane.measure import (
+    control_state,
+    limit_crossing,
+    settled_window,
     bloch,
     differential_s,
     insertion_loss_db,
@@ -353,3 +356,82 @@ def test_bloch_rejects_nan():
     s11, s12, s21, s22 = line_s(80.0, 115.0)
     with pytest.raises(ValueError):
         bloch(np.nan, s12, s21, s22)
+
+
+def controls(state, rail=1.2):
+    count, swap = state % 8, state >= 8
+    lines = [rail if k < count else 0.0 for k in range(7)]
+    return lines + [rail if swap else 0.0, 0.0 if swap else rail]
+
+
+def test_control_state_reads_codes():
+    levels = np.array([controls(state) for state in (0, 5, 8, 15)])
+    assert list(control_state(levels, 1.2)) == [0, 5, 8, 15]
+
+
+def test_control_state_rejects_moving_and_broken_patterns():
+    moving = controls(3)
+    moving[2] = 0.5
+    broken = controls(3)
+    broken[5] = 1.2
+    unpaired = controls(3)
+    unpaired[8] = 0.0
+    assert list(control_state(np.array([moving, broken, unpaired]), 1.2)) == [-1, -1, -1]
+
+
+def test_control_state_rejects_wrong_width():
+    with pytest.raises(ValueError):
+        control_state(np.zeros((4, 8)), 1.2)
+
+
+def test_settled_window_takes_the_end_of_the_longest_stretch():
+    t = np.arange(0, 100) * 1e-12
+    held = np.full(100, -1)
+    held[10:30] = 4
+    held[50:95] = 4
+    start, stop = settled_window(t, held, 4, 20e-12, guard=2e-12)
+    assert stop == pytest.approx(92e-12)
+    assert start == pytest.approx(72e-12)
+
+
+def test_settled_window_takes_the_longest_stretch_first_too():
+    t = np.arange(0, 100) * 1e-12
+    held = np.full(100, -1)
+    held[5:60] = 4
+    held[70:80] = 4
+    start, stop = settled_window(t, held, 4, 20e-12)
+    assert stop == pytest.approx(59e-12)
+
+
+def test_settled_window_fails_when_too_short_or_absent():
+    t = np.arange(0, 100) * 1e-12
+    held = np.full(100, -1)
+    held[10:20] = 4
+    with pytest.raises(ValueError):
+        settled_window(t, held, 4, 20e-12)
+    with pytest.raises(ValueError):
+        settled_window(t, held, 5, 1e-12)
+
+
+def test_limit_crossing_interpolates_in_amplitude():
+    pin = np.array([-10.0, -4.0, 2.0])
+    stress = np.array([1.0, 1.2, 1.8])
+    # 1.5 V lies halfway between the last two levels in amplitude
+    halfway = 20 * np.log10((10 ** (-4 / 20) + 10 ** (2 / 20)) / 2)
+    assert limit_crossing(pin, stress, 1.5) == pytest.approx(halfway)
+
+
+def test_limit_crossing_takes_the_first_crossing():
+    pin = np.array([-10.0, -6.0, -2.0, 2.0])
+    stress = np.array([1.0, 1.6, 1.4, 1.7])
+    assert limit_crossing(pin, stress, 1.5) < -6.0
+
+
+def test_limit_crossing_fails_outside_the_sweep():
+    pin = np.array([-10.0, -6.0, -2.0])
+    with pytest.raises(ValueError):
+        limit_crossing(pin, np.array([1.0, 1.1, 1.2]), 1.5)
+    with pytest.raises(ValueError):
+        limit_crossing(pin, np.array([1.6, 1.7, 1.8]), 1.5)
+    with pytest.raises(ValueError):
+        limit_crossing(pin[::-1], np.array([1.0, 1.6, 1.8]), 1.5)

@@ -50,7 +50,24 @@ Block benches, run with `signoff sim signoff/foyvane.toml BENCH --corner CORNER`
 | swap_quad | return loss (dB) | 11.7 | 11.6 | 11.6 | |
 | swap_quad | crossed against straight path (deg) | under 1e-13 | under 1e-13 | under 1e-13 | 0.5 |
 
-BLOCK_SELFTEST
+Test-mode block benches, run with `signoff sim signoff/foyvane.toml gilbert` and `testbias` at each corner on the schematic:
+
+| Block bench | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Budget |
+|---|---|---|---|---|---|---|---|
+| gilbert | conversion, tap and hybrid in front | 11.4 | 3.99 | 7.44 | 18.2 | 13.9 | 3.5 or more at ss_hot |
+| gilbert | settling (ns) | 0.47 | 0.56 | 0.54 | 0.39 | 0.41 | 0.7 or less |
+| gilbert | Gilbert cell current (mA) | 0.92 | 0.90 | 0.61 | 0.96 | 1.38 | 1.5 or less |
+| gilbert | tap current (mA) | 1.94 | 1.90 | 1.29 | 2.02 | 2.86 | 3 or less |
+| gilbert | tap input capacitance per side (fF) | 13.0 | 14.0 | 13.2 | 12.0 | 12.8 | 15 or less |
+| gilbert | tap gain (dB) | 12.0 | 8.3 | 10.0 | 14.2 | 13.4 | 0 or more |
+| gilbert | hybrid output phase difference (deg) | 89.7 | 94.4 | 90.8 | 84.8 | 89.2 | 90 +/- 10 |
+| gilbert | hybrid imbalance (dB) | 0.10 | 0.08 | 0.59 | 0.22 | 0.52 | 1.5 or less |
+| testbias | own current, on (mA) | 0.29 | 0.27 | 0.20 | 0.32 | 0.42 | 0.5 or less |
+| testbias | vddio current with vdd at 0 V after the ramp to 3.6 V (uA) | 0.0 | 0.01 | 0.0 | 0.0 | 0.10 | no current |
+| testbias | enable / disable time (ns) | 6.5 / 4.9 | 9.2 / 8.0 | 8.8 / 5.5 | 4.9 / 3.3 | 5.2 / 4.9 | |
+| testbias | highest npn13G2 VCE over both edges, 10 pF leads (V) | 1.11 | 1.04 | 1.20 | 1.22 | 1.08 | 1.5 or less |
+
+The control logic and drivers are held by the `drivers` bench (slowest control edge 85.5 ps at ss_hot, code to control 0.95 ns at ss_hot, no decode error at any corner); its table is in `rtl/README.md`.
 
 The varactor, the swap quad and the Gilbert stack miss parts of their block budgets. Each miss, with its attempts, is kept in `doc/failures/`, and stands on the pending list. The design review and the run that covers each of its findings are in `doc/design_review.rst`.
 
