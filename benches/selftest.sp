@@ -2,9 +2,9 @@ foyvane self-test transient, strobe stepped through the 16 states under a -10 db
 .param vdd=1.2 vddio=3.3
 .include ../netlists/foyvane.spice
 
-* -10 dbm at 60 ghz from 100 ohm differential
-vsip sip 0 sin(0 0.1414 60g)
-vsin sin 0 sin(0 -0.1414 60g)
+* -10 dbm at 60 ghz from 100 ohm differential, from 11 ns, once the bias is up
+vsip sip 0 sin(0 0.1414 60g 11n)
+vsin sin 0 sin(0 -0.1414 60g 11n)
 rip sip rfin_p 50
 rin sin rfin_n 50
 
@@ -26,13 +26,14 @@ rc1 s1 code1 1k
 rc2 s2 code2 1k
 rc3 s3 code3 1k
 
-* Test mode from 0.5 ns to 47.5 ns, counter released at 2 ns. The bias has until
-* 10 ns, then each state dwells 2.5 ns, which leaves 0.5 ns of reading after the
-* strobe-to-control delay and the filter's settling at ss. The first dwell is
-* state 0 from the reset, so exactly 15 strobe edges step through the rest.
-vten sten 0 pwl(0 0 0.5n 0 0.55n {vdd} 47.5n {vdd} 47.55n 0)
+* Test mode from 0.5 ns to 52.5 ns, counter released at 2 ns. The bias has until
+* 12.5 ns (it was still off at 12.5 ns at ss_hot with less), then each state dwells
+* 2.5 ns, which leaves 0.5 ns of reading after the strobe-to-control delay and the
+* filter's settling at ss. The first dwell is state 0 from the reset, so exactly
+* 15 strobe edges step through the rest.
+vten sten 0 pwl(0 0 0.5n 0 0.55n {vdd} 52.5n {vdd} 52.55n 0)
 vrst srst 0 pwl(0 0 2n 0 2.05n {vdd})
-vstb sstb 0 pulse(0 {vdd} 10n 50p 50p 1.2n 2.5n 15)
+vstb sstb 0 pulse(0 {vdd} 15n 50p 50p 1.2n 2.5n 15)
 rten sten test_en 1k
 rrst srst rst_n 1k
 rstb sstb strobe 1k
@@ -50,8 +51,11 @@ rdqn det_q_n 0 10meg
 xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
 + det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane
 
-* klu factors this deck in about a third of the time of the default solver
-.option klu
+* klu factors this deck in about a third of the time of the default solver. The
+* run is 46 ns of a 60 ghz tone on the whole circuit, so its time steps are set by
+* reltol 1e-3 rather than 1e-4, which keeps one run under half an hour. The readings
+* are averages over 30 periods, so they do not need the finer steps.
+.option klu reltol=1e-3
 
 .control
 set wr_singlescale
@@ -73,7 +77,7 @@ save i(vddio)
 + v(xdut.xtest.xtap_out.lower_p) v(xdut.xtest.xtap_out.lower_n) v(xdut.xtest.xtap_out.emitter)
 + v(xdut.xtest.xtap_out.cascode_bias) v(xdut.xtest.xtap_out.diode_low)
 + v(xdut.xtest.xbias.reference) v(xdut.xtest.xbias.widlar) v(xdut.xtest.xbias.degeneration)
-tran 1p 52n 0 1p
+tran 1p 57n 0 1p
 
 * The pins settle through 50 kohm into the 10 pF leads in about 0.5 us, far longer than
 * a dwell, so I and Q are read at the gilbert filter nodes. These equal the pins at dc
@@ -88,7 +92,7 @@ let drifts_i = vector(16)
 let drifts_q = vector(16)
 let k = 0
 while k < 16
-  let t_end = 10n + k * 2.5n
+  let t_end = 15n + k * 2.5n
   let t_middle = t_end - 0.25n
   let t_start = t_end - 0.5n
   meas tran i_$&k avg det_i from = $&t_start to = $&t_end
@@ -105,7 +109,7 @@ while k < 16
 end
 
 * vddio current over the dwells
-meas tran supply avg i(vddio) from = 10n to = 47.5n
+meas tran supply avg i(vddio) from = 15n to = 52.5n
 let test_current_ma = -1e3 * supply
 echo "test_current_ma = $&test_current_ma"
 

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The varactor Q budgeted at tt. At ss_hot a Qmax of 4.7 gives a 9.9 dB spread and a 13.2 dB mean loss.
      - high
      - The varactor is measured at ss_hot first, and its budget is Qmax of 7 or more, Qmin of 15 or more and a ratio of 2 or more.
-     - ``varactor`` bench at tt and ss_hot, then ``sparams`` at ss_hot. Run. Qmax 11.7 is met, and Qmin 13.6 and the ratio of 1.61 are missed (see the note on varactor Q). ``sparams`` at ss_hot meets the loss rows.
+     - ``varactor`` bench at tt and ss_hot, then ``sparams`` at ss_hot. Run. Qmax 11.7 is met, and Qmin 13.6 and the ratio of 1.61 are missed (see the note on varactor Q). ``sparams`` at ss_hot meets the loss rows (12.18 dB mean, 3.29 dB spread).
    * - R3
      - A 50 fF swap quad at 48 ohm gives 3.4 to 4.0 dB and 6 dB of return loss, because section 7 cannot absorb its capacitance.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The step slope of +/-4.1 % across 59 to 62 GHz and the swap error were left out of the RMS budget, which reaches 11.4 to 13.1 degrees.
      - high
      - Cmax - Cmin within 6 % over the corners, swap within 0.5 degree, step centred from the cascade.
-     - ``sparams`` at all five corners, worst of 59 to 62 GHz. Run and passed. Cmax - Cmin moves by -6.6 % at ss_hot, outside the 6 % budget, so the step is centred between ss_hot and ff_cold rather than at tt.
+     - ``sparams`` at all five corners, worst of 59 to 62 GHz. Run and passed: 9.39 degrees at worst (ff_cold). Cmax - Cmin moves by -6.6 % at ss_hot, outside the 6 % budget, so the step is centred between ss_hot and ff_cold rather than at tt.
    * - R5
      - Detector distance budgeted at typical loss falls to 11 to 13 mV at ss_hot.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A control at 1.32 V plus the line swing takes an sg13_lv device past 1.5 V at about -2 dBm.
      - medium
      - The compression bench prints the largest input at which every gate stays within 1.5 V.
-     - ``compression`` bench (``gate_limit_dbm``) at every corner.
+     - ``compression`` bench (``gate_limit_dbm``) at every corner. Run at tt, ss_hot and ff_cold while designing: the gate limit is -1.16 dBm at ff_cold (state 7, first varactor of section 1), far below the 1 dB point (13.2 dBm), so it sets the largest allowed input.
    * - R9
      - The CI time estimate left out the mismatch runs of ``selftest``.
      - low
@@ -66,4 +66,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A varactor within its 6 % budget leaves the step from state 7 to state 8 about 12 degrees from 22.5 at ss_hot, which fails the ``function`` row while the RMS row passes.
      - high
      - Hold the 7 to 8 and 15 to 0 steps in the phase budget, and centre the step between the slowest and fastest corners.
-     - ``chain`` prints the worst step including 7 to 8 and 15 to 0 at every corner. ``sparams`` at ss_hot showed the case (145.5 degrees for state 7 at 60 GHz, a 12.0 degree error), and the line was retuned by +1 % to centre the step.
+     - ``chain`` prints the worst step including 7 to 8 and 15 to 0 at every corner. ``sparams`` at ss_hot showed the case (145.5 degrees for state 7 at 60 GHz, a 12.0 degree error), and the line was retuned by +1 % to centre the step. Run and passed after the retune: the worst step error is 7.24 degrees at ss_hot (the step from 7 to 8) and 6.45 degrees at ff_cold (15 to 0), against 11.25. The Cmax - Cmin spread itself stays at -6.6 % and is listed.

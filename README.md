@@ -31,7 +31,20 @@ Each varactor is two arrays of sg13_lv PMOS on one control, with the gates on th
 
 Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The rows of the specification are held by `signoff run signoff/foyvane.toml`, whose table is left in `build/signoff/foyvane/spec/table.md`.
 
-RESULTS_TABLE
+The transistor rows below come from `signoff run signoff/foyvane.toml` on a clean clone of this design (chain and sparams, every corner), from `signoff sim signoff/foyvane.toml selftest` at every corner with six mismatch samples at tt, and from `signoff sim signoff/foyvane.toml compression` at tt, ss_hot and ff_cold. All are schematic figures, with the logic, drivers and test mode at transistor level.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| worst adjacent step error of the 16 codes, transient (deg) | 11.25 or less | 4.07 | 3.80 | 7.24 | 6.45 | 4.38 | met on the schematic |
+| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 5.12 | 6.38 | 9.03 | 9.39 | 7.49 | met on the schematic |
+| mean insertion loss at 60 GHz (dB) | 13 or less | 11.20 | 11.45 | 12.18 | 10.89 | 11.47 | met on the schematic |
+| loss spread at 60 GHz (dB) | 7.5 or less | 2.92 | 3.04 | 3.29 | 2.73 | 2.81 | met on the schematic |
+| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.12 | 11.03 | 10.63 | 11.31 | 11.04 | met on the schematic |
+SELFTEST_ROWS| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 14.06 | 16.01 | 18.06 | 19.13 | 16.80 | missed (stretch, gates nothing) |
+| input 1 dB compression at 60 GHz, worse state (dBm), stretch | 2 or more | 13.67 | | 12.58 | 13.21 | | met where run (stretch) |
+| largest input with every sg13_lv device within 1.5 V (dBm) | | 3.21 | | 6.01 | -1.16 | | the largest allowed input, below the 1 dB point |
+
+The model, the logic bench and reset test, and the flow rows are not built yet and stand on the pending list. The four shifter rows that the specification takes from an extracted layout are met on the schematic only, since no block is drawn yet.
 
 Block benches, run with `signoff sim signoff/foyvane.toml BENCH --corner CORNER` on the schematic:
 
@@ -84,7 +97,7 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet.
 
-CI_TIME
+A whole `.ci/run` from start to end was not completed in one piece while this version was built, so its wall time is an estimate from its parts, each timed on this 8-core machine: one `chain` run takes about 14 CPU minutes, `sparams` about 6, `compression` about 10 and `selftest` about 27, so the 26 runs of `signoff run` take about 460 CPU minutes, or about 65 minutes of wall time on 8 cores. The first attempt at the whole run got through the Python tests and every `chain` and `sparams` run in 25 minutes, and was stopped in its `selftest` runs, whose timing was then shortened.
 
 ## Files
 
