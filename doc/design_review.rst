@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Detector distance budgeted at typical loss falls to 11 to 13 mV at ss_hot.
      - medium
      - Tap gain times conversion of 3.5 or more at ss_hot with the hybrid at its worst.
-     - ``gilbert`` bench at every corner (3.99 at ss_hot), then ``selftest`` at every corner and over mismatch at tt.
+     - ``gilbert`` bench at every corner (3.99 at ss_hot), then ``selftest`` at every corner and over mismatch at tt. Run and passed where finished: 26.2 mV at ss_hot (pair 14 to 15), 98.1 mV at tt, and 82.7 mV at least in mismatch samples 1 to 3. Samples 4 to 6 were not run to the end.
    * - R6
      - On the disable edge the collectors discharge slowly through the detector pins, leaving 3.3 V collector to emitter at ff_cold.
      - high
      - Detector outputs isolated by series rppd, collectors held to ``vtest`` as it falls.
-     - ``testbias`` bench at every corner with 10 pF leads (1.28 V at most), and ``selftest`` with the disable edge inside the run (``vce_max_v``).
+     - ``testbias`` bench at every corner with 10 pF leads (1.28 V at most), and ``selftest`` with the disable edge inside the run and 10 pF on every pin (``vce_max_v``): 1.20 V at most over the corners that finished (ss_cold).
    * - R7
      - With ``vddio`` present and ``vdd`` absent the level shifter latch may come up on and draw about 9 mA.
      - medium
