@@ -48,7 +48,7 @@ The transistor rows below come from `signoff run signoff/foyvane.toml` on a clea
 | input 1 dB compression at 60 GHz, worse state (dBm), stretch | 2 or more | 13.67 | | 12.58 | 13.21 | | met where run (stretch) |
 | largest input with every sg13_lv device within 1.5 V (dBm) | | 3.21 | | 6.01 | -1.16 | | the largest allowed input, below the 1 dB point |
 
-The model, the logic bench and reset test, and the flow rows are not built yet and stand on the pending list. The four shifter rows that the specification takes from an extracted layout are met on the schematic only, since no block is drawn yet.
+The selftest run at ff_cold and mismatch samples 4 to 6 had not finished when these figures were taken, so their cells are empty. The model, the logic bench and reset test, and the flow rows are not built yet and stand on the pending list. The four shifter rows that the specification takes from an extracted layout are met on the schematic only, since no block is drawn yet.
 
 Block benches, run with `signoff sim signoff/foyvane.toml BENCH --corner CORNER` on the schematic:
 
