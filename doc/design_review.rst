@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - On the disable edge the collectors discharge slowly through the detector pins, leaving 3.3 V collector to emitter at ff_cold.
      - high
      - Detector outputs isolated by series rppd, collectors held to ``vtest`` as it falls.
-     - ``testbias`` bench at every corner with 10 pF leads (1.28 V at most), and ``selftest`` with the disable edge inside the run and 10 pF on every pin (``vce_max_v``): 1.20 V at most over the corners that finished (ss_cold).
+     - ``testbias`` bench at every corner with 10 pF leads (1.28 V at most), and ``selftest`` with the disable edge inside the run and 10 pF on every pin (``vce_max_v``): 1.28 V at most, at ff_cold.
    * - R7
      - With ``vddio`` present and ``vdd`` absent the level shifter latch may come up on and draw about 9 mA.
      - medium

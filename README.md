@@ -40,15 +40,15 @@ The transistor rows below come from `signoff run signoff/foyvane.toml` on a clea
 | mean insertion loss at 60 GHz (dB) | 13 or less | 11.20 | 11.45 | 12.18 | 10.89 | 11.47 | met on the schematic |
 | loss spread at 60 GHz (dB) | 7.5 or less | 2.92 | 3.04 | 3.29 | 2.73 | 2.81 | met on the schematic |
 | differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.12 | 11.03 | 10.63 | 11.31 | 11.04 | met on the schematic |
-| least I/Q distance of adjacent states, -10 dBm (mV) | 15 or more | 98.1 | 60.4 | 26.2 |  | 123.4 | met on the schematic |
+| least I/Q distance of adjacent states, -10 dBm (mV) | 15 or more | 98.1 | 60.4 | 26.2 | 65.7 | 123.4 | met on the schematic |
 | least I/Q distance over mismatch, 3 of 6 samples at tt (mV) | 15 or more | 82.7 | | | | | met in the samples run; samples 4 to 6 were not run to the end here |
-| test-mode current from vddio (mA) | 12 or less at tt | 6.29 | 4.19 | 6.05 |  | 9.19 | met on the schematic |
-| highest npn13G2 collector-emitter voltage, both test_en edges (V) | 1.5 or less | 1.12 | 1.20 | 0.98 |  | 1.09 | met on the schematic |
+| test-mode current from vddio (mA) | 12 or less at tt | 6.29 | 4.19 | 6.05 | 6.60 | 9.19 | met on the schematic |
+| highest npn13G2 collector-emitter voltage, both test_en edges (V) | 1.5 or less | 1.12 | 1.20 | 0.98 | 1.28 | 1.09 | met on the schematic |
 | RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 14.06 | 16.01 | 18.06 | 19.13 | 16.80 | missed (stretch, gates nothing) |
 | input 1 dB compression at 60 GHz, worse state (dBm), stretch | 2 or more | 13.67 | | 12.58 | 13.21 | | met where run (stretch) |
 | largest input with every sg13_lv device within 1.5 V (dBm) | | 3.21 | | 6.01 | -1.16 | | the largest allowed input, below the 1 dB point |
 
-The selftest run at ff_cold and mismatch samples 4 to 6 had not finished when these figures were taken, so their cells are empty. The model, the logic bench and reset test, and the flow rows are not built yet and stand on the pending list. The four shifter rows that the specification takes from an extracted layout are met on the schematic only, since no block is drawn yet.
+Mismatch samples 4 to 6 of selftest had not finished when these figures were taken, so their cells are empty. The model, the logic bench and reset test, and the flow rows are not built yet and stand on the pending list. The four shifter rows that the specification takes from an extracted layout are met on the schematic only, since no block is drawn yet.
 
 Block benches, run with `signoff sim signoff/foyvane.toml BENCH --corner CORNER` on the schematic:
 
