@@ -6,7 +6,7 @@ export MPLCONFIGDIR := $(abspath build)/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist shifter test pytest signoff clean
+.PHONY: all netlist shifter test pytest signoff selftest-ss-hot clean
 
 all: shifter
 
@@ -33,6 +33,10 @@ signoff: $(BIN)/python netlist
 	@for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# six mismatch samples at the corner with the least margin, recorded outside ci
+selftest-ss-hot: $(BIN)/python netlist
+	signoff sim signoff/foyvane.toml selftest --corner ss_hot --samples 6 -j $(JOBS) --out build/signoff/selftest-ss-hot
 
 clean:
 	rm -rf build

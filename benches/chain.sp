@@ -58,8 +58,9 @@ rdqn det_q_n 0 10meg
 xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
 + det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane
 
-* klu halves the run time of this matrix against the default solver
-.option klu
+* Gear's numerical damping turns the phase of a long line by up to 3 degrees at this
+* step, against 0.8 degree with the trapezoidal rule, so the chain runs trapezoidal.
+.option method=trap
 
 .control
 set wr_singlescale
@@ -67,14 +68,14 @@ set wr_vecnames
 option numdgt=10
 
 * the controls are written too, to place each state's window after they settle
-save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vdd)
+save v(sip) v(sin) v(rfout_p) v(rfout_n) v(vdd)
 save xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
 tran 0.25p 10.45n 0 0.5p
 
-let vin = v(rfin_p) - v(rfin_n)
+let emf = v(sip) - v(sin)
 let vout = v(rfout_p) - v(rfout_n)
 let supply = v(vdd)
-wrdata chain.txt vin vout supply
+wrdata chain.txt emf vout supply
 + xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
 .endc
 .end

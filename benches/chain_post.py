@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from foyvane.measure import control_state, read_wrdata, relative_phase, settled_window, tone, worst_step_error
+from foyvane.measure import control_state, read_wrdata, relative_phase, settled_window, transmission, worst_step_error
 
 FREQ = 60e9
 STATES = 16
@@ -19,18 +19,19 @@ run = Path(os.environ["SIGNOFF_DIR"])
 
 
 try:
-    t, vin, vout, supply, *levels = read_wrdata(run / "chain.txt", ["vin", "vout", "supply", *CONTROLS])
+    t, emf, vout, supply, *levels = read_wrdata(run / "chain.txt", ["emf", "vout", "supply", *CONTROLS])
     held = control_state(np.column_stack(levels), float(np.mean(supply)), REST)
 
-    # output against input in each state, and its drift between the halves of the window
+    # Output against the source's open-circuit voltage, as S21 takes it. The input node
+    # holds the reflected wave too, so its phase moves with S11 from state to state.
     ratio = []
     drift = []
     for state in range(STATES):
         start, stop = settled_window(t, held, state, WINDOW, SETTLE, GUARD, TONE_START)
         middle = (start + stop) / 2
-        ratio.append(tone(t, vout, FREQ, start, stop) / tone(t, vin, FREQ, start, stop))
-        early = tone(t, vout, FREQ, start, middle) / tone(t, vin, FREQ, start, middle)
-        late = tone(t, vout, FREQ, middle, stop) / tone(t, vin, FREQ, middle, stop)
+        ratio.append(transmission(t, emf, vout, FREQ, start, stop))
+        early = transmission(t, emf, vout, FREQ, start, middle)
+        late = transmission(t, emf, vout, FREQ, middle, stop)
         drift.append(abs(np.degrees(np.angle(late / early))))
     ratio = np.array(ratio)
 
@@ -42,7 +43,7 @@ except ValueError as failure:
 gain = 20 * np.log10(np.abs(ratio))
 for state in range(STATES):
     print(f"shift_deg_{state} = {shift[state]:.2f}")
-    print(f"gain_db_{state} = {gain[state]:.2f}")
+    print(f"loss_db_{state} = {-gain[state]:.2f}")
 print(f"worst_step_from = {worst}")
 print(f"window_drift_deg = {max(drift):.3f}")
 print(f"step_error_deg = {error:.3f}")

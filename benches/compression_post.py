@@ -68,12 +68,9 @@ try:
             compression[state] = p1db(pin, pout)
         limit[state] = limit_crossing(pin, stress, LIMIT)
 
-    if not compression:
-        raise ValueError("no state compresses by 1 dB within the sweep")
-    worst = min(compression.values())
-    for state, top in above.items():
-        if top <= worst:
-            raise ValueError(f"state {state} holds within 1 dB up to {top:.1f} dBm, short of {worst:.2f} dBm")
+    # a state that never compresses only bounds the figure from below
+    reached = {**above, **compression}
+    weakest = min(reached, key=reached.get)
 except ValueError as failure:
     sys.exit(f"compression: {failure}")
 
@@ -83,5 +80,7 @@ for state in LEVELS:
     else:
         print(f"p1db_above_dbm_{state} = {above[state]:.2f}")
     print(f"gate_limit_dbm_{state} = {limit[state]:.2f}")
-print(f"p1db_dbm = {worst:.2f}")
+print(f"p1db_dbm = {reached[weakest]:.2f}")
+if weakest in above:
+    print(f"p1db_dbm is a lower bound: state {weakest} holds within 1 dB up to the top of its sweep")
 print(f"gate_limit_dbm = {min(limit.values()):.2f}")

@@ -2,9 +2,9 @@ foyvane self-test transient, strobe stepped through the 16 states under a -10 db
 .param vdd=1.2 vddio=3.3
 .include ../netlists/foyvane.spice
 
-* -10 dbm at 60 ghz from 100 ohm differential, from 11 ns, once the bias is up
-vsip sip 0 sin(0 0.1414 60g 11n)
-vsin sin 0 sin(0 -0.1414 60g 11n)
+* -10 dbm at 60 ghz from 100 ohm differential, already on when test_en rises
+vsip sip 0 sin(0 0.1414 60g)
+vsin sin 0 sin(0 -0.1414 60g)
 rip sip rfin_p 50
 rin sin rfin_n 50
 
@@ -26,14 +26,15 @@ rc1 s1 code1 1k
 rc2 s2 code2 1k
 rc3 s3 code3 1k
 
-* Test mode from 0.5 ns to 52.5 ns, counter released at 2 ns. The bias has until
-* 12.5 ns (it was still off at 12.5 ns at ss_hot with less), then each state dwells
-* 2.5 ns, which leaves 0.5 ns of reading after the strobe-to-control delay and the
-* filter's settling at ss. The first dwell is state 0 from the reset, so exactly
-* 15 strobe edges step through the rest.
-vten sten 0 pwl(0 0 0.5n 0 0.55n {vdd} 52.5n {vdd} 52.55n 0)
-vrst srst 0 pwl(0 0 2n 0 2.05n {vdd})
-vstb sstb 0 pulse(0 {vdd} 15n 50p 50p 1.2n 2.5n 15)
+* Test mode rises at 0.5 ns and the counter is released at 1 ns. State 0 is read up to
+* the first strobe edge at 11.5 ns, then each state dwells 2.2 ns: up to 1.3 ns from the
+* strobe to a settled control at ss_cold, 0.5 ns for the detector filter, and a 0.4 ns
+* reading. The strobe steps faster than its 50 MHz rating to keep the run short, which
+* the counter and drivers meet with margin. test_en falls after the last reading at
+* 44.5 ns, and the run goes on until every collector has followed vtest down.
+vten sten 0 pwl(0 0 0.5n 0 0.55n {vdd} 44.5n {vdd} 44.55n 0)
+vrst srst 0 pwl(0 0 1n 0 1.05n {vdd})
+vstb sstb 0 pulse(0 {vdd} 11.5n 50p 50p 1.05n 2.2n 15)
 rten sten test_en 1k
 rrst srst rst_n 1k
 rstb sstb strobe 1k
@@ -51,19 +52,18 @@ rdqn det_q_n 0 10meg
 xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
 + det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane
 
-* klu factors this deck in about a third of the time of the default solver. The
-* run is 46 ns of a 60 ghz tone on the whole circuit, so its time steps are set by
-* reltol 1e-3 rather than 1e-4, which keeps one run under half an hour. The readings
-* are averages over 30 periods, so they do not need the finer steps.
-.option klu reltol=1e-3
+* The readings are averages over 24 periods and the phases lock-in fits over as many,
+* so reltol 1e-3 serves here where the chain needs 1e-4. Gear damps the tone at this
+* step and shrinks every reading by a third, so the run is trapezoidal.
+.option reltol=1e-3 method=trap
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* detector filter nodes, and both ends of every npn13G2 in the test mode
-save i(vddio)
+* source, output, detector filter nodes, and both ends of every npn13G2 in the test mode
+save v(sip) v(sin) v(rfout_p) v(rfout_n) i(vddio)
 + v(xdut.xtest.xgilbert_i.out_p) v(xdut.xtest.xgilbert_i.out_n)
 + v(xdut.xtest.xgilbert_i.node_a) v(xdut.xtest.xgilbert_i.node_b) v(xdut.xtest.xgilbert_i.tail)
 + v(xdut.xtest.xgilbert_i.quad_bias) v(xdut.xtest.xgilbert_i.diode_low)
@@ -77,41 +77,17 @@ save i(vddio)
 + v(xdut.xtest.xtap_out.lower_p) v(xdut.xtest.xtap_out.lower_n) v(xdut.xtest.xtap_out.emitter)
 + v(xdut.xtest.xtap_out.cascode_bias) v(xdut.xtest.xtap_out.diode_low)
 + v(xdut.xtest.xbias.reference) v(xdut.xtest.xbias.widlar) v(xdut.xtest.xbias.degeneration)
-tran 1p 57n 0 1p
+tran 1p 50.5n 0 1p
 
 * The pins settle through 50 kohm into the 10 pF leads in about 0.5 us, far longer than
 * a dwell, so I and Q are read at the gilbert filter nodes. These equal the pins at dc
 * because the meter draws no current through the isolation resistors.
 let det_i = v(xdut.xtest.xgilbert_i.out_p) - v(xdut.xtest.xgilbert_i.out_n)
 let det_q = v(xdut.xtest.xgilbert_q.out_p) - v(xdut.xtest.xgilbert_q.out_n)
-
-* readings over the last 0.5 ns of each dwell, and their drift between its two halves
-let readings_i = vector(16)
-let readings_q = vector(16)
-let drifts_i = vector(16)
-let drifts_q = vector(16)
-let k = 0
-while k < 16
-  let t_end = 15n + k * 2.5n
-  let t_middle = t_end - 0.25n
-  let t_start = t_end - 0.5n
-  meas tran i_$&k avg det_i from = $&t_start to = $&t_end
-  meas tran q_$&k avg det_q from = $&t_start to = $&t_end
-  meas tran i_early_$&k avg det_i from = $&t_start to = $&t_middle
-  meas tran q_early_$&k avg det_q from = $&t_start to = $&t_middle
-  meas tran i_late_$&k avg det_i from = $&t_middle to = $&t_end
-  meas tran q_late_$&k avg det_q from = $&t_middle to = $&t_end
-  let readings_i[k] = 1e3 * i_$&k
-  let readings_q[k] = 1e3 * q_$&k
-  let drifts_i[k] = 1e3 * (i_late_$&k - i_early_$&k)
-  let drifts_q[k] = 1e3 * (q_late_$&k - q_early_$&k)
-  let k = k + 1
-end
-
-* vddio current over the dwells
-meas tran supply avg i(vddio) from = 15n to = 52.5n
-let test_current_ma = -1e3 * supply
-echo "test_current_ma = $&test_current_ma"
+let emf = v(sip) - v(sin)
+let vout = v(rfout_p) - v(rfout_n)
+let supply = -i(vddio)
+wrdata detector.txt det_i det_q emf vout supply
 
 * collector to emitter of every npn13G2, whole run
 let vce_tap_in_q1 = v(xdut.xtest.xtap_in.lower_p) - v(xdut.xtest.xtap_in.emitter)
@@ -165,16 +141,5 @@ echo "vce_max_v = $&vce_max_v"
 echo "highest vce in $highest"
 echo "vce_min_v = $&vce_min_v"
 echo "lowest vce in $lowest"
-
-* readings for the post script, one row a state
-set measured = $curplot
-setplot new
-compose state start=0 stop=15 step=1
-let i_mv = {$measured}.readings_i
-let q_mv = {$measured}.readings_q
-let i_drift_mv = {$measured}.drifts_i
-let q_drift_mv = {$measured}.drifts_q
-setscale state
-wrdata readings.txt i_mv q_mv i_drift_mv q_drift_mv
 .endc
 .end

@@ -61,6 +61,38 @@ def tone(t, v, freq, start, stop):
     return complex(a, -b)
 
 
+def mean_level(t, v, start, stop):
+    """Time-weighted mean of v over [start, stop], trapezoidal between the samples."""
+    t = _checked(t, "t")
+    v = _checked(v, "v")
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"t and v differ in shape: {t.shape} and {v.shape}")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t decreases")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:.6g} to {stop:.6g} s lies outside the samples")
+
+    # the window's ends interpolated, so uneven steps weigh as the time they stand for
+    inside = (t > start) & (t < stop)
+    times = np.r_[start, t[inside], stop]
+    values = np.r_[np.interp(start, t, v), v[inside], np.interp(stop, t, v)]
+    if times.size < 3:
+        raise ValueError(f"no samples inside {start:.6g} to {stop:.6g} s")
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / (2 * (stop - start)))
+
+
+def transmission(t, emf, vout, freq, start, stop):
+    """S21 at freq from a transient, for a source and a load both at the reference impedance.
+
+    The reference is the source's open-circuit voltage, never the input node, whose
+    phase moves with S11. Into a matched load b2 = vout and a1 = emf / 2.
+    """
+    source = tone(t, emf, freq, start, stop)
+    if abs(source) == 0:
+        raise ValueError("the source tone is zero over the window")
+    return 2 * tone(t, vout, freq, start, stop) / source
+
+
 def relative_phase(phases_deg):
     """Phase shift of each state against state 0, in degrees, unwrapped across the states."""
     phases = _checked(phases_deg, "phases_deg")

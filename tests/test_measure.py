@@ -4,6 +4,7 @@ import pytest
 from foyvane.measure import (
     control_state,
     limit_crossing,
+    mean_level,
     settled_window,
     bloch,
     differential_s,
@@ -15,6 +16,7 @@ from foyvane.measure import (
     rms_phase_error,
     step_errors,
     tone,
+    transmission,
     worst_step_error,
 )
 
@@ -64,6 +66,73 @@ def test_tone_trims_to_whole_periods():
 def test_tone_rejects(t, v, start, stop):
     with pytest.raises(ValueError):
         tone(t, v, FREQ, start, stop)
+
+
+# mean level
+
+def test_mean_level_on_crowded_steps():
+    t = crowded_time(40, 30)
+    v = 0.25 + 0.1 * np.cos(4 * np.pi * FREQ * t)
+    assert mean_level(t, v, 3 * PERIOD, 33 * PERIOD) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_mean_level_of_a_step_inside_the_window():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.where(t < 0.6e-9, -0.1, 0.3)
+    assert mean_level(t, v, 0.4e-9, 0.8e-9) == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "t, v, start, stop",
+    [
+        (np.linspace(0, 1e-9, 11), np.zeros(11), 0.5e-9, 1.5e-9),
+        (np.linspace(0, 1e-9, 11), np.zeros(11), 0.6e-9, 0.4e-9),
+        (np.linspace(0, 1e-9, 11), np.zeros(10), 0.1e-9, 0.4e-9),
+        (np.linspace(0, 1e-9, 11), np.r_[np.zeros(10), np.nan], 0.1e-9, 0.4e-9),
+        (np.linspace(0, 1e-9, 11), np.zeros(11), 0.41e-9, 0.49e-9),
+    ],
+    ids=["past the samples", "reversed", "lengths differ", "nan", "no sample inside"],
+)
+def test_mean_level_rejects(t, v, start, stop):
+    with pytest.raises(ValueError):
+        mean_level(t, v, start, stop)
+
+
+# transmission
+
+def port_waves(s11, s21, periods=12, per_period=40):
+    # matched source and load: a1 = emf / 2, the input node holds a1 + b1, the output b2
+    t = np.arange(periods * per_period) * PERIOD / per_period
+    carrier = np.exp(2j * np.pi * FREQ * t)
+    emf = 0.2 * np.cos(2 * np.pi * FREQ * t)
+    port = np.real(0.1 * (1 + s11) * carrier)
+    output = np.real(0.1 * s21 * carrier)
+    return t, emf, port, output
+
+
+def test_transmission_ignores_a_mismatched_port():
+    s21 = 0.35 * np.exp(-1j * np.radians(70.0))
+    for s11 in (0.0, 0.3 * np.exp(1j * np.radians(60.0))):
+        t, emf, port, output = port_waves(s11, s21)
+        assert transmission(t, emf, output, FREQ, 2 * PERIOD, 10 * PERIOD) == pytest.approx(s21, abs=1e-9)
+
+    # the port node's phase moves with s11, by 14 degrees here
+    t, emf, port, output = port_waves(0.3 * np.exp(1j * np.radians(60.0)), s21)
+    at_port = tone(t, output, FREQ, 2 * PERIOD, 10 * PERIOD) / tone(t, port, FREQ, 2 * PERIOD, 10 * PERIOD)
+    assert abs(np.angle(at_port / s21, deg=True)) > 10.0
+
+
+def test_transmission_swapped_ports():
+    s21 = 0.5 * np.exp(-1j * np.radians(30.0))
+    t, emf, port, output = port_waves(0.0, s21)
+    assert transmission(t, output, emf, FREQ, 2 * PERIOD, 10 * PERIOD) == pytest.approx(4 / s21, abs=1e-9)
+
+
+@pytest.mark.parametrize("emf", [np.zeros(480), np.r_[np.zeros(479), np.nan]], ids=["no source", "nan"])
+def test_transmission_rejects(emf):
+    t, _, _, output = port_waves(0.0, 0.5)
+    with pytest.raises(ValueError):
+        transmission(t, emf, output, FREQ, 2 * PERIOD, 10 * PERIOD)
 
 
 # state phases
