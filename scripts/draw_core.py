@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+import argparse
+from pathlib import Path
+
+import gdstk
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+NWELL = (31, 0)
+
+# finger pitch, pad and gate offset follow the kit's pmos pcell for 0.15 um fingers
+PITCH = 0.58
+PAD = 0.30
+GATE_OFFSET = 0.37
+LENGTH = 0.14
+WIDTH = 0.15
+CONTACT = 0.16
+VIA = 0.19
+
+# across a row: source and drain pads, then the gate strap shared with the next row
+SD_METAL = 0.18
+STRAP_GAP = 0.50
+STRAP_WIDTH = 0.21
+POLY_PAD = 0.30
+SELECT = 0.40
+
+# beside the rows: well tie, ctl bar, gate bus
+TIE_GAP = 0.40
+CTL_BAR = (0.9, 1.3)
+GATE_BUS = 1.9
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pin(cell, layer, name, x0, y0, x1, y1):
+    box(cell, layer, x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=layer[1]))
+
+
+def strap_offset():
+    return SD_METAL + STRAP_GAP + STRAP_WIDTH / 2
+
+
+def gate(cell, x, y, side):
+    reach = strap_offset()
+    centre = x + LENGTH / 2
+    box(cell, GATPOLY, x, y - side * (WIDTH / 2 + 0.18), x + LENGTH, y + side * reach)
+    square(cell, GATPOLY, centre, y + side * reach, POLY_PAD)
+    return centre
+
+
+def row(cell, y, fingers, flipped):
+    pads = fingers + 3
+    length = (pads - 1) * PITCH + PAD
+    a_side = -1 if flipped else 1
+
+    # diffusion, contacts and ctl pads
+    box(cell, ACTIV, 0, y - WIDTH / 2, length, y + WIDTH / 2)
+    for k in range(pads):
+        x = k * PITCH
+        box(cell, ACTIV, x, y - PAD / 2, x + PAD, y + PAD / 2)
+        square(cell, CONT, x + PAD / 2, y, CONTACT)
+        box(cell, METAL1, x, y - SD_METAL, x + PAD, y + SD_METAL)
+        square(cell, VIA1, x + PAD / 2, y, VIA)
+    box(cell, PSD, -0.18, y - SELECT, length + 0.18, y + SELECT)
+
+    # fingers alternate between a and b, each gate out to its own side
+    for j in range(1, fingers + 1):
+        gate(cell, j * PITCH + GATE_OFFSET, y, a_side if j % 2 else -a_side)
+
+    # end dummies tied to ctl through the end pads, on the side their strap leaves free
+    reach = strap_offset()
+    for j, side, pad_x in ((0, -a_side, 0), (fingers + 1, a_side, length - PAD)):
+        centre = gate(cell, j * PITCH + GATE_OFFSET, y, side)
+        strap = y + side * reach
+        box(cell, METAL1, min(pad_x, centre - 0.15), strap - STRAP_WIDTH / 2, max(pad_x + PAD, centre + 0.15), strap + STRAP_WIDTH / 2)
+        box(cell, METAL1, pad_x, y, pad_x + PAD, strap)
+        square(cell, CONT, centre, strap, CONTACT)
+    return length
+
+
+def tie(cell, x, y):
+    box(cell, ACTIV, x, y - 0.22, x + PAD, y + 0.22)
+    square(cell, CONT, x + PAD / 2, y, CONTACT)
+    box(cell, METAL1, x, y - SD_METAL, x + PAD, y + SD_METAL)
+    square(cell, VIA1, x + PAD / 2, y, VIA)
+
+
+def via_stack(cell, x, y):
+    square(cell, VIA1, x, y, VIA)
+    square(cell, METAL2, x, y, 0.40)
+    square(cell, VIA2, x, y, VIA)
+
+
+def varactor(name, rows, units):
+    cell = gdstk.Cell(name)
+    fingers = 8 * units
+    length = (fingers + 2) * PITCH + PAD
+    reach = strap_offset()
+    pitch = 2 * reach
+    left, right = -CTL_BAR[1], length + CTL_BAR[1]
+
+    # rows mirrored in pairs, so every strap between two rows serves both
+    for r in range(rows):
+        y = r * pitch
+        row(cell, y, fingers, r % 2 == 1)
+        box(cell, METAL2, left, y - 0.15, right, y + 0.15)
+        tie(cell, -TIE_GAP - PAD, y)
+        tie(cell, length + TIE_GAP, y)
+
+    # gate straps: b below even rows, a above
+    for k in range(rows + 1):
+        y = (k - 0.5) * pitch
+        gate_a = k % 2 == 1
+        first = PITCH + GATE_OFFSET + LENGTH / 2 + (0 if gate_a else PITCH)
+        last = fingers * PITCH + GATE_OFFSET + LENGTH / 2 - (PITCH if gate_a else 0)
+        x0, x1 = (-GATE_BUS, last) if gate_a else (first, length + GATE_BUS)
+        box(cell, METAL1, x0 - 0.15, y - STRAP_WIDTH / 2, x1 + 0.15, y + STRAP_WIDTH / 2)
+        for j in range(1 if gate_a else 2, fingers + 1, 2):
+            square(cell, CONT, j * PITCH + GATE_OFFSET + LENGTH / 2, y, CONTACT)
+        via_stack(cell, -GATE_BUS if gate_a else length + GATE_BUS, y)
+
+    bottom, top = -reach - POLY_PAD / 2, (rows - 1) * pitch + reach + POLY_PAD / 2
+    box(cell, NWELL, -TIE_GAP - PAD - 0.31, bottom - 0.31, length + TIE_GAP + PAD + 0.31, top + 0.31)
+
+    # ctl bars join the row strips
+    box(cell, METAL2, left, -0.15, -CTL_BAR[0], (rows - 1) * pitch + 0.15)
+    box(cell, METAL2, length + CTL_BAR[0], -0.15, right, (rows - 1) * pitch + 0.15)
+    pin(cell, METAL2_PIN, "ctl", left, -0.15, -CTL_BAR[0], 0.15)
+
+    # gate buses on metal3
+    a_straps = [(k - 0.5) * pitch for k in range(1, rows + 1, 2)]
+    b_straps = [(k - 0.5) * pitch for k in range(0, rows + 1, 2)]
+    a_bus = (-GATE_BUS - 0.25, min(a_straps) - 0.3, -GATE_BUS + 0.25, max(a_straps) + 0.3)
+    b_bus = (length + GATE_BUS - 0.25, min(b_straps) - 0.3, length + GATE_BUS + 0.25, max(b_straps) + 0.3)
+    pin(cell, METAL3_PIN, "a", *a_bus)
+    pin(cell, METAL3_PIN, "b", *b_bus)
+    box(cell, METAL3, *a_bus)
+    box(cell, METAL3, *b_bus)
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    cells = {
+        "varactor_unit": varactor("varactor_unit", rows=1, units=1),
+        "varactor": varactor("varactor", rows=4, units=4),
+    }
+    for name, cell in cells.items():
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(out / f"{name}.gds")
+
+
+if __name__ == "__main__":
+    main()
