@@ -30,6 +30,7 @@ VIA = 0.19
 SD_METAL = 0.18
 STRAP_GAP = 0.50
 STRAP_WIDTH = 0.21
+STRAP_SPLIT = 1.2
 POLY_PAD = 0.30
 SELECT = 0.40
 
@@ -107,26 +108,31 @@ def via_stack(cell, x, y):
     square(cell, VIA2, x, y, VIA)
 
 
-def varactor(name, rows, units):
+def varactor(name, flips, units):
     cell = gdstk.Cell(name)
     fingers = 8 * units
     length = (fingers + 2) * PITCH + PAD
     reach = strap_offset()
-    pitch = 2 * reach
     left, right = -CTL_BAR[1], length + CTL_BAR[1]
 
-    # rows mirrored in pairs, so every strap between two rows serves both
-    for r in range(rows):
-        y = r * pitch
-        row(cell, y, fingers, r % 2 == 1)
+    # a row shares its strap with the next where both carry the same gate
+    rows, straps, y = [], {}, 0.0
+    for r, flipped in enumerate(flips):
+        if r and flipped == flips[r - 1]:
+            y += 2 * reach + STRAP_WIDTH + STRAP_SPLIT
+        elif r:
+            y += 2 * reach
+        rows.append(y)
+        straps[round(y + reach, 3)] = "b" if flipped else "a"
+        straps[round(y - reach, 3)] = "a" if flipped else "b"
+        row(cell, y, fingers, flipped)
         box(cell, METAL2, left, y - 0.15, right, y + 0.15)
         tie(cell, -TIE_GAP - PAD, y)
         tie(cell, length + TIE_GAP, y)
 
-    # gate straps: b below even rows, a above
-    for k in range(rows + 1):
-        y = (k - 0.5) * pitch
-        gate_a = k % 2 == 1
+    # gate straps, a out to the left and b to the right
+    for y, net in straps.items():
+        gate_a = net == "a"
         first = PITCH + GATE_OFFSET + LENGTH / 2 + (0 if gate_a else PITCH)
         last = fingers * PITCH + GATE_OFFSET + LENGTH / 2 - (PITCH if gate_a else 0)
         x0, x1 = (-GATE_BUS, last) if gate_a else (first, length + GATE_BUS)
@@ -135,23 +141,20 @@ def varactor(name, rows, units):
             square(cell, CONT, j * PITCH + GATE_OFFSET + LENGTH / 2, y, CONTACT)
         via_stack(cell, -GATE_BUS if gate_a else length + GATE_BUS, y)
 
-    bottom, top = -reach - POLY_PAD / 2, (rows - 1) * pitch + reach + POLY_PAD / 2
+    bottom, top = min(straps) - POLY_PAD / 2, max(straps) + POLY_PAD / 2
     box(cell, NWELL, -TIE_GAP - PAD - 0.31, bottom - 0.31, length + TIE_GAP + PAD + 0.31, top + 0.31)
 
     # ctl bars join the row strips
-    box(cell, METAL2, left, -0.15, -CTL_BAR[0], (rows - 1) * pitch + 0.15)
-    box(cell, METAL2, length + CTL_BAR[0], -0.15, right, (rows - 1) * pitch + 0.15)
-    pin(cell, METAL2_PIN, "ctl", left, -0.15, -CTL_BAR[0], 0.15)
+    box(cell, METAL2, left, rows[0] - 0.15, -CTL_BAR[0], rows[-1] + 0.15)
+    box(cell, METAL2, length + CTL_BAR[0], rows[0] - 0.15, right, rows[-1] + 0.15)
+    pin(cell, METAL2_PIN, "ctl", left, rows[0] - 0.15, -CTL_BAR[0], rows[0] + 0.15)
 
     # gate buses on metal3
-    a_straps = [(k - 0.5) * pitch for k in range(1, rows + 1, 2)]
-    b_straps = [(k - 0.5) * pitch for k in range(0, rows + 1, 2)]
-    a_bus = (-GATE_BUS - 0.25, min(a_straps) - 0.3, -GATE_BUS + 0.25, max(a_straps) + 0.3)
-    b_bus = (length + GATE_BUS - 0.25, min(b_straps) - 0.3, length + GATE_BUS + 0.25, max(b_straps) + 0.3)
-    pin(cell, METAL3_PIN, "a", *a_bus)
-    pin(cell, METAL3_PIN, "b", *b_bus)
-    box(cell, METAL3, *a_bus)
-    box(cell, METAL3, *b_bus)
+    for net, x in (("a", -GATE_BUS), ("b", length + GATE_BUS)):
+        ends = [y for y, other in straps.items() if other == net]
+        bus = (x - 0.25, min(ends) - 0.3, x + 0.25, max(ends) + 0.3)
+        box(cell, METAL3, *bus)
+        pin(cell, METAL3_PIN, net, *bus)
     return cell
 
 
@@ -163,8 +166,9 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     cells = {
-        "varactor_unit": varactor("varactor_unit", rows=1, units=1),
-        "varactor": varactor("varactor", rows=4, units=4),
+        "varactor_unit": varactor("varactor_unit", [False], units=1),
+        # the middle pair of straps is split so that a and b carry equal wiring
+        "varactor": varactor("varactor", [False, True, True, False], units=4),
     }
     for name, cell in cells.items():
         library = gdstk.Library(unit=1e-6, precision=1e-9)

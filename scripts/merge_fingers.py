@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+import argparse
+import re
+from collections import defaultdict
+
+JUNCTION = ("as", "ad", "ps", "pd")
+
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+.\deE]+)([fpnum]?)", text)
+    return float(match[1]) * scale.get(match[2], 1)
+
+
+def merge(lines):
+    groups, order, kept = defaultdict(list), [], []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].upper() != "X" or "=" not in line:
+            kept.append(line)
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if len(set(nodes[:3])) == 1:
+            continue
+        key = (tuple(nodes), tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTION)))
+        if key not in groups:
+            order.append(key)
+        groups[key].append(params)
+    devices = []
+    for n, key in enumerate(order):
+        nodes, fixed = key
+        members = groups[key]
+        mean = {k: sum(value(p.get(k, "0")) for p in members) / len(members) for k in JUNCTION}
+        words = [f"X{n}", *nodes] + [f"{k}={v}" for k, v in fixed] + [f"{k}={mean[k]:.6g}" for k in JUNCTION] + [f"m={len(members)}"]
+        devices.append(" ".join(words))
+    body = [line for line in kept if not line.startswith(".ends")]
+    ends = [line for line in kept if line.startswith(".ends")]
+    return body[:1] + body[1:2] + devices + body[2:] + ends
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("netlist")
+    parser.add_argument("out")
+    args = parser.parse_args()
+    with open(args.netlist) as source:
+        lines = source.read().splitlines()
+    with open(args.out, "w") as out:
+        out.write("\n".join(merge(lines)) + "\n")
+
+
+if __name__ == "__main__":
+    main()
