@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import os
+import subprocess
 from pathlib import Path
 
 import gdstk
@@ -158,6 +160,122 @@ def varactor(name, flips, units):
     return cell
 
 
+# swap quad: nmos fingers of 1 um on the pcell's 0.51 um pitch, one row a device
+SWITCH_PITCH = 0.51
+SWITCH_LENGTH = 0.13
+SWITCH_WIDTH = 1.0
+SWITCH_FINGERS = 30
+SWITCH_ROW = 12.0
+RESISTORS = 5
+RESISTOR_PITCH = 1.5
+RESISTOR_X = 2.0
+
+KIT_SCRIPT = """
+import pya
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell(name)
+pcell = layout.create_cell(device, "SG13_dev", eval(params))
+top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
+top.flatten(True)
+layout.write(out)
+"""
+
+
+def kit_cell(name, device, params, folder):
+    path = folder / f"{name}.gds"
+    if not path.exists():
+        script = folder / f"{name}.py"
+        script.write_text(KIT_SCRIPT)
+        env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+        subprocess.run(["klayout", "-zz", "-rd", f"name={name}", "-rd", f"device={device}", "-rd", f"params={params!r}",
+                        "-rd", f"out={path}", "-r", str(script)], check=True, env=env)
+    return next(cell for cell in gdstk.read_gds(path).cells if cell.name == name)
+
+
+def switch_row(cell, y, drain_to, source_to, vss_x):
+    length = SWITCH_FINGERS * SWITCH_PITCH + PAD
+    top = y + SWITCH_WIDTH
+
+    # drains contacted in the upper part and sources in the lower, so their stubs face
+    # each other over 0.3 um only, and the buses sit apart above and below the row
+    box(cell, ACTIV, 0, y, length, top)
+    for k in range(SWITCH_FINGERS + 1):
+        x = k * SWITCH_PITCH
+        levels = (0.42, 0.77) if k % 2 else (0.07, 0.42)
+        for level in levels:
+            box(cell, CONT, x + 0.07, y + level, x + 0.07 + CONTACT, y + level + CONTACT)
+        if k % 2:
+            box(cell, METAL1, x + 0.07, y + 0.35, x + 0.23, top)
+            box(cell, METAL1, x + 0.045, top, x + 0.255, top + 0.35)
+            square(cell, VIA1, x + PAD / 2, top + 0.20, VIA)
+            box(cell, METAL2, x + 0.05, top + 0.05, x + 0.25, top + 1.60)
+        else:
+            box(cell, METAL1, x + 0.07, y - 0.75, x + 0.23, y + 0.65)
+    box(cell, METAL2, drain_to, top + 1.20, length, top + 1.60)
+    box(cell, METAL1, 0, y - 0.75, source_to + 0.2, y - 0.45)
+    via_stack(cell, source_to, y - 0.60)
+
+    # gates joined by a poly strip above the drain landings
+    for j in range(SWITCH_FINGERS):
+        x = j * SWITCH_PITCH + 0.34
+        box(cell, GATPOLY, x, y - 0.18, x + SWITCH_LENGTH, top + 0.85)
+        square(cell, CONT, x + SWITCH_LENGTH / 2, top + 0.70, CONTACT)
+    box(cell, GATPOLY, 0.25, top + 0.55, length - 0.25, top + 0.85)
+    box(cell, METAL1, 0.25, top + 0.60, length - 0.25, top + 0.80)
+
+    # substrate tie below the source bus, out to the vss bar
+    box(cell, ACTIV, 0, y - 1.50, length, y - 1.20)
+    box(cell, PSD, -0.03, y - 1.53, length + 0.03, y - 1.17)
+    box(cell, METAL1, vss_x - 0.2, y - 1.50, length, y - 1.20)
+    for k in range(SWITCH_FINGERS + 1):
+        square(cell, CONT, k * SWITCH_PITCH + PAD / 2, y - 1.35, CONTACT)
+    square(cell, VIA1, vss_x, y - 1.35, VIA)
+    return length
+
+
+def gate_feeds(cell, resistor, y, control_x):
+    # each unit's gate through its own rppd, the five in parallel from the control bus
+    base = y + SWITCH_WIDTH + 2.0 + 0.68
+    centres = [base + i * RESISTOR_PITCH for i in range(RESISTORS)]
+    for centre in centres:
+        cell.add(gdstk.Reference(resistor, (RESISTOR_X, centre), rotation=-1.5707963267948966))
+    box(cell, METAL1, RESISTOR_X - 0.43, centres[0] - 0.48, RESISTOR_X - 0.13, centres[-1] - 0.02)
+    box(cell, METAL1, RESISTOR_X + 9.13, y + SWITCH_WIDTH + 0.60, RESISTOR_X + 9.43, centres[-1] - 0.02)
+    middle = centres[RESISTORS // 2] - 0.25
+    square(cell, VIA1, RESISTOR_X - 0.28, middle, VIA)
+    box(cell, METAL2, control_x - 0.25, middle - 0.2, RESISTOR_X - 0.08, middle + 0.2)
+    square(cell, VIA2, control_x, middle, VIA)
+    return middle
+
+
+def swap_quad(name, resistor):
+    cell = gdstk.Cell(name)
+    length = SWITCH_FINGERS * SWITCH_PITCH + PAD
+    inputs, outputs = -1.5, {"bp": length + 1.5, "bn": length + 2.5}
+    controls, vss_x = {"swap": -3.0, "swap_b": -4.0}, -5.6
+
+    # straight and crossed devices drawn alike; each path has one near and one far output
+    devices = [("ap", "bp", "swap_b"), ("ap", "bn", "swap"), ("an", "bp", "swap"), ("an", "bn", "swap_b")]
+    reach = {}
+    for r, (drain, source, control) in enumerate(devices):
+        y = r * SWITCH_ROW
+        switch_row(cell, y, inputs - 0.25, outputs[source], vss_x)
+        square(cell, VIA2, inputs, y + SWITCH_WIDTH + 1.40, VIA)
+        middle = gate_feeds(cell, resistor, y, controls[control])
+        for net, level in ((drain, y + SWITCH_WIDTH + 1.40), (source, y - 0.60), (control, middle)):
+            reach.setdefault(net, []).append(level)
+
+    for net, x in [("ap", inputs), ("an", inputs), *outputs.items(), *controls.items()]:
+        bus = (x - 0.25, min(reach[net]) - 0.3, x + 0.25, max(reach[net]) + 0.3)
+        box(cell, METAL3, *bus)
+        pin(cell, METAL3_PIN, net, *bus)
+    bar = (vss_x - 0.2, -1.55, vss_x + 0.2, (len(devices) - 1) * SWITCH_ROW - 1.15)
+    box(cell, METAL2, *bar)
+    pin(cell, METAL2_PIN, "vss", *bar)
+    return cell
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
@@ -165,14 +283,16 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
+    resistor = kit_cell("rppd_feed", "rppd", {"w": "0.5u", "l": "9u", "b": "0"}, out)
     cells = {
         "varactor_unit": varactor("varactor_unit", [False], units=1),
         # the middle pair of straps is split so that a and b carry equal wiring
         "varactor": varactor("varactor", [False, True, True, False], units=4),
+        "swap_quad": swap_quad("swap_quad", resistor),
     }
     for name, cell in cells.items():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell)
+        library.add(cell, *cell.dependencies(True))
         library.write_gds(out / f"{name}.gds")
 
 

@@ -4,6 +4,7 @@ import re
 from collections import defaultdict
 
 JUNCTION = ("as", "ad", "ps", "pd")
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 
 
 def value(text):
@@ -16,13 +17,18 @@ def merge(lines):
     groups, order, kept = defaultdict(list), [], []
     for line in lines:
         words = line.split()
-        if not words or words[0][0].upper() != "X" or "=" not in line:
+        if not words or words[0][0].upper() != "X" or not MOS.fullmatch(next((w for w in reversed(words) if "=" not in w), "")):
             kept.append(line)
             continue
         nodes = [word for word in words[1:] if "=" not in word]
         params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         if len(set(nodes[:3])) == 1:
             continue
+        # drain and source are interchangeable, so fingers mirrored on the pitch merge too
+        if nodes[0] > nodes[2]:
+            nodes[0], nodes[2] = nodes[2], nodes[0]
+            for one, other in (("as", "ad"), ("ps", "pd")):
+                params[one], params[other] = params.get(other, "0"), params.get(one, "0")
         key = (tuple(nodes), tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTION)))
         if key not in groups:
             order.append(key)
@@ -32,7 +38,7 @@ def merge(lines):
         nodes, fixed = key
         members = groups[key]
         mean = {k: sum(value(p.get(k, "0")) for p in members) / len(members) for k in JUNCTION}
-        words = [f"X{n}", *nodes] + [f"{k}={v}" for k, v in fixed] + [f"{k}={mean[k]:.6g}" for k in JUNCTION] + [f"m={len(members)}"]
+        words = [f"Xmerged{n}", *nodes] + [f"{k}={v}" for k, v in fixed] + [f"{k}={mean[k]:.6g}" for k in JUNCTION] + [f"m={len(members)}"]
         devices.append(" ".join(words))
     body = [line for line in kept if not line.startswith(".ends")]
     ends = [line for line in kept if line.startswith(".ends")]
