@@ -6,7 +6,7 @@ export MPLCONFIGDIR := $(abspath build)/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist shifter test pytest signoff clean
+.PHONY: all netlist layout shifter test pytest signoff clean
 
 all: shifter
 
@@ -19,6 +19,9 @@ build/ctrl/foyvane_ctrl.spice: rtl/foyvane_ctrl.sv scripts/synth_ctrl.sh
 	scripts/synth_ctrl.sh
 
 netlist: build/ctrl/foyvane_ctrl.spice
+
+layout: $(BIN)/python
+	$(BIN)/python scripts/draw_core.py
 
 shifter: $(BIN)/python netlist
 	signoff sim signoff/foyvane.toml sparams --corner tt -j $(JOBS)

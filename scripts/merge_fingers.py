@@ -40,9 +40,8 @@ def merge(lines):
         mean = {k: sum(value(p.get(k, "0")) for p in members) / len(members) for k in JUNCTION}
         words = [f"Xmerged{n}", *nodes] + [f"{k}={v}" for k, v in fixed] + [f"{k}={mean[k]:.6g}" for k in JUNCTION] + [f"m={len(members)}"]
         devices.append(" ".join(words))
-    body = [line for line in kept if not line.startswith(".ends")]
-    ends = [line for line in kept if line.startswith(".ends")]
-    return body[:1] + body[1:2] + devices + body[2:] + ends
+    start = next(n for n, line in enumerate(kept) if line.lower().startswith(".subckt")) + 1
+    return kept[:start] + devices + kept[start:]
 
 
 def main():

@@ -13,7 +13,7 @@ Every row is drawn alike, and only the bus that each row reaches differs. Both d
 | swap, swap_b | Metal3 | two tracks on the far left |
 | vss | Metal2 | bar on the far left |
 
-The cell measures 24.4 um by 47 um, most of it the resistors.
+The cell measures 24.2 um by 47.4 um, most of it the resistors.
 
 ![swap quad](swap_quad.png)
 
