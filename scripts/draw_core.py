@@ -10,6 +10,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 PSD = (14, 0)
@@ -276,6 +277,65 @@ def swap_quad(name, resistor):
     return cell
 
 
+# driver: the kit's nmos and pmos pcells on one 0.51 um pitch, gates joined by a poly
+# bar between them, drains on metal2 stubs to one bus over the bar
+DRIVER_NMOS = {"w": "24u", "l": "0.13u", "ng": "12"}
+DRIVER_PMOS = {"w": "52u", "l": "0.13u", "ng": "26"}
+DRIVER_PITCH = 0.51
+DRIVER_FINGER = 2.0
+DRIVER_GAP = 1.4
+DRIVER_BAR = (2.6, 2.9)
+RAIL_X = -1.0
+
+
+def driver(name, nmos, pmos):
+    cell = gdstk.Cell(name)
+    top = DRIVER_FINGER + DRIVER_GAP
+    cell.add(gdstk.Reference(nmos, (0, 0)), gdstk.Reference(pmos, (0, top)))
+    n_fingers, p_fingers = int(DRIVER_NMOS["ng"]), int(DRIVER_PMOS["ng"])
+    n_length, p_length = n_fingers * DRIVER_PITCH + PAD, p_fingers * DRIVER_PITCH + PAD
+
+    # gate bar and strap
+    for j in range(p_fingers):
+        x = j * DRIVER_PITCH + 0.34
+        low = DRIVER_BAR[0] if j >= n_fingers else DRIVER_FINGER
+        box(cell, GATPOLY, x, low, x + SWITCH_LENGTH, top)
+        square(cell, CONT, x + SWITCH_LENGTH / 2, sum(DRIVER_BAR) / 2, CONTACT)
+    end = (p_fingers - 1) * DRIVER_PITCH + 0.56
+    box(cell, GATPOLY, 0.25, DRIVER_BAR[0], end, DRIVER_BAR[1])
+    box(cell, METAL1, RAIL_X, DRIVER_BAR[0], end, DRIVER_BAR[1])
+
+    # drains through vias mid-finger, up and down to the out bus over the bar
+    bus = (DRIVER_BAR[0] - 0.05, DRIVER_BAR[1] + 0.05)
+    for k in range(1, p_fingers + 1, 2):
+        x = k * DRIVER_PITCH + PAD / 2
+        levels = [top + DRIVER_FINGER / 2] + ([DRIVER_FINGER / 2] if k < n_fingers else [])
+        for level in levels:
+            square(cell, METAL1, x, level, 0.29)
+            square(cell, VIA1, x, level, VIA)
+        box(cell, METAL2, x - 0.1, min(min(levels) - 0.15, bus[0]), x + 0.1, max(levels) + 0.15)
+    box(cell, METAL2, 0.5 * DRIVER_PITCH, bus[0], p_length + 1.0, bus[1])
+    pin(cell, METAL2_PIN, "out", p_length + 0.4, bus[0], p_length + 1.0, bus[1])
+
+    # sources down to vss and up to vdd, each rail over its own tie
+    for k in range(0, n_fingers + 1, 2):
+        box(cell, METAL1, k * DRIVER_PITCH + 0.07, -0.45, k * DRIVER_PITCH + 0.23, 0)
+    for k in range(0, p_fingers + 1, 2):
+        box(cell, METAL1, k * DRIVER_PITCH + 0.07, top + DRIVER_FINGER, k * DRIVER_PITCH + 0.23, top + DRIVER_FINGER + 0.45)
+    rails = {"vss": (-1.25, -0.45, n_length), "vdd": (top + DRIVER_FINGER + 0.45, top + DRIVER_FINGER + 1.25, p_length)}
+    for net, (low, high, length) in rails.items():
+        middle = (low + high) / 2
+        box(cell, ACTIV, 0, middle - 0.15, length, middle + 0.15)
+        for k in range(int(length / DRIVER_PITCH) + 1):
+            square(cell, CONT, k * DRIVER_PITCH + PAD / 2, middle, CONTACT)
+        box(cell, METAL1, RAIL_X, low, length, high)
+        pin(cell, METAL1_PIN, net, RAIL_X, low, RAIL_X + 0.6, high)
+    box(cell, PSD, -0.03, rails["vss"][0] + 0.2 - 0.03, n_length + 0.03, rails["vss"][1] - 0.2 + 0.03)
+    box(cell, NWELL, -0.31, top - 0.31, p_length + 0.31, rails["vdd"][1] - 0.1 + 0.31)
+    pin(cell, METAL1_PIN, "in", RAIL_X, DRIVER_BAR[0], RAIL_X + 0.6, DRIVER_BAR[1])
+    return cell
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
@@ -284,11 +344,14 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     resistor = kit_cell("rppd_feed", "rppd", {"w": "0.5u", "l": "9u", "b": "0"}, out)
+    nmos = kit_cell("driver_nmos", "nmos", DRIVER_NMOS, out)
+    pmos = kit_cell("driver_pmos", "pmos", DRIVER_PMOS, out)
     cells = {
         "varactor_unit": varactor("varactor_unit", [False], units=1),
         # the middle pair of straps is split so that a and b carry equal wiring
         "varactor": varactor("varactor", [False, True, True, False], units=4),
         "swap_quad": swap_quad("swap_quad", resistor),
+        "driver": driver("driver", nmos, pmos),
     }
     for name, cell in cells.items():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
