@@ -5,6 +5,7 @@ export PATH := $(BIN):$(PATH)
 export MPLCONFIGDIR := $(abspath build)/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+CORE := varactor swap_quad driver
 
 .PHONY: all netlist layout shifter test pytest signoff clean
 
@@ -20,10 +21,16 @@ build/ctrl/foyvane_ctrl.spice: rtl/foyvane_ctrl.sv scripts/synth_ctrl.sh
 
 netlist: build/ctrl/foyvane_ctrl.spice
 
+# magic's netlists, then parallel fingers merged into the netlists that are signed off
 layout: $(BIN)/python
 	$(BIN)/python scripts/draw_core.py
+	signoff extract signoff/foyvane.toml $(CORE) $(CORE:%=-D %_netlist=) --to build/magic
+	mkdir -p build/merged
+	for cell in $(CORE); do \
+		$(BIN)/python scripts/merge_fingers.py build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
-shifter: $(BIN)/python netlist
+shifter: $(BIN)/python netlist layout
 	signoff sim signoff/foyvane.toml sparams --corner tt -j $(JOBS)
 	cat build/signoff/foyvane.sim.sparams/spec/sparams/tt/states.md
 
@@ -32,7 +39,7 @@ test: pytest signoff
 pytest: $(BIN)/python
 	$(BIN)/python -m pytest -q
 
-signoff: $(BIN)/python netlist
+signoff: $(BIN)/python netlist layout
 	@for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done

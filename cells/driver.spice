@@ -5,7 +5,4 @@ xn out in vss vss sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u p
 * 2.2 times the nmos for equal edges
 xp out in vdd vdd sg13_lv_pmos w=52u l=0.13u ng=26 as=10.48p ad=9.88p ps=66.48u pd=61.88u
 
-* wire
-cwin in vss 3f
-cwout out vss 5f
 .ends driver

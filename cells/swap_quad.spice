@@ -16,9 +16,4 @@ xrcp swap gcp vss rppd w=0.5u l=9u m=5
 xcn an gcn bp vss sg13_lv_nmos w=6u l=0.13u ng=6 as=2.04p ad=1.71p ps=10.04u pd=7.14u rfmode=1 m=5
 xrcn swap gcn vss rppd w=0.5u l=9u m=5
 
-* crossing wires
-cwa ap vss 6f
-cwb an vss 6f
-cwc bp vss 6f
-cwd bn vss 6f
 .ends swap_quad

@@ -12,6 +12,4 @@ xa ctl a ctl ctl sg13_lv_pmos w=0.6u l=0.14u ng=4 as=0.159p ad=0.114p ps=2.42u p
 * gate b
 xb ctl b ctl ctl sg13_lv_pmos w=0.6u l=0.14u ng=4 as=0.159p ad=0.114p ps=2.42u pd=1.52u rfmode=1 m=16
 
-* n-well to substrate, about 12 um x 4 um
-cwell ctl 0 15f
 .ends varactor
