@@ -1,5 +1,6 @@
 swap quad loss, return loss and path balance
 .param vdd=1.2
+.include ../cells/line.spice
 
 * 100 ohm differential ports
 vsap sap 0 dc 0 ac 0.5
@@ -44,5 +45,9 @@ let crossed_loss_db = -db(s21)
 let crossed_return_loss_db = -db(s11)
 let path_error_deg = (180 / pi) * ph(s21 / (0 - ac1.s21))
 print crossed_loss_db crossed_return_loss_db path_error_deg
+
+* the worse path
+let loss_db = max(ac1.straight_loss_db, crossed_loss_db)
+print loss_db
 .endc
 .end
