@@ -38,3 +38,14 @@ Figures are from the `swap_quad` bench at 60 GHz with the matching lines as draw
 | bp to bn | 1.1 fF |
 
 The crossed and straight losses agree within 0.01 dB. The extracted netlist holds 140 devices (120 fingers and 20 resistors). `scripts/merge_fingers.py` reduces it to 4 transistors and the 20 resistors, which gives the same loss within 0.002 dB, and ngspice runs the bench in 0.32 s against 1.58 s flat and 0.31 s on the schematic.
+
+## Sign-off
+
+The swap quad configuration judges the worse of the two paths' loss on the `swap_quad` bench against 3.2 dB at every corner, on the merged extraction. The matching lines in that bench are the schematic `line` cell, included by the bench as a fixture.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Loss (dB) | 4.00 | 4.29 | 4.92 | 3.59 | 4.17 |
+
+The row misses at every corner and stands on the pending list.
+

@@ -56,3 +56,14 @@ The n-well to substrate junction is not extracted. The bank's n-well is 190 um²
 ## Extracted netlist
 
 Magic writes one device for every finger: 10 for the unit and 136 for the bank, of which 8 are dummies with all terminals on `ctl`. At tt, ngspice takes 1.75 s for the varactor bench on the flat bank against 0.27 s on the schematic (3.4 s and 0.85 s through `signoff sim`). A transient bench pays for every device at every time step, and the 14 varactors of the shifter would hold 1,904 PSP devices where the schematic has 28. `scripts/merge_fingers.py` drops the shorted dummies and merges fingers with the same nets and size into one device with `m`, which leaves two devices a varactor and keeps Magic's capacitors. The merged bank gives 49.9 and 70.2 fF, Q of 24.2 and 24.9 at tt, and 49.0 and 67.8 fF, Q of 22.5 and 18.7 at ss_hot, within 0.3 % in C and 3 % in Q of the flat netlist, in 0.19 s. The source and drain areas are averaged over the merged fingers, and since source, drain and well are all on `ctl` they hardly matter.
+
+## Sign-off
+
+`make layout` draws the cells, extracts them with Magic and merges the fingers, and the merged netlist is the extraction that the varactor's own configuration and the shifter simulate. The varactor configuration holds Qmax at 7 or more on the `varactor` bench at every corner.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Qmax | 24.9 | 22.9 | 18.7 | 30.7 | 25.8 |
+
+The n-well junction is carried in the driver bench only, because `ctl` is held at a DC level by its driver and the differential figures do not see it.
+
