@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+NWELL = (31, 0)
+
+# finger pitch, pad and gate offset follow the kit's pmos pcell for 0.15 um fingers
+PITCH = 0.58
+PAD = 0.30
+GATE_OFFSET = 0.37
+LENGTH = 0.14
+WIDTH = 0.15
+CONTACT = 0.16
+VIA = 0.19
+
+# across a row: source and drain pads, then the gate strap shared with the next row
+SD_METAL = 0.18
+STRAP_GAP = 0.50
+STRAP_WIDTH = 0.21
+STRAP_SPLIT = 1.2
+POLY_PAD = 0.30
+SELECT = 0.40
+
+# beside the rows: well tie, ctl bar, gate bus
+TIE_GAP = 0.40
+CTL_BAR = (0.9, 1.3)
+GATE_BUS = 1.9
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pin(cell, layer, name, x0, y0, x1, y1):
+    box(cell, layer, x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=layer[1]))
+
+
+def strap_offset():
+    return SD_METAL + STRAP_GAP + STRAP_WIDTH / 2
+
+
+def gate(cell, x, y, side):
+    reach = strap_offset()
+    centre = x + LENGTH / 2
+    box(cell, GATPOLY, x, y - side * (WIDTH / 2 + 0.18), x + LENGTH, y + side * reach)
+    square(cell, GATPOLY, centre, y + side * reach, POLY_PAD)
+    return centre
+
+
+def row(cell, y, fingers, flipped):
+    pads = fingers + 3
+    length = (pads - 1) * PITCH + PAD
+    a_side = -1 if flipped else 1
+
+    # diffusion, contacts and ctl pads
+    box(cell, ACTIV, 0, y - WIDTH / 2, length, y + WIDTH / 2)
+    for k in range(pads):
+        x = k * PITCH
+        box(cell, ACTIV, x, y - PAD / 2, x + PAD, y + PAD / 2)
+        square(cell, CONT, x + PAD / 2, y, CONTACT)
+        box(cell, METAL1, x, y - SD_METAL, x + PAD, y + SD_METAL)
+        square(cell, VIA1, x + PAD / 2, y, VIA)
+    box(cell, PSD, -0.18, y - SELECT, length + 0.18, y + SELECT)
+
+    # fingers alternate between a and b, each gate out to its own side
+    for j in range(1, fingers + 1):
+        gate(cell, j * PITCH + GATE_OFFSET, y, a_side if j % 2 else -a_side)
+
+    # end dummies tied to ctl through the end pads, on the side their strap leaves free
+    reach = strap_offset()
+    for j, side, pad_x in ((0, -a_side, 0), (fingers + 1, a_side, length - PAD)):
+        centre = gate(cell, j * PITCH + GATE_OFFSET, y, side)
+        strap = y + side * reach
+        box(cell, METAL1, min(pad_x, centre - 0.15), strap - STRAP_WIDTH / 2, max(pad_x + PAD, centre + 0.15), strap + STRAP_WIDTH / 2)
+        box(cell, METAL1, pad_x, y, pad_x + PAD, strap)
+        square(cell, CONT, centre, strap, CONTACT)
+    return length
+
+
+def tie(cell, x, y):
+    box(cell, ACTIV, x, y - 0.22, x + PAD, y + 0.22)
+    square(cell, CONT, x + PAD / 2, y, CONTACT)
+    box(cell, METAL1, x, y - SD_METAL, x + PAD, y + SD_METAL)
+    square(cell, VIA1, x + PAD / 2, y, VIA)
+
+
+def via_stack(cell, x, y):
+    square(cell, VIA1, x, y, VIA)
+    square(cell, METAL2, x, y, 0.40)
+    square(cell, VIA2, x, y, VIA)
+
+
+def varactor(name, flips, units):
+    cell = gdstk.Cell(name)
+    fingers = 8 * units
+    length = (fingers + 2) * PITCH + PAD
+    reach = strap_offset()
+    left, right = -CTL_BAR[1], length + CTL_BAR[1]
+
+    # a row shares its strap with the next where both carry the same gate
+    rows, straps, y = [], {}, 0.0
+    for r, flipped in enumerate(flips):
+        if r and flipped == flips[r - 1]:
+            y += 2 * reach + STRAP_WIDTH + STRAP_SPLIT
+        elif r:
+            y += 2 * reach
+        rows.append(y)
+        straps[round(y + reach, 3)] = "b" if flipped else "a"
+        straps[round(y - reach, 3)] = "a" if flipped else "b"
+        row(cell, y, fingers, flipped)
+        box(cell, METAL2, left, y - 0.15, right, y + 0.15)
+        tie(cell, -TIE_GAP - PAD, y)
+        tie(cell, length + TIE_GAP, y)
+
+    # gate straps, a out to the left and b to the right
+    for y, net in straps.items():
+        gate_a = net == "a"
+        first = PITCH + GATE_OFFSET + LENGTH / 2 + (0 if gate_a else PITCH)
+        last = fingers * PITCH + GATE_OFFSET + LENGTH / 2 - (PITCH if gate_a else 0)
+        x0, x1 = (-GATE_BUS, last) if gate_a else (first, length + GATE_BUS)
+        box(cell, METAL1, x0 - 0.15, y - STRAP_WIDTH / 2, x1 + 0.15, y + STRAP_WIDTH / 2)
+        for j in range(1 if gate_a else 2, fingers + 1, 2):
+            square(cell, CONT, j * PITCH + GATE_OFFSET + LENGTH / 2, y, CONTACT)
+        via_stack(cell, -GATE_BUS if gate_a else length + GATE_BUS, y)
+
+    bottom, top = min(straps) - POLY_PAD / 2, max(straps) + POLY_PAD / 2
+    box(cell, NWELL, -TIE_GAP - PAD - 0.31, bottom - 0.31, length + TIE_GAP + PAD + 0.31, top + 0.31)
+
+    # ctl bars join the row strips
+    box(cell, METAL2, left, rows[0] - 0.15, -CTL_BAR[0], rows[-1] + 0.15)
+    box(cell, METAL2, length + CTL_BAR[0], rows[0] - 0.15, right, rows[-1] + 0.15)
+    pin(cell, METAL2_PIN, "ctl", left, rows[0] - 0.15, -CTL_BAR[0], rows[0] + 0.15)
+
+    # gate buses on metal3
+    for net, x in (("a", -GATE_BUS), ("b", length + GATE_BUS)):
+        ends = [y for y, other in straps.items() if other == net]
+        bus = (x - 0.25, min(ends) - 0.3, x + 0.25, max(ends) + 0.3)
+        box(cell, METAL3, *bus)
+        pin(cell, METAL3_PIN, net, *bus)
+    return cell
+
+
+# swap quad: nmos fingers of 1 um on the pcell's 0.51 um pitch, one row a device
+SWITCH_PITCH = 0.51
+SWITCH_LENGTH = 0.13
+SWITCH_WIDTH = 1.0
+SWITCH_FINGERS = 30
+SWITCH_ROW = 12.0
+RESISTORS = 5
+RESISTOR_PITCH = 1.5
+RESISTOR_X = 2.0
+
+KIT_SCRIPT = """
+import pya
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell(name)
+pcell = layout.create_cell(device, "SG13_dev", eval(params))
+top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
+top.flatten(True)
+layout.write(out)
+"""
+
+
+def kit_cell(name, device, params, folder):
+    path = folder / f"{name}.gds"
+    if not path.exists():
+        script = folder / f"{name}.py"
+        script.write_text(KIT_SCRIPT)
+        env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+        subprocess.run(["klayout", "-zz", "-rd", f"name={name}", "-rd", f"device={device}", "-rd", f"params={params!r}",
+                        "-rd", f"out={path}", "-r", str(script)], check=True, env=env)
+    return next(cell for cell in gdstk.read_gds(path).cells if cell.name == name)
+
+
+def switch_row(cell, y, drain_to, source_to, vss_x):
+    length = SWITCH_FINGERS * SWITCH_PITCH + PAD
+    top = y + SWITCH_WIDTH
+
+    # drains contacted in the upper part and sources in the lower, so their stubs face
+    # each other over 0.3 um only, and the buses sit apart above and below the row
+    box(cell, ACTIV, 0, y, length, top)
+    for k in range(SWITCH_FINGERS + 1):
+        x = k * SWITCH_PITCH
+        levels = (0.42, 0.77) if k % 2 else (0.07, 0.42)
+        for level in levels:
+            box(cell, CONT, x + 0.07, y + level, x + 0.07 + CONTACT, y + level + CONTACT)
+        if k % 2:
+            box(cell, METAL1, x + 0.07, y + 0.35, x + 0.23, top)
+            box(cell, METAL1, x + 0.045, top, x + 0.255, top + 0.35)
+            square(cell, VIA1, x + PAD / 2, top + 0.20, VIA)
+            box(cell, METAL2, x + 0.05, top + 0.05, x + 0.25, top + 1.60)
+        else:
+            box(cell, METAL1, x + 0.07, y - 0.75, x + 0.23, y + 0.65)
+    box(cell, METAL2, drain_to, top + 1.20, length, top + 1.60)
+    box(cell, METAL1, 0, y - 0.75, source_to + 0.2, y - 0.45)
+    via_stack(cell, source_to, y - 0.60)
+
+    # gates joined by a poly strip above the drain landings
+    for j in range(SWITCH_FINGERS):
+        x = j * SWITCH_PITCH + 0.34
+        box(cell, GATPOLY, x, y - 0.18, x + SWITCH_LENGTH, top + 0.85)
+        square(cell, CONT, x + SWITCH_LENGTH / 2, top + 0.70, CONTACT)
+    box(cell, GATPOLY, 0.25, top + 0.55, length - 0.25, top + 0.85)
+    box(cell, METAL1, 0.25, top + 0.60, length - 0.25, top + 0.80)
+
+    # substrate tie below the source bus, out to the vss bar
+    box(cell, ACTIV, 0, y - 1.50, length, y - 1.20)
+    box(cell, PSD, -0.03, y - 1.53, length + 0.03, y - 1.17)
+    box(cell, METAL1, vss_x - 0.2, y - 1.50, length, y - 1.20)
+    for k in range(SWITCH_FINGERS + 1):
+        square(cell, CONT, k * SWITCH_PITCH + PAD / 2, y - 1.35, CONTACT)
+    square(cell, VIA1, vss_x, y - 1.35, VIA)
+    return length
+
+
+def gate_feeds(cell, resistor, y, control_x):
+    # each unit's gate through its own rppd, the five in parallel from the control bus
+    base = y + SWITCH_WIDTH + 2.0 + 0.68
+    centres = [base + i * RESISTOR_PITCH for i in range(RESISTORS)]
+    for centre in centres:
+        cell.add(gdstk.Reference(resistor, (RESISTOR_X, centre), rotation=-1.5707963267948966))
+    box(cell, METAL1, RESISTOR_X - 0.43, centres[0] - 0.48, RESISTOR_X - 0.13, centres[-1] - 0.02)
+    box(cell, METAL1, RESISTOR_X + 9.13, y + SWITCH_WIDTH + 0.60, RESISTOR_X + 9.43, centres[-1] - 0.02)
+    middle = centres[RESISTORS // 2] - 0.25
+    square(cell, VIA1, RESISTOR_X - 0.28, middle, VIA)
+    box(cell, METAL2, control_x - 0.25, middle - 0.2, RESISTOR_X - 0.08, middle + 0.2)
+    square(cell, VIA2, control_x, middle, VIA)
+    return middle
+
+
+def swap_quad(name, resistor):
+    cell = gdstk.Cell(name)
+    length = SWITCH_FINGERS * SWITCH_PITCH + PAD
+    inputs, outputs = -1.5, {"bp": length + 1.5, "bn": length + 2.5}
+    controls, vss_x = {"swap": -3.0, "swap_b": -4.0}, -5.6
+
+    # straight and crossed devices drawn alike; each path has one near and one far output
+    devices = [("ap", "bp", "swap_b"), ("ap", "bn", "swap"), ("an", "bp", "swap"), ("an", "bn", "swap_b")]
+    reach = {}
+    for r, (drain, source, control) in enumerate(devices):
+        y = r * SWITCH_ROW
+        switch_row(cell, y, inputs - 0.25, outputs[source], vss_x)
+        square(cell, VIA2, inputs, y + SWITCH_WIDTH + 1.40, VIA)
+        middle = gate_feeds(cell, resistor, y, controls[control])
+        for net, level in ((drain, y + SWITCH_WIDTH + 1.40), (source, y - 0.60), (control, middle)):
+            reach.setdefault(net, []).append(level)
+
+    for net, x in [("ap", inputs), ("an", inputs), *outputs.items(), *controls.items()]:
+        bus = (x - 0.25, min(reach[net]) - 0.3, x + 0.25, max(reach[net]) + 0.3)
+        box(cell, METAL3, *bus)
+        pin(cell, METAL3_PIN, net, *bus)
+    bar = (vss_x - 0.2, -1.55, vss_x + 0.2, (len(devices) - 1) * SWITCH_ROW - 1.15)
+    box(cell, METAL2, *bar)
+    pin(cell, METAL2_PIN, "vss", *bar)
+    return cell
+
+
+# driver: the kit's nmos and pmos pcells on one 0.51 um pitch, gates joined by a poly
+# bar between them, drains on metal2 stubs to one bus over the bar
+DRIVER_NMOS = {"w": "24u", "l": "0.13u", "ng": "12"}
+DRIVER_PMOS = {"w": "52u", "l": "0.13u", "ng": "26"}
+DRIVER_PITCH = 0.51
+DRIVER_FINGER = 2.0
+DRIVER_GAP = 1.4
+DRIVER_BAR = (2.6, 2.9)
+RAIL_X = -1.0
+
+
+def driver(name, nmos, pmos):
+    cell = gdstk.Cell(name)
+    top = DRIVER_FINGER + DRIVER_GAP
+    cell.add(gdstk.Reference(nmos, (0, 0)), gdstk.Reference(pmos, (0, top)))
+    n_fingers, p_fingers = int(DRIVER_NMOS["ng"]), int(DRIVER_PMOS["ng"])
+    n_length, p_length = n_fingers * DRIVER_PITCH + PAD, p_fingers * DRIVER_PITCH + PAD
+
+    # gate bar and strap
+    for j in range(p_fingers):
+        x = j * DRIVER_PITCH + 0.34
+        low = DRIVER_BAR[0] if j >= n_fingers else DRIVER_FINGER
+        box(cell, GATPOLY, x, low, x + SWITCH_LENGTH, top)
+        square(cell, CONT, x + SWITCH_LENGTH / 2, sum(DRIVER_BAR) / 2, CONTACT)
+    end = (p_fingers - 1) * DRIVER_PITCH + 0.56
+    box(cell, GATPOLY, 0.25, DRIVER_BAR[0], end, DRIVER_BAR[1])
+    box(cell, METAL1, RAIL_X, DRIVER_BAR[0], end, DRIVER_BAR[1])
+
+    # drains through vias mid-finger, up and down to the out bus over the bar
+    bus = (DRIVER_BAR[0] - 0.05, DRIVER_BAR[1] + 0.05)
+    for k in range(1, p_fingers + 1, 2):
+        x = k * DRIVER_PITCH + PAD / 2
+        levels = [top + DRIVER_FINGER / 2] + ([DRIVER_FINGER / 2] if k < n_fingers else [])
+        for level in levels:
+            square(cell, METAL1, x, level, 0.29)
+            square(cell, VIA1, x, level, VIA)
+        box(cell, METAL2, x - 0.1, min(min(levels) - 0.15, bus[0]), x + 0.1, max(levels) + 0.15)
+    box(cell, METAL2, 0.5 * DRIVER_PITCH, bus[0], p_length + 1.0, bus[1])
+    pin(cell, METAL2_PIN, "out", p_length + 0.4, bus[0], p_length + 1.0, bus[1])
+
+    # sources down to vss and up to vdd, each rail over its own tie
+    for k in range(0, n_fingers + 1, 2):
+        box(cell, METAL1, k * DRIVER_PITCH + 0.07, -0.45, k * DRIVER_PITCH + 0.23, 0)
+    for k in range(0, p_fingers + 1, 2):
+        box(cell, METAL1, k * DRIVER_PITCH + 0.07, top + DRIVER_FINGER, k * DRIVER_PITCH + 0.23, top + DRIVER_FINGER + 0.45)
+    rails = {"vss": (-1.25, -0.45, n_length), "vdd": (top + DRIVER_FINGER + 0.45, top + DRIVER_FINGER + 1.25, p_length)}
+    for net, (low, high, length) in rails.items():
+        middle = (low + high) / 2
+        box(cell, ACTIV, 0, middle - 0.15, length, middle + 0.15)
+        for k in range(int(length / DRIVER_PITCH) + 1):
+            square(cell, CONT, k * DRIVER_PITCH + PAD / 2, middle, CONTACT)
+        box(cell, METAL1, RAIL_X, low, length, high)
+        pin(cell, METAL1_PIN, net, RAIL_X, low, RAIL_X + 0.6, high)
+    box(cell, PSD, -0.03, rails["vss"][0] + 0.2 - 0.03, n_length + 0.03, rails["vss"][1] - 0.2 + 0.03)
+    box(cell, NWELL, -0.31, top - 0.31, p_length + 0.31, rails["vdd"][1] - 0.1 + 0.31)
+    pin(cell, METAL1_PIN, "in", RAIL_X, DRIVER_BAR[0], RAIL_X + 0.6, DRIVER_BAR[1])
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    resistor = kit_cell("rppd_feed", "rppd", {"w": "0.5u", "l": "9u", "b": "0"}, out)
+    nmos = kit_cell("driver_nmos", "nmos", DRIVER_NMOS, out)
+    pmos = kit_cell("driver_pmos", "pmos", DRIVER_PMOS, out)
+    cells = {
+        "varactor_unit": varactor("varactor_unit", [False], units=1),
+        # the middle pair of straps is split so that a and b carry equal wiring
+        "varactor": varactor("varactor", [False, True, True, False], units=4),
+        "swap_quad": swap_quad("swap_quad", resistor),
+        "driver": driver("driver", nmos, pmos),
+    }
+    for name, cell in cells.items():
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell, *cell.dependencies(True))
+        library.write_gds(out / f"{name}.gds")
+
+
+if __name__ == "__main__":
+    main()
