@@ -24,7 +24,9 @@ netlist: build/ctrl/foyvane_ctrl.spice
 # magic's netlists, then parallel fingers merged into the netlists that are signed off
 layout: $(BIN)/python
 	$(BIN)/python scripts/draw_core.py
-	signoff extract signoff/foyvane.toml $(CORE) $(CORE:%=-D %_netlist=) --to build/magic
+	for cell in $(CORE); do \
+		signoff extract signoff/$$cell.toml $$cell -D $${cell}_netlist= --to build/magic || exit 1; \
+	done
 	mkdir -p build/merged
 	for cell in $(CORE); do \
 		$(BIN)/python scripts/merge_fingers.py build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
@@ -50,7 +52,7 @@ selftest-ss-hot: $(BIN)/python netlist layout
 
 # block benches at the crossings of the ranges, recorded outside ci
 crossings: $(BIN)/python netlist layout
-	signoff sim benches/crossings.toml varactor section swap_quad drivers gilbert testbias -j $(JOBS) --out build/signoff/crossings
+	signoff sim benches/crossings.toml varactor section swap_quad drivers gilbert testbias --samples 6 -j $(JOBS) --out build/signoff/crossings
 
 clean:
 	rm -rf build

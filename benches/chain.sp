@@ -12,9 +12,11 @@ rin sin rfin_n 50
 rop rfout_p 0 50
 ron rfout_n 0 50
 
-* supplies
-vdd vdd 0 {vdd}
-vddio vddio 0 {vddio}
+* supplies, each through 1 ohm of supply wiring
+vdd vdd_pin 0 {vdd}
+rdd vdd_pin vdd 1
+vddio vddio_pin 0 {vddio}
+rddio vddio_pin vddio 1
 
 * Code counts up from 0.45 ns, one state every 0.6 ns, with 50 ps edges. States 7 and 8
 * are held 0.7 and 0.95 ns and the last state 1.15 ns, because at ss_cold c7 rises up to

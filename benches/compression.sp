@@ -21,9 +21,11 @@ rin sin rfin_n 50
 rop rfout_p 0 50
 ron rfout_n 0 50
 
-* supplies
-vdd vdd 0 {vdd}
-vddio vddio 0 {vddio}
+* supplies, each through 1 ohm of supply wiring
+vdd vdd_pin 0 {vdd}
+rdd vdd_pin vdd 1
+vddio vddio_pin 0 {vddio}
+rddio vddio_pin vddio 1
 
 * static code through 1 kohm, normal mode, test counter held clear
 vc0 s0 0 0

@@ -11,7 +11,8 @@ gilbert: conversion and settling behind the taps and the hybrid
 * supplies and test mode
 vio vddio 0 {vddio}
 vcore vdd 0 {vdd}
-ven test_en 0 {vdd}
+ven enable_source 0 pulse({vdd} {vdd} 0 50p 50p 1 2)
+ren enable_source test_en 200
 
 * reference tone at the input line, 100 ohm differential source
 bsp sp 0 v = aref*sin(2*pi*fc*time)
@@ -35,13 +36,18 @@ rton outn 0 50
 
 * the chain as placed in selftest, gilbert_i and the output tap metered
 xbias test_en vdd vddio vtest nbias off 0 testbias
+xbias_route vtest nbias off 0 bias_route length=950
 vmeter_i vtest feed_i 0
 vmeter_t vtest feed_t 0
-xtap_in inp inn ref_p ref_n vtest nbias 0 tap
-xtap_out outp outn rf_p rf_n feed_t nbias 0 tap
-xhybrid ref_p ref_n lo_i_p lo_i_n lo_q_p lo_q_n vtest 0 hybrid
-xgilbert_i lo_i_p lo_i_n rf_p rf_n det_i_p det_i_n feed_i nbias off 0 gilbert
-xgilbert_q lo_q_p lo_q_n rf_p rf_n det_q_p det_q_n vtest nbias off 0 gilbert
+xtap_in inp inn ref_p ref_n vtest nbias off 0 tap
+xtap_out outp outn rf_p rf_n feed_t nbias off 0 tap
+xreference ref_p ref_n ref_end_p ref_end_n vtest 0 reference_line length=850
+xhybrid ref_end_p ref_end_n lo_i_p lo_i_n lo_q_p lo_q_n vtest 0 hybrid
+xrf_route rf_p rf_n rf_end_p rf_end_n 0 route length=60
+xlo_i_route lo_i_p lo_i_n lo_i_end_p lo_i_end_n 0 route length=50
+xlo_q_route lo_q_p lo_q_n lo_q_end_p lo_q_end_n 0 route length=50
+xgilbert_i lo_i_end_p lo_i_end_n rf_end_p rf_end_n det_i_p det_i_n feed_i nbias off 0 gilbert
+xgilbert_q lo_q_end_p lo_q_end_n rf_end_p rf_end_n det_q_p det_q_n vtest nbias off 0 gilbert
 
 * tester leads
 cdip det_i_p 0 10p
@@ -53,16 +59,20 @@ cdqn det_q_n 0 10p
 * small signal at 60 ghz, line loading of one tap and gain of the output tap
 op
 let vtest_op = v(vtest)
+let vdd_level = v(vdd)
 ac lin 1 60g 60g
 let vline = (v(inp) - v(inn)) / 2
 let itap = i(vacp) - v(inp) / 50
 let tap_cin_ff = 1e15 * imag(itap / vline) / (2 * pi * 60e9)
+let tap_in_gain_db = db((v(ref_p) - v(ref_n)) / (v(inp) - v(inn)))
+let reference_loss_db = -db((v(ref_end_p) - v(ref_end_n)) / (v(ref_p) - v(ref_n)))
+let reference_delay_deg = 180 / pi * cph((v(ref_end_p) - v(ref_end_n)) / (v(ref_p) - v(ref_n)))
 alter vacp ac = 0
 alter vacn ac = 0
 alter vaop ac = 0.5
 alter vaon ac = -0.5
 ac lin 1 60g 60g
-let tap_gain_db = db((v(rf_p) - v(rf_n)) / (v(outp) - v(outn)))
+let tap_out_gain_db = db((v(rf_end_p) - v(rf_end_n)) / (v(outp) - v(outn)))
 
 save v(xgilbert_i.out_p) v(xgilbert_i.out_n) v(xgilbert_q.out_p) v(xgilbert_q.out_n)
 + v(xgilbert_i.lo_base_p) v(xgilbert_i.lo_base_n) v(xgilbert_q.lo_base_p) v(xgilbert_q.lo_base_n)
@@ -156,9 +166,53 @@ echo "gilbert_current_ma = $&gilbert_current_ma"
 echo "tap_current_ma = $&tap_current_ma"
 echo "test_current_ma = $&test_current_ma"
 echo "tap_cin_ff = $&ac1.tap_cin_ff"
-echo "tap_gain_db = $&ac2.tap_gain_db"
+let tap_gain_db = ac1.tap_in_gain_db
+if ac2.tap_out_gain_db < tap_gain_db
+  let tap_gain_db = ac2.tap_out_gain_db
+end
+echo "tap_gain_db = $&tap_gain_db"
+echo "tap_in_gain_db = $&ac1.tap_in_gain_db"
+echo "tap_out_gain_db = $&ac2.tap_out_gain_db"
+echo "reference_loss_db = $&ac1.reference_loss_db"
+echo "reference_delay_deg = $&ac1.reference_delay_deg"
 echo "lo_amplitude_mv = $&lo_amplitude_mv"
 echo "hybrid_imbalance_db = $&hybrid_imbalance_db"
 echo "hybrid_phase_deg = $&hybrid_phase_deg"
+
+* start-up: test_en from 0 at 0.5 ns with the weak tone held at 0 degrees, every detector
+* to 2 % of its radius
+let vdd_level = op1.vdd_level
+alterparam t1=1
+alterparam t2=1
+alterparam t3=1
+reset
+alter @ven[pulse] = [ 0 $&vdd_level 0.5n 100p 100p 1 2 ]
+save v(xgilbert_i.out_p) v(xgilbert_i.out_n) v(xgilbert_q.out_p) v(xgilbert_q.out_n)
+tran 0.2p 14n 0 1p
+let start_i = v(xgilbert_i.out_p) - v(xgilbert_i.out_n)
+let start_q = v(xgilbert_q.out_p) - v(xgilbert_q.out_n)
+meas tran final_i avg start_i from=13.7n to=14n
+meas tran final_q avg start_q from=13.7n to=14n
+let start_band = 0.02 * sqrt(final_i^2 + final_q^2)
+
+* each detector averaged over one tone period every 0.25 ns, so the ripple left by the
+* filter does not count as unsettled
+let settled = 0.5n
+let k = 0
+while k < 53
+  let t_end = 0.75n + k * 0.25n
+  let t_start = t_end - 16.6667p
+  meas tran window_i avg start_i from = $&t_start to = $&t_end
+  meas tran window_q avg start_q from = $&t_start to = $&t_end
+  if abs(window_i - final_i) > start_band
+    let settled = t_end
+  end
+  if abs(window_q - final_q) > start_band
+    let settled = t_end
+  end
+  let k = k + 1
+end
+let detector_settle_ns = 1e9 * (settled - 0.5n)
+echo "detector_settle_ns = $&detector_settle_ns"
 .endc
 .end

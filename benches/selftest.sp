@@ -12,9 +12,11 @@ rin sin rfin_n 50
 rop rfout_p 0 50
 ron rfout_n 0 50
 
-* supplies
-vdd vdd 0 {vdd}
-vddio vddio 0 {vddio}
+* supplies, each through 1 ohm of supply wiring
+vdd vdd_pin 0 {vdd}
+rdd vdd_pin vdd 1
+vddio vddio_pin 0 {vddio}
+rddio vddio_pin vddio 1
 
 * code held at state 0
 vc0 s0 0 0
@@ -26,15 +28,17 @@ rc1 s1 code1 1k
 rc2 s2 code2 1k
 rc3 s3 code3 1k
 
-* Test mode rises at 0.5 ns and the counter is released at 1 ns. State 0 is read up to
-* the first strobe edge at 11.5 ns, then each state dwells 2.2 ns: up to 1.3 ns from the
-* strobe to a settled control at ss_cold, 0.5 ns for the detector filter, and a 0.4 ns
-* reading. The strobe steps faster than its 50 MHz rating to keep the run short, which
-* the counter and drivers meet with margin. test_en falls after the last reading at
-* 44.5 ns, and the run goes on until every collector has followed vtest down.
-vten sten 0 pwl(0 0 0.5n 0 0.55n {vdd} 44.5n {vdd} 44.55n 0)
+* Test mode rises at 0.5 ns and the counter is released at 1 ns. The detectors settle
+* 11 ns after test_en at ss_hot (gilbert bench), so state 0 is read up to the first strobe
+* edge at 12.5 ns. Then each state dwells 2.2 ns: up to 1.3 ns from the strobe to a settled
+* control at ss_cold, 0.5 ns for the detector filter, and a 0.4 ns reading. The strobe
+* steps faster than its 50 MHz rating to keep the run short, which the counter and drivers
+* meet with margin. test_en falls after the last reading at 45.5 ns, and the run holds the
+* first 6 ns of the disable edge; the whole edge, 18 to 27 ns until vtest is under 0.1 V,
+* is in the testbias bench.
+vten sten 0 pwl(0 0 0.5n 0 0.55n {vdd} 45.5n {vdd} 45.55n 0)
 vrst srst 0 pwl(0 0 1n 0 1.05n {vdd})
-vstb sstb 0 pulse(0 {vdd} 11.5n 50p 50p 1.05n 2.2n 15)
+vstb sstb 0 pulse(0 {vdd} 12.5n 50p 50p 1.05n 2.2n 15)
 rten sten test_en 1k
 rrst srst rst_n 1k
 rstb sstb strobe 1k
@@ -77,7 +81,7 @@ save v(sip) v(sin) v(rfout_p) v(rfout_n) i(vddio)
 + v(xdut.xtest.xtap_out.lower_p) v(xdut.xtest.xtap_out.lower_n) v(xdut.xtest.xtap_out.emitter)
 + v(xdut.xtest.xtap_out.cascode_bias) v(xdut.xtest.xtap_out.diode_low)
 + v(xdut.xtest.xbias.reference) v(xdut.xtest.xbias.widlar) v(xdut.xtest.xbias.degeneration)
-tran 1p 50.5n 0 1p
+tran 1p 51.5n 0 1p
 
 * The pins settle through 50 kohm into the 10 pF leads in about 0.5 us, far longer than
 * a dwell, so I and Q are read at the gilbert filter nodes. These equal the pins at dc

@@ -7,10 +7,10 @@ import numpy as np
 from foyvane.measure import STATES, iq_distance, mean_level, read_wrdata, relative_phase, transmission
 
 FREQ = 60e9
-FIRST_READING_END = 11.5e-9
+FIRST_READING_END = 12.5e-9
 DWELL = 2.2e-9
 READING = 24 / FREQ
-DISABLE = 44.5e-9
+DISABLE = 45.5e-9
 
 run = Path(os.environ["SIGNOFF_DIR"])
 

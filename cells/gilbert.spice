@@ -55,4 +55,19 @@ xra vtest quad_bias vss rppd w=0.5u l=20u
 xqd quad_bias quad_bias diode_low vss npn13G2 Nx=1 selft=0
 xrb diode_low pair_bias vss rppd w=0.5u l=9u
 xms pair_bias nbias vss vss sg13_hv_nmos w=2.5u l=0.5u ng=1
+
+* the rf coupling caps tie the rf bases to vtest, so pair bias carries as much again to
+* ground and comes up at about its own half of vtest; pulled to 0 v once off
+xcp pair_bias vss cap_cmim w=11u l=11u
+xmo pair_bias off vss vss sg13_hv_nmos w=0.5u l=2u ng=1
+
+* inner nodes returned to 0 v once off; coupled below ground at the end of the disable edge
+* they gave -0.4 v collector to emitter
+xmna node_a off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmnb node_b off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmtl tail off vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+
+* diode emitter pulled down with the rest: left to its 9 um rppd it stayed above the
+* falling quad bias, -0.11 v collector to emitter at ff_cold
+xmdl diode_low off vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 .ends gilbert

@@ -1,33 +1,34 @@
 .include ../models/inductor.spice
 
 .subckt hybrid in_p in_n i_p i_n q_p q_n vtest vss
-* lowpass and highpass arms from one node, sized against the reference tap and two gilbert
-* lo inputs rather than a matched port: the lo voltage, not its power, sets the conversion
+* lowpass and highpass l-sections from one node, each stepping up to twice its input
+* resistance, so the lo inputs swing about 1.4 times the line end; the hybrid and the line
+* termination together end the reference line in its own impedance
+* spiral winding capacitance taken as 8 ff per nh
 
-* input node
-xci in_p in_n cap_cmim w=3.9u l=3.9u
-
-* lagging arm
-xlip in_p i_p spiral l=365p q=15
-xlin in_n i_n spiral l=365p q=15
+* lagging arm, with a shunt spiral that cancels most of the gilbert lo input and its route
+xlip in_p i_p spiral l=566p q=15 cp=4.5f
+xlin in_n i_n spiral l=566p q=15 cp=4.5f
+xlsp i_p vtest spiral l=323p q=15 cp=2.6f
+xlsn i_n vtest spiral l=323p q=15 cp=2.6f
 
 * leading arm
-xcqp in_p q_p cap_cmim w=15.3u l=15.3u
-xcqn in_n q_n cap_cmim w=15.3u l=15.3u
-xlqp q_p vtest spiral l=450p q=15
-xlqn q_n vtest spiral l=450p q=15
+xcqp in_p q_p cap_cmim w=2.91u l=2.91u
+xcqn in_n q_n cap_cmim w=2.91u l=2.91u
+xlqp q_p vtest spiral l=269p q=15 cp=2.2f
+xlqn q_n vtest spiral l=269p q=15 cp=2.2f
 
 * terminations, unequal to balance the two arms
-xrip i_p vtest vss rppd w=2u l=1.0u
-xrin i_n vtest vss rppd w=2u l=1.0u
-xrqp q_p vtest vss rppd w=2u l=2.0u
-xrqn q_n vtest vss rppd w=2u l=2.0u
+xrip i_p vtest vss rppd w=1u l=4.3u
+xrin i_n vtest vss rppd w=1u l=4.3u
+xrqp q_p vtest vss rppd w=1u l=1.48u
+xrqn q_n vtest vss rppd w=1u l=1.48u
 
 * wire
 cw1 in_p vss 3f
 cw2 in_n vss 3f
-cw3 i_p vss 5f
-cw4 i_n vss 5f
+cw3 i_p vss 3f
+cw4 i_n vss 3f
 cw5 q_p vss 3f
 cw6 q_n vss 3f
 .ends hybrid

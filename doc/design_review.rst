@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was reviewed again later on the plan and the specification alone. The table keeps each finding that held, with the run that covers it and the state of that run. Figures are from the schematic, at the corner named, in the runs listed in the README.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was reviewed again later on the plan and the specification alone. The first cut was reviewed a third time on its netlists, benches and one whole sign-off run (cases C1 to C6). The table keeps each finding that held, with the run that covers it and the state of that run. Figures of R1 to R9 and S1 and S2 are from the schematic of the first cut, at the corner named; figures of C1 to C6 name their runs, and say whether the drawn core was in them.
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +60,40 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S1
      - The four rows that the specification marks as extracted are judged on the schematic in a configuration of kind models, so a layout that lowers the varactor Q would pass unseen.
      - high
-     - The drawn core (varactor, swap quad, driver) must be extracted and simulated in ``sparams`` at every corner, and the bench must fail when an extracted netlist is missing.
-     - Not built yet. The four rows stand on the pending list as schematic figures until the layout exists.
+     - The drawn core (varactor, swap quad, driver) is extracted and simulated in ``sparams``, ``chain``, ``compression`` and ``selftest`` at every corner.
+     - Built: ``signoff/foyvane.toml`` gives the three drawn cells their layouts and merged extractions, so ``signoff run`` simulates them and fails when an extraction is missing. The shifter rows miss on the drawn core at ss_hot (see C2) and stand on the pending list with their figures.
    * - S2
      - A varactor within its 6 % budget leaves the step from state 7 to state 8 about 12 degrees from 22.5 at ss_hot, which fails the ``function`` row while the RMS row passes.
      - high
      - Hold the 7 to 8 and 15 to 0 steps in the phase budget, and centre the step between the slowest and fastest corners.
      - ``chain`` prints the worst step including 7 to 8 and 15 to 0 at every corner. ``sparams`` at ss_hot showed the case (145.5 degrees for state 7 at 60 GHz, a 12.0 degree error), and the line was retuned by +1 % to centre the step. Run and passed after the retune: the worst step error is 7.24 degrees at ss_hot (the step from 7 to 8) and 6.45 degrees at ff_cold (15 to 0), against 11.25. The Cmax - Cmin spread itself stays at -6.6 % and is listed.
+   * - C1
+     - The ``chain`` bench measured the output against the input port node, which holds the reflected wave too, so each state's phase was off by the phase of 1 + S11 (7.24 degrees printed at ss_hot where S21 gave 10.97).
+     - high
+     - ``chain`` measures the output against the source's open-circuit voltage, as S21 does, and runs trapezoidal (Gear's damping moved the phases by about 3 degrees).
+     - Known-answer test ``test_transmission_ignores_a_mismatched_port`` of the measurement code (the port node's phase moves, S21's does not): run and passed. ``chain`` against ``sparams`` state by state at tt at 60 GHz: within 0.81 degree on the schematic (earlier run with the line at 125.8 pH), figure for the drawn core in the README. Halving the time step moved no phase by more than 0.68 degree. Run and passed.
+   * - C2
+     - The kit's RF MOS model with its default ``pre_layout=1`` adds its own layout estimate, so the drawn varactor and quad could move the step and the loss by tens of percent.
+     - high
+     - Draw one varactor unit first and compare it with the schematic, then the bank, quad and driver; simulate their merged extractions in the shifter benches and re-centre the sections on them.
+     - ``signoff run`` on ``signoff/varactor.toml``, ``swap_quad.toml`` and ``driver.toml`` (DRC, LVS, block bench at every corner): drawn and clean; the quad misses its 3.2 dB budget (4.92 dB at ss_hot, listed). Re-centred in three attempts (134, 137 and 140 pH, note Sections on the drawn core); with 134 pH the drawn core misses ``function`` (17.3 degrees at ss_hot), ``rms_phase_error`` (13.6 at ss_hot) and ``mean_insertion_loss`` (13.34 dB at ss_hot). Run and missed; listed.
+   * - C3
+     - Test-mode routes carried 2 to 5 fF of wire while the reference must cross the whole shifter; with real route loads the conversion at ss_hot fell from 3.99 to 1.49 and the I/Q distance to about 10 mV.
+     - high
+     - A floor plan (README) fixes every route; the reference crosses on a terminated 850 um differential line, the hybrid sits beside the Gilbert cells, routes are L-C ladders and the spiral model has its winding capacitance; taps and hybrid retuned with these loads.
+     - ``gilbert`` bench with the routes at every corner: conversion 4.96 at ss_hot (12.7 at tt), hybrid 84.1 to 93.9 degrees. ``selftest`` on the drawn core at every corner and over mismatch: figures in the README. Run and passed.
+   * - C4
+     - The reference tap sits on the input node, so the test mode reads incident plus reflected wave and a state 6 degrees off can read as nearly perfect.
+     - medium
+     - The production test compares readings with the transistor-level test-mode readings of each corner, not 22.5 degrees times the state.
+     - ``selftest`` prints, for every state, the test-mode phase beside S21 (``test_shift_deg_k``, ``s21_shift_deg_k``, ``test_against_s21_deg``) at every corner: run. The production test itself is not built yet and stands on the pending list.
+   * - C5
+     - The level shifter was gated by ``test_en`` directly, so with ``vdd`` at 0 V and ``test_en`` high the test mode turned on (6.0 mA at tt).
+     - medium
+     - ``test_en`` passes a buffer on ``vdd`` before the level shifter, so without ``vdd`` both shifter inputs are at 0 V.
+     - ``testbias`` bench, ``vdd`` at 0 V, ``test_en`` high and ``vddio`` ramped to 3.6 V, every corner: ``vtest`` 68 to 83 mV and at most 0.1 uA. Run and passed. The crossing run over mismatch is recorded in the README.
+   * - C6
+     - One whole ``.ci/run`` took 65 minutes and 424 CPU minutes against the 30 minutes aimed at.
+     - high
+     - One kit device with ``m`` for each varactor array and quad unit, the test mode ready in about 11 ns, 2.2 ns dwells, a 1 ps step shown by halving, and only measured nodes saved.
+     - Whole ``.ci/run`` on a clean clone, wall time and CPU minutes of each bench at one corner in the README.

@@ -27,6 +27,30 @@ Each varactor is two arrays of sg13_lv PMOS on one control, with the gates on th
 | det_i_p, det_i_n, det_q_p, det_q_n | out | vddio | detector readings, DC, behind 50 kohm, read by a high-impedance meter |
 | vdd, vddio, vss | supply | | core rail, I/O rail, ground |
 
+## Floor plan
+
+The shifter runs in a row along x from the outer edge of the input port, with y across it and negative y below the line. The reference tap sits beside the input port and the output tap beside the output port, 730 um apart. The hybrid, both Gilbert cells and the bias sit together below the output end, so that only the reference has to cross the shifter and every tuned node is reached by a short route. Positions are block centres in um.
+
+| Block | Position (x, y) | Route | Length | Wire load per side |
+|---|---|---|---|---|
+| input port | 30, 0 | | | |
+| tap_in | 60, -70 | input line to tap input, inside the cell | 10 um | 1.5 fF, in the tap |
+| sections 1 to 7 | 60 to 690, 0 | | | |
+| swap_quad | 710, 0 | | | |
+| output section | 755, 0 | | | |
+| output port | 810, 0 | | | |
+| tap_out | 790, -70 | output line to tap input, inside the cell | 10 um | 1.5 fF, in the tap |
+| reference_line | tap_in to hybrid, down to y = -200 and along it | tap_in collectors to hybrid input | 850 um | 510 pH and 51 fF in eight L-C cells, 23 fF at the near end, 335 ohm rppd to `vtest` at the far end |
+| hybrid | 800, -200 | | | spiral winding capacitance, 2.2 to 4.5 fF |
+| route (rf) | tap_out down to the facing RF inputs of both Gilbert cells | tap_out collectors to both RF inputs | 60 um | 36 pH and 3.6 fF in two L-C cells |
+| gilbert_i | 760, -130 | route (lo_i), hybrid I output to LO input | 50 um | 30 pH and 3.0 fF in two L-C cells |
+| gilbert_q | 840, -130 | route (lo_q), hybrid Q output to LO input | 50 um | 30 pH and 3.0 fF in two L-C cells |
+| testbias | 900, -130 | bias_route, `vtest`, `nbias` and `off` to every block, tap_in the farthest | 950 um | `vtest` 285 fF, `nbias` 114 fF, `off` 114 fF |
+
+Every RF route is the same pair: two 2 um TopMetal2 lines 20 um apart over a Metal1 shield, taken as 0.60 pH/um and 0.060 fF/um per side in the odd mode (100 ohm per side, 200 ohm differential) with a Q of 15 at 60 GHz, about 0.65 dB/mm. The 850 um reference is about 110 degrees long at 60 GHz, so it is modelled as eight cells of about 14 degrees each, and the short routes as two cells. The `vtest` strap is 20 um of TopMetal1 at 0.3 fF/um, and `nbias` and `off` are 1 um Metal3 wires between ground wires at 0.12 fF/um. Each spiral carries a winding capacitance of 8 fF per nH across it (`cp` of the spiral model).
+
+The reference line ends in an rppd of about 335 ohm to `vtest` on each side in parallel with the hybrid, and the two load it with about 117 - j25 ohm per side at typical against its own 100 ohm (return loss about 17 dB). Because the Gilbert RF inputs put about 23 fF per side more on the output tap than the line puts on the reference tap, the line carries that much at its near end, and one tap tank tunes both taps.
+
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The rows of the specification are held by `signoff run signoff/foyvane.toml`, whose table is left in `build/signoff/foyvane/spec/table.md`.

@@ -1,0 +1,15 @@
+# Sections on the drawn core
+
+With the drawn varactor, swap quad and driver in the shifter (merged extractions), the step of the sections falls to about 20.2 degrees at tt, because the drawn bank tunes by 20.5 fF instead of 22.4 fF and carries 14 fF more fixed capacitance a side. The line of every section was lengthened to bring the step back. Each attempt below is the `sparams` bench at all five corners on the drawn core, with the line's capacitance at 4 fF a side.
+
+| Attempt | Line a side | Step at 60 GHz, ss_hot / tt / ff_cold (deg) | Worst step error by S21 (deg) | RMS error, worst corner (deg) | Mean loss at ss_hot (dB) |
+|---|---|---|---|---|---|
+| 1 | 134 pH | 20.10 / 22.02 / 23.27 | 16.9 (ss_hot) | 12.9 (ss_hot) | 13.32 |
+| 2 | 137 pH | 20.60 / 22.58 / 23.88 | 13.4 (ss_hot) | 15.5 (ff_cold) | 13.58 |
+| 3 | 140 pH | 21.11 / 23.16 / 24.52 | -14.2 (ff_cold) | 18.8 (ff_cold) | 13.85 |
+
+Attempt 1 was run again on the netlists as committed, with the well junction on each section's control and the test mode's routes in place (`signoff sim signoff/foyvane.toml sparams` and `chain`, all five corners): state 7 at 60 GHz is 139.5 / 152.9 / 161.6 degrees at ss_hot / tt / ff_cold, the RMS error 13.6 degrees at ss_hot and 11.7 at ff_cold, the mean loss 13.34 dB at ss_hot, and the `chain` bench's worst step error 17.3 degrees at ss_hot.
+
+No length meets the rows together. The step moves by -8.7 % from tt to ss_hot and +5.7 % to ff_cold on the drawn core, against -6.3 % and +4.1 % on the schematic, so even a perfectly centred step leaves the step from state 7 to 8 within 0.2 degree of its 11.25 degree limit at both ends. The longer line also moves the section closer to its cutoff, which steepens the step against frequency, so the RMS error at 59 and 62 GHz grows faster than the centring gains. The mean loss at ss_hot passes 13 dB in every attempt, because the longer line and the drawn quad (4.9 dB at ss_hot) add loss.
+
+The sections keep the first attempt, 134 pH a side, which has the least RMS error and the least loss of the three, and the shifter rows are judged on the drawn core with it. The `function`, `rms_phase_error` and `mean_insertion_loss` rows miss at ss_hot (and the RMS error at ff_cold too) and stand on the pending list with their figures. The drawn core needs a varactor whose tuning range moves less over the corners, and less fixed capacitance in its wiring, before the sections can be centred on it with margin. One direction is a low control level at the minimum of the varactor's C-V curve instead of 0 V, where the curve is flat and the tuning range follows the corners less. The other is the longer gate of the note on the drawn varactor ratio, which restores the ratio but moves more over the corners.
