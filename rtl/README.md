@@ -34,6 +34,32 @@ The instances follow the port order of the kit's SPICE subcircuits. Benches incl
 
 The netlist holds 32 cells with an area of 811 um2: four `sg13g2_dfrbpq_1` flip-flops, 19 logic cells and nine `sg13g2_buf_16`.
 
+## Testbenches
+
+Two self-checking testbenches run the RTL in Icarus Verilog (`iverilog -g2012`). `scripts/logic.sh` compiles and runs both and prints their figures. It exits with an error when a compile or a simulation fails or a figure is missing, and it writes its logs to `build/logic` when run alone. It is the `logic` bench of `signoff/foyvane.toml`, whose rows `logic_bench` and `logic_reset` allow no failure and no unknown output.
+
+`foyvane_ctrl_tb` compares the nine outputs 2 ns after every input change with a table of the eight thermometer patterns and the two swap levels, and `failures` counts every output bit that differs or is unknown. Its 99 checks cover:
+
+- every code outside test mode, ascending and descending
+- the counter from reset through its wrap from 15 to 0 and on to 2, after each rising and each falling edge of a 50 MHz strobe
+- every code in test mode, which must leave the outputs at the count
+- `test_en` falling and rising again, with the count held while `strobe` is idle
+- strobe edges while `test_en` is low, which advance the counter
+- `rst_n` low without a strobe edge, strobe edges during reset, and a reset while `test_en` is low
+
+`foyvane_ctrl_reset_tb` drives every input to a known level and pulls `rst_n` low after time zero, to avoid a race with the flip-flops at start-up. It samples the outputs during reset, after the release in both modes and over 17 strobe edges in test mode, and `unknown_outputs` counts the output bits that are x or z in its 38 samples.
+
+The counter advances on every rising edge of `strobe`, with `test_en` high or low, so a test sequence clears it with `rst_n` before its first strobe edge.
+
+| Figure | Row | Limit | Result |
+|---|---|---|---|
+| failures | logic_bench | 0 | 0 |
+| unknown_outputs | logic_reset | 0 | 0 |
+
+The results are from the RTL in Icarus Verilog 13.0, run with `signoff sim signoff/foyvane.toml logic --out build/signoff/logic` in under one CPU second. The synthesised netlist is not simulated at gate level here, and it is exercised at transistor level by the `drivers` bench below.
+
+The fault `sync_counter_reset` in `tests/faults` leaves `rst_n` out of the counter's event list. `signoff run signoff/foyvane.toml --only faults` catches it through `logic_reset`, with 180 unknown outputs (the same copy gives 518 failures).
+
 ## Results
 
 The `drivers` bench runs the transistor-level netlist with nine `driver` cells, each loaded by a capacitor equal to the largest small-signal capacitance of its load plus 20 fF of wire (285 fF on a section control and 147 fF on a swap control). The inputs are driven through 1 kohm with 50 ps edges. The code is stepped through 0, 7, 8, 15, 5, 10 and 3, then the counter is cleared and stepped by four strobe edges in test mode, and the code is changed during test mode to check that it is ignored. `edge_ps` is the slowest 10 to 90 % edge of any control, `delay_ns` the longest delay from a code input to a control at half supply, and `decode_errors` the number of control levels outside 10 % of the expected rail at 14 sample times.
