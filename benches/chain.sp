@@ -60,8 +60,9 @@ rdqn det_q_n 0 10meg
 xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
 + det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane
 
-* Gear's numerical damping turns the phase of a long line by up to 3 degrees at this
-* step, against 0.8 degree with the trapezoidal rule, so the chain runs trapezoidal.
+* Gear's numerical damping turns the phase of a long line by up to 3 degrees, so the chain
+* runs trapezoidal. Its phase error falls with the square of the step: at 0.5 ps the phases
+* sat up to 1.05 degrees from the sparams bench, at 0.25 ps within 0.25 degree.
 .option method=trap
 
 .control
@@ -72,7 +73,7 @@ option numdgt=10
 * the controls are written too, to place each state's window after they settle
 save v(sip) v(sin) v(rfout_p) v(rfout_n) v(vdd)
 save xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
-tran 0.25p 10.45n 0 0.5p
+tran 0.25p 10.45n 0 0.25p
 
 let emf = v(sip) - v(sin)
 let vout = v(rfout_p) - v(rfout_n)
