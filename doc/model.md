@@ -1,0 +1,62 @@
+# Shifter model
+
+The model (`foyvane/model.py`) cascades the input port, the seven sections, the matching line, the swap quad, the matching line and the output port as differential 2-ports in scikit-rf, referred to 100 ohm. It works in the odd mode only, so each side's series impedance counts twice and each side's capacitance to ground counts half. State k has sections 1 to k mod 8 inverted and takes the crossed path of the quad for k of 8 or more.
+
+## Equations
+
+A section is the varactor's admittance, the line and the varactor's admittance again:
+
+    Y_var = w C (1/Q + j)
+    section = shunt(Y_var) . line(L, C_line) . shunt(Y_var)
+
+The line is four identical ladder cells, each a shunt of C_line/16, a series impedance of 2 Z(L/4) and a shunt of C_line/16 in the odd mode. Each spiral is Z(L) = 2 pi 60 GHz L / 15 + j w L, the series loss of the project's spiral model with a Q of 15 at 60 GHz. The section line is 134 pH and 8 fF per side and each matching line 110 pH and 4 fF, as in the netlists.
+
+The figures follow from S21 of the 16 cascades:
+
+| Figure | Definition |
+|---|---|
+| shift, RMS phase error | the phase of S21 against state 0 and 22.5 degree steps, by the same code as the `sparams` bench |
+| loss | -20 log10 abs(S21) at 60 GHz |
+| noise figure | the inverse of the available gain from a 100 ohm source, 1 - abs(S22)^2 over abs(S21)^2, which is the loss less its mismatch part for a passive network at 290 K |
+| pointing error | the peak of the array factor of four elements at half a wavelength, element n in state n m mod 16, against arcsin of the ideal progressive phase over pi, for each m |
+| detector readings | offset plus Re(conj(c) V_out), with V_out the output line phasor taken against the phase of the input line phasor for a -10 dBm tone |
+
+## Inputs
+
+Every input comes from a run at the same corner, through the cells that signoff supplies. The varactor, swap quad and driver are the drawn ones.
+
+| Block run | Deck | Taken into the model |
+|---|---|---|
+| varactor with its driver, both controls | `benches/model/varactor.sp` | C and Q from the differential admittance at each frequency from 55 to 65 GHz |
+| swap quad with its drivers, both paths | `benches/model/swap_quad.sp` | differential Y-parameters |
+| port with the tap on its line side, test mode off | `benches/model/port.sp` | differential Y-parameters, pad to line |
+| taps, reference line, hybrid and both Gilbert cells, test mode on | `benches/model/detector.sp` | conversion, angle and offset of each detector from a 25 mV output tone turned through 0, 90, 180 and 270 degrees, and the RMS noise at the pins from `.noise` |
+| the whole circuit at transistor level, logic included, 16 states | `benches/model/shifter.sp` | no input: its RMS phase error is compared with the model's |
+
+The port is taken from a block run rather than its netlist values because its MIM capacitor and the off tap follow the corner.
+
+The detector part assumes that each Gilbert cell is linear in its RF input and that the reference limits its switching quad, so that only the phase of the input node enters and its amplitude is held at the calibration run's 141 mV. The output tone of the calibration run is 25 mV. At the strong states the output line carries about 40 mV at tt and the readings pass 0.3 V, beyond the load's swing, so the model's readings are too large there. The `selftest` bench remains the reference for the production test. The detector noise is an estimate from `.noise` at the quiescent point of the test mode, integrated from 1 kHz to 1 GHz at the pins with a 10 pF tester lead, because ngspice has no periodic noise analysis. It leaves out the noise that the switching quad folds down from the LO harmonics.
+
+## Bench
+
+The `model` bench is a command bench (`benches/model.py`). It runs the five decks above in its own folder, stops with an error when ngspice fails or a deck's log holds an error, builds the model and prints its figures with `rms_agreement_deg`, the difference between the model's and the transistors' RMS phase error, each taken at its worst frequency from 59 to 62 GHz. One corner takes about one CPU minute, of which the transistor-level run takes 25 s and the detector transient 35 s.
+
+## Results
+
+The runs were `signoff sim signoff/foyvane.toml model --corner CORNER -j 1`, into `build/signoff/model` (tt), `build/signoff/model_ss_hot` and `build/signoff/model_ff_cold`. The varactor, quad and driver are the extracted layouts, and the other blocks are schematic. ss_cold and ff_hot were not run.
+
+| Figure | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| RMS phase error, worst of 59 to 62 GHz (deg) | 6.044 | 13.634 | 11.682 | model |
+| RMS phase error, worst of 59 to 62 GHz (deg) | 6.045 | 13.635 | 11.681 | transistors |
+| agreement (deg), specification 1.5 or less | 0.001 | 0.002 | 0.001 | model against transistors |
+| RMS phase error, worst of 55 to 65 GHz (deg) | 19.25 | 23.88 | 27.11 | model |
+| mean insertion loss at 60 GHz (dB) | 12.07 | 13.36 | 11.57 | model |
+| loss spread at 60 GHz (dB) | 3.07 | 3.56 | 2.73 | model |
+| return loss, worst of both ports, 59 to 62 GHz (dB) | 9.49 | 9.52 | 9.33 | model |
+| noise figure, state 0 / state 7 (dB) | 10.12 / 13.18 | 11.12 / 14.69 | 9.81 / 12.51 | model |
+| worst pointing error, four elements (deg) | 0.60 | 2.60 | 0.81 | model |
+| least I/Q distance of adjacent states (mV) | 143.4 | 43.4 | 220.0 | model, linear detector |
+| detector noise at the pins, RMS (uV) | 33.6 | 37.7 | 30.4 | estimate from .noise |
+
+The agreement is close because the model takes every active block from its own run at the same bias and frequency, so it differs from the whole circuit only by mode conversion and by the cascade of the blocks' ports, which the whole circuit does not have.
