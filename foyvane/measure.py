@@ -22,14 +22,20 @@ def _fold(degrees):
     return 180.0 - np.mod(180.0 - degrees, 360.0)
 
 
-def tone(t, v, freq, start, stop):
-    """Phasor of v at freq (peak volts, radians against cos(2 pi f t)) over [start, stop]."""
+def _trace(t, v):
+    """A waveform as two checked arrays of one shape, time not decreasing."""
     t = _checked(t, "t")
     v = _checked(v, "v")
     if t.ndim != 1 or t.shape != v.shape:
         raise ValueError(f"t and v differ in shape: {t.shape} and {v.shape}")
     if np.any(np.diff(t) < 0):
         raise ValueError("t decreases")
+    return t, v
+
+
+def tone(t, v, freq, start, stop):
+    """Phasor of v at freq (peak volts, radians against cos(2 pi f t)) over [start, stop]."""
+    t, v = _trace(t, v)
 
     # whole periods only
     periods = math.floor((stop - start) * freq + 1e-9)
@@ -63,12 +69,7 @@ def tone(t, v, freq, start, stop):
 
 def mean_level(t, v, start, stop):
     """Time-weighted mean of v over [start, stop], trapezoidal between the samples."""
-    t = _checked(t, "t")
-    v = _checked(v, "v")
-    if t.ndim != 1 or t.shape != v.shape:
-        raise ValueError(f"t and v differ in shape: {t.shape} and {v.shape}")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("t decreases")
+    t, v = _trace(t, v)
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError(f"window {start:.6g} to {stop:.6g} s lies outside the samples")
 
