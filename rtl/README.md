@@ -47,3 +47,35 @@ The `drivers` bench runs the transistor-level netlist with nine `driver` cells, 
 | ff_hot | 47.8 | 0.44 | 0 |
 
 These figures are from the schematic netlists, without extraction.
+
+## Flow
+
+`scripts/flow.sh` takes `foyvane_ctrl` through the PDK's stock OpenROAD-flow-scripts flow (platform `ihp-sg13g2`) with the settings in `flow/config.mk`, and writes every run-time file and result under `build/flow`. The routed layout is then timed in one OpenROAD session for each Liberty corner, with the extracted parasitics of the flow's last step, and the script prints `setup_slack_ns`, `hold_slack_ns` (the worse of the two corners) and `route_violations`, beside the slack at each corner. It exits with an error when the flow fails or a figure cannot be read. It is the `flow` bench of `signoff/foyvane.toml`. The flow synthesizes its own netlist, so the layout is not the netlist that the benches simulate.
+
+The die is 110 um square with a core of 70 um square at (20, 20), 17 rows. The core is as small as the stock power grid allows, a ring on TopMetal1 and TopMetal2 with straps at a 75.6 um pitch, and a narrower core stops the grid generator (PDN-0185). Routing tracks are laid at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, the grid of the cells, with a global routing adjustment of 0.3. The core is filled with `sg13g2_fill_1` and `sg13g2_fill_2` only, because decap cells placed after routing are not clean.
+
+The flow repairs at both corners (`CORNERS = slow fast`) with 0.05 ns of setup and hold margin. Clock tree repair is skipped in the flow's own step, and `flow/post_cts.tcl` reads the constraints again with the tree built, then repairs timing and legalizes. The tree takes clusters of at most 8 sinks, within the fanout limit of the Liberty files, and buffers every 100 um.
+
+| Constraint | Value | Objects |
+|---|---|---|
+| clock | 20 ns | strobe |
+| set_max_delay | 2 ns | code and test_en to every output |
+| set_max_delay | 2 ns | strobe to every output, clock tree included |
+| set_max_delay | 2 ns, without clock latency, no hold check | rst_n |
+| set_timing_derate | 0.95 early, 1.05 late | cells and nets |
+| set_driving_cell | sg13g2_buf_4 | inputs |
+| set_load | 125 fF | outputs |
+| set_max_transition | 0.1 ns | outputs |
+
+The 2 ns is set by `set_max_delay` and not by input and output delays, because `code` and `test_en` are not timed to `strobe`. `check_setup` therefore lists every data port as missing an input or output delay, which is expected. `rst_n` is released while `strobe` is idle, so only its delay to the registers is bounded.
+
+The load is the gate of one `driver` (115 fF, from its gate charge over a 1.08 V step at ss and 125 C) and 10 fF of wire. The outputs are not sized for it by the flow. A limit on output ports is reported but never repaired. A slew limit on the whole design brings them only to `sg13g2_buf_8` at 0.15 ns, leaves violations on inner nets at 0.1 ns and makes `repair_design` crash at 0.09 ns. In a transient of the driver schematic alone at ss, 1.08 V and 125 C into 285 fF, a `sg13g2_buf_8` ahead of it gave a 101 ps control edge and a `sg13g2_buf_16` gave 81 ps, against the 100 ps budget. `flow/output_stage.tcl` therefore replaces the port buffer of every output by a `sg13g2_buf_16` after global placement and marks it dont_touch, as in the SPICE netlist. The 0.1 ns limit on the outputs stays in the constraints as a check. That transient is not kept in the project.
+
+The results below are from `signoff sim signoff/foyvane.toml flow --corner tt --out build/signoff/flow`, timed on the routed layout with its extracted parasitics. One run takes 1.2 CPU minutes.
+
+| Corner | Liberty | setup_slack_ns | hold_slack_ns |
+|---|---|---|---|
+| slow | 1.08 V, 125 C | 0.509 | 0.411 |
+| fast | 1.32 V, -40 C | 1.365 | 0.172 |
+
+The detailed router leaves no violation. The layout holds 47 cells with an area of 938 um2 (21 % of the core): four flip-flops, 24 logic cells, nine `sg13g2_buf_16` at the outputs, six input buffers, three clock buffers and one dummy clock load. The worst setup path runs from the counter to `therm_n[4]` in 1.49 ns at the slow corner, and the longest path from `code` takes 1.22 ns. The outputs switch in 64 to 70 ps (20 to 80 %) at the slow corner.
