@@ -63,7 +63,7 @@ xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
 * Gear's numerical damping turns the phase of a long line by up to 3 degrees, so the chain
 * runs trapezoidal. Its phase error falls with the square of the step: at 0.5 ps the phases
 * sat up to 1.05 degrees from the sparams bench, at 0.25 ps within 0.25 degree.
-.option method=trap
+.option method=trap klu
 
 .control
 set wr_singlescale

@@ -52,6 +52,8 @@ rdqn det_q_n 0 10meg
 xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
 + det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane
 
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
