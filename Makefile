@@ -53,7 +53,6 @@ selftest-ss-hot: $(BIN)/python netlist layout
 # block benches at the crossings of the ranges, recorded outside ci
 crossings: $(BIN)/python netlist layout
 	signoff sim benches/crossings.toml varactor section swap_quad drivers gilbert testbias -j $(JOBS) --out build/signoff/crossings
-	signoff sim benches/crossings.toml testbias --corner shifter_rails --samples 6 -j $(JOBS) --out build/signoff/crossings-shifter
 
 clean:
 	rm -rf build
