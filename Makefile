@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORE := varactor swap_quad driver
 
-.PHONY: all netlist layout shifter test pytest signoff selftest-ss-hot crossings clean
+.PHONY: all netlist layout shifter test pytest signoff selftest-ss-hot crossings tables clean
 
 all: shifter
 
@@ -54,6 +54,10 @@ selftest-ss-hot: $(BIN)/python netlist layout
 crossings: $(BIN)/python netlist layout
 	signoff sim benches/crossings.toml varactor section swap_quad drivers gilbert testbias -j $(JOBS) --out build/signoff/crossings
 	signoff sim benches/crossings.toml testbias --corner shifter_rails --samples 6 -j $(JOBS) --out build/signoff/crossings-shifter
+
+# gm/id, npn13G2 and driver tables at tt, ss_hot and ff_cold, recorded outside ci
+tables: $(BIN)/python
+	$(BIN)/python scripts/tables.py
 
 clean:
 	rm -rf build
