@@ -30,15 +30,15 @@ rc3 s3 code3 1k
 
 * Test mode rises at 0.5 ns and the counter is released at 1 ns. The detectors settle
 * 11 ns after test_en at ss_hot (gilbert bench), so state 0 is read up to the first strobe
-* edge at 12.5 ns. Then each state dwells 2.2 ns: up to 1.3 ns from the strobe to a settled
-* control at ss_cold, 0.5 ns for the detector filter, and a 0.4 ns reading. The strobe
-* steps faster than its 50 MHz rating to keep the run short, which the counter and drivers
-* meet with margin. test_en falls after the last reading at 45.5 ns, and the run holds the
-* first 6 ns of the disable edge; the whole edge, 18 to 27 ns until vtest is under 0.1 V,
-* is in the testbias bench.
-vten sten 0 pwl(0 0 0.5n 0 0.55n {vdd} 45.5n {vdd} 45.55n 0)
+* edge at 12.5 ns. Then each state dwells 2 ns: the detectors come within 2 mV of their
+* reading 1.5 to 1.8 ns after the strobe at ss_cold and ss_hot, and the reading takes the
+* last 0.2 ns. The strobe steps faster than its 50 MHz rating to keep the run short, which
+* the counter and drivers meet with margin. test_en falls after the last reading at
+* 42.5 ns, and the run holds the first 3 ns of the disable edge; the whole edge, 18 to
+* 27 ns until vtest is under 0.1 V, is in the testbias bench.
+vten sten 0 pwl(0 0 0.5n 0 0.55n {vdd} 42.5n {vdd} 42.55n 0)
 vrst srst 0 pwl(0 0 1n 0 1.05n {vdd})
-vstb sstb 0 pulse(0 {vdd} 12.5n 50p 50p 1.05n 2.2n 15)
+vstb sstb 0 pulse(0 {vdd} 12.5n 50p 50p 0.95n 2n 15)
 rten sten test_en 1k
 rrst srst rst_n 1k
 rstb sstb strobe 1k
@@ -56,11 +56,11 @@ rdqn det_q_n 0 10meg
 xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
 + det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane
 
-* The readings are averages over 24 periods and the phases lock-in fits over as many,
-* so reltol 1e-3 serves here where the chain needs 1e-4. Gear damps the tone at this
-* step and shrinks every reading by a third, so the run is trapezoidal. KLU factors the
-* matrix in a sixth of the time that sparse takes at ss_cold, and halves the run there.
-.option reltol=1e-3 method=trap klu
+* The readings are averages over 12 periods and the phases lock-in fits over as many, so
+* looser tolerances serve here: reltol 2e-3 moved the readings by under 0.4 mV at ss_cold.
+* Gear damps the tone at this step and shrinks every reading by a third, so the run is
+* trapezoidal. KLU factors the matrix in a sixth of the time that sparse takes at ss_cold.
+.option reltol=2e-3 vntol=1e-5 abstol=1e-10 method=trap klu
 
 .control
 set wr_singlescale
@@ -82,7 +82,7 @@ save v(sip) v(sin) v(rfout_p) v(rfout_n) i(vddio)
 + v(xdut.xtest.xtap_out.lower_p) v(xdut.xtest.xtap_out.lower_n) v(xdut.xtest.xtap_out.emitter)
 + v(xdut.xtest.xtap_out.cascode_bias) v(xdut.xtest.xtap_out.diode_low)
 + v(xdut.xtest.xbias.reference) v(xdut.xtest.xbias.widlar) v(xdut.xtest.xbias.degeneration)
-tran 1p 51.5n 0 1p
+tran 1p 45.5n 0 1p
 
 * The pins settle through 50 kohm into the 10 pF leads in about 0.5 us, far longer than
 * a dwell, so I and Q are read at the gilbert filter nodes. These equal the pins at dc

@@ -8,9 +8,9 @@ from foyvane.measure import STATES, iq_distance, mean_level, read_wrdata, relati
 
 FREQ = 60e9
 FIRST_READING_END = 12.5e-9
-DWELL = 2.2e-9
-READING = 24 / FREQ
-DISABLE = 45.5e-9
+DWELL = 2e-9
+READING = 12 / FREQ
+DISABLE = 42.5e-9
 
 run = Path(os.environ["SIGNOFF_DIR"])
 
