@@ -36,22 +36,22 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Detector distance budgeted at typical loss falls to 11 to 13 mV at ss_hot.
      - medium
      - Tap gain times conversion of 3.5 or more at ss_hot with the hybrid at its worst.
-     - ``gilbert`` bench at every corner (3.99 at ss_hot), then ``selftest`` at every corner and over mismatch at tt. Run and passed where finished: 26.2 mV at ss_hot (pair 14 to 15), 98.1 mV at tt, and 82.7 mV at least in mismatch samples 1 to 3. Samples 4 to 6 were not run to the end.
+     - ``gilbert`` bench at every corner (4.88 at ss_hot with the routes of the floor plan), then ``selftest`` on the drawn core at every corner and over six mismatch samples at tt in CI: 42.8 mV at least (ss_hot), 116.4 mV at least over mismatch. Six samples at ss_hot by ``make selftest-ss-hot``, figure in the README. Run and passed.
    * - R6
      - On the disable edge the collectors discharge slowly through the detector pins, leaving 3.3 V collector to emitter at ff_cold.
      - high
      - Detector outputs isolated by series rppd, collectors held to ``vtest`` as it falls.
-     - ``testbias`` bench at every corner with 10 pF leads (1.28 V at most), and ``selftest`` with the disable edge inside the run and 10 pF on every pin (``vce_max_v``): 1.28 V at most, at ff_cold.
+     - ``testbias`` bench at every corner with 10 pF leads, both edges of ``test_en`` whole (1.27 V at most, at ff_cold), and ``selftest`` with the tone present, the first 3 ns of the disable edge and 10 pF on every pin (``vce_max_v``): 1.36 V at most, at ff_cold. Run and passed. The voltage dips to -0.07 V at most, below the plan's 0 V floor, and that is listed.
    * - R7
      - With ``vddio`` present and ``vdd`` absent the level shifter latch may come up on and draw about 9 mA.
      - medium
      - A weak pull towards off, so the shifter comes up off without ``vdd``.
-     - ``testbias`` bench with ``vdd`` at 0 V and ``vddio`` ramped to 3.6 V. Run at every corner and at ss_cold with ``vddio`` at 3.6 V, without mismatch: off each time. The mismatch run is not made yet.
+     - ``testbias`` bench with ``vdd`` at 0 V and ``vddio`` ramped to 3.6 V. Run at every corner, and at the level shifter's crossing (ss, -40 C, 1.08 V core, 3.6 V rail) over six mismatch samples (``make crossings``): off each time, 0.1 uA at most. Run and passed.
    * - R8
      - A control at 1.32 V plus the line swing takes an sg13_lv device past 1.5 V at about -2 dBm.
      - medium
      - The compression bench prints the largest input at which every gate stays within 1.5 V.
-     - ``compression`` bench (``gate_limit_dbm``) at every corner. Run at tt, ss_hot and ff_cold while designing: the gate limit is -1.16 dBm at ff_cold (state 7, first varactor of section 1), far below the 1 dB point (13.2 dBm), so it sets the largest allowed input.
+     - ``compression`` bench (``gate_limit_dbm``) at every corner in CI, on the drawn core: the gate limit is -2.25 dBm at ff_cold (state 7), far below the 1 dB point (12.1 dBm there), so it sets the largest allowed input. Run.
    * - R9
      - The CI time estimate left out the mismatch runs of ``selftest``.
      - low
@@ -71,17 +71,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The ``chain`` bench measured the output against the input port node, which holds the reflected wave too, so each state's phase was off by the phase of 1 + S11 (7.24 degrees printed at ss_hot where S21 gave 10.97).
      - high
      - ``chain`` measures the output against the source's open-circuit voltage, as S21 does, and runs trapezoidal (Gear's damping moved the phases by about 3 degrees).
-     - Known-answer test ``test_transmission_ignores_a_mismatched_port`` of the measurement code (the port node's phase moves, S21's does not): run and passed. ``chain`` against ``sparams`` state by state at tt at 60 GHz: within 0.81 degree on the schematic (earlier run with the line at 125.8 pH), figure for the drawn core in the README. Halving the time step moved no phase by more than 0.68 degree. Run and passed.
+     - Known-answer test ``test_transmission_ignores_a_mismatched_port`` of the measurement code (the port node's phase moves, S21's does not): run and passed. ``chain`` against ``sparams`` state by state at tt at 60 GHz on the drawn core: within 1.05 degrees at a 0.5 ps step, so the step was halved to 0.25 ps, which moved no phase by more than 0.80 degree and brought the two within 0.25 degree (runs named in the README). Run and passed.
    * - C2
      - The kit's RF MOS model with its default ``pre_layout=1`` adds its own layout estimate, so the drawn varactor and quad could move the step and the loss by tens of percent.
      - high
      - Draw one varactor unit first and compare it with the schematic, then the bank, quad and driver; simulate their merged extractions in the shifter benches and re-centre the sections on them.
-     - ``signoff run`` on ``signoff/varactor.toml``, ``swap_quad.toml`` and ``driver.toml`` (DRC, LVS, block bench at every corner): drawn and clean; the quad misses its 3.2 dB budget (4.92 dB at ss_hot, listed). Re-centred in three attempts (134, 137 and 140 pH, note Sections on the drawn core); with 134 pH the drawn core misses ``function`` (17.3 degrees at ss_hot), ``rms_phase_error`` (13.6 at ss_hot) and ``mean_insertion_loss`` (13.34 dB at ss_hot). Run and missed; listed.
+     - ``signoff run`` on ``signoff/varactor.toml``, ``swap_quad.toml`` and ``driver.toml`` (DRC, LVS, block bench at every corner): drawn and clean; the quad misses its 3.2 dB budget (4.92 dB at ss_hot, listed). Re-centred in three attempts (134, 137 and 140 pH, note Sections on the drawn core); with 134 pH the drawn core misses ``function`` (18.0 degrees at ss_hot), ``rms_phase_error`` (13.6 at ss_hot) and ``mean_insertion_loss`` (13.36 dB at ss_hot). Run and missed; listed.
    * - C3
      - Test-mode routes carried 2 to 5 fF of wire while the reference must cross the whole shifter; with real route loads the conversion at ss_hot fell from 3.99 to 1.49 and the I/Q distance to about 10 mV.
      - high
      - A floor plan (README) fixes every route; the reference crosses on a terminated 850 um differential line, the hybrid sits beside the Gilbert cells, routes are L-C ladders and the spiral model has its winding capacitance; taps and hybrid retuned with these loads.
-     - ``gilbert`` bench with the routes at every corner: conversion 4.96 at ss_hot (12.7 at tt), hybrid 84.1 to 93.9 degrees. ``selftest`` on the drawn core at every corner and over mismatch: figures in the README. Run and passed.
+     - ``gilbert`` bench with the routes at every corner: conversion 4.88 at ss_hot (12.5 at tt), hybrid 84.1 to 94.0 degrees. ``selftest`` on the drawn core at every corner and over mismatch: figures in the README. Run and passed.
    * - C4
      - The reference tap sits on the input node, so the test mode reads incident plus reflected wave and a state 6 degrees off can read as nearly perfect.
      - medium
@@ -91,9 +91,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The level shifter was gated by ``test_en`` directly, so with ``vdd`` at 0 V and ``test_en`` high the test mode turned on (6.0 mA at tt).
      - medium
      - ``test_en`` passes a buffer on ``vdd`` before the level shifter, so without ``vdd`` both shifter inputs are at 0 V.
-     - ``testbias`` bench, ``vdd`` at 0 V, ``test_en`` high and ``vddio`` ramped to 3.6 V, every corner: ``vtest`` 68 to 83 mV and at most 0.1 uA. Run and passed. The crossing run over mismatch is recorded in the README.
+     - ``testbias`` bench, ``vdd`` at 0 V, ``test_en`` high and ``vddio`` ramped to 3.6 V, every corner: ``vtest`` 69 to 84 mV and at most 0.1 uA. Run and passed. At the level shifter's own crossing (ss, -40 C, 1.08 V core, 3.6 V rail) over six mismatch samples: 0.0004 uA at most.
    * - C6
      - One whole ``.ci/run`` took 65 minutes and 424 CPU minutes against the 30 minutes aimed at.
      - high
-     - One kit device with ``m`` for each varactor array and quad unit, the test mode ready in about 11 ns, 2.2 ns dwells, a 1 ps step shown by halving, and only measured nodes saved.
-     - Whole ``.ci/run`` on a clean clone, wall time and CPU minutes of each bench at one corner in the README.
+     - One kit device with ``m`` for each varactor array and quad unit, merged fingers in the extractions, the test mode ready in about 11 ns, 2.2 ns dwells, a 1 ps step shown by halving, only measured nodes saved, and KLU as the solver of the transients.
+     - Whole ``.ci/run`` on a clean clone: 21.3 minutes and 143 CPU minutes, the slowest run 9.0 minutes (``selftest`` at ff_cold). Run and passed.

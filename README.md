@@ -7,9 +7,12 @@ Foyvane is a 4-bit, 360-degree passive phase shifter for one receive path of a 6
               │    c1     c2           c7   swap swap_b │
             tap_in      driver x9 ◄── foyvane_ctrl ◄── code[3:0] test_en strobe rst_n
               │                                        │
-            hybrid ─── lo_i ──► gilbert_i ◄── rf ── tap_out
-                  └─── lo_q ──► gilbert_q ◄── rf ──────┘
-                                det_i_p/n   det_q_p/n     testbias (vtest, nbias, off)
+              └── reference_line (850 um) ──► hybrid   tap_out
+                                               │  │     │ route
+                                   lo_i ◄──────┘  └────► lo_q
+                                     │                    │
+                                 gilbert_i ◄──── rf ───► gilbert_q
+                                 det_i_p/n               det_q_p/n     testbias (vtest, nbias, off)
 ```
 
 Each varactor is two arrays of sg13_lv PMOS on one control, with the gates on the two conductors and the source, drain and n-well on the control. The line sits at 0 V through the port inductors, so a control at `vdd` inverts the channel fully and a control at 0 V leaves it depleted, and the shared well is a virtual ground for the differential signal. Sections turn on in thermometer order, one for each step of `code[2:0]`, and `code[3]` selects the crossed pair of the quad.
@@ -51,66 +54,132 @@ Every RF route is the same pair: two 2 um TopMetal2 lines 20 um apart over a Met
 
 The reference line ends in an rppd of about 335 ohm to `vtest` on each side in parallel with the hybrid, and the two load it with about 117 - j25 ohm per side at typical against its own 100 ohm (return loss about 17 dB). Because the Gilbert RF inputs put about 23 fF per side more on the output tap than the line puts on the reference tap, the line carries that much at its near end, and one tap tank tunes both taps.
 
+## Drawn core
+
+The varactor, the swap quad and the control driver are drawn by `scripts/draw_core.py` with gdstk, and `make layout` draws them, extracts them with `signoff extract` (Magic, C only) and merges their parallel fingers into one device each with `scripts/merge_fingers.py`. The merged netlists hold all of Magic's capacitance and match the schematic, so they stand as the project's own extractions. Every shifter bench of `signoff/foyvane.toml` simulates these three cells from their merged extractions at every corner, and the line, ports, taps, hybrid, Gilbert cells, bias and routes stay schematic with estimated wire loads. The n-well junction of each varactor, which Magic does not extract, is carried on each section's control by the kit's `ddnwpsub` diode sized to the drawn well.
+
+Each drawn cell has its own analog configuration, which runs the kit's KLayout DRC, LVS, the extraction and the cell's block bench at every corner. Their layouts are described in `doc/varactor-layout.md`, `doc/swap-quad-layout.md` and `doc/driver-layout.md`.
+
+| Varactor bank | Swap quad | Driver |
+|---|---|---|
+| ![varactor](doc/varactor.png) | ![swap quad](doc/swap_quad.png) | ![driver](doc/driver.png) |
+
+The sections were centred again on the drawn varactor, whose tuning range is about 8 % smaller than the schematic's and moves more over the corners (-8.7 % at ss_hot and +5.7 % at ff_cold against -6.3 % and +4.1 %). Three line lengths were tried (134, 137 and 140 pH a side) and none meets the step, RMS and loss rows together, so the line stays at 134 pH and three rows stand on the pending list with their figures (note Sections on the drawn core in `doc/failures/`).
+
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The rows of the specification are held by `signoff run signoff/foyvane.toml`, whose table is left in `build/signoff/foyvane/spec/table.md`.
-
-The transistor rows below come from `signoff run signoff/foyvane.toml` on a clean clone of this design (chain and sparams, every corner), from `signoff sim signoff/foyvane.toml selftest` at every corner with six mismatch samples at tt, and from `signoff sim signoff/foyvane.toml compression` at tt, ss_hot and ff_cold. All are schematic figures, with the logic, drivers and test mode at transistor level.
+The figures below come from one `.ci/run` on a clean clone of commit c719f56 (23 December 2026), unless a table names another run. The varactor, swap quad and driver are simulated from their merged extractions in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| worst adjacent step error of the 16 codes, transient (deg) | 11.25 or less | 4.07 | 3.80 | 7.24 | 6.45 | 4.38 | met on the schematic |
-| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 5.12 | 6.38 | 9.03 | 9.39 | 7.49 | met on the schematic |
-| mean insertion loss at 60 GHz (dB) | 13 or less | 11.20 | 11.45 | 12.18 | 10.89 | 11.47 | met on the schematic |
-| loss spread at 60 GHz (dB) | 7.5 or less | 2.92 | 3.04 | 3.29 | 2.73 | 2.81 | met on the schematic |
-| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.12 | 11.03 | 10.63 | 11.31 | 11.04 | met on the schematic |
-| least I/Q distance of adjacent states, -10 dBm (mV) | 15 or more | 98.1 | 60.4 | 26.2 | 65.7 | 123.4 | met on the schematic |
-| least I/Q distance over mismatch, 3 of 6 samples at tt (mV) | 15 or more | 82.7 | | | | | met in the samples run; samples 4 to 6 were not run to the end here |
-| test-mode current from vddio (mA) | 12 or less at tt | 6.29 | 4.19 | 6.05 | 6.60 | 9.19 | met on the schematic |
-| highest npn13G2 collector-emitter voltage, both test_en edges (V) | 1.5 or less | 1.12 | 1.20 | 0.98 | 1.28 | 1.09 | met on the schematic |
-| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 14.06 | 16.01 | 18.06 | 19.13 | 16.80 | missed (stretch, gates nothing) |
-| input 1 dB compression at 60 GHz, worse state (dBm), stretch | 2 or more | 13.67 | | 12.58 | 13.21 | | met where run (stretch) |
-| largest input with every sg13_lv device within 1.5 V (dBm) | | 3.21 | | 6.01 | -1.16 | | the largest allowed input, below the 1 dB point |
+| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | 4.50 | 8.03 | 17.98 | 4.52 | 3.87 | missed at ss_hot, pending |
+| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 6.05 | 8.02 | 13.64 | 11.68 | 6.09 | missed at ss_hot and ff_cold, pending |
+| mean insertion loss at 60 GHz (dB) | 13 or less | 12.07 | 12.33 | 13.36 | 11.57 | 12.44 | missed at ss_hot, pending |
+| loss spread at 60 GHz (dB) | 7.5 or less | 3.07 | 3.44 | 3.56 | 2.73 | 2.63 | met |
+| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 9.49 | 9.57 | 9.52 | 9.33 | 9.45 | met |
+| least I/Q distance of adjacent states, -10 dBm (mV) | 15 or more | 138.7 | 87.3 | 42.8 | 51.8 | 172.4 | met |
+| test-mode current from vddio (mA) | 12 or less at tt | 6.22 | 4.17 | 6.04 | 6.53 | 9.12 | met |
+| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.20 | 1.18 | 1.03 | 1.36 | 1.22 | met |
+| model against transistors on RMS phase error (deg) | 1.5 or less | 0.001 | 0.001 | 0.002 | 0.001 | 0.002 | met |
+| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 19.24 | 19.29 | 23.88 | 27.11 | 20.19 | missed (stretch, gates nothing) |
+| input 1 dB compression at 60 GHz, worse state (dBm), stretch | 2 or more | 12.53 | 13.42 | 11.85 | 12.13 | 9.29 | met (state 7 holds past the 18 dBm top of the sweep) |
+| largest input with every sg13_lv gate within 1.5 V (dBm) | | 2.29 | 5.41 | 5.54 | -2.25 | -2.19 | the largest allowed input, below the 1 dB point |
 
-Mismatch samples 4 to 6 of selftest had not finished when these figures were taken, so their cells are empty. The model, the logic bench and reset test, and the flow rows are not built yet and stand on the pending list. The four shifter rows that the specification takes from an extracted layout are met on the schematic only, since no block is drawn yet.
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | 116.4 (sample 2), 146.3 at most | met |
+| failed checks of the self-checking RTL bench | 0 | 0 | met |
+| outputs unknown after reset | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.509 | met |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.172 | met |
+| violations left by the router | 0 | 0 | met |
 
-Block benches, run with `signoff sim signoff/foyvane.toml BENCH --corner CORNER` on the schematic:
+The three rows missed on the drawn core were met before the core was drawn, with the schematic varactor, quad and driver and the line at 125.8 pH (`sparams` at every corner: RMS error 9.99 degrees at ff_cold, mean loss 12.22 dB at ss_hot, and a worst step error by S21 of 10.2 degrees at ss_hot). The planted faults, one in the logic, two in circuits and one in the drawn varactor, are each caught by the row that they aim at in the same run.
 
-| Block bench | Figure | tt | ss_hot | ff_cold | Budget |
+### Test mode
+
+The `selftest` bench runs the test mode at transistor level with the logic. The -10 dBm tone is on before `test_en` rises at 0.5 ns, state 0 is read up to the first strobe edge at 12.5 ns, the strobe then steps the counter through the other 15 states every 2 ns, and `test_en` falls at 42.5 ns. Each reading is the mean of the detector over the last 12 periods of its dwell, and the pins carry 10 pF and 10 Mohm of tester. For every state the bench prints I and Q, the phase that the test mode measures (the angle of the reading about the centre of the 16) and the phase of S21 taken in the same run (`test_shift_deg_k` and `s21_shift_deg_k`), and writes them as a table, `states.md`, into the run folder. The run holds the first 3 ns of the disable edge, and the `testbias` bench below holds the whole of it.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| varactor | Cmin per device (fF) | 35.8 | 34.3 | 37.4 | about 21 |
-| varactor | Qmin | 14.1 | 13.6 | 14.3 | 15 or more at ss_hot |
-| varactor | Cmax per device (fF) | 58.2 | 55.2 | 60.7 | about 42 |
-| varactor | Qmax | 14.0 | 11.7 | 15.5 | 7 or more at ss_hot |
-| varactor | Cmax/Cmin | 1.62 | 1.61 | 1.62 | 2.0 or more |
-| section | Bloch phase, depleted, 60.5 GHz (deg) | 72.7 | 71.1 | 74.3 | |
-| section | Bloch phase, inverted, 60.5 GHz (deg) | 95.3 | 92.3 | 97.9 | |
-| section | step at 59 / 60.5 / 62 GHz (deg) | 21.7 / 22.7 / 23.7 | 20.4 / 21.2 / 22.1 | 22.6 / 23.6 / 24.7 | 22.5 |
-| section | Bloch impedance, depleted / inverted, 60.5 GHz (ohm) | 97.0 / 92.5 | 98.0 / 92.1 | 96.2 / 93.0 | about 100 |
-| swap_quad | loss, either path (dB) | 3.73 | 4.50 | 3.41 | 2.0 at tt, 3.2 at ss_hot |
-| swap_quad | return loss (dB) | 11.7 | 11.6 | 11.6 | |
-| swap_quad | crossed against straight path (deg) | under 1e-13 | under 1e-13 | under 1e-13 | 0.5 |
+| least I/Q distance (mV), and the pair | 138.7 (14, 15) | 87.3 (8, 9) | 42.8 (6, 7) | 51.8 (15, 0) | 172.4 (14, 15) |
+| worst test-mode phase against S21 (deg) | 4.04 | 2.98 | 7.56 | 10.14 | 3.71 |
+| largest drift within a reading (mV) | 0.04 | 1.59 | 0.67 | 0.06 | 0.04 |
+| npn13G2 collector-emitter voltage, whole run (V) | -0.06 to 1.20 | -0.05 to 1.18 | -0.05 to 1.03 | -0.07 to 1.36 | -0.05 to 1.22 |
 
-Test-mode block benches, run with `signoff sim signoff/foyvane.toml gilbert` and `testbias` at each corner on the schematic:
+In the six mismatch samples at tt the test-mode phase stays within 3.1 to 5.9 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, so it differs from S21 by up to 10 degrees at ff_cold, and the production test must compare readings with these simulated readings rather than with 22.5 degrees a state.
 
-| Block bench | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Budget |
+Six mismatch samples at ss_hot, where the margin is least, are run outside CI by `make selftest-ss-hot` (on this version): the least I/Q distance is 34.1 mV (sample 2) and at most 45.3 mV, the test-mode phase lies within 12.8 degrees of S21, and the collector-emitter voltage stays within -0.05 and 1.05 V.
+
+### Accuracy of the benches
+
+| Check | Run | Result |
+|---|---|---|
+| `chain` against `sparams`, state by state at 60 GHz, tt | `signoff sim` of both at tt on this version, chain at 0.25 ps | within 0.25 degree (1.05 degrees at a 0.5 ps step) |
+| `chain` step halved from 0.5 to 0.25 ps, tt | the same two chain runs | phases moved by 0.80 degree at most, worst step error from 3.70 to 4.50 degrees; the error of the trapezoidal rule falls with the square of the step, so about 0.2 degree is estimated to remain |
+| `selftest` step halved from 1 to 0.5 ps, tt, states 0 to 4 | two runs of the selftest deck cut at 20.5 ns, 2 ns dwells | adjacent I/Q distances moved by -6.0 to +2.8 %, the angles between states by 2.0 degrees at most, and the whole constellation turned by 8 to 10 degrees; the S21 phases that the bench prints beside the readings moved by up to 2.2 degrees at state 4 |
+| `selftest` tolerances (reltol 2e-3, vntol 10 uV) against reltol 1e-3, ss_cold, states 0 to 1 | two runs cut at 16 ns | readings moved by 0.35 mV at most |
+
+The constellation as a whole turns with the step because the reference and the output reach the detectors through different lengths of line. The production test compares a part's readings with the simulated readings of each corner, so a common turn does not enter, but its guard bands must hold the 2 degrees by which the angles between states move.
+
+### Run cost
+
+| Bench | CPU minutes a run at tt | Slowest corner |
+|---|---|---|
+CO| least I/Q distance (mV), and the pair | 138.7 (14, 15) | 87.3 (8, 9) | 42.8 (6, 7) | 51.8 (15, 0) | 172.4 (14, 15) |
+| worst test-mode phase against S21 (deg) | 4.04 | 2.98 | 7.56 | 10.14 | 3.71 |
+| largest drift within a reading (mV) | 0.04 | 1.59 | 0.67 | 0.06 | 0.04 |
+| npn13G2 collector-emitter voltage, whole run (V) | -0.06 to 1.20 | -0.05 to 1.18 | -0.05 to 1.03 | -0.07 to 1.36 | -0.05 to 1.22 |
+
+In the six mismatch samples at tt the test-mode phase stays within 3.1 to 5.9 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, so it differs from S21 by up to 10 degrees at ff_cold, and the production test must compare readings with these simulated readings rather than with 22.5 degrees a state.
+
+The whole `.ci/run` on that clean clone took 21.3 minutes of wall time on this 8-core machine and 143 CPU minutes, within the 30 minutes aimed at.
+
+### Blocks
+
+The drawn cells are held by their own configurations at every corner (the same CI run):
+
+| Cell | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Budget or row |
 |---|---|---|---|---|---|---|---|
-| gilbert | conversion, tap and hybrid in front | 11.4 | 3.99 | 7.44 | 18.2 | 13.9 | 3.5 or more at ss_hot |
-| gilbert | settling (ns) | 0.47 | 0.56 | 0.54 | 0.39 | 0.41 | 0.7 or less |
-| gilbert | Gilbert cell current (mA) | 0.92 | 0.90 | 0.61 | 0.96 | 1.38 | 1.5 or less |
-| gilbert | tap current (mA) | 1.94 | 1.90 | 1.29 | 2.02 | 2.86 | 3 or less |
-| gilbert | tap input capacitance per side (fF) | 13.0 | 14.0 | 13.2 | 12.0 | 12.8 | 15 or less |
-| gilbert | tap gain (dB) | 12.0 | 8.3 | 10.0 | 14.2 | 13.4 | 0 or more |
-| gilbert | hybrid output phase difference (deg) | 89.7 | 94.4 | 90.8 | 84.8 | 89.2 | 90 +/- 10 |
-| gilbert | hybrid imbalance (dB) | 0.10 | 0.08 | 0.59 | 0.22 | 0.52 | 1.5 or less |
-| testbias | own current, on (mA) | 0.29 | 0.27 | 0.20 | 0.32 | 0.42 | 0.5 or less |
-| testbias | vddio current with vdd at 0 V after the ramp to 3.6 V (uA) | 0.0 | 0.01 | 0.0 | 0.0 | 0.10 | no current |
-| testbias | enable / disable time (ns) | 6.5 / 4.9 | 9.2 / 8.0 | 8.8 / 5.5 | 4.9 / 3.3 | 5.2 / 4.9 | |
-| testbias | highest npn13G2 VCE over both edges, 10 pF leads (V) | 1.11 | 1.04 | 1.20 | 1.22 | 1.08 | 1.5 or less |
+| varactor | Cmin, depleted (fF) | 49.9 | 49.4 | 49.0 | 50.9 | 50.4 | |
+| varactor | Qmin | 24.2 | 26.6 | 22.5 | 24.4 | 20.8 | 15 or more at ss_hot |
+| varactor | Cmax, inverted (fF) | 70.2 | 69.3 | 67.8 | 72.3 | 70.8 | |
+| varactor | Qmax | 24.9 | 22.9 | 18.7 | 30.7 | 25.8 | row: 7 or more, met |
+| varactor | Cmax - Cmin against tt | | -1.8 % | -7.8 % | +4.9 % | +0.1 % | 6 % at most, missed at ss_hot |
+| swap_quad | loss of the worse path (dB) | 4.00 | 4.29 | 4.92 | 3.59 | 4.17 | row: 3.2 at most, missed |
+| driver | slowest control edge, 10 to 90 % (ps) | 59.6 | 79.4 | 88.6 | 41.9 | 52.4 | row: 100 at most, met |
 
-The control logic and drivers are held by the `drivers` bench (slowest control edge 85.5 ps at ss_hot, code to control 0.95 ns at ss_hot, no decode error at any corner); its table is in `rtl/README.md`.
+Every drawn cell passes the kit's KLayout DRC and LVS in the same run, and the planted varactor fault is caught by LVS.
 
-The varactor, the swap quad and the Gilbert stack miss parts of their block budgets. Each miss, with its attempts, is kept in `doc/failures/`, and stands on the pending list. The design review and the run that covers each of its findings are in `doc/design_review.rst`.
+The test-mode blocks, run with `signoff sim signoff/foyvane.toml gilbert testbias` on this version (schematic, with the routes of the floor plan):
+
+| Block bench | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Budget |
+|---|---|---|---|---|---|---|---|
+| gilbert | conversion, taps, reference line and hybrid in front | 12.5 | 8.42 | 4.88 | 18.0 | 15.8 | 3.5 or more at ss_hot |
+| gilbert | settling after a 180-degree step (ns) | 0.47 | 0.55 | 0.55 | 0.41 | 0.41 | |
+| gilbert | detectors within 2 % after test_en (ns) | 6.25 | 7.0 | 11.25 | 6.75 | 5.5 | about 10 |
+| gilbert | hybrid output phase difference (deg) | 84.5 | 84.1 | 94.0 | 84.1 | 87.9 | 90 +/- 10 |
+| gilbert | hybrid imbalance (dB) | 0.34 | 0.62 | 1.31 | 1.31 | 0.33 | 1.5 or less |
+| gilbert | LO amplitude at the quad bases (mV) | 126 | 99 | 92 | 135 | 142 | |
+| gilbert | tap input capacitance per side (fF) | 13.6 | 13.8 | 14.7 | 12.5 | 13.4 | 15 or less |
+| gilbert | Gilbert cell / tap current (mA) | 0.93 / 1.94 | 0.61 / 1.29 | 0.90 / 1.91 | 0.96 / 2.02 | 1.38 / 2.86 | 1.5 / 3 or less |
+| testbias | vtest with vdd at 0 V, test_en high, vddio ramped to 3.6 V (mV) | 77 | 84 | 80 | 73 | 69 | off |
+| testbias | vddio current then (uA) | 0.001 | 0.0004 | 0.016 | 0.002 | 0.097 | no current |
+| testbias | vtest up / nbias within 1 % after test_en (ns) | 2.2 / 4.7 | 3.1 / 5.4 | 3.6 / 10.0 | 1.5 / 5.4 | 1.9 / 3.2 | |
+| testbias | vtest under 0.1 V after test_en falls (ns) | 21.2 | 27.5 | 26.0 | 18.2 | 19.6 | |
+| testbias | npn13G2 collector-emitter voltage, both edges (V) | -0.04 to 1.13 | -0.04 to 1.17 | -0.03 to 1.02 | -0.05 to 1.27 | -0.04 to 1.15 | 0 to 1.5 |
+
+At the crossings of the ranges (`make crossings` on this version, five corners of `benches/crossings.toml`, the drawn cells from their extractions), every block works: the varactor's Qmax is 18.7 at least, the section step lies between 20.4 and 23.7 degrees at 60.5 GHz, the driver edge is 87 ps at most with no decode error, the Gilbert conversion is 11.3 at least with the hybrid within 84 to 88 degrees and the detectors up within 11.5 ns, and the test bias keeps every npn13G2 within -0.05 to 1.30 V. The level shifter at ss, -40 C, 1.08 V core and a 3.6 V rail stays off without `vdd` in all six mismatch samples (0.0004 uA). The swap quad loses 5.0 dB at its worst crossing (slow MOS with fast passives), on the pending list with its budget.
+
+The varactor, the swap quad, the Gilbert stack and the sections on the drawn core miss parts of their budgets or rows. Each miss, with its attempts, is kept in `doc/failures/` and stands on the pending list. The design review and the run that covers each of its findings are in `doc/design_review.rst`.
+
+## Logic, flow and model
+
+`rtl/foyvane_ctrl.sv` decodes the state to the seven thermometer controls and the two swap controls. `scripts/synth_ctrl.sh` maps it onto sg13g2_stdcell with Yosys and writes its SPICE, so the transient benches run the logic as the kit's transistors. The `logic` bench runs a self-checking testbench and a reset test in Icarus, and the `flow` bench takes the logic through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate. Both are described, with their constraints and results, in `rtl/README.md`.
+
+`foyvane/model.py` cascades the port, the seven sections, the quad and the output section in scikit-rf, with the varactor, quad, port and detector taken from block runs at the same corner. The `model` bench runs those blocks and the whole circuit at each corner and prints the agreement of the two RMS phase errors. It also gives the noise figure as loss, sweeps from 55 to 65 GHz, the pointing error of a four-element array and the detector readings, whose noise is an estimate from `.noise` because ngspice has no periodic noise analysis. `doc/model.md` gives its equations, inputs and limits.
+
+`make tables` writes the gm/ID, npn13G2 and driver tables at tt, ss_hot and ff_cold (`doc/sizing-tables.md`). The device sizes were chosen before the tables existed, so no size in the cells cites them.
 
 ## Use
 
@@ -118,25 +187,32 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | makes a Python venv in `.venv`, builds the control logic netlist, and runs the shifter at typical (`sparams` at tt), printing its 16 states and figures |
+| `make` | makes a Python venv in `.venv`, builds the control logic netlist and the drawn core, and runs the shifter at typical (`sparams` at tt), printing its 16 states and figures |
 | `make test` | runs the Python tests, then `signoff run` whole on each configuration in `signoff/` |
 
-`.ci/run` installs what it uses, runs `make test` with an empty home folder, and prints the pending list.
+`.ci/run` installs what it uses, runs `make test` with an empty home folder, and prints the pending list. Runs outside CI are make targets too:
 
-The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet.
+| Command | What it does |
+|---|---|
+| `make layout` | draws, extracts and merges the varactor, swap quad and driver |
+| `make selftest-ss-hot` | the self-test at ss_hot over six mismatch samples |
+| `make crossings` | the block benches at the crossings of the supply, temperature and process ranges |
+| `make tables` | the gm/ID, npn13G2 and driver sizing tables |
 
-A whole `.ci/run` from start to end was not completed in one piece while this version was built, so its wall time is an estimate from its parts, each timed on this 8-core machine: one `chain` run takes about 14 CPU minutes, `sparams` about 6, `compression` about 10 and `selftest` about 27, so the 26 runs of `signoff run` take about 460 CPU minutes, or about 65 minutes of wall time on 8 cores. The first attempt at the whole run got through the Python tests and every `chain` and `sparams` run in 25 minutes, and was stopped in its `selftest` runs, whose timing was then shortened.
+The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet (the production test and the datasheet).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells | leaf cells, one subcircuit each: varactor, line, swap_quad, driver, port, tap, hybrid, gilbert, testbias |
+| cells | leaf cells, one subcircuit each: varactor, line, swap_quad, driver, port, tap, hybrid, gilbert, testbias, route, reference_line, bias_route |
 | netlists | levels above the cells: section, shifter, selftest, foyvane |
 | models | the spiral inductor model (the PDK has none) |
-| rtl | the control logic `foyvane_ctrl` and its notes |
-| scripts | synthesis of the control logic to sg13g2_stdcell transistors |
-| benches | ngspice decks and their post scripts |
-| foyvane | measurement code (phase, RMS error, step error, I/Q distance, S-parameters, Bloch parameters, compression) |
-| signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
-| doc | the design review and the design failure notes |
+| rtl | the control logic `foyvane_ctrl`, its testbench, reset test and notes |
+| flow | OpenROAD flow settings and constraints of the control logic |
+| scripts | synthesis of the control logic, its Icarus and OpenROAD runs, the drawing of the core, the merging of extracted fingers, and the sizing tables |
+| benches | ngspice decks and their post scripts, the model's block decks, the sizing-table decks and the crossing configuration |
+| foyvane | measurement code and the scikit-rf model |
+| signoff | the sign-off configurations, the copy of the locked limits, and the pending list |
+| tests | Python tests and the planted faults |
+| doc | the design review, the layouts of the drawn cells, the model, the sizing tables and the design failure notes |

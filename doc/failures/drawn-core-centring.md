@@ -8,7 +8,7 @@ With the drawn varactor, swap quad and driver in the shifter (merged extractions
 | 2 | 137 pH | 20.60 / 22.58 / 23.88 | 13.4 (ss_hot) | 15.5 (ff_cold) | 13.58 |
 | 3 | 140 pH | 21.11 / 23.16 / 24.52 | -14.2 (ff_cold) | 18.8 (ff_cold) | 13.85 |
 
-Attempt 1 was run again on the netlists as committed, with the well junction on each section's control and the test mode's routes in place (`signoff sim signoff/foyvane.toml sparams` and `chain`, all five corners): state 7 at 60 GHz is 139.5 / 152.9 / 161.6 degrees at ss_hot / tt / ff_cold, the RMS error 13.6 degrees at ss_hot and 11.7 at ff_cold, the mean loss 13.34 dB at ss_hot, and the `chain` bench's worst step error 17.3 degrees at ss_hot.
+Attempt 1 was run again on the netlists as committed, with the well junction on each section's control and the test mode's routes in place (`signoff sim signoff/foyvane.toml sparams` and `chain`, all five corners): state 7 at 60 GHz is 139.5 / 152.9 / 161.6 degrees at ss_hot / tt / ff_cold, the RMS error 13.6 degrees at ss_hot and 11.7 at ff_cold, the mean loss 13.36 dB at ss_hot, and the `chain` bench's worst step error 18.0 degrees at ss_hot (at its 0.25 ps step; 17.3 at 0.5 ps).
 
 No length meets the rows together. The step moves by -8.7 % from tt to ss_hot and +5.7 % to ff_cold on the drawn core, against -6.3 % and +4.1 % on the schematic, so even a perfectly centred step leaves the step from state 7 to 8 within 0.2 degree of its 11.25 degree limit at both ends. The longer line also moves the section closer to its cutoff, which steepens the step against frequency, so the RMS error at 59 and 62 GHz grows faster than the centring gains. The mean loss at ss_hot passes 13 dB in every attempt, because the longer line and the drawn quad (4.9 dB at ss_hot) add loss.
 
