@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORE := varactor swap_quad driver
 
-.PHONY: all netlist layout shifter test pytest signoff selftest-ss-hot crossings tables clean
+.PHONY: all netlist layout shifter test pytest signoff selftest-ss-hot crossings tables touchstone plots clean
 
 all: shifter
 
@@ -57,6 +57,16 @@ crossings: $(BIN)/python netlist layout
 # gm/id, npn13G2 and driver tables at tt, ss_hot and ff_cold, recorded outside ci
 tables: $(BIN)/python
 	$(BIN)/python scripts/tables.py
+
+# one touchstone file a state and corner, for system simulators. signoff sim exits with an
+# error for the rows on the pending list, and the script stops on any run that is missing
+touchstone: $(BIN)/python netlist layout
+	-signoff sim signoff/foyvane.toml sparams -j $(JOBS) --out build/signoff/touchstone
+	$(BIN)/python scripts/datasheet.py touchstone build/signoff/touchstone/spec
+
+# the datasheet's plots, from the last signoff run of make test
+plots: $(BIN)/python
+	$(BIN)/python scripts/datasheet.py plots build/signoff/foyvane/spec
 
 clean:
 	rm -rf build

@@ -1,0 +1,114 @@
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+import skrf as rf
+
+from foyvane.measure import STATES, differential_s, read_wrdata, relative_phase, rms_phase_error
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+Z0 = 100.0
+TOUCHSTONE = Path("build/touchstone")
+PLOTS = Path("doc")
+
+
+def shifter_networks(run):
+    """The 16 states as differential 2-ports referred to 100 ohm."""
+    networks = []
+    for state in range(STATES):
+        frequency, vin, vout = read_wrdata(run / f"forward_{state}", ["vin", "vout"])
+        s11, s21 = differential_s(vin, 0, vout, 0)
+        reverse_frequency, vin, vout = read_wrdata(run / f"reverse_{state}", ["vin", "vout"])
+        if not np.array_equal(frequency, reverse_frequency):
+            raise ValueError(f"forward and reverse grids differ in {run}, state {state}")
+        s22, s12 = differential_s(vout, 0, vin, 0)
+        s = np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2)
+        networks.append(rf.Network(frequency=rf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0,
+                                   name=f"state{state}"))
+    return networks
+
+
+def readings(run):
+    """I and Q of the 16 states, in mV, as the selftest bench printed them."""
+    text = (run / "post.log").read_text()
+    values = {}
+    for key, number in re.findall(r"^([iq]_mv_\d+) = ([-+\d.eE]+)$", text, re.M):
+        values[key] = float(number)
+    missing = [f"{axis}_mv_{state}" for state in range(STATES) for axis in "iq"
+               if f"{axis}_mv_{state}" not in values]
+    if missing:
+        raise ValueError(f"{run / 'post.log'} lacks {', '.join(missing)}")
+    return np.array([[values[f"i_mv_{state}"], values[f"q_mv_{state}"]] for state in range(STATES)])
+
+
+def write_touchstone(spec):
+    TOUCHSTONE.mkdir(parents=True, exist_ok=True)
+    for corner in CORNERS:
+        for network in shifter_networks(spec / "sparams" / corner):
+            network.write_touchstone(str(TOUCHSTONE / f"foyvane_{corner}_{network.name}"))
+    print(f"wrote {STATES * len(CORNERS)} touchstone files in {TOUCHSTONE}")
+
+
+def plot(spec):
+    shifter = {corner: shifter_networks(spec / "sparams" / corner) for corner in CORNERS}
+    detector = {corner: readings(spec / "selftest" / corner) for corner in CORNERS}
+    # phase and loss of every state at tt
+    networks = shifter["tt"]
+    frequency = networks[0].f / 1e9
+    phase = np.array([np.degrees(np.angle(network.s[:, 1, 0])) for network in networks])
+    shift = np.array([relative_phase(phase[:, k]) for k in range(frequency.size)]).T
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for state in range(STATES):
+        left.plot(frequency, shift[state], lw=1)
+        right.plot(frequency, -20 * np.log10(np.abs(networks[state].s[:, 1, 0])), lw=1)
+    left.set(xlabel="frequency (GHz)", ylabel="shift against state 0 (deg)", title="phase, 16 states, tt")
+    right.set(xlabel="frequency (GHz)", ylabel="insertion loss (dB)", title="loss, 16 states, tt")
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "datasheet-states.png", dpi=72)
+
+    # rms error and return loss at every corner
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for corner, networks in shifter.items():
+        phase = np.array([np.degrees(np.angle(network.s[:, 1, 0])) for network in networks])
+        rms = [rms_phase_error(relative_phase(phase[:, k])) for k in range(frequency.size)]
+        worst = np.max([np.maximum(np.abs(network.s[:, 0, 0]), np.abs(network.s[:, 1, 1]))
+                        for network in networks], axis=0)
+        left.plot(frequency, rms, label=corner)
+        right.plot(frequency, -20 * np.log10(worst), label=corner)
+    left.axhline(11, color="k", lw=0.8, ls="--")
+    right.axhline(8, color="k", lw=0.8, ls="--")
+    left.axvspan(59, 62, color="0.9")
+    right.axvspan(59, 62, color="0.9")
+    left.set(xlabel="frequency (GHz)", ylabel="RMS phase error (deg)", title="RMS error, 16 states")
+    right.set(xlabel="frequency (GHz)", ylabel="return loss (dB)", title="worst return loss, both ports")
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "datasheet-corners.png", dpi=72)
+
+    # detector readings
+    figure, axis = plt.subplots(figsize=(4.6, 4.4))
+    for corner, values in detector.items():
+        closed = np.vstack([values, values[:1]])
+        axis.plot(closed[:, 0], closed[:, 1], marker="o", ms=3, lw=0.8, label=corner)
+        axis.annotate("0", values[0], fontsize=7)
+    axis.set(xlabel="I (mV)", ylabel="Q (mV)", title="test-mode readings, 16 states", aspect="equal")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "datasheet-detector.png", dpi=72)
+    print(f"wrote three plots in {PLOTS}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3 or sys.argv[1] not in ("touchstone", "plots"):
+        sys.exit("usage: datasheet.py touchstone|plots SPEC_FOLDER")
+    {"touchstone": write_touchstone, "plots": plot}[sys.argv[1]](Path(sys.argv[2]))

@@ -68,7 +68,7 @@ The sections were centred again on the drawn varactor, whose tuning range is abo
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit c719f56 (23 December 2026), unless a table names another run. The varactor, swap quad and driver are simulated from their merged extractions in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn.
+The figures below come from one `.ci/run` on a clean clone of commit c719f56 (23 December 2026), unless a table names another run. The varactor, swap quad and driver are simulated from their merged extractions in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input and the main curves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -198,8 +198,10 @@ Two commands do all the set-up on a fresh machine:
 | `make selftest-ss-hot` | the self-test at ss_hot over six mismatch samples |
 | `make crossings` | the block benches at the crossings of the supply, temperature and process ranges |
 | `make tables` | the gm/ID, npn13G2 and driver sizing tables |
+| `make touchstone` | a Touchstone file for each state and corner in `build/touchstone`, from the `sparams` bench |
+| `make plots` | the datasheet's plots, from the last `make test` |
 
-The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet (the production test and the datasheet).
+The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet (the production test).
 
 ## Files
 
@@ -210,9 +212,9 @@ The project needs `signoff`, the sign-off command of this design environment, wi
 | models | the spiral inductor model (the PDK has none) |
 | rtl | the control logic `foyvane_ctrl`, its testbench, reset test and notes |
 | flow | OpenROAD flow settings and constraints of the control logic |
-| scripts | synthesis of the control logic, its Icarus and OpenROAD runs, the drawing of the core, the merging of extracted fingers, and the sizing tables |
+| scripts | synthesis of the control logic, its Icarus and OpenROAD runs, the drawing of the core, the merging of extracted fingers, the sizing tables, and the datasheet's Touchstone files and plots |
 | benches | ngspice decks and their post scripts, the model's block decks, the sizing-table decks and the crossing configuration |
 | foyvane | measurement code and the scikit-rf model |
 | signoff | the sign-off configurations, the copy of the locked limits, and the pending list |
 | tests | Python tests and the planted faults |
-| doc | the design review, the layouts of the drawn cells, the model, the sizing tables and the design failure notes |
+| doc | the datasheet, the design review, the layouts of the drawn cells, the model, the sizing tables and the design failure notes |
