@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORE := varactor swap_quad driver
 
-.PHONY: all netlist layout shifter test pytest signoff selftest-ss-hot crossings tables touchstone plots clean
+.PHONY: all netlist layout shifter test pytest signoff selftest-ss-hot crossings tables touchstone plots production-cases clean
 
 all: shifter
 
@@ -67,6 +67,12 @@ touchstone: $(BIN)/python netlist layout
 # the datasheet's plots, from the last signoff run of make test
 plots: $(BIN)/python
 	$(BIN)/python scripts/datasheet.py plots build/signoff/foyvane/spec
+
+# production-test cases: the self-test runs of the last make test and make selftest-ss-hot as
+# healthy parts, and every stuck section, stuck swap and dead detector simulated at tt
+production-cases: $(BIN)/python netlist layout
+	$(BIN)/python scripts/production_cases.py --healthy build/signoff/foyvane/spec/selftest healthy_ci \
+		--healthy build/signoff/selftest-ss-hot/spec/selftest healthy_sshot --faults -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The reference tap sits on the input node, so the test mode reads incident plus reflected wave and a state 6 degrees off can read as nearly perfect.
      - medium
      - The production test compares readings with the transistor-level test-mode readings of each corner, not 22.5 degrees times the state.
-     - ``selftest`` prints, for every state, the test-mode phase beside S21 (``test_shift_deg_k``, ``s21_shift_deg_k``, ``test_against_s21_deg``) at every corner: run. The production test itself is not built yet and stands on the pending list.
+     - ``selftest`` prints, for every state, the test-mode phase beside S21 (``test_shift_deg_k``, ``s21_shift_deg_k``, ``test_against_s21_deg``) at every corner: run. The production test takes the simulated readings of every corner and mismatch sample at tt as its reference, and its cases are judged in ``tests/test_production.py``: run, results in the production-test document.
    * - C5
      - The level shifter was gated by ``test_en`` directly, so with ``vdd`` at 0 V and ``test_en`` high the test mode turned on (6.0 mA at tt).
      - medium

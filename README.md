@@ -200,8 +200,9 @@ Two commands do all the set-up on a fresh machine:
 | `make tables` | the gm/ID, npn13G2 and driver sizing tables |
 | `make touchstone` | a Touchstone file for each state and corner in `build/touchstone`, from the `sparams` bench |
 | `make plots` | the datasheet's plots, from the last `make test` |
+| `make production-cases` | the production-test cases: the self-test runs of the last `make test` and `make selftest-ss-hot` as healthy parts, and each stuck section, stuck swap and dead detector simulated at tt |
 
-The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet (the production test).
+The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet.
 
 ## Files
 
@@ -214,7 +215,7 @@ The project needs `signoff`, the sign-off command of this design environment, wi
 | flow | OpenROAD flow settings and constraints of the control logic |
 | scripts | synthesis of the control logic, its Icarus and OpenROAD runs, the drawing of the core, the merging of extracted fingers, the sizing tables, and the datasheet's Touchstone files and plots |
 | benches | ngspice decks and their post scripts, the model's block decks, the sizing-table decks and the crossing configuration |
-| foyvane | measurement code and the scikit-rf model |
+| foyvane | measurement code, the scikit-rf model and the production test |
 | signoff | the sign-off configurations, the copy of the locked limits, and the pending list |
-| tests | Python tests and the planted faults |
-| doc | the datasheet, the design review, the layouts of the drawn cells, the model, the sizing tables and the design failure notes |
+| tests | Python tests, the production-test cases and the planted faults |
+| doc | the datasheet, the production test, the design review, the layouts of the drawn cells, the model, the sizing tables and the design failure notes |

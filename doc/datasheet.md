@@ -76,7 +76,7 @@ A tester applies a -10 dBm tone at 60 GHz, raises `test_en`, clears the counter,
 | vddio current with vdd at 0 V and test_en high (uA) | | 0.001 | 0.0004 | 0.016 | 0.002 | 0.097 | schematic, `testbias` bench |
 | detector noise at the pins (uV rms) | | 33.6 | 29.2 | 37.7 | 30.4 | 39.0 | model, an estimate from `.noise` at the quiescent point |
 
-The test mode reads the output against incident plus reflected wave at the input tap, so its phase differs from S21 by up to 10 degrees. A production test must therefore compare each reading with the simulated reading of its state, never with 22.5 degrees times the state. That procedure is not built yet, and it is on the pending list. The detector noise leaves out what the switching quads fold down from the LO harmonics, because ngspice has no periodic noise analysis.
+The test mode reads the output against incident plus reflected wave at the input tap, so its phase differs from S21 by up to 10 degrees. The production test (`foyvane/production.py`, described with its cases in `doc/production-test.md`) therefore compares each part with the simulated readings of every corner and mismatch sample, never with 22.5 degrees times the state. The detector noise leaves out what the switching quads fold down from the LO harmonics, because ngspice has no periodic noise analysis.
 
 ![test-mode readings of the 16 states at every corner](datasheet-detector.png)
 
