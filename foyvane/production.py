@@ -11,6 +11,7 @@ widened by the guard bands below, or when the fitted scale or swap does.
 """
 import argparse
 import csv
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -48,6 +49,18 @@ def load(path):
     if len(readings) != STATES:
         raise ValueError(f"{path}: {STATES - len(readings)} states missing")
     return np.array([readings[state] for state in range(STATES)])
+
+
+def read_selftest(run):
+    """The 16 readings that the selftest bench printed into its run folder, as I + jQ in mV."""
+    text = (Path(run) / "post.log").read_text()
+    values = dict(re.findall(r"^([iq]_mv_\d+) = ([-+\d.eE]+)$", text, re.M))
+    missing = [f"{axis}_mv_{state}" for state in range(STATES) for axis in "iq"
+               if f"{axis}_mv_{state}" not in values]
+    if missing:
+        raise ValueError(f"{Path(run) / 'post.log'} lacks {', '.join(missing)}")
+    return np.array([complex(float(values[f"i_mv_{state}"]), float(values[f"q_mv_{state}"]))
+                     for state in range(STATES)])
 
 
 def _wrap(degrees):

@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 import skrf as rf
 
 from foyvane.measure import STATES, differential_s, read_wrdata, relative_phase, rms_phase_error
+from foyvane.production import read_selftest
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 Z0 = 100.0
@@ -33,19 +33,6 @@ def shifter_networks(run):
     return networks
 
 
-def readings(run):
-    """I and Q of the 16 states, in mV, as the selftest bench printed them."""
-    text = (run / "post.log").read_text()
-    values = {}
-    for key, number in re.findall(r"^([iq]_mv_\d+) = ([-+\d.eE]+)$", text, re.M):
-        values[key] = float(number)
-    missing = [f"{axis}_mv_{state}" for state in range(STATES) for axis in "iq"
-               if f"{axis}_mv_{state}" not in values]
-    if missing:
-        raise ValueError(f"{run / 'post.log'} lacks {', '.join(missing)}")
-    return np.array([[values[f"i_mv_{state}"], values[f"q_mv_{state}"]] for state in range(STATES)])
-
-
 def write_touchstone(spec):
     TOUCHSTONE.mkdir(parents=True, exist_ok=True)
     for corner in CORNERS:
@@ -56,7 +43,7 @@ def write_touchstone(spec):
 
 def plot(spec):
     shifter = {corner: shifter_networks(spec / "sparams" / corner) for corner in CORNERS}
-    detector = {corner: readings(spec / "selftest" / corner) for corner in CORNERS}
+    detector = {corner: read_selftest(spec / "selftest" / corner) for corner in CORNERS}
     # phase and loss of every state at tt
     networks = shifter["tt"]
     frequency = networks[0].f / 1e9
@@ -97,9 +84,9 @@ def plot(spec):
     # detector readings
     figure, axis = plt.subplots(figsize=(4.6, 4.4))
     for corner, values in detector.items():
-        closed = np.vstack([values, values[:1]])
-        axis.plot(closed[:, 0], closed[:, 1], marker="o", ms=3, lw=0.8, label=corner)
-        axis.annotate("0", values[0], fontsize=7)
+        closed = np.append(values, values[0])
+        axis.plot(closed.real, closed.imag, marker="o", ms=3, lw=0.8, label=corner)
+        axis.annotate("0", (values[0].real, values[0].imag), fontsize=7)
     axis.set(xlabel="I (mV)", ylabel="Q (mV)", title="test-mode readings, 16 states", aspect="equal")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
