@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - On the disable edge the collectors discharge slowly through the detector pins, leaving 3.3 V collector to emitter at ff_cold.
      - high
      - Detector outputs isolated by series rppd, collectors held to ``vtest`` as it falls.
-     - ``testbias`` bench at every corner with 10 pF leads, both edges of ``test_en`` whole (1.27 V at most, at ff_cold), and ``selftest`` with the tone present, the first 3 ns of the disable edge and 10 pF on every pin (``vce_max_v``): 1.36 V at most, at ff_cold. Run and passed. The voltage dips to -0.07 V at most, below the plan's 0 V floor, and that is listed.
+     - ``testbias`` bench at every corner with 10 pF leads, both edges of ``test_en`` whole (1.27 V at most, at ff_cold), and ``selftest`` with the tone present, the first 3 ns of the disable edge and 10 pF on every pin (``vce_max_v``): 1.36 V at most, at ff_cold. Run and passed. The voltage dips to -0.065 V at most on the enable edge, below the plan's 0 V floor, and that is listed; four attempts at the enable edge, none reaching 0 V, are in the note Tap collector-emitter voltage on the enable edge.
    * - R7
      - With ``vddio`` present and ``vdd`` absent the level shifter latch may come up on and draw about 9 mA.
      - medium

@@ -2,26 +2,10 @@
 
 module foyvane_ctrl_reset_tb;
 
-  logic [3:0] code;
-  logic       test_en;
-  logic       strobe;
-  logic       rst_n;
-  logic [6:0] therm_n;
-  logic       swap_n;
-  logic       swap_b_n;
+  `include "foyvane_ctrl_harness.svh"
 
   int samples;
   int unknown_outputs;
-
-  foyvane_ctrl dut (
-    .code(code),
-    .test_en(test_en),
-    .strobe(strobe),
-    .rst_n(rst_n),
-    .therm_n(therm_n),
-    .swap_n(swap_n),
-    .swap_b_n(swap_b_n)
-  );
 
   // every output bit that is x or z counts once per sample
   task automatic sample(input string step);
@@ -35,13 +19,6 @@ module foyvane_ctrl_reset_tb;
         unknown_outputs++;
     if ($isunknown(outputs))
       $display("%0t ns, %s: outputs %b", $time, step, outputs);
-  endtask
-
-  task automatic pulse_strobe;
-    strobe = 1'b1;
-    #10;
-    strobe = 1'b0;
-    #10;
   endtask
 
   // the counter is unknown until the first reset, so sampling starts with rst_n low.

@@ -2,27 +2,11 @@
 
 module foyvane_ctrl_tb;
 
-  logic [3:0] code;
-  logic       test_en;
-  logic       strobe;
-  logic       rst_n;
-  logic [6:0] therm_n;
-  logic       swap_n;
-  logic       swap_b_n;
+  `include "foyvane_ctrl_harness.svh"
 
   int count;
   int checks;
   int failures;
-
-  foyvane_ctrl dut (
-    .code(code),
-    .test_en(test_en),
-    .strobe(strobe),
-    .rst_n(rst_n),
-    .therm_n(therm_n),
-    .swap_n(swap_n),
-    .swap_b_n(swap_b_n)
-  );
 
   // reference outputs {swap_n, swap_b_n, therm_n}
   function automatic logic [8:0] expected(input int state);
@@ -57,14 +41,6 @@ module foyvane_ctrl_tb;
         failures++;
     if (got !== want)
       $display("%0t ns, %s: state %0d, outputs %b, expected %b", $time, step, state, got, want);
-  endtask
-
-  // one strobe period at the fastest rate, 50 MHz
-  task automatic pulse_strobe;
-    strobe = 1'b1;
-    #10;
-    strobe = 1'b0;
-    #10;
   endtask
 
   initial begin

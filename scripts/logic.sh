@@ -9,7 +9,7 @@ mkdir -p "$out"
 run() {
   bench=$1
   figure=$2
-  if ! iverilog -g2012 -Wall -Wno-timescale -o "$out/$bench.vvp" "rtl/$bench.sv" rtl/foyvane_ctrl.sv > "$out/$bench.compile.log" 2>&1; then
+  if ! iverilog -g2012 -Wall -Wno-timescale -I rtl -o "$out/$bench.vvp" "rtl/$bench.sv" rtl/foyvane_ctrl.sv > "$out/$bench.compile.log" 2>&1; then
     cat "$out/$bench.compile.log" >&2
     echo "$bench: compile failed" >&2
     exit 1

@@ -36,7 +36,7 @@ The netlist holds 32 cells with an area of 811 um2: four `sg13g2_dfrbpq_1` flip-
 
 ## Testbenches
 
-Two self-checking testbenches run the RTL in Icarus Verilog (`iverilog -g2012`). `scripts/logic.sh` compiles and runs both and prints their figures. It exits with an error when a compile or a simulation fails or a figure is missing, and it writes its logs to `build/logic` when run alone. It is the `logic` bench of `signoff/foyvane.toml`, whose rows `logic_bench` and `logic_reset` allow no failure and no unknown output.
+Two self-checking testbenches run the RTL in Icarus Verilog (`iverilog -g2012`). `scripts/logic.sh` compiles and runs both and prints their figures. It exits with an error when a compile or a simulation fails or a figure is missing, and it writes its logs to `build/logic` when run alone. It is the `logic` bench of `signoff/foyvane.toml`, whose rows `logic_bench` and `logic_reset` allow no failure and no unknown output. Both testbenches include `foyvane_ctrl_harness.svh`, which declares the ports, instantiates `foyvane_ctrl` and holds the 50 MHz strobe task.
 
 `foyvane_ctrl_tb` compares the nine outputs 2 ns after every input change with a table of the eight thermometer patterns and the two swap levels, and `failures` counts every output bit that differs or is unknown. Its 99 checks cover:
 

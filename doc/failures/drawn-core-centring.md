@@ -13,3 +13,5 @@ Attempt 1 was run again on the netlists as committed, with the well junction on 
 No length meets the rows together. The step moves by -8.7 % from tt to ss_hot and +5.7 % to ff_cold on the drawn core, against -6.3 % and +4.1 % on the schematic, so even a perfectly centred step leaves the step from state 7 to 8 within 0.2 degree of its 11.25 degree limit at both ends. The longer line also moves the section closer to its cutoff, which steepens the step against frequency, so the RMS error at 59 and 62 GHz grows faster than the centring gains. The mean loss at ss_hot passes 13 dB in every attempt, because the longer line and the drawn quad (4.9 dB at ss_hot) add loss.
 
 The sections keep the first attempt, 134 pH a side, which has the least RMS error and the least loss of the three, and the shifter rows are judged on the drawn core with it. The `function`, `rms_phase_error` and `mean_insertion_loss` rows miss at ss_hot (and the RMS error at ff_cold too) and stand on the pending list with their figures. The drawn core needs a varactor whose tuning range moves less over the corners, and less fixed capacitance in its wiring, before the sections can be centred on it with margin. One direction is a low control level at the minimum of the varactor's C-V curve instead of 0 V, where the curve is flat and the tuning range follows the corners less. The other is the longer gate of the note on the drawn varactor ratio, which restores the ratio but moves more over the corners.
+
+Two more levers were tried on the drawn core after the three lengths. The quad's matching lines were swept in the shifter at ss_hot (note Drawn swap quad loss): the committed 110 pH a side gives the least mean loss, 13.36 dB, of every length tried, so the loss row cannot be met there either. The control levels were swept on the extracted varactor (note Varactor tuning range over the corners): the depleted and inverted capacitances are flat at both ends of the swing, so the corner spread of the tuning range is the gate oxide's, and no control level brings it within the 6 % that the step from state 7 to 8 needs. The three rows stay on the pending list with the figures of attempt 1.

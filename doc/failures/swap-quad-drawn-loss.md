@@ -2,4 +2,14 @@
 
 The first drawing of the quad ran the drain and source buses side by side on Metal2 over the strip of fingers, with every finger's stub between them. Magic found 7.1 fF from drain to source on every device, and the `swap_quad` bench gave 5.0 dB of loss and 7.1 dB of return loss at tt, against 3.3 dB and 17.0 dB on the schematic. Removing only those capacitors from the netlist gave 3.6 dB, so the coupling across each switch was the cause: on the devices that are off, it adds to their own capacitance and leaks the wrong polarity.
 
-The fix contacts the drains in the upper part of the strip and the sources in the lower part, and moves the buses out of the row, the drain bus above and the source bus below. The drain-to-source wiring fell to 1.4 fF, and the loss to 4.0 dB at tt and 4.9 dB at ss_hot, with 10.5 dB of return loss. The rest is spread between the nodes' capacitance to `vss` (0.37 dB when removed), the gates' capacitance to `vss` through the strap and resistors (0.23 dB) and the remaining drain-to-source wiring (0.24 dB). Retuning the bench's lines to the extracted quad recovered about 0.3 dB (3.7 dB at tt with 80 pH and no line capacitance). The lines and the last sections are to be retuned on the extracted quad, and the quad still misses the 2.0 dB of its budget, as the schematic already did.
+The fix contacts the drains in the upper part of the strip and the sources in the lower part, and moves the buses out of the row, the drain bus above and the source bus below. The drain-to-source wiring fell to 1.4 fF, and the loss to 4.0 dB at tt and 4.9 dB at ss_hot, with 10.5 dB of return loss. The rest is spread between the nodes' capacitance to `vss` (0.37 dB when removed), the gates' capacitance to `vss` through the strap and resistors (0.23 dB) and the remaining drain-to-source wiring (0.24 dB). The matching lines were then swept on the extracted quad, first in the `swap_quad` bench (scratch copies, both lines alike, worse path at 60 GHz) and then in the shifter (scratch copies of the `sparams` bench at ss_hot, one line at a time):
+
+| Attempt | Lines | Quad loss, tt / ss_hot (dB) | Shifter mean loss at ss_hot (dB) | Shifter return loss at ss_hot (dB) |
+|---|---|---|---|---|
+| 1 | 110 pH, 4 fF a side, both lines (committed) | 4.00 / 4.92 | 13.36 | 9.52 |
+| 2 | 80 pH, no capacitance, both lines | 3.69 / 4.65 | not run | not run |
+| 3 | 80 pH, 4 fF, both lines | 3.85 / 4.84 | not run | not run |
+| 4 | 90 pH, 4 fF, both lines | 3.87 / 4.83 | 13.40 | 8.80 |
+| 5 | input 110 pH, output 60, 80, 90, 130 and 150 pH, 4 fF | not run | 13.69, 13.49, 13.43, 13.39, 13.51 | 6.66, 7.87, 8.48, 10.00, 9.71 |
+
+Attempt 2 is the best quad alone, but a drawn line carries its wiring, so its 4 fF stays. In the shifter the quad sees section 7 on one side, not 100 ohm, and the committed 110 pH gives the least mean loss of every length tried. The quad misses the 2.0 dB of its budget at tt and the 3.2 dB of its row at ss_hot, as the schematic already did (3.7 and 4.5 dB, see the note Swap quad loss), and stays on the pending list.
