@@ -15,3 +15,16 @@ No length meets the rows together. The step moves by -8.7 % from tt to ss_hot an
 The sections keep the first attempt, 134 pH a side, which has the least RMS error and the least loss of the three, and the shifter rows are judged on the drawn core with it. The `function`, `rms_phase_error` and `mean_insertion_loss` rows miss at ss_hot (and the RMS error at ff_cold too) and stand on the pending list with their figures. The drawn core needs a varactor whose tuning range moves less over the corners, and less fixed capacitance in its wiring, before the sections can be centred on it with margin. One direction is a low control level at the minimum of the varactor's C-V curve instead of 0 V, where the curve is flat and the tuning range follows the corners less. The other is the longer gate of the note on the drawn varactor ratio, which restores the ratio but moves more over the corners.
 
 Two more levers were tried on the drawn core after the three lengths. The quad's matching lines were swept in the shifter at ss_hot (note Drawn swap quad loss): the committed 110 pH a side gives the least mean loss, 13.36 dB, of every length tried, so the loss row cannot be met there either. The control levels were swept on the extracted varactor (note Varactor tuning range over the corners): the depleted and inverted capacitances are flat at both ends of the swing, so the corner spread of the tuning range is the gate oxide's, and no control level brings it within the 6 % that the step from state 7 to 8 needs. The three rows stay on the pending list with the figures of attempt 1.
+
+A low control level was then tried in the shifter itself: scratch copies of the `sparams` bench with the seven section drivers' sources on a DC source at a sixth of `vdd` (0.18 to 0.22 V) instead of `vss`, at tt, ss_hot and ff_cold. Worst step error is taken from the 60 GHz phases of the `sparams` bench, RMS error at the worst frequency from 59 to 62 GHz:
+
+| Attempt | Line a side | State 7 at 60 GHz, ss_hot / tt / ff_cold (deg) | Worst step error, ss_hot / ff_cold (deg) | RMS error, ss_hot / tt / ff_cold (deg) | Mean loss at ss_hot (dB) |
+|---|---|---|---|---|---|
+| 1 (committed, low level 0 V) | 134 pH | 139.5 / 152.9 / 161.6 | 18.2 / 4.2 | 13.6 / 6.0 / 11.7 | 13.36 |
+| 4 | 134 pH | 137.4 / 149.4 / 156.6 | 20.3 / 1.6 | 14.8 / 8.0 / 8.5 | 13.17 |
+| 5 | 140 pH | 144.4 / 157.4 / 165.2 | 13.2 / 7.8 | 10.9 / 9.1 / 14.8 | 13.70 |
+| 6 | 143 pH | 148.0 / 161.5 / 169.8 | 9.6 / 12.4 | 8.8 / 12.0 / 18.1 | 13.98 |
+| 7 | 146 pH | 151.7 / 165.8 / 174.5 | 5.9 / 17.1 | 6.6 / 15.1 / 21.4 | 14.28 |
+
+The low level narrows the spread of state 7 over the corners from 14.5 to 12.9 % of tt, and the higher Q of the depleted state takes 0.19 dB off the mean loss. Attempt 6 brings the worst step within 11.25 degrees at ss_hot but not at ff_cold, and no length brings the RMS error within 11 degrees at ss_hot and ff_cold together: the step also grows with frequency across 59 to 62 GHz, so the RMS error at the band's edges adds to the corners' spread. None of these would meet the mean loss. The low level was not adopted, since it needs a bias rail and a separate body tie in the drawn driver for no row met.
+

@@ -21,4 +21,4 @@ To see whether the control levels could narrow the spread, the committed bank wa
 | 1.2 | 70.24 | 67.99 | 72.36 |
 | 1.3 | 70.22 | 68.07 | 72.27 |
 
-Below 0.2 V the depleted capacitance is flat within 1.8 fF, and above 1.1 V the inverted capacitance is flat within 0.3 fF, at all three corners; what remains is the gate oxide's spread between the corners. The controls swing from 0 V to `vdd` (1.08 V at ss_hot, 1.32 V at ff_cold). A low level of 0.2 V would move the tuning range to -7.3 % and +4.2 % (11.5 points in all, against 12.8 points with 0 V), which needs a bias rail for the seven section drivers and shortens the range, so the lines would lengthen and add loss. No control level in the sweep brings the range within 6 % at ss_hot. The budget stays unmet and on the pending list with -7.8 %.
+Below 0.2 V the depleted capacitance is flat within 1.8 fF, and above 1.1 V the inverted capacitance is flat within 0.3 fF, at all three corners; what remains is the gate oxide's spread between the corners. The controls swing from 0 V to `vdd` (1.08 V at ss_hot, 1.32 V at ff_cold). A low level of 0.2 V would move the tuning range to -7.3 % and +4.2 % (11.5 points in all, against 12.8 points with 0 V); tried in the shifter at a sixth of `vdd`, it meets no more rows (note Sections on the drawn core, attempts 4 to 7). No control level in the sweep brings the range within 6 % at ss_hot. The budget stays unmet and on the pending list with -7.8 %.
