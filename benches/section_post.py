@@ -4,18 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
-from foyvane.measure import bloch, differential_s, read_wrdata
+from foyvane.measure import bloch, read_two_port
 
 run = Path(os.environ["SIGNOFF_DIR"])
 marks = {"59": 59e9, "60p5": 60.5e9, "62": 62e9}
 
 phases = {}
 for level, state in ((0, "off"), (1, "on")):
-    frequency, va, vb = read_wrdata(run / f"forward{level}.txt", ["va", "vb"])
-    _, ua, ub = read_wrdata(run / f"reverse{level}.txt", ["va", "vb"])
-    s11, s21 = differential_s(va, 0, vb, 0)
-    s22, s12 = differential_s(ub, 0, ua, 0)
-    phase, attenuation, impedance = bloch(s11, s12, s21, s22)
+    frequency, s = read_two_port(run / f"forward{level}.txt", run / f"reverse{level}.txt", ["va", "vb"])
+    phase, attenuation, impedance = bloch(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
     phases[state] = phase
     for name, mark in marks.items():
         k = int(np.argmin(np.abs(frequency - mark)))

@@ -4,21 +4,17 @@ from pathlib import Path
 
 import numpy as np
 
-from foyvane.measure import differential_s, insertion_loss_db, read_wrdata, relative_phase, rms_phase_error
+from foyvane.measure import insertion_loss_db, read_two_port, relative_phase, rms_phase_error
 
 run = Path(os.environ["SIGNOFF_DIR"])
 states = range(16)
 
-s11, s21, s22 = [], [], []
+s = []
 for state in states:
-    frequency, vin, vout = read_wrdata(run / f"forward_{state}", ["vin", "vout"])
-    forward = differential_s(vin, 0, vout, 0)
-    _, vin, vout = read_wrdata(run / f"reverse_{state}", ["vin", "vout"])
-    reverse = differential_s(vout, 0, vin, 0)
-    s11.append(forward[0])
-    s21.append(forward[1])
-    s22.append(reverse[0])
-s11, s21, s22 = np.array(s11), np.array(s21), np.array(s22)
+    frequency, matrix = read_two_port(run / f"forward_{state}", run / f"reverse_{state}")
+    s.append(matrix)
+s = np.array(s)
+s11, s21, s22 = s[:, :, 0, 0], s[:, :, 1, 0], s[:, :, 1, 1]
 
 band = (frequency > 59e9 - 1e6) & (frequency < 62e9 + 1e6)
 wide = (frequency > 55e9 - 1e6) & (frequency < 65e9 + 1e6)

@@ -254,6 +254,21 @@ def read_wrdata(path, columns):
     return (scale, *arrays)
 
 
+def read_two_port(forward, reverse, columns=("vin", "vout")):
+    """Frequency and differential S-matrix [frequency, 2, 2] from two wrdata files.
+
+    The forward run drives port 1 and the reverse run port 2, each as differential_s
+    expects, and both hold the port 1 and port 2 voltages under the names in columns.
+    """
+    frequency, near, far = read_wrdata(forward, columns)
+    reverse_frequency, far_back, near_back = read_wrdata(reverse, columns)
+    if not np.array_equal(frequency, reverse_frequency):
+        raise ValueError(f"{forward} and {reverse} lie on different frequency grids")
+    s11, s21 = differential_s(near, 0, far, 0)
+    s22, s12 = differential_s(near_back, 0, far_back, 0)
+    return frequency, np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2)
+
+
 def bloch(s11, s12, s21, s22, z0=100.0):
     """Bloch phase (degrees), attenuation (dB) and impedance (ohm) of a cell repeated without end."""
     s11, s12, s21, s22 = (_checked(value, name, complex) for value, name in

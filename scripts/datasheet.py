@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 import skrf as rf
 
-from foyvane.measure import STATES, differential_s, read_wrdata, relative_phase, rms_phase_error
+from foyvane.measure import STATES, read_two_port, relative_phase, rms_phase_error
 from foyvane.production import read_selftest
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -21,13 +21,7 @@ def shifter_networks(run):
     """The 16 states as differential 2-ports referred to 100 ohm."""
     networks = []
     for state in range(STATES):
-        frequency, vin, vout = read_wrdata(run / f"forward_{state}", ["vin", "vout"])
-        s11, s21 = differential_s(vin, 0, vout, 0)
-        reverse_frequency, vin, vout = read_wrdata(run / f"reverse_{state}", ["vin", "vout"])
-        if not np.array_equal(frequency, reverse_frequency):
-            raise ValueError(f"forward and reverse grids differ in {run}, state {state}")
-        s22, s12 = differential_s(vout, 0, vin, 0)
-        s = np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2)
+        frequency, s = read_two_port(run / f"forward_{state}", run / f"reverse_{state}")
         networks.append(rf.Network(frequency=rf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0,
                                    name=f"state{state}"))
     return networks

@@ -11,6 +11,7 @@ from foyvane.measure import (
     insertion_loss_db,
     iq_distance,
     p1db,
+    read_two_port,
     read_wrdata,
     relative_phase,
     rms_phase_error,
@@ -504,3 +505,33 @@ def test_limit_crossing_fails_outside_the_sweep():
         limit_crossing(pin, np.array([1.6, 1.7, 1.8]), 1.5)
     with pytest.raises(ValueError):
         limit_crossing(pin[::-1], np.array([1.0, 1.6, 1.8]), 1.5)
+
+
+def two_port_file(path, frequency, vin, vout):
+    rows = "".join(f" {f:.8e} {a.real:.8e} {a.imag:.8e} {b.real:.8e} {b.imag:.8e}\n"
+                   for f, a, b in zip(frequency, vin, vout))
+    path.write_text(" frequency vin vin vout vout\n" + rows)
+    return path
+
+
+def test_read_two_port_unequal_ports(tmp_path):
+    frequency = np.array([59e9, 60e9])
+    turn = np.exp(-1j * np.array([0.3, 0.4]))
+    forward = two_port_file(tmp_path / "forward", frequency, np.full(2, 0.5 + 0j), 0.4 * turn)
+    reverse = two_port_file(tmp_path / "reverse", frequency, 0.3 * turn, np.full(2, 0.6 + 0j))
+    grid, s = read_two_port(forward, reverse)
+    assert grid == pytest.approx(frequency)
+    assert s.shape == (2, 2, 2)
+    assert s[:, 0, 0] == pytest.approx([0.0, 0.0])
+    assert s[:, 1, 0] == pytest.approx(0.8 * turn)
+    assert s[:, 0, 1] == pytest.approx(0.6 * turn)
+    assert s[:, 1, 1] == pytest.approx([0.2, 0.2])
+
+
+def test_read_two_port_rejects_other_grids(tmp_path):
+    level = np.full(2, 0.5 + 0j)
+    forward = two_port_file(tmp_path / "forward", np.array([59e9, 60e9]), level, level)
+    reverse = two_port_file(tmp_path / "reverse", np.array([59e9, 61e9]), level, level)
+    with pytest.raises(ValueError, match="frequency grids"):
+        read_two_port(forward, reverse)
+
