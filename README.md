@@ -133,7 +133,7 @@ CO| least I/Q distance (mV), and the pair | 138.7 (14, 15) | 87.3 (8, 9) | 42.8 
 
 In the six mismatch samples at tt the test-mode phase stays within 3.1 to 5.9 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, so it differs from S21 by up to 10 degrees at ff_cold, and the production test must compare readings with these simulated readings rather than with 22.5 degrees a state.
 
-The whole `.ci/run` on that clean clone took 21.3 minutes of wall time on this 8-core machine and 143 CPU minutes, within the 30 minutes aimed at. The same run on a clean clone of commit 11d9017, which adds the production test and the datasheet, took 19.5 minutes and 129 CPU minutes, on commit 512526f 20.9 minutes and 143 CPU minutes, and on commit d857c45, the last change to the benches and logic testbenches, 20.2 minutes and 134 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), with the same figures in every row.
+The whole `.ci/run` on that clean clone took 21.3 minutes of wall time on this 8-core machine and 143 CPU minutes, within the 30 minutes aimed at. The same run on a clean clone of commit 11d9017, which adds the production test and the datasheet, took 19.5 minutes and 129 CPU minutes, on commit 512526f 20.9 minutes and 143 CPU minutes, on commit d857c45 20.2 minutes and 134 CPU minutes, and on commit 045a11b, the last change to code, 18.9 minutes and 126 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), with the same figures in every row.
 
 ### Blocks
 
