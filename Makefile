@@ -29,7 +29,8 @@ layout: $(BIN)/python
 	done
 	mkdir -p build/merged
 	for cell in $(CORE); do \
-		$(BIN)/python scripts/merge_fingers.py build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
+		$(BIN)/python scripts/merge_fingers.py build/magic/$$cell.spice build/merged/$$cell.spice \
+			--wiring build/gds/$$cell.wiring.json || exit 1; \
 	done
 
 shifter: $(BIN)/python netlist layout

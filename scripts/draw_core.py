@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import subprocess
 from pathlib import Path
@@ -41,6 +42,31 @@ SELECT = 0.40
 TIE_GAP = 0.40
 CTL_BAR = (0.9, 1.3)
 GATE_BUS = 1.9
+
+
+# the kit's typical resistances from its magic extraction rules, ohm a square and ohm a cut
+SHEET = {"poly": 7.0, "metal1": 0.110, "metal2": 0.088, "metal3": 0.088, "metal4": 0.088, "metal5": 0.088,
+         "topmetal1": 0.018, "topmetal2": 0.011}
+CUT = {"contact": 17.0, "poly_contact": 15.0, "via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0,
+       "topvia1": 2.2, "topvia2": 1.1}
+
+
+def cuts(kind, count):
+    return f"{count} {kind}", CUT[kind] / count
+
+
+def strip(layer, length, width, taps="none"):
+    """A strip's series resistance. One that feeds taps spread evenly along it counts a third
+    of its end-to-end value when fed from one end, and a twelfth when fed from both."""
+    share = {"none": 1.0, "one": 1 / 3, "both": 1 / 12}[taps]
+    return f"{layer} {length:g} x {width:g} um", share * SHEET[layer] * length / width
+
+
+def path(gate, net, *parts, model=None):
+    entry = {"gate": gate, "net": net, "ohm": sum(ohm for _, ohm in parts), "parts": [list(part) for part in parts]}
+    if model:
+        entry["model"] = model
+    return entry
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -354,9 +380,11 @@ def main():
         "driver": driver("driver", nmos, pmos),
     }
     for name, cell in cells.items():
+        cell, wiring = cell if isinstance(cell, tuple) else (cell, [])
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
         library.write_gds(out / f"{name}.gds")
+        (out / f"{name}.wiring.json").write_text(json.dumps(wiring, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import re
 from collections import defaultdict
 
@@ -44,15 +45,54 @@ def merge(lines):
     return kept[:start] + devices + kept[start:]
 
 
+def add_wiring(lines, paths):
+    """Series resistance of the drawn rf paths. A path puts one resistor between its net and
+    the terminals on that net of every merged device with its gate (and model, if it names one)."""
+    out, resistors, notes, used = [], [], [], set()
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].startswith("Xmerged"):
+            out.append(line)
+            continue
+        gate, nets, model = words[2], words[1:4], words[5]
+        for n, path in enumerate(paths):
+            if gate != path["gate"] or path.get("model", model) != model:
+                continue
+            hits = [k + 1 for k, net in enumerate(nets) if net == path["net"]]
+            for k in hits:
+                words[k] = f"{path['net']}_wire{n}"
+            if hits:
+                used.add(n)
+        out.append(" ".join(words))
+    for n, path in enumerate(paths):
+        if n not in used:
+            raise ValueError(f"no merged device has gate {path['gate']} and a terminal on {path['net']}")
+        resistors.append(f"Rwire{n} {path['net']} {path['net']}_wire{n} {path['ohm']:.4g}")
+        parts = ", ".join(f"{name} {ohm:.3g}" for name, ohm in path["parts"])
+        notes.append(f"* Rwire{n}: {path['net']} to the devices on gate {path['gate']}: {parts} ohm")
+    start = next(n for n, line in enumerate(out) if line.lower().startswith(".subckt"))
+    header = ["* rf wiring resistance, which magic's c-only extraction leaves out: computed by",
+              "* scripts/draw_core.py from the drawing's cut counts and squares with the kit's typical",
+              "* sheet and cut resistances, and added here", *notes]
+    end = next(n for n, line in enumerate(out) if line.lower().startswith(".ends"))
+    return out[:start] + header + out[start:end] + resistors + out[end:]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist")
     parser.add_argument("out")
+    parser.add_argument("--wiring", help="rf path resistances written by draw_core.py")
     args = parser.parse_args()
     with open(args.netlist) as source:
-        lines = source.read().splitlines()
+        lines = merge(source.read().splitlines())
+    if args.wiring:
+        with open(args.wiring) as source:
+            paths = json.load(source)
+        if paths:
+            lines = add_wiring(lines, paths)
     with open(args.out, "w") as out:
-        out.write("\n".join(merge(lines)) + "\n")
+        out.write("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

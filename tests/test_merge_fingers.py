@@ -1,4 +1,6 @@
-from scripts.merge_fingers import merge
+import pytest
+
+from scripts.merge_fingers import add_wiring, merge
 
 NETLIST = """* cell, extracted by Magic
 .subckt cell a b ctl vss
@@ -42,3 +44,27 @@ def test_resistors_and_capacitors_are_kept():
     assert "Cw0 a ctl 2e-15" in merged
     assert merged[-1] == ".ends cell"
     assert len({line.split()[0] for line in devices(merged)}) == len(devices(merged))
+
+
+def test_wiring_goes_in_series_with_its_terminals():
+    paths = [{"gate": "a", "net": "a", "ohm": 2.5, "parts": [["via", 2.5]]},
+             {"gate": "a", "net": "b", "ohm": 1.25, "parts": [["metal1", 1.25]]}]
+    merged = add_wiring(merge(NETLIST), paths)
+    pmos = next(line for line in merged if "sg13_lv_pmos" in line).split()
+    nmos = next(line for line in merged if "sg13_lv_nmos" in line).split()
+    assert pmos[2] == "a_wire0" and nmos[2] == "a_wire0"
+    assert nmos[1] == "b_wire1" and nmos[3] == "ctl"
+    assert "Rwire0 a a_wire0 2.5" in merged and "Rwire1 b b_wire1 1.25" in merged
+    assert merged.index("Rwire1 b b_wire1 1.25") < merged.index(".ends cell")
+
+
+def test_wiring_of_one_model_leaves_the_other():
+    paths = [{"gate": "a", "net": "a", "model": "sg13_lv_nmos", "ohm": 2.5, "parts": []}]
+    merged = add_wiring(merge(NETLIST), paths)
+    assert next(line for line in merged if "sg13_lv_pmos" in line).split()[2] == "a"
+    assert next(line for line in merged if "sg13_lv_nmos" in line).split()[2] == "a_wire0"
+
+
+def test_wiring_on_a_missing_gate_fails():
+    with pytest.raises(ValueError):
+        add_wiring(merge(NETLIST), [{"gate": "nowhere", "net": "a", "ohm": 1.0, "parts": []}])
