@@ -10,22 +10,25 @@ xbuf buf th vdd 0 sg13g2_buf_16
 cwth buf 0 10f
 xdrv buf ctl vdd 0 driver
 
-* one section's control: its two varactors and the wire to them. the line between
-* them is left out, since it is nearly a short at the edge's frequencies and each
-* varactor sees the 50 ohm ports that hold the line at 0 V
+* one section's control: its three units and the wire to them. the line between them
+* is left out, since it is nearly a short at the edge's frequencies and each unit sees
+* the 50 ohm ports that hold the line at 0 V
 cw ctl 0 20f
-xva ap an ctl varactor
-xvb bp bn ctl varactor
-rap ap 0 50
-ran an 0 50
-rbp bp 0 50
-rbn bn 0 50
+xv1 ap1 an1 ctl varactor
+xv2 ap2 an2 ctl varactor
+xv3 ap3 an3 ctl varactor
+rap1 ap1 0 50
+ran1 an1 0 50
+rap2 ap2 0 50
+ran2 an2 0 50
+rap3 ap3 0 50
+ran3 an3 0 50
 
-* n-well junction of each varactor, which magic does not extract. the kit models no
-* plain n-well, so its isolated well to substrate diode stands in, sized to the drawn
-* well (190 um2, 61 um)
-xwella ctl 0 ddnwpsub w=21.8u l=8.72u
-xwellb ctl 0 ddnwpsub w=21.8u l=8.72u
+* n-well junction of each unit, which magic does not extract. the kit models no plain
+* n-well, so its isolated well to substrate diode stands in, sized to the drawn well
+xwell1 ctl 0 ddnwpsub w=8u l=8u
+xwell2 ctl 0 ddnwpsub w=8u l=8u
+xwell3 ctl 0 ddnwpsub w=8u l=8u
 
 .control
 save v(ctl)

@@ -15,8 +15,9 @@ STEP_DEG = 22.5
 # line values as in the netlists
 INDUCTOR_Q = 15.0
 Q_FREQUENCY = 60e9
-LADDER_CELLS = 4
-SECTION_LINE = (134e-12, 8e-15)
+LINE_CELLS = 4
+SECTION_CELLS = 3
+SECTION_LINE = (165e-12, 10e-15)
 MATCHING_LINE = (110e-12, 4e-15)
 
 # -10 dBm into 100 ohm, as differential peak volts at a matched node
@@ -53,7 +54,7 @@ def spiral(f, inductance, quality=INDUCTOR_Q):
     return 2 * np.pi * Q_FREQUENCY * inductance / quality + 2j * np.pi * f * inductance
 
 
-def line(f, inductance, capacitance, quality=INDUCTOR_Q, cells=LADDER_CELLS):
+def line(f, inductance, capacitance, quality=INDUCTOR_Q, cells=LINE_CELLS):
     """Differential ABCD of the ladder line, given per side.
 
     In the odd mode each side's series impedance adds up and each side's capacitance
@@ -71,9 +72,17 @@ def varactor(f, capacitance, quality):
     return omega_c / quality + 1j * omega_c
 
 
-def section(f, capacitance, quality, line_values=SECTION_LINE, line_quality=INDUCTOR_Q):
-    y = varactor(f, capacitance, quality)
-    return chain(shunt(y), line(f, *line_values, quality=line_quality), shunt(y))
+def ladder_cell(f, capacitance, quality, inductance, wire, line_quality=INDUCTOR_Q):
+    """One T cell of a section, given per side: half its line, the unit and its node's wire, half its line."""
+    half = series(2 * spiral(f, inductance / 2, line_quality))
+    return chain(half, shunt(varactor(f, capacitance, quality) + 2j * np.pi * f * wire / 2), half)
+
+
+def section(f, capacitance, quality, line_values=SECTION_LINE, line_quality=INDUCTOR_Q, cells=SECTION_CELLS):
+    """A section of identical ladder cells, its line and wire shared out among them."""
+    inductance, wire = line_values
+    cell = ladder_cell(f, capacitance, quality, inductance / cells, wire / cells, line_quality)
+    return chain(*[cell] * cells)
 
 
 def bloch_phase(abcd):

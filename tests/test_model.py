@@ -1,7 +1,13 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from foyvane.model import (
+    MATCHING_LINE,
+    SECTION_CELLS,
+    SECTION_LINE,
     STATES,
     Z0,
     bloch_phase,
@@ -18,6 +24,7 @@ from foyvane.model import (
     steering,
 )
 
+ROOT = Path(__file__).resolve().parent.parent
 F = np.array([60e9])
 OMEGA = 2 * np.pi * F
 GRID = np.linspace(55e9, 65e9, 21)
@@ -66,10 +73,15 @@ def test_lossless_section_bloch_phase():
     assert expected == pytest.approx(76.2, abs=0.1)
 
 
-def test_model_section_matches_hand_pi():
-    model = section(F, 20e-15, np.inf, line_values=(134e-12, 0.0), line_quality=np.inf)
-    hand = chain(shunt(2j * np.pi * F * 20e-15), series(2j * OMEGA * 134e-12), shunt(2j * np.pi * F * 20e-15))
-    assert bloch_phase(model)[0] == pytest.approx(bloch_phase(hand)[0], abs=1e-3)
+def test_model_section_matches_hand_ladder():
+    # three t cells, each l/6, c, l/6 per side, so 2 l/6 in series and c/2 in shunt in the odd mode
+    model = section(F, 20e-15, np.inf, line_values=(165e-12, 6e-15), line_quality=np.inf)
+    half = series(2j * OMEGA * 165e-12 / 6)
+    cell = chain(half, shunt(2j * np.pi * F * (20e-15 + 1e-15)), half)
+    assert np.allclose(model, chain(cell, cell, cell))
+    expected = np.degrees(np.arccos(1 - OMEGA**2 * (2 * 165e-12 / 6) * 21e-15))
+    assert bloch_phase(cell)[0] == pytest.approx(expected[0], abs=1e-6)
+    assert bloch_phase(model)[0] == pytest.approx(3 * expected[0], abs=1e-6)
 
 
 def test_lossless_line_is_four_identical_cells():
@@ -177,3 +189,25 @@ def test_blocks_read_back(tmp_path):
     assert blocks.capacitance["inverted"][10] == pytest.approx(35e-15)
     assert blocks.quality["depleted"][10] == pytest.approx(24)
     assert blocks.quad["crossed"][10, 1, 0] == pytest.approx(0.02 + 0.005j)
+
+
+# the model's line values against the netlists
+
+def spice_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_section_line_is_the_netlist_line():
+    text = (ROOT / "netlists" / "section.spice").read_text()
+    values = dict(re.findall(r"(section_[lc])=(\S+)", text))
+    assert (spice_value(values["section_l"]), spice_value(values["section_c"])) == pytest.approx(SECTION_LINE)
+    assert len(re.findall(r"^xc\d+ .* ladder_cell ", text, re.M)) == SECTION_CELLS
+
+
+def test_matching_lines_are_the_netlist_lines():
+    text = (ROOT / "netlists" / "shifter.spice").read_text()
+    lines = re.findall(r" line l=(\S+) c=(\S+)", text)
+    assert len(lines) == 2
+    for inductance, capacitance in lines:
+        assert (spice_value(inductance), spice_value(capacitance)) == pytest.approx(MATCHING_LINE)
