@@ -47,6 +47,9 @@ GATE_BUS = 1.9
 # the kit's typical resistances from its magic extraction rules, ohm a square and ohm a cut
 SHEET = {"poly": 7.0, "metal1": 0.110, "metal2": 0.088, "metal3": 0.088, "metal4": 0.088, "metal5": 0.088,
          "topmetal1": 0.018, "topmetal2": 0.011}
+# stacked strips joined by a via array along their length
+SHEET["metal1+metal2"] = 1 / (1 / SHEET["metal1"] + 1 / SHEET["metal2"])
+SHEET["metal2+metal3"] = 1 / (1 / SHEET["metal2"] + 1 / SHEET["metal3"])
 CUT = {"contact": 17.0, "poly_contact": 15.0, "via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0,
        "topvia1": 2.2, "topvia2": 1.1}
 
@@ -57,9 +60,14 @@ def cuts(kind, count):
 
 def strip(layer, length, width, taps="none"):
     """A strip's series resistance. One that feeds taps spread evenly along it counts a third
-    of its end-to-end value when fed from one end, and a twelfth when fed from both."""
-    share = {"none": 1.0, "one": 1 / 3, "both": 1 / 12}[taps]
+    of its end-to-end value when fed from one end, and a twelfth when fed from both ends or
+    from the middle."""
+    share = {"none": 1.0, "one": 1 / 3, "both": 1 / 12, "middle": 1 / 12}[taps]
     return f"{layer} {length:g} x {width:g} um", share * SHEET[layer] * length / width
+
+
+def stubs(layer, length, width, count):
+    return f"{count} {layer} stubs {length:.3g} x {width:.3g} um", SHEET[layer] * length / width / count
 
 
 def path(gate, net, *parts, model=None):
@@ -131,6 +139,19 @@ def tie(cell, x, y):
     square(cell, VIA1, x + PAD / 2, y, VIA)
 
 
+def via_array(cell, layer, x0, y0, x1, y1, pitch=0.48):
+    """Cuts on a square pitch, centred in the box, which is the cut's landing less its end
+    enclosure. The pitch keeps the wider space that arrays of more than three by three need."""
+    columns = int((x1 - x0 - VIA) / pitch + 1e-6) + 1
+    rows = int((y1 - y0 - VIA) / pitch + 1e-6) + 1
+    left = (x0 + x1 - (columns - 1) * pitch) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch) / 2
+    for i in range(columns):
+        for j in range(rows):
+            square(cell, layer, left + i * pitch, bottom + j * pitch, VIA)
+    return columns * rows
+
+
 def via_stack(cell, x, y):
     square(cell, VIA1, x, y, VIA)
     square(cell, METAL2, x, y, 0.40)
@@ -187,15 +208,28 @@ def varactor(name, flips, units):
     return cell
 
 
-# swap quad: nmos fingers of 1 um on the pcell's 0.51 um pitch, one row a device
+# swap quad: nmos fingers of 1 um on the pcell's 0.51 um pitch, one row a device. the rows
+# face each other in pairs across buses that they share
 SWITCH_PITCH = 0.51
 SWITCH_LENGTH = 0.13
 SWITCH_WIDTH = 1.0
 SWITCH_FINGERS = 30
-SWITCH_ROW = 12.0
+BUS = 2.0
+DRAIN_REACH = 2.05
+SOURCE_REACH = 0.45
+DRAIN_CONTACTS = (0.42, 0.77)
+SOURCE_CONTACTS = (0.07, 0.42)
+DRAIN_VIAS = (0.74, 1.15)
+SOURCE_VIAS = (-0.15, 0.26)
+DRAIN_METAL1 = (0.35, 1.295)
+SOURCE_METAL1 = (-0.295, 0.65)
+STUB = 0.21
+TRACK = 4.0
 RESISTORS = 5
 RESISTOR_PITCH = 1.5
-RESISTOR_X = 2.0
+RESISTOR_X = -10.8
+GATE_BARS = (-1.0, -0.45)
+CONTROLS = {"swap": -12.0, "swap_b": -13.0}
 
 KIT_SCRIPT = """
 import pya
@@ -220,56 +254,63 @@ def kit_cell(name, device, params, folder):
     return next(cell for cell in gdstk.read_gds(path).cells if cell.name == name)
 
 
-def switch_row(cell, y, drain_to, source_to, vss_x):
+def switch_row(cell, y, side):
+    """One device, drawn upward from y with side 1 and mirrored below it with side -1. Drains
+    are contacted in the part of the strip towards the gate strap and sources in the other
+    part, so their stubs overlap by 0.3 um only."""
     length = SWITCH_FINGERS * SWITCH_PITCH + PAD
-    top = y + SWITCH_WIDTH
 
-    # drains contacted in the upper part and sources in the lower, so their stubs face
-    # each other over 0.3 um only, and the buses sit apart above and below the row
-    box(cell, ACTIV, 0, y, length, top)
+    def level(local):
+        return y + side * local
+
+    box(cell, ACTIV, 0, level(0), length, level(SWITCH_WIDTH))
+
+    # every stub lands on metal2 through two via1 cuts over its own diffusion
     for k in range(SWITCH_FINGERS + 1):
         x = k * SWITCH_PITCH
-        levels = (0.42, 0.77) if k % 2 else (0.07, 0.42)
-        for level in levels:
-            box(cell, CONT, x + 0.07, y + level, x + 0.07 + CONTACT, y + level + CONTACT)
         if k % 2:
-            box(cell, METAL1, x + 0.07, y + 0.35, x + 0.23, top)
-            box(cell, METAL1, x + 0.045, top, x + 0.255, top + 0.35)
-            square(cell, VIA1, x + PAD / 2, top + 0.20, VIA)
-            box(cell, METAL2, x + 0.05, top + 0.05, x + 0.25, top + 1.60)
+            contacts, vias, metal1, metal2 = DRAIN_CONTACTS, DRAIN_VIAS, DRAIN_METAL1, (0.595, DRAIN_REACH)
         else:
-            box(cell, METAL1, x + 0.07, y - 0.75, x + 0.23, y + 0.65)
-    box(cell, METAL2, drain_to, top + 1.20, length, top + 1.60)
-    box(cell, METAL1, 0, y - 0.75, source_to + 0.2, y - 0.45)
-    via_stack(cell, source_to, y - 0.60)
+            contacts, vias, metal1, metal2 = SOURCE_CONTACTS, SOURCE_VIAS, SOURCE_METAL1, (-SOURCE_REACH, 0.405)
+        for contact in contacts:
+            square(cell, CONT, x + PAD / 2, level(contact + CONTACT / 2), CONTACT)
+        for via in vias:
+            square(cell, VIA1, x + PAD / 2, level(via), VIA)
+        box(cell, METAL1, x + PAD / 2 - STUB / 2, level(metal1[0]), x + PAD / 2 + STUB / 2, level(metal1[1]))
+        box(cell, METAL2, x + PAD / 2 - STUB / 2, level(metal2[0]), x + PAD / 2 + STUB / 2, level(metal2[1]))
 
-    # gates joined by a poly strip above the drain landings
+    # gates joined by a poly strip between the drain landings and the drain bus
     for j in range(SWITCH_FINGERS):
         x = j * SWITCH_PITCH + 0.34
-        box(cell, GATPOLY, x, y - 0.18, x + SWITCH_LENGTH, top + 0.85)
-        square(cell, CONT, x + SWITCH_LENGTH / 2, top + 0.70, CONTACT)
-    box(cell, GATPOLY, 0.25, top + 0.55, length - 0.25, top + 0.85)
-    box(cell, METAL1, 0.25, top + 0.60, length - 0.25, top + 0.80)
-
-    # substrate tie below the source bus, out to the vss bar
-    box(cell, ACTIV, 0, y - 1.50, length, y - 1.20)
-    box(cell, PSD, -0.03, y - 1.53, length + 0.03, y - 1.17)
-    box(cell, METAL1, vss_x - 0.2, y - 1.50, length, y - 1.20)
-    for k in range(SWITCH_FINGERS + 1):
-        square(cell, CONT, k * SWITCH_PITCH + PAD / 2, y - 1.35, CONTACT)
-    square(cell, VIA1, vss_x, y - 1.35, VIA)
-    return length
+        box(cell, GATPOLY, x, level(-0.18), x + SWITCH_LENGTH, level(1.85))
+        square(cell, CONT, x + SWITCH_LENGTH / 2, level(1.70), CONTACT)
+    box(cell, GATPOLY, 0.25, level(1.55), length - 0.25, level(1.85))
+    box(cell, METAL1, 0.25, level(1.60), length - 0.25, level(1.80))
+    return level(1.70)
 
 
-def gate_feeds(cell, resistor, y, control_x):
-    # each unit's gate through its own rppd, the five in parallel from the control bus
-    base = y + SWITCH_WIDTH + 2.0 + 0.68
-    centres = [base + i * RESISTOR_PITCH for i in range(RESISTORS)]
+def bus(cell, x0, x1, y0, y1):
+    box(cell, METAL2, x0, y0, x1, y1)
+    box(cell, METAL3, x0, y0, x1, y1)
+    return via_array(cell, VIA2, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
+
+
+def gate_feeds(cell, resistor, centres, strap, bar_x, control_x):
+    # five rppd in parallel, their gate ends joined on a metal2 bar beside the rows
     for centre in centres:
         cell.add(gdstk.Reference(resistor, (RESISTOR_X, centre), rotation=-1.5707963267948966))
+    heads = [centre - 0.25 for centre in centres]
+    for head in heads + [strap]:
+        square(cell, VIA1, bar_x, head, VIA)
+        box(cell, METAL1, bar_x - 0.15, head - 0.15, bar_x + 0.15, head + 0.15)
+    for head in heads:
+        box(cell, METAL1, RESISTOR_X + 9.13, head - 0.15, bar_x, head + 0.15)
+    box(cell, METAL1, bar_x, strap - 0.10, 0.25, strap + 0.10)
+    box(cell, METAL2, bar_x - 0.15, min(heads + [strap]) - 0.15, bar_x + 0.15, max(heads + [strap]) + 0.15)
+
+    # control ends on a metal1 bar, out to the control track at the middle
     box(cell, METAL1, RESISTOR_X - 0.43, centres[0] - 0.48, RESISTOR_X - 0.13, centres[-1] - 0.02)
-    box(cell, METAL1, RESISTOR_X + 9.13, y + SWITCH_WIDTH + 0.60, RESISTOR_X + 9.43, centres[-1] - 0.02)
-    middle = centres[RESISTORS // 2] - 0.25
+    middle = heads[len(heads) // 2]
     square(cell, VIA1, RESISTOR_X - 0.28, middle, VIA)
     box(cell, METAL2, control_x - 0.25, middle - 0.2, RESISTOR_X - 0.08, middle + 0.2)
     square(cell, VIA2, control_x, middle, VIA)
@@ -279,38 +320,96 @@ def gate_feeds(cell, resistor, y, control_x):
 def swap_quad(name, resistor):
     cell = gdstk.Cell(name)
     length = SWITCH_FINGERS * SWITCH_PITCH + PAD
-    inputs, outputs = -1.5, {"bp": length + 1.5, "bn": length + 2.5}
-    controls, vss_x = {"swap": -3.0, "swap_b": -4.0}, -5.6
 
-    # straight and crossed devices drawn alike; each path has one near and one far output
-    devices = [("ap", "bp", "swap_b"), ("ap", "bn", "swap"), ("an", "bp", "swap"), ("an", "bn", "swap_b")]
+    # bottom to top: bp, xsp, ap, xcp, bn, xsn, an, xcn, bp. both paths have one device with
+    # both buses shared and one with its source on an outer bp bus
+    devices = [("xsp", "ap", "bp", "swap_b"), ("xcp", "ap", "bn", "swap"),
+               ("xsn", "an", "bn", "swap_b"), ("xcn", "an", "bp", "swap")]
+    pitch = {1: 2 * DRAIN_REACH + BUS, -1: 2 * SOURCE_REACH + BUS}
+    y, side, rows = 0.0, 1, []
+    for device in devices:
+        strap = switch_row(cell, y, side)
+        drain = sorted((y + side * DRAIN_REACH, y + side * (DRAIN_REACH + BUS)))
+        source = sorted((y - side * SOURCE_REACH, y - side * (SOURCE_REACH + BUS)))
+        rows.append((device, strap, drain, source))
+        y += pitch[side]
+        side = -side
+
+    # buses on metal2 and metal3, each with a via2 array along its length
+    buses = {}
+    for (_, drain_net, source_net, _), _, drain, source in rows:
+        for net, span in ((drain_net, drain), (source_net, source)):
+            buses.setdefault(net, {})[tuple(round(v, 3) for v in span)] = None
+    bottom, top = rows[0][3][0], rows[-1][3][1]
+    track = (length + 0.3, length + 0.3 + TRACK)
+    via2 = {}
+    for net, spans in buses.items():
+        for span in spans:
+            via2[net, span] = bus(cell, 0, length, *span)
+            if net == "bp":
+                box(cell, METAL3, length, span[0], track[1], span[1])
+
+    # the outer bp buses meet on a metal3 track at the right
+    box(cell, METAL3, track[0], bottom, track[1], top)
+    middle = (bottom + top) / 2
+    pin(cell, METAL3_PIN, "bp", track[0], middle - 1.0, track[1], middle + 1.0)
+    for net in ("ap", "an", "bn"):
+        (span,) = buses[net]
+        pin(cell, METAL3_PIN, net, length / 2 - 1.0, span[0], length / 2 + 1.0, span[1])
+
+    # substrate tie under the track
+    tie = (length + 0.6, length + 0.9)
+    box(cell, ACTIV, tie[0], bottom, tie[1], top)
+    box(cell, PSD, tie[0] - 0.03, bottom - 0.03, tie[1] + 0.03, top + 0.03)
+    box(cell, METAL1, tie[0], bottom, tie[1], top)
+    for k in range(int((top - bottom - 0.3) / SWITCH_PITCH) + 1):
+        square(cell, CONT, sum(tie) / 2, bottom + 0.15 + k * SWITCH_PITCH, CONTACT)
+    pin(cell, METAL1_PIN, "vss", tie[0], bottom, tie[1], bottom + 1.0)
+
+    # gate resistors in one column at the left, a group of five a row. the outer rows reach
+    # their groups past the inner rows' bars, so their bars stand further out
+    first = middle + 0.25 - (len(devices) * RESISTORS - 1) * RESISTOR_PITCH / 2
     reach = {}
-    for r, (drain, source, control) in enumerate(devices):
-        y = r * SWITCH_ROW
-        switch_row(cell, y, inputs - 0.25, outputs[source], vss_x)
-        square(cell, VIA2, inputs, y + SWITCH_WIDTH + 1.40, VIA)
-        middle = gate_feeds(cell, resistor, y, controls[control])
-        for net, level in ((drain, y + SWITCH_WIDTH + 1.40), (source, y - 0.60), (control, middle)):
-            reach.setdefault(net, []).append(level)
+    for r, ((_, _, _, control), strap, _, _) in enumerate(rows):
+        centres = [first + (r * RESISTORS + i) * RESISTOR_PITCH for i in range(RESISTORS)]
+        bar_x = GATE_BARS[0] if r in (0, len(rows) - 1) else GATE_BARS[1]
+        reach.setdefault(control, []).append(gate_feeds(cell, resistor, centres, strap, bar_x, CONTROLS[control]))
+    for net, x in CONTROLS.items():
+        track_box = (x - 0.25, min(reach[net]) - 0.3, x + 0.25, max(reach[net]) + 0.3)
+        box(cell, METAL3, *track_box)
+        pin(cell, METAL3_PIN, net, *track_box)
 
-    for net, x in [("ap", inputs), ("an", inputs), *outputs.items(), *controls.items()]:
-        bus = (x - 0.25, min(reach[net]) - 0.3, x + 0.25, max(reach[net]) + 0.3)
-        box(cell, METAL3, *bus)
-        pin(cell, METAL3_PIN, net, *bus)
-    bar = (vss_x - 0.2, -1.55, vss_x + 0.2, (len(devices) - 1) * SWITCH_ROW - 1.15)
-    box(cell, METAL2, *bar)
-    pin(cell, METAL2_PIN, "vss", *bar)
-    return cell
+    # wiring of each path, device to port
+    drains, sources = SWITCH_FINGERS // 2, SWITCH_FINGERS // 2 + 1
+    gates = {"xsp": "gsp", "xcp": "gcp", "xsn": "gsn", "xcn": "gcn"}
+    paths = []
+    for (device, drain_net, source_net, _), _, drain, source in rows:
+        for net, span, pads, contacts, vias, reach_length in (
+                (drain_net, drain, drains, DRAIN_CONTACTS, DRAIN_VIAS, DRAIN_REACH - 0.595),
+                (source_net, source, sources, SOURCE_CONTACTS, SOURCE_VIAS, SOURCE_REACH + 0.405)):
+            span = tuple(round(v, 3) for v in span)
+            parts = [cuts("contact", pads * len(contacts)), stubs("metal1", 0.4, STUB, pads),
+                     cuts("via1", pads * len(vias)), stubs("metal2", reach_length, STUB, pads),
+                     cuts("via2", via2[net, span])]
+            if len(buses[net]) == 1:
+                parts.append(strip("metal2+metal3", length, BUS, "middle"))
+            else:
+                parts.append(strip("metal2+metal3", length, BUS, "one"))
+                parts.append(strip("metal3", abs(sum(span) / 2 - middle), TRACK))
+            paths.append(path(gates[device], net, *parts))
+    return cell, paths
 
 
 # driver: the kit's nmos and pmos pcells on one 0.51 um pitch, gates joined by a poly
-# bar between them, drains on metal2 stubs to one bus over the bar
+# bar between them, drains on metal2 stubs to one wide bus over the bar
 DRIVER_NMOS = {"w": "24u", "l": "0.13u", "ng": "12"}
 DRIVER_PMOS = {"w": "52u", "l": "0.13u", "ng": "26"}
 DRIVER_PITCH = 0.51
 DRIVER_FINGER = 2.0
 DRIVER_GAP = 1.4
 DRIVER_BAR = (2.6, 2.9)
+DRIVER_CONTACTS = 6
+DRIVER_VIAS = (0.385, 0.795, 1.205, 1.615)
 RAIL_X = -1.0
 
 
@@ -331,35 +430,57 @@ def driver(name, nmos, pmos):
     box(cell, GATPOLY, 0.25, DRIVER_BAR[0], end, DRIVER_BAR[1])
     box(cell, METAL1, RAIL_X, DRIVER_BAR[0], end, DRIVER_BAR[1])
 
-    # drains through vias mid-finger, up and down to the out bus over the bar
-    bus = (DRIVER_BAR[0] - 0.05, DRIVER_BAR[1] + 0.05)
+    # drains through four via1 cuts along every pad, on metal2 stubs to the out bus
+    span = (DRIVER_FINGER + 0.05, top - 0.05)
     for k in range(1, p_fingers + 1, 2):
         x = k * DRIVER_PITCH + PAD / 2
-        levels = [top + DRIVER_FINGER / 2] + ([DRIVER_FINGER / 2] if k < n_fingers else [])
-        for level in levels:
-            square(cell, METAL1, x, level, 0.29)
-            square(cell, VIA1, x, level, VIA)
-        box(cell, METAL2, x - 0.1, min(min(levels) - 0.15, bus[0]), x + 0.1, max(levels) + 0.15)
-    box(cell, METAL2, 0.5 * DRIVER_PITCH, bus[0], p_length + 1.0, bus[1])
-    pin(cell, METAL2_PIN, "out", p_length + 0.4, bus[0], p_length + 1.0, bus[1])
+        rows = [top] + ([0.0] if k < n_fingers else [])
+        for row in rows:
+            box(cell, METAL1, x - STUB / 2, row + DRIVER_VIAS[0] - 0.145, x + STUB / 2, row + DRIVER_VIAS[-1] + 0.145)
+            for via in DRIVER_VIAS:
+                square(cell, VIA1, x, row + via, VIA)
+        low, high = min(rows) + DRIVER_VIAS[0] - 0.145, top + DRIVER_VIAS[-1] + 0.145
+        box(cell, METAL2, x - STUB / 2, low if k < n_fingers else span[0], x + STUB / 2, high)
+    out_end = p_length + 1.0
+    out_via2 = bus(cell, 0, out_end, *span)
+    pin(cell, METAL2_PIN, "out", p_length + 0.4, span[0], out_end, span[1])
 
-    # sources down to vss and up to vdd, each rail over its own tie
+    # sources down to vss and up to vdd, each rail over its own tie and doubled on metal2
     for k in range(0, n_fingers + 1, 2):
-        box(cell, METAL1, k * DRIVER_PITCH + 0.07, -0.45, k * DRIVER_PITCH + 0.23, 0)
+        box(cell, METAL1, k * DRIVER_PITCH, -0.45, k * DRIVER_PITCH + PAD, 0.1)
     for k in range(0, p_fingers + 1, 2):
-        box(cell, METAL1, k * DRIVER_PITCH + 0.07, top + DRIVER_FINGER, k * DRIVER_PITCH + 0.23, top + DRIVER_FINGER + 0.45)
+        box(cell, METAL1, k * DRIVER_PITCH, top + DRIVER_FINGER - 0.1, k * DRIVER_PITCH + PAD, top + DRIVER_FINGER + 0.45)
     rails = {"vss": (-1.25, -0.45, n_length), "vdd": (top + DRIVER_FINGER + 0.45, top + DRIVER_FINGER + 1.25, p_length)}
+    rail_via1 = {}
     for net, (low, high, length) in rails.items():
         middle = (low + high) / 2
         box(cell, ACTIV, 0, middle - 0.15, length, middle + 0.15)
         for k in range(int(length / DRIVER_PITCH) + 1):
             square(cell, CONT, k * DRIVER_PITCH + PAD / 2, middle, CONTACT)
         box(cell, METAL1, RAIL_X, low, length, high)
+        box(cell, METAL2, RAIL_X, low, length, high)
+        rail_via1[net] = via_array(cell, VIA1, RAIL_X + 0.05, low + 0.05, length - 0.05, high - 0.05)
         pin(cell, METAL1_PIN, net, RAIL_X, low, RAIL_X + 0.6, high)
     box(cell, PSD, -0.03, rails["vss"][0] + 0.2 - 0.03, n_length + 0.03, rails["vss"][1] - 0.2 + 0.03)
     box(cell, NWELL, -0.31, top - 0.31, p_length + 0.31, rails["vdd"][1] - 0.1 + 0.31)
     pin(cell, METAL1_PIN, "in", RAIL_X, DRIVER_BAR[0], RAIL_X + 0.6, DRIVER_BAR[1])
-    return cell
+
+    # wiring of each device to out and to its rail. a source pad's own metal1 counts a third
+    # of its length, since its contacts are spread along it
+    width = span[1] - span[0]
+    paths = []
+    for model, fingers, length, rail in (("sg13_lv_nmos", n_fingers, n_length, "vss"),
+                                         ("sg13_lv_pmos", p_fingers, p_length, "vdd")):
+        drains, sources = fingers // 2, fingers // 2 + 1
+        paths.append(path("in", "out", cuts("contact", drains * DRIVER_CONTACTS), cuts("via1", drains * len(DRIVER_VIAS)),
+                          stubs("metal2", DRIVER_BAR[1] - DRIVER_FINGER / 2, STUB, drains), cuts("via2", out_via2),
+                          strip("metal2+metal3", length, width, "one"), strip("metal2+metal3", out_end - 0.3 - length, width),
+                          model=model))
+        paths.append(path("in", rail, cuts("contact", sources * DRIVER_CONTACTS), stubs("metal1", DRIVER_FINGER / 3, 0.16, sources),
+                          stubs("metal1", 0.45, PAD, sources), cuts("via1", rail_via1[rail]),
+                          strip("metal1+metal2", length, 0.8, "one"), strip("metal1+metal2", -RAIL_X + 0.3, 0.8),
+                          model=model))
+    return cell, paths
 
 
 def main():
