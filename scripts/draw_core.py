@@ -212,18 +212,33 @@ def varactor(name, flips, units):
 # face each other in pairs across buses that they share
 SWITCH_PITCH = 0.51
 SWITCH_LENGTH = 0.13
-SWITCH_WIDTH = 1.0
-SWITCH_FINGERS = 30
+SWITCH_WIDTH = 3.0
+SWITCH_FINGERS = 10
 BUS = 2.0
-DRAIN_REACH = 2.05
+DRAIN_REACH = SWITCH_WIDTH + 1.05
 SOURCE_REACH = 0.45
-DRAIN_CONTACTS = (0.42, 0.77)
-SOURCE_CONTACTS = (0.07, 0.42)
-DRAIN_VIAS = (0.74, 1.15)
-SOURCE_VIAS = (-0.15, 0.26)
-DRAIN_METAL1 = (0.35, 1.295)
-SOURCE_METAL1 = (-0.295, 0.65)
 STUB = 0.21
+
+
+def switch_landings():
+    """Contacts on the 0.34 um pitch along a finger, the upper ones for drains and the lower
+    for sources, and via1 cuts on the 0.41 um pitch along each stub's own part of the finger."""
+    count = int((SWITCH_WIDTH - 2 * 0.07 - CONTACT) / 0.34 + 1e-6) + 1
+    offset = (SWITCH_WIDTH - (count - 1) * 0.34 - CONTACT) / 2
+    contacts = [round(offset + i * 0.34, 3) for i in range(count)]
+    drain_contacts, source_contacts = contacts[(count - 1) // 2:], contacts[:(count + 1) // 2]
+    drain_metal1 = (drain_contacts[0] - 0.07, SWITCH_WIDTH + 0.295)
+    source_metal1 = (-0.295, source_contacts[-1] + CONTACT + 0.07)
+    drain_vias, via = [], SWITCH_WIDTH + 0.15
+    while via - 0.145 >= drain_metal1[0] - 1e-6:
+        drain_vias.append(round(via, 3))
+        via -= 0.41
+    source_vias, via = [], -0.15
+    while via + 0.145 <= source_metal1[1] + 1e-6:
+        source_vias.append(round(via, 3))
+        via += 0.41
+    return {"drain": (drain_contacts, drain_vias, drain_metal1, (min(drain_vias) - 0.145, DRAIN_REACH)),
+            "source": (source_contacts, source_vias, source_metal1, (-SOURCE_REACH, max(source_vias) + 0.145))}
 TRACK = 4.0
 RESISTORS = 5
 RESISTOR_PITCH = 1.5
@@ -266,12 +281,10 @@ def switch_row(cell, y, side):
     box(cell, ACTIV, 0, level(0), length, level(SWITCH_WIDTH))
 
     # every stub lands on metal2 through two via1 cuts over its own diffusion
+    landings = switch_landings()
     for k in range(SWITCH_FINGERS + 1):
         x = k * SWITCH_PITCH
-        if k % 2:
-            contacts, vias, metal1, metal2 = DRAIN_CONTACTS, DRAIN_VIAS, DRAIN_METAL1, (0.595, DRAIN_REACH)
-        else:
-            contacts, vias, metal1, metal2 = SOURCE_CONTACTS, SOURCE_VIAS, SOURCE_METAL1, (-SOURCE_REACH, 0.405)
+        contacts, vias, metal1, metal2 = landings["drain" if k % 2 else "source"]
         for contact in contacts:
             square(cell, CONT, x + PAD / 2, level(contact + CONTACT / 2), CONTACT)
         for via in vias:
@@ -282,11 +295,11 @@ def switch_row(cell, y, side):
     # gates joined by a poly strip between the drain landings and the drain bus
     for j in range(SWITCH_FINGERS):
         x = j * SWITCH_PITCH + 0.34
-        box(cell, GATPOLY, x, level(-0.18), x + SWITCH_LENGTH, level(1.85))
-        square(cell, CONT, x + SWITCH_LENGTH / 2, level(1.70), CONTACT)
-    box(cell, GATPOLY, 0.25, level(1.55), length - 0.25, level(1.85))
-    box(cell, METAL1, 0.25, level(1.60), length - 0.25, level(1.80))
-    return level(1.70)
+        box(cell, GATPOLY, x, level(-0.18), x + SWITCH_LENGTH, level(SWITCH_WIDTH + 0.85))
+        square(cell, CONT, x + SWITCH_LENGTH / 2, level(SWITCH_WIDTH + 0.70), CONTACT)
+    box(cell, GATPOLY, 0.25, level(SWITCH_WIDTH + 0.55), length - 0.25, level(SWITCH_WIDTH + 0.85))
+    box(cell, METAL1, 0.25, level(SWITCH_WIDTH + 0.60), length - 0.25, level(SWITCH_WIDTH + 0.80))
+    return level(SWITCH_WIDTH + 0.70)
 
 
 def bus(cell, x0, x1, y0, y1):
@@ -300,11 +313,17 @@ def gate_feeds(cell, resistor, centres, strap, bar_x, control_x):
     for centre in centres:
         cell.add(gdstk.Reference(resistor, (RESISTOR_X, centre), rotation=-1.5707963267948966))
     heads = [centre - 0.25 for centre in centres]
-    for head in heads + [strap]:
-        square(cell, VIA1, bar_x, head, VIA)
-        box(cell, METAL1, bar_x - 0.15, head - 0.15, bar_x + 0.15, head + 0.15)
     for head in heads:
-        box(cell, METAL1, RESISTOR_X + 9.13, head - 0.15, bar_x, head + 0.15)
+        square(cell, VIA1, bar_x, head, VIA)
+        box(cell, METAL1, RESISTOR_X + 9.13, head - 0.15, bar_x + 0.15, head + 0.15)
+
+    # a strap that meets a head of its own joins it on metal1 at the bar
+    near = min(heads, key=lambda head: abs(head - strap))
+    if abs(near - strap) < 0.5:
+        box(cell, METAL1, bar_x - 0.15, min(near - 0.15, strap - 0.10), bar_x + 0.15, max(near + 0.15, strap + 0.10))
+    else:
+        square(cell, VIA1, bar_x, strap, VIA)
+        box(cell, METAL1, bar_x - 0.15, strap - 0.15, bar_x + 0.15, strap + 0.15)
     box(cell, METAL1, bar_x, strap - 0.10, 0.25, strap + 0.10)
     box(cell, METAL2, bar_x - 0.15, min(heads + [strap]) - 0.15, bar_x + 0.15, max(heads + [strap]) + 0.15)
 
@@ -367,8 +386,14 @@ def swap_quad(name, resistor):
     pin(cell, METAL1_PIN, "vss", tie[0], bottom, tie[1], bottom + 1.0)
 
     # gate resistors in one column at the left, a group of five a row. the outer rows reach
-    # their groups past the inner rows' bars, so their bars stand further out
-    first = middle + 0.25 - (len(devices) * RESISTORS - 1) * RESISTOR_PITCH / 2
+    # their groups past the inner rows' bars, so their bars stand further out. the column is
+    # shifted off centre as little as keeps every strap clear of the resistors' head links
+    centred = middle + 0.25 - (len(devices) * RESISTORS - 1) * RESISTOR_PITCH / 2
+    shifts = sorted((step * 0.05 for step in range(-15, 16)), key=abs)
+    first = next(centred + shift for shift in shifts
+                 if all(abs(centred + shift + i * RESISTOR_PITCH - 0.25 - strap) >= 0.5
+                        for r, (_, strap, _, _) in enumerate(rows)
+                        for i in range(len(devices) * RESISTORS) if i // RESISTORS != r))
     reach = {}
     for r, ((_, _, _, control), strap, _, _) in enumerate(rows):
         centres = [first + (r * RESISTORS + i) * RESISTOR_PITCH for i in range(RESISTORS)]
@@ -382,11 +407,12 @@ def swap_quad(name, resistor):
     # wiring of each path, device to port
     drains, sources = SWITCH_FINGERS // 2, SWITCH_FINGERS // 2 + 1
     gates = {"xsp": "gsp", "xcp": "gcp", "xsn": "gsn", "xcn": "gcn"}
+    landings = switch_landings()
     paths = []
     for (device, drain_net, source_net, _), _, drain, source in rows:
-        for net, span, pads, contacts, vias, reach_length in (
-                (drain_net, drain, drains, DRAIN_CONTACTS, DRAIN_VIAS, DRAIN_REACH - 0.595),
-                (source_net, source, sources, SOURCE_CONTACTS, SOURCE_VIAS, SOURCE_REACH + 0.405)):
+        for net, span, pads, (contacts, vias, _, metal2) in ((drain_net, drain, drains, landings["drain"]),
+                                                             (source_net, source, sources, landings["source"])):
+            reach_length = metal2[1] - metal2[0]
             span = tuple(round(v, 3) for v in span)
             parts = [cuts("contact", pads * len(contacts)), stubs("metal1", 0.4, STUB, pads),
                      cuts("via1", pads * len(vias)), stubs("metal2", reach_length, STUB, pads),
