@@ -208,7 +208,7 @@ def varactor(name, flips, units):
     return cell
 
 
-# swap quad: nmos fingers of 1 um on the pcell's 0.51 um pitch, one row a device. the rows
+# swap quad: nmos fingers of 3 um on the pcell's 0.51 um pitch, one row a device. the rows
 # face each other in pairs across buses that they share
 SWITCH_PITCH = 0.51
 SWITCH_LENGTH = 0.13

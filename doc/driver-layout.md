@@ -2,7 +2,7 @@
 
 The driver is the CMOS inverter that sets one control line to 0 or `vdd`. It is drawn by `scripts/draw_core.py` from the kit's nmos and pmos PCells: 12 nmos fingers and 26 pmos fingers of 2 um at L = 0.13 um, both on the PCells' 0.51 um pitch and aligned on the left, so the first 12 fingers of each device stand over one another. The nmos row sits at the bottom and the pmos row above it, in its own n-well.
 
-The gate fingers of both rows run into one poly bar between the rows, contacted at every finger to a Metal1 strap that carries `in`. The drains are taken through a via in the middle of every drain pad onto Metal2 stubs, which meet on one Metal2 bus over the poly bar, so every drain finger reaches `out` over less than 2 um of stub. The sources run out of the rows on Metal1, the nmos sources down to the `vss` rail and the pmos sources up to the `vdd` rail. Each rail lies over its own tie, a substrate tie under `vss` and an n-well tie under `vdd`.
+The gate fingers of both rows run into one poly bar between the rows, contacted at every finger to a Metal1 strap that carries `in`. Every drain pad carries four Via1 cuts along its finger onto a Metal2 stub, and the stubs meet on the `out` bus, which fills the 1.3 um between the rows over the poly bar and is drawn on Metal2 and Metal3 joined by 90 Via2 cuts. The sources run out of the rows on Metal1 stubs as wide as their pads, the nmos sources down to the `vss` rail and the pmos sources up to the `vdd` rail. Each rail lies over its own tie, a substrate tie under `vss` and an n-well tie under `vdd`, and is doubled on Metal2 through a Via1 array along its length.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -17,21 +17,26 @@ The cell measures 15.6 um by 8.1 um (126 um²).
 
 ## Extracted netlist
 
-Magic extracts one device for every finger, 12 nmos and 26 pmos. `scripts/merge_fingers.py` folds them into one device of each type with `m`, and keeps Magic's capacitors. The wiring adds 10.2 fF from `out` to the rails, 5.4 fF from `in` to the rails and 1.5 fF from `in` to `out`, against the 5 fF and 3 fF that the schematic carried as estimates.
+Magic extracts one device for every finger, 12 nmos and 26 pmos. `scripts/merge_fingers.py` folds them into one device of each type with `m`, keeps Magic's capacitors, and adds the wiring resistance of each device's drain and source, computed by `scripts/draw_core.py` from the drawing's cut counts and squares with the kit's typical values. The wiring adds 11.9 fF from `out` to the rails, 5.5 fF from `in` to the rails and 1.9 fF from `in` to `out`.
+
+| Path | Contacts | Via1 | Metal | Via2 | Total (ohm) |
+|---|---|---|---|---|---|
+| nmos drain to `out` | 0.47 | 0.38 | 0.47 | 0.10 | 1.42 |
+| pmos drain to `out` | 0.22 | 0.17 | 0.24 | 0.10 | 0.73 |
+| nmos source to `vss` | 0.41 | 0.30 | 0.30 | | 1.00 |
+| pmos source to `vdd` | 0.20 | 0.15 | 0.40 | | 0.75 |
+
+A source pad's own Metal1 counts a third of its length, since its contacts are spread along it. The on-resistance is 28.2 ohm for the nmos and 38.8 ohm for the pmos at tt (scratch ngspice run of the merged devices, gate fully on, 1 mA), so the wiring adds 8.6 % and 3.8 %.
 
 ## Control edge
 
 The `driver` bench drives the cell from the logic's output buffer (sg13g2_buf_16, fed through 1 kohm from a 50 ps edge, with 10 fF of wire) into one section's control: the two varactors, 20 fF of control wire and the n-well junction of each varactor. Magic does not extract the n-well, and the kit has no model of a plain n-well against the substrate, so the kit's isolated-well diode (`ddnwpsub`) is sized to the drawn well (190 um², 61 um of perimeter) and stands in for it. The a and b nodes of each varactor are held at 0 V through the 50 ohm ports, and the line between them is left out, since it is nearly a short at the edge's frequencies.
 
-The figure is the slower of the 10 to 90 % rise and fall at `ctl`.
+The figure is the slower of the 10 to 90 % rise and fall at `ctl`, from `signoff run signoff/driver.toml` on this version (extracted driver with its wiring resistance, drawn varactors). DRC and LVS are clean.
 
-| Corner | Driver | Load | Fall (ps) | Rise (ps) |
-|---|---|---|---|---|
-| tt | schematic | schematic varactors | 54.1 | 56.1 |
-| tt | schematic | drawn varactors | 56.9 | 59.1 |
-| tt | drawn | drawn varactors | 58.4 | 59.6 |
-| ss_hot | schematic | schematic varactors | 81.0 | 81.3 |
-| ss_hot | schematic | drawn varactors | 85.9 | 86.2 |
-| ss_hot | drawn | drawn varactors | 88.6 | 87.4 |
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Fall (ps) | 60.2 | 81.4 | 90.6 | 43.7 | 54.3 |
+| Rise (ps) | 61.1 | 80.8 | 89.0 | 42.4 | 49.1 |
 
-The drawn driver is 0.5 ps slower at tt and 2.3 ps slower at ss_hot than its schematic on the same load, from its output wiring. The drawn varactors add 3 to 5 ps over their schematic. Over the five corners the drawn driver gives 42 ps (ff_cold) to 89 ps (ss_hot) against the 100 ps budget. The n-well diodes account for 8 ps at tt and 13 ps at ss_hot of that, and since the isolated-well model is taken for a plain n-well, this part of the figure is an estimate.
+The edge meets its 100 ps budget at every corner, with 9.4 ps to spare at ss_hot. The previous drawing, with one Via1 a drain pad and single-layer buses, gave 59.6 ps at tt and 88.6 ps at ss_hot without wiring resistance. The wider bus adds output capacitance, which with the wiring costs 1.5 ps at tt and 2.0 ps at ss_hot. The schematic driver on the same load gives 59.1 ps at tt and 86.2 ps at ss_hot. The n-well diodes account for 8 ps at tt and 13 ps at ss_hot of the edge, and since the isolated-well model is taken for a plain n-well, this part of the figure is an estimate.

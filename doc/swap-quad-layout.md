@@ -1,51 +1,71 @@
 # Swap quad layout
 
-The swap quad is drawn by `scripts/draw_core.py` as four identical rows, one a device, stacked in the order xsp, xcp, xcn, xsn. Each row is one strip of 30 sg13_lv_nmos fingers of 1 um at L = 0.13 um, on the 0.51 um pitch of the kit's nmos PCell, so the five 6-finger units of a device share their end diffusions. Drains are contacted in the upper part of the strip and taken through Metal2 stubs to a drain bus above the row. Sources are contacted in the lower part and run down to a Metal1 source bus below the row. A substrate tie runs under every row to the `vss` bar.
+The swap quad is drawn by `scripts/draw_core.py` as four identical rows, one a device. Each row is one strip of 10 sg13_lv_nmos fingers of 3 um at L = 0.13 um, on the 0.51 um pitch of the kit's nmos PCell, so the five 6 um units of a device share their end diffusions. The rows face each other in pairs, so that every bus between two rows serves both. From bottom to top the stack is: `bp` bus, xsp, `ap` bus, xcp, `bn` bus, xsn, `an` bus, xcn, `bp` bus.
 
-The gate fingers are joined by a poly strip above the drain landings and contacted to a Metal1 strap along its length. Above the strap, five rppd resistors of 0.5 um by 9 um (the kit's PCell, straight) run in parallel from the row's control bus to the strap, so that each device's gate is fed through 4.7 kohm a unit as in the schematic.
+Drains are contacted in the upper part of each finger and sources in the lower part, so the drain and source Metal1 stubs run side by side over 0.3 um only. Every stub carries its own column of Via1 cuts over its diffusion (five on a drain, four on a source) and goes on as a Metal2 stub to its bus. Each bus is 2 um wide, as long as the row (5.4 um), and drawn on Metal2 and Metal3 joined by 44 Via2 cuts. The `ap`, `an` and `bn` pins sit on Metal3 in the middle of their buses. The two outer `bp` buses meet on a 4 um wide Metal3 track at the right, with the `bp` pin in the middle of that track. A substrate tie runs under the track to the `vss` pin.
 
-Every row is drawn alike, and only the bus that each row reaches differs. Both drains on `ap` sit in the lower half and both on `an` in the upper half, so the input buses share one track. The outputs alternate from row to row and take two tracks, and each path has one device on the near track and one on the far one, so the straight and crossed paths carry the same wiring.
+The gate fingers of a row are joined by a poly strip between the drain landings and the drain bus, and contacted to a Metal1 strap that the drain stubs cross on Metal2. The straps run out to the left, where 20 rppd resistors of 0.5 um by 9 um (the kit's PCell, straight) stand in one column, five a row, so that each device's gate is fed through 4.7 kohm a unit as in the schematic. The gate ends of a group are joined on a Metal2 bar, and the control ends on a Metal1 bar that reaches the `swap` or `swap_b` track. The column is shifted off centre by as little as keeps every strap clear of the other groups' head links.
+
+Every row is drawn alike. Each path holds one device with both buses shared (xcp in the crossed path, xsn in the straight one) and one with its source on an outer `bp` bus (xsp and xcn), so the straight and crossed paths carry the same wiring.
 
 | Port | Layer | Place |
 |---|---|---|
-| ap, an | Metal3 | one track on the left, lower and upper half |
-| bp, bn | Metal3 | two tracks on the right |
+| ap, an, bn | Metal3 | middle of their buses |
+| bp | Metal3 | middle of the track on the right |
 | swap, swap_b | Metal3 | two tracks on the far left |
-| vss | Metal2 | bar on the far left |
+| vss | Metal1 | substrate tie under the `bp` track, bottom end |
 
-The cell measures 24.2 um by 47.4 um, most of it the resistors.
+The cell measures 23.0 um by 29.4 um (675 um²), most of it the resistors.
 
 ![swap quad](swap_quad.png)
 
-## Extracted against schematic
+## Wiring resistance
 
-Figures are from the `swap_quad` bench at 60 GHz with the matching lines as drawn in the bench (110 pH). The schematic is simulated with the kit's RF layout estimate, the extracted netlist finger by finger with `pre_layout=0` and Magic's wiring capacitance.
+Magic extracts capacitance only. The series resistance of every RF path is computed by `scripts/draw_core.py` from the drawing's cut counts and squares with the kit's typical values (contact 17 ohm, Via1 and Via2 9 ohm a cut, Metal1 0.110 ohm/sq, Metal2 and Metal3 0.088 ohm/sq), and `scripts/merge_fingers.py` puts it in series with the merged devices. A bus fed in its middle counts a twelfth of its end-to-end resistance, and one fed from an end a third, since the fingers tap it evenly.
 
-| Corner | Netlist | Loss (dB) | Return loss (dB) | Path error (degree) |
-|---|---|---|---|---|
-| tt | schematic | 3.32 | 17.0 | 0.00 |
-| tt | extracted | 4.00 | 10.5 | -0.11 |
-| ss_hot | schematic | 4.07 | 16.2 | 0.00 |
-| ss_hot | extracted | 4.92 | 10.6 | -0.12 |
+| Path | Contacts | Via1 | Metal2 stubs | Via2 | Bus | Track | Total (ohm) |
+|---|---|---|---|---|---|---|---|
+| drain of any device | 0.68 | 0.36 | 0.23 | 0.21 | 0.01 | | 1.52 |
+| source on `bn` (xcp, xsn) | 0.71 | 0.38 | 0.12 | 0.21 | 0.01 | | 1.45 |
+| source on `bp` (xsp, xcn) | 0.71 | 0.38 | 0.12 | 0.21 | 0.04 | 0.29 | 1.77 |
+
+The totals include 0.04 ohm of Metal1 between the contacts and the vias. A device's on-resistance is 21.8 ohm at tt and 27.9 ohm at ss_hot, from a scratch ngspice run of one merged device (10 fingers of 3 um, junctions as extracted, `rfmode=1`, `pre_layout=0`) with its gate at `vdd` through 940 ohm and 1 mA into the drain. The wiring adds 2.97 ohm (13.6 %) to xcp and xsn and 3.29 ohm (15.1 %) to xsp and xcn at tt.
+
+## Extracted netlist
+
+Magic extracts 40 fingers and 20 resistors, which `scripts/merge_fingers.py` reduces to 4 transistors and the 20 resistors. The wiring adds these capacitances:
 
 | Wiring, Magic | Capacitance |
 |---|---|
-| drain to source of one device | 1.4 fF |
-| ap, an to vss | 3.5, 3.3 fF |
-| bp, bn to vss | 5.4, 5.6 fF |
-| each gate to vss | 4.5 fF |
-| each gate to its drain, to its source | 1.5, 0.6 fF |
-| bp to bn | 1.1 fF |
+| drain to source, xcp and xsn | 0.98 fF |
+| drain to source, xsp and xcn | 1.45 fF |
+| ap, an to vss | 1.05 fF |
+| bn, bp to vss | 1.13, 5.49 fF |
+| each gate to vss | 2.4 fF |
+| each gate to its drain, to its source | 0.8 to 1.1, 0.6 to 0.7 fF |
 
-The crossed and straight losses agree within 0.01 dB. The extracted netlist holds 140 devices (120 fingers and 20 resistors). `scripts/merge_fingers.py` reduces it to 4 transistors and the 20 resistors, which gives the same loss within 0.002 dB, and ngspice runs the bench in 0.32 s against 1.58 s flat and 0.31 s on the schematic.
+The drain-to-source capacitance of xsp and xcn is the larger, since the ends of the `ap` and `an` buses face the `bp` track.
+
+## Against the previous drawing
+
+The previous drawing had one row of 30 fingers of 1 um a device, 12 um apart, with each drain bus fed through one Via2 cut and each source bus through one Via1 and Via2 stack, on 0.5 um Metal3 tracks. Its wiring was counted in the same way from its geometry (scratch netlist): 12.7 ohm on each drain path and 23.2 to 23.5 ohm on each source path, 151 to 152 % of its device's on-resistance (23.8 ohm at tt, from the same scratch run with 30 fingers of 1 um). Figures are the worse path of the `swap_quad` bench, on the merged extraction with and without the wiring resistance:
+
+| Drawing | Wiring a device (ohm) | tt, without (dB) | tt, with (dB) | ss_hot, without (dB) | ss_hot, with (dB) |
+|---|---|---|---|---|---|
+| previous, 30 x 1 um | 36 | 4.00 | 6.33 | 4.92 | 7.18 |
+| shared buses, 30 x 1 um | 1.97 to 2.25 | 4.05 | 4.19 | 4.97 | 5.11 |
+| shared buses, 10 x 3 um | 2.97 to 3.29 | 3.28 | 3.49 | 4.12 | 4.33 |
+
+With 1 um fingers the shared-bus drawing keeps its wiring at 8.3 to 9.5 % of the device's on-resistance, and the wiring costs 0.14 dB. The 3 um fingers have fewer contacts and cuts, so their wiring is larger, but the RF model adds about 0.48 um of charge width to every finger, and a third of the fingers loses 0.7 dB less. The attempts are recorded in the note Drawn swap quad loss.
 
 ## Sign-off
 
-The swap quad configuration judges the worse of the two paths' loss on the `swap_quad` bench against 3.2 dB at every corner, on the merged extraction. The matching lines in that bench are the schematic `line` cell, included by the bench as a fixture.
+`signoff run signoff/swap_quad.toml` on this version judges the worse of the two paths' loss on the `swap_quad` bench against 3.2 dB at every corner, on the merged extraction with the wiring resistance. The matching lines in that bench are the schematic `line` cell (110 pH, 4 fF), included by the bench as a fixture. DRC and LVS are clean.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Loss (dB) | 4.00 | 4.29 | 4.92 | 3.59 | 4.17 |
+| Loss (dB) | 3.49 | 3.71 | 4.33 | 3.12 | 3.66 |
+| Return loss (dB) | 16.4 | 16.5 | 16.0 | 16.7 | 16.4 |
+| Path error (degree) | < 1e-5 | < 1e-5 | < 1e-5 | < 1e-5 | < 1e-5 |
 
-The row misses at every corner and stands on the pending list.
-
+The straight and crossed losses agree within 1e-6 dB. The row misses at four corners and stands on the pending list. At the crossings of `benches/crossings.toml` the loss is 3.06 dB (fast MOS, slow passives) to 4.38 dB (slow MOS, fast passives).
