@@ -1,15 +1,14 @@
 .subckt varactor a b ctl
-* units of four 0.15 um fingers at 0.14 um, each with its own gate strap: the rf model
-* puts a fixed gate access resistance on every device, so one large device has q under 2
-* and sixteen small ones reach about 12 at ss_hot with cmax/cmin of 1.6.
-* the sixteen units of an array are one kit device with m=16. this costs one psp
-* evaluation instead of sixteen, and the units share one mismatch draw, which overstates
-* an array's mismatch
+* one ladder node. fingers of 1.5 um, so that the rf card's width offset gives about a
+* quarter of the tuning rather than most of it, l = 0.15 um for cmax/cmin of about 1.7
+* with q about 12 at ss_hot, and 16 fingers a gate.
+* each finger is one device with ng=1, as magic extracts it, because the rf card widens
+* each device for its charge rather than each finger
 
 * gate a
-xa ctl a ctl ctl sg13_lv_pmos w=0.6u l=0.14u ng=4 as=0.159p ad=0.114p ps=2.42u pd=1.52u rfmode=1 m=16
+xa ctl a ctl ctl sg13_lv_pmos w=1.5u l=0.15u ng=1 as=0.285p ad=0.285p ps=0.38u pd=0.38u rfmode=1 m=16
 
 * gate b
-xb ctl b ctl ctl sg13_lv_pmos w=0.6u l=0.14u ng=4 as=0.159p ad=0.114p ps=2.42u pd=1.52u rfmode=1 m=16
+xb ctl b ctl ctl sg13_lv_pmos w=1.5u l=0.15u ng=1 as=0.285p ad=0.285p ps=0.38u pd=0.38u rfmode=1 m=16
 
 .ends varactor

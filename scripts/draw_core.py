@@ -21,27 +21,37 @@ METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 NWELL = (31, 0)
 
-# finger pitch, pad and gate offset follow the kit's pmos pcell for 0.15 um fingers
-PITCH = 0.58
 PAD = 0.30
-GATE_OFFSET = 0.37
-LENGTH = 0.14
-WIDTH = 0.15
 CONTACT = 0.16
 VIA = 0.19
 
-# across a row: source and drain pads, then the gate strap shared with the next row
-SD_METAL = 0.18
-STRAP_GAP = 0.50
-STRAP_WIDTH = 0.21
-STRAP_SPLIT = 1.2
-POLY_PAD = 0.30
-SELECT = 0.40
+# varactor unit: sg13_lv_pmos fingers on the kit pcell's pitch for l = 0.15 um, a and b
+# alternating in each strip. FINGERS is the count on each gate
+FINGERS = 16
+STRIPS = 2
+FINGER_WIDTH = 1.5
+FINGER_LENGTH = 0.15
+PITCH = 0.53
+GATE_OFFSET = 0.34
+SD_METAL = 0.23
+CTL_STRIP = 0.30
 
-# beside the rows: well tie, ctl bar, gate bus
+# across a strip: each side has an inner and an outer gate strap, each under a metal2 and
+# metal3 copy joined to it by two rows of vias along its length. the a and b straps are kept
+# 1.2 um apart because at 0.28 um their stacked sidewalls put 20 fF between a and b
+STRAP = 0.64
+STRAP_GAP = 1.2
+STRIP_GAP = 1.2
+INNER_GAP = 0.20
+POLY_CUTS = 2
+VIA_PITCH = 0.41
+SELECT = (0.18, 0.30)
+
+# beside the strips: well tie with the ctl bar over it, then the gate bus outside the well
 TIE_GAP = 0.40
-CTL_BAR = (0.9, 1.3)
-GATE_BUS = 1.9
+WELL = 0.31
+CTL_BAR = 0.50
+BUS = 1.5
 
 
 # the kit's typical resistances from its magic extraction rules, ohm a square and ohm a cut
@@ -82,53 +92,13 @@ def pin(cell, layer, name, x0, y0, x1, y1):
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=layer[1]))
 
 
-def strap_offset():
-    return SD_METAL + STRAP_GAP + STRAP_WIDTH / 2
+def repeat(part, count):
+    name, ohm = part
+    return f"{count} x {name}", ohm / count
 
 
-def gate(cell, x, y, side):
-    reach = strap_offset()
-    centre = x + LENGTH / 2
-    box(cell, GATPOLY, x, y - side * (WIDTH / 2 + 0.18), x + LENGTH, y + side * reach)
-    square(cell, GATPOLY, centre, y + side * reach, POLY_PAD)
-    return centre
-
-
-def row(cell, y, fingers, flipped):
-    pads = fingers + 3
-    length = (pads - 1) * PITCH + PAD
-    a_side = -1 if flipped else 1
-
-    # diffusion, contacts and ctl pads
-    box(cell, ACTIV, 0, y - WIDTH / 2, length, y + WIDTH / 2)
-    for k in range(pads):
-        x = k * PITCH
-        box(cell, ACTIV, x, y - PAD / 2, x + PAD, y + PAD / 2)
-        square(cell, CONT, x + PAD / 2, y, CONTACT)
-        box(cell, METAL1, x, y - SD_METAL, x + PAD, y + SD_METAL)
-        square(cell, VIA1, x + PAD / 2, y, VIA)
-    box(cell, PSD, -0.18, y - SELECT, length + 0.18, y + SELECT)
-
-    # fingers alternate between a and b, each gate out to its own side
-    for j in range(1, fingers + 1):
-        gate(cell, j * PITCH + GATE_OFFSET, y, a_side if j % 2 else -a_side)
-
-    # end dummies tied to ctl through the end pads, on the side their strap leaves free
-    reach = strap_offset()
-    for j, side, pad_x in ((0, -a_side, 0), (fingers + 1, a_side, length - PAD)):
-        centre = gate(cell, j * PITCH + GATE_OFFSET, y, side)
-        strap = y + side * reach
-        box(cell, METAL1, min(pad_x, centre - 0.15), strap - STRAP_WIDTH / 2, max(pad_x + PAD, centre + 0.15), strap + STRAP_WIDTH / 2)
-        box(cell, METAL1, pad_x, y, pad_x + PAD, strap)
-        square(cell, CONT, centre, strap, CONTACT)
-    return length
-
-
-def tie(cell, x, y):
-    box(cell, ACTIV, x, y - 0.22, x + PAD, y + 0.22)
-    square(cell, CONT, x + PAD / 2, y, CONTACT)
-    box(cell, METAL1, x, y - SD_METAL, x + PAD, y + SD_METAL)
-    square(cell, VIA1, x + PAD / 2, y, VIA)
+def parallel(*parts):
+    return "(" + " || ".join(name for name, _ in parts) + ")", 1 / sum(1 / ohm for _, ohm in parts)
 
 
 def via_stack(cell, x, y):
@@ -137,54 +107,132 @@ def via_stack(cell, x, y):
     square(cell, VIA2, x, y, VIA)
 
 
-def varactor(name, flips, units):
+def column(cell, x, y, width):
+    count = int((width - 2 * 0.07 + 0.18) / (CONTACT + 0.18))
+    step = (width - 2 * 0.07 - CONTACT) / (count - 1)
+    for i in range(count):
+        low = y - width / 2 + 0.07 + i * step
+        box(cell, CONT, x - CONTACT / 2, low, x + CONTACT / 2, low + CONTACT)
+    box(cell, METAL1, x - SD_METAL / 2, y - width / 2 + 0.02, x + SD_METAL / 2, y + width / 2 - 0.02)
+    square(cell, VIA1, x, y, VIA)
+
+
+def poly_pad(cell, x, y, count):
+    span = count * CONTACT + (count - 1) * 0.18
+    box(cell, GATPOLY, x - PAD / 2, y - span / 2 - 0.07, x + PAD / 2, y + span / 2 + 0.07)
+    for i in range(count):
+        square(cell, CONT, x, y + (i - (count - 1) / 2) * (CONTACT + 0.18), CONTACT)
+
+
+def via_rows(cell, x0, x1, y):
+    count = int((x1 - x0 - 0.1 - VIA) / VIA_PITCH) + 1
+    step = int((x1 - x0 - 0.1 - VIA) / max(count - 1, 1) / 0.005) * 0.005
+    for i in range(count):
+        for row in (-1, 1):
+            for layer in (VIA1, VIA2):
+                square(cell, layer, x0 + 0.05 + VIA / 2 + i * step, y + row * (VIA + 0.22) / 2, VIA)
+    return 2 * count
+
+
+def strip_of_fingers(cell, y, pairs, levels):
+    gates = 2 * pairs + 2
+    length = gates * PITCH + PAD
+    half = FINGER_WIDTH / 2
+
+    # diffusion, ctl columns and the ctl strip along the middle
+    box(cell, ACTIV, 0, y - half, length, y + half)
+    box(cell, PSD, -SELECT[0], y - half - SELECT[1], length + SELECT[0], y + half + SELECT[1])
+    for k in range(gates + 1):
+        column(cell, k * PITCH + PAD / 2, y, FINGER_WIDTH)
+    for x in (-TIE_GAP - PAD, length + TIE_GAP):
+        box(cell, ACTIV, x, y - half, x + PAD, y + half)
+        column(cell, x + PAD / 2, y, FINGER_WIDTH)
+    box(cell, METAL2, -TIE_GAP - PAD, y - CTL_STRIP / 2, length + TIE_GAP + PAD, y + CTL_STRIP / 2)
+
+    # fingers alternate a, b, each contacted on its own strap at both ends
+    centres = {"a": [], "b": []}
+    for j in range(1, gates - 1):
+        net = "a" if j % 2 else "b"
+        centre = j * PITCH + GATE_OFFSET + FINGER_LENGTH / 2
+        ends = [y + level for level in levels[net]]
+        box(cell, GATPOLY, centre - FINGER_LENGTH / 2, min(ends), centre + FINGER_LENGTH / 2, max(ends))
+        for end in ends:
+            poly_pad(cell, centre, end, POLY_CUTS)
+        centres[net].append(centre)
+
+    # end dummies tied to the end columns above the strip
+    level = y + levels["a"][0]
+    for j, k in ((0, 0), (gates - 1, gates)):
+        centre = j * PITCH + GATE_OFFSET + FINGER_LENGTH / 2
+        pad = k * PITCH + PAD / 2
+        box(cell, GATPOLY, centre - FINGER_LENGTH / 2, y - half - 0.18, centre + FINGER_LENGTH / 2, level)
+        poly_pad(cell, centre, level, 1)
+        box(cell, METAL1, pad - SD_METAL / 2, y + half - 0.25, pad + SD_METAL / 2, level + 0.13)
+        box(cell, METAL1, min(pad - SD_METAL / 2, centre - 0.13), level - 0.13, max(pad + SD_METAL / 2, centre + 0.13), level + 0.13)
+    return length, centres
+
+
+def varactor(name):
+    assert FINGERS % STRIPS == 0
     cell = gdstk.Cell(name)
-    fingers = 8 * units
-    length = (fingers + 2) * PITCH + PAD
-    reach = strap_offset()
-    left, right = -CTL_BAR[1], length + CTL_BAR[1]
+    pairs = FINGERS // STRIPS
+    inner = FINGER_WIDTH / 2 + INNER_GAP + STRAP / 2
+    outer = inner + STRAP + STRAP_GAP
+    # a inner on top and outer below, b the other way round, so both gates see the same wiring
+    levels = {"a": (inner, -outer), "b": (outer, -inner)}
+    pitch = 2 * (outer + STRAP / 2) + STRIP_GAP
+    rows = [k * pitch for k in range(STRIPS)]
 
-    # a row shares its strap with the next where both carry the same gate
-    rows, straps, y = [], {}, 0.0
-    for r, flipped in enumerate(flips):
-        if r and flipped == flips[r - 1]:
-            y += 2 * reach + STRAP_WIDTH + STRAP_SPLIT
-        elif r:
-            y += 2 * reach
-        rows.append(y)
-        straps[round(y + reach, 3)] = "b" if flipped else "a"
-        straps[round(y - reach, 3)] = "a" if flipped else "b"
-        row(cell, y, fingers, flipped)
-        box(cell, METAL2, left, y - 0.15, right, y + 0.15)
-        tie(cell, -TIE_GAP - PAD, y)
-        tie(cell, length + TIE_GAP, y)
+    for y in rows:
+        length, centres = strip_of_fingers(cell, y, pairs, levels)
 
-    # gate straps, a out to the left and b to the right
-    for y, net in straps.items():
-        gate_a = net == "a"
-        first = PITCH + GATE_OFFSET + LENGTH / 2 + (0 if gate_a else PITCH)
-        last = fingers * PITCH + GATE_OFFSET + LENGTH / 2 - (PITCH if gate_a else 0)
-        x0, x1 = (-GATE_BUS, last) if gate_a else (first, length + GATE_BUS)
-        box(cell, METAL1, x0 - 0.15, y - STRAP_WIDTH / 2, x1 + 0.15, y + STRAP_WIDTH / 2)
-        for j in range(1 if gate_a else 2, fingers + 1, 2):
-            square(cell, CONT, j * PITCH + GATE_OFFSET + LENGTH / 2, y, CONTACT)
-        via_stack(cell, -GATE_BUS if gate_a else length + GATE_BUS, y)
+    # straps on metal1 to metal3, one a and one b on each side of a strip
+    spans = {net: (centres[net][0] - PAD / 2, centres[net][-1] + PAD / 2) for net in centres}
+    cut_count = {"a": 0, "b": 0}
+    for y in rows:
+        for net, (x0, x1) in spans.items():
+            for level in levels[net]:
+                for layer in (METAL1, METAL2, METAL3):
+                    box(cell, layer, x0, y + level - STRAP / 2, x1, y + level + STRAP / 2)
+                cut_count[net] += via_rows(cell, x0, x1, y + level)
 
-    bottom, top = min(straps) - POLY_PAD / 2, max(straps) + POLY_PAD / 2
-    box(cell, NWELL, -TIE_GAP - PAD - 0.31, bottom - 0.31, length + TIE_GAP + PAD + 0.31, top + 0.31)
+    # ctl bars over the well ties, the left one down to the pin
+    well = TIE_GAP + PAD + WELL
+    bottom = rows[0] - outer - STRAP / 2
+    tie = -TIE_GAP - PAD / 2
+    for x in (tie, length - tie):
+        box(cell, METAL2, x - CTL_BAR / 2, rows[0] - FINGER_WIDTH / 2, x + CTL_BAR / 2, rows[-1] + FINGER_WIDTH / 2)
+    box(cell, METAL2, tie - CTL_BAR / 2, bottom - 0.8, tie + CTL_BAR / 2, rows[0])
+    pin(cell, METAL2_PIN, "ctl", tie - CTL_BAR / 2, bottom - 0.8, tie + CTL_BAR / 2, bottom - 0.3)
+    box(cell, NWELL, -well, rows[0] - FINGER_WIDTH / 2 - WELL, length + well, rows[-1] + FINGER_WIDTH / 2 + WELL)
 
-    # ctl bars join the row strips
-    box(cell, METAL2, left, rows[0] - 0.15, -CTL_BAR[0], rows[-1] + 0.15)
-    box(cell, METAL2, length + CTL_BAR[0], rows[0] - 0.15, right, rows[-1] + 0.15)
-    pin(cell, METAL2_PIN, "ctl", left, rows[0] - 0.15, -CTL_BAR[0], rows[0] + 0.15)
+    # gate buses on metal3 outside the well, fed out along every strap of their gate, pin at the middle
+    plates = {"a": (-well - BUS, -well), "b": (length + well, length + well + BUS)}
+    paths = []
+    for net, (x0, x1) in plates.items():
+        ends = [y + level for y in rows for level in levels[net]]
+        low, high = min(ends) - STRAP / 2, max(ends) + STRAP / 2
+        box(cell, METAL3, x0, low, x1, high)
+        for y in rows:
+            for level in levels[net]:
+                box(cell, METAL3, min(x1, spans[net][0]), y + level - STRAP / 2, max(x0, spans[net][1]), y + level + STRAP / 2)
+        middle = (low + high) / 2
+        pin(cell, METAL3_PIN, net, x0, middle - 0.5, x1, middle + 0.5)
 
-    # gate buses on metal3
-    for net, x in (("a", -GATE_BUS), ("b", length + GATE_BUS)):
-        ends = [y for y, other in straps.items() if other == net]
-        bus = (x - 0.25, min(ends) - 0.3, x + 0.25, max(ends) + 0.3)
-        box(cell, METAL3, *bus)
-        pin(cell, METAL3_PIN, net, *bus)
-    return cell
+        # the poly finger is left out: the rf model carries its gate sheet resistance and offset
+        start, end = spans[net]
+        feed = start - x1 if net == "a" else x0 - end
+        straps = 2 * STRIPS
+        stack = parallel(*(strip(layer, end - start, STRAP, "one") for layer in ("metal1", "metal2", "metal3")))
+        paths.append(path(net, net,
+                          cuts("poly_contact", 2 * POLY_CUTS * FINGERS),
+                          repeat(stack, straps),
+                          cuts("via1", cut_count[net]),
+                          cuts("via2", cut_count[net]),
+                          repeat(strip("metal3", feed, STRAP), straps),
+                          # fed at its middle, which counts as both ends
+                          strip("metal3", max(ends) - min(ends), x1 - x0, "both")))
+    return cell, paths
 
 
 # swap quad: nmos fingers of 1 um on the pcell's 0.51 um pitch, one row a device
@@ -373,9 +421,7 @@ def main():
     nmos = kit_cell("driver_nmos", "nmos", DRIVER_NMOS, out)
     pmos = kit_cell("driver_pmos", "pmos", DRIVER_PMOS, out)
     cells = {
-        "varactor_unit": varactor("varactor_unit", [False], units=1),
-        # the middle pair of straps is split so that a and b carry equal wiring
-        "varactor": varactor("varactor", [False, True, True, False], units=4),
+        "varactor": varactor("varactor"),
         "swap_quad": swap_quad("swap_quad", resistor),
         "driver": driver("driver", nmos, pmos),
     }
