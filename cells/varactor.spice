@@ -6,9 +6,9 @@
 * each device for its charge rather than each finger
 
 * gate a
-xa ctl a ctl ctl sg13_lv_pmos w=1.5u l=0.15u ng=1 as=0.285p ad=0.285p ps=0.38u pd=0.38u rfmode=1 m=16
+xa ctl a ctl ctl sg13_lv_pmos w=1.5u l=0.15u ng=1 as=0.285p ad=0.285p ps=0.38u pd=0.38u rfmode=1 m=14
 
 * gate b
-xb ctl b ctl ctl sg13_lv_pmos w=1.5u l=0.15u ng=1 as=0.285p ad=0.285p ps=0.38u pd=0.38u rfmode=1 m=16
+xb ctl b ctl ctl sg13_lv_pmos w=1.5u l=0.15u ng=1 as=0.285p ad=0.285p ps=0.38u pd=0.38u rfmode=1 m=14
 
 .ends varactor

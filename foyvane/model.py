@@ -17,7 +17,7 @@ INDUCTOR_Q = 15.0
 Q_FREQUENCY = 60e9
 LINE_CELLS = 4
 SECTION_CELLS = 3
-SECTION_LINE = (165e-12, 10e-15)
+SECTION_LINE = (212e-12, 12.7e-15)
 MATCHING_LINE = (110e-12, 4e-15)
 
 # -10 dBm into 100 ohm, as differential peak volts at a matched node

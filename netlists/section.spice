@@ -1,7 +1,7 @@
 .include ../models/inductor.spice
 
 * line of one section a side, and the wire along it
-.param section_l=165p section_c=10f
+.param section_l=212p section_c=12.7f
 
 .subckt ladder_cell ap an bp bn ctl l=50p c=3f
 * half the cell's line on each side of its node, so that cells in a row join their
@@ -18,7 +18,7 @@ cwn n 0 {c}
 
 * n-well junction of the unit, which magic does not extract. the kit models no plain
 * n-well, so its isolated well to substrate diode stands in, sized to the drawn well
-xwell ctl 0 ddnwpsub w=8u l=8u
+xwell ctl 0 ddnwpsub w=6.03u l=16.34u
 .ends ladder_cell
 
 .subckt section ap an bp bn ctl l={section_l} c={section_c}

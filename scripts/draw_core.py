@@ -25,33 +25,34 @@ PAD = 0.30
 CONTACT = 0.16
 VIA = 0.19
 
-# varactor unit: sg13_lv_pmos fingers on the kit pcell's pitch for l = 0.15 um, a and b
-# alternating in each strip. FINGERS is the count on each gate
-FINGERS = 16
-STRIPS = 2
+# varactor unit: sg13_lv_pmos fingers on the kit pcell's pitch for l = 0.15 um. FINGERS is
+# the count on each gate, in strips of one gate each, ordered a, b, b, a from the top
+FINGERS = 14
+STRIPS = ("a", "b", "b", "a")
 FINGER_WIDTH = 1.5
 FINGER_LENGTH = 0.15
 PITCH = 0.53
 GATE_OFFSET = 0.34
 SD_METAL = 0.23
 CTL_STRIP = 0.30
+SD_VIAS = 3
 
-# across a strip: each side has an inner and an outer gate strap, each under a metal2 and
-# metal3 copy joined to it by two rows of vias along its length. the a and b straps are kept
-# 1.2 um apart because at 0.28 um their stacked sidewalls put 20 fF between a and b
+# a strip carries one strap of its gate on each side, so no poly passes under a strap of the
+# other gate. the gap between strips is also the length of the ctl bars that carry the
+# differential current from one strip's columns to its partner's
 STRAP = 0.64
-STRAP_GAP = 1.2
-STRIP_GAP = 1.2
+STRIP_GAP = 1.0
 INNER_GAP = 0.20
 POLY_CUTS = 2
-VIA_PITCH = 0.41
 SELECT = (0.18, 0.30)
+BAR = 0.30
 
 # beside the strips: well tie with the ctl bar over it, then the gate bus outside the well
 TIE_GAP = 0.40
 WELL = 0.31
 CTL_BAR = 0.50
-BUS = 1.5
+BUS_GAP = 0.6
+GATE_BUS = 2.0
 
 
 # the kit's typical resistances from its magic extraction rules, ohm a square and ohm a cut
@@ -128,14 +129,16 @@ def via_stack(cell, x, y):
     square(cell, VIA2, x, y, VIA)
 
 
-def column(cell, x, y, width):
+def column(cell, x, y, width, vias=1):
     count = int((width - 2 * 0.07 + 0.18) / (CONTACT + 0.18))
     step = (width - 2 * 0.07 - CONTACT) / (count - 1)
     for i in range(count):
         low = y - width / 2 + 0.07 + i * step
         box(cell, CONT, x - CONTACT / 2, low, x + CONTACT / 2, low + CONTACT)
     box(cell, METAL1, x - SD_METAL / 2, y - width / 2 + 0.02, x + SD_METAL / 2, y + width / 2 - 0.02)
-    square(cell, VIA1, x, y, VIA)
+    for i in range(vias):
+        square(cell, VIA1, x, y + (i - (vias - 1) / 2) * 0.41, VIA)
+    return count
 
 
 def poly_pad(cell, x, y, count):
@@ -145,114 +148,92 @@ def poly_pad(cell, x, y, count):
         square(cell, CONT, x, y + (i - (count - 1) / 2) * (CONTACT + 0.18), CONTACT)
 
 
-def via_rows(cell, x0, x1, y):
-    count = int((x1 - x0 - 0.1 - VIA) / VIA_PITCH) + 1
-    step = int((x1 - x0 - 0.1 - VIA) / max(count - 1, 1) / 0.005) * 0.005
-    for i in range(count):
-        for row in (-1, 1):
-            for layer in (VIA1, VIA2):
-                square(cell, layer, x0 + 0.05 + VIA / 2 + i * step, y + row * (VIA + 0.22) / 2, VIA)
-    return 2 * count
-
-
-def strip_of_fingers(cell, y, pairs, levels):
-    gates = 2 * pairs + 2
-    length = gates * PITCH + PAD
+def strip_of_fingers(cell, y, fingers, level):
+    length = fingers * PITCH + PAD
     half = FINGER_WIDTH / 2
 
     # diffusion, ctl columns and the ctl strip along the middle
     box(cell, ACTIV, 0, y - half, length, y + half)
     box(cell, PSD, -SELECT[0], y - half - SELECT[1], length + SELECT[0], y + half + SELECT[1])
-    for k in range(gates + 1):
-        column(cell, k * PITCH + PAD / 2, y, FINGER_WIDTH)
+    for k in range(fingers + 1):
+        contacts = column(cell, k * PITCH + PAD / 2, y, FINGER_WIDTH, SD_VIAS)
     for x in (-TIE_GAP - PAD, length + TIE_GAP):
         box(cell, ACTIV, x, y - half, x + PAD, y + half)
-        column(cell, x + PAD / 2, y, FINGER_WIDTH)
+        column(cell, x + PAD / 2, y, FINGER_WIDTH, SD_VIAS)
     box(cell, METAL2, -TIE_GAP - PAD, y - CTL_STRIP / 2, length + TIE_GAP + PAD, y + CTL_STRIP / 2)
 
-    # fingers alternate a, b, each contacted on its own strap at both ends
-    centres = {"a": [], "b": []}
-    for j in range(1, gates - 1):
-        net = "a" if j % 2 else "b"
+    # every finger contacted at both ends, as the rf model assumes
+    for j in range(fingers):
         centre = j * PITCH + GATE_OFFSET + FINGER_LENGTH / 2
-        ends = [y + level for level in levels[net]]
-        box(cell, GATPOLY, centre - FINGER_LENGTH / 2, min(ends), centre + FINGER_LENGTH / 2, max(ends))
-        for end in ends:
+        box(cell, GATPOLY, centre - FINGER_LENGTH / 2, y - level, centre + FINGER_LENGTH / 2, y + level)
+        for end in (y - level, y + level):
             poly_pad(cell, centre, end, POLY_CUTS)
-        centres[net].append(centre)
-
-    # end dummies tied to the end columns above the strip
-    level = y + levels["a"][0]
-    for j, k in ((0, 0), (gates - 1, gates)):
-        centre = j * PITCH + GATE_OFFSET + FINGER_LENGTH / 2
-        pad = k * PITCH + PAD / 2
-        box(cell, GATPOLY, centre - FINGER_LENGTH / 2, y - half - 0.18, centre + FINGER_LENGTH / 2, level)
-        poly_pad(cell, centre, level, 1)
-        box(cell, METAL1, pad - SD_METAL / 2, y + half - 0.25, pad + SD_METAL / 2, level + 0.13)
-        box(cell, METAL1, min(pad - SD_METAL / 2, centre - 0.13), level - 0.13, max(pad + SD_METAL / 2, centre + 0.13), level + 0.13)
-    return length, centres
+    return length, contacts
 
 
 def varactor(name):
-    assert FINGERS % STRIPS == 0
+    per_strip = FINGERS * 2 // len(STRIPS)
     cell = gdstk.Cell(name)
-    pairs = FINGERS // STRIPS
-    inner = FINGER_WIDTH / 2 + INNER_GAP + STRAP / 2
-    outer = inner + STRAP + STRAP_GAP
-    # a inner on top and outer below, b the other way round, so both gates see the same wiring
-    levels = {"a": (inner, -outer), "b": (outer, -inner)}
-    pitch = 2 * (outer + STRAP / 2) + STRIP_GAP
-    rows = [k * pitch for k in range(STRIPS)]
-
+    level = FINGER_WIDTH / 2 + INNER_GAP + STRAP / 2
+    pitch = 2 * (level + STRAP / 2) + STRIP_GAP
+    rows = [-k * pitch for k in range(len(STRIPS))]
     for y in rows:
-        length, centres = strip_of_fingers(cell, y, pairs, levels)
+        length, contacts = strip_of_fingers(cell, y, per_strip, level)
+    first = GATE_OFFSET + FINGER_LENGTH / 2 - PAD / 2
+    last = (per_strip - 1) * PITCH + GATE_OFFSET + FINGER_LENGTH / 2 + PAD / 2
 
-    # straps on metal1 to metal3, one a and one b on each side of a strip
-    spans = {net: (centres[net][0] - PAD / 2, centres[net][-1] + PAD / 2) for net in centres}
-    cut_count = {"a": 0, "b": 0}
-    for y in rows:
-        for net, (x0, x1) in spans.items():
-            for level in levels[net]:
-                for layer in (METAL1, METAL2, METAL3):
-                    box(cell, layer, x0, y + level - STRAP / 2, x1, y + level + STRAP / 2)
-                cut_count[net] += via_rows(cell, x0, x1, y + level)
-
-    # ctl bars over the well ties, the left one down to the pin
-    well = TIE_GAP + PAD + WELL
-    bottom = rows[0] - outer - STRAP / 2
+    # ctl bars from each a strip's columns across the straps to its b partner's, the path of
+    # the differential current, and over the well ties
+    partners = [(rows[0], rows[1]), (rows[2], rows[3])]
+    for top, bottom in partners:
+        for k in range(per_strip + 1):
+            x = k * PITCH + PAD / 2
+            box(cell, METAL2, x - BAR / 2, bottom - 0.56, x + BAR / 2, top + 0.56)
     tie = -TIE_GAP - PAD / 2
+    bottom = rows[-1] - level - STRAP / 2
     for x in (tie, length - tie):
-        box(cell, METAL2, x - CTL_BAR / 2, rows[0] - FINGER_WIDTH / 2, x + CTL_BAR / 2, rows[-1] + FINGER_WIDTH / 2)
-    box(cell, METAL2, tie - CTL_BAR / 2, bottom - 0.8, tie + CTL_BAR / 2, rows[0])
+        box(cell, METAL2, x - CTL_BAR / 2, rows[-1] - 0.56, x + CTL_BAR / 2, rows[0] + 0.56)
+    box(cell, METAL2, tie - CTL_BAR / 2, bottom - 0.8, tie + CTL_BAR / 2, rows[-1])
     pin(cell, METAL2_PIN, "ctl", tie - CTL_BAR / 2, bottom - 0.8, tie + CTL_BAR / 2, bottom - 0.3)
-    box(cell, NWELL, -well, rows[0] - FINGER_WIDTH / 2 - WELL, length + well, rows[-1] + FINGER_WIDTH / 2 + WELL)
+    well = TIE_GAP + PAD + WELL
+    edge = level + STRAP / 2 + WELL
+    box(cell, NWELL, -well, rows[-1] - edge, length + well, rows[0] + edge)
 
-    # gate buses on metal3 outside the well, fed out along every strap of their gate, pin at the middle
-    plates = {"a": (-well - BUS, -well), "b": (length + well, length + well + BUS)}
+    # straps on metal1 out to a bus on metal1 and metal2, a on the left and b on the right
+    buses = {"a": (-well - BUS_GAP - GATE_BUS, -well - BUS_GAP), "b": (length + well + BUS_GAP, length + well + BUS_GAP + GATE_BUS)}
+    straps = {"a": [], "b": []}
+    for y, net in zip(rows, STRIPS):
+        for side in (-1, 1):
+            straps[net].append(y + side * level)
     paths = []
-    for net, (x0, x1) in plates.items():
-        ends = [y + level for y in rows for level in levels[net]]
-        low, high = min(ends) - STRAP / 2, max(ends) + STRAP / 2
-        box(cell, METAL3, x0, low, x1, high)
-        for y in rows:
-            for level in levels[net]:
-                box(cell, METAL3, min(x1, spans[net][0]), y + level - STRAP / 2, max(x0, spans[net][1]), y + level + STRAP / 2)
+    for net, (x0, x1) in buses.items():
+        for y in straps[net]:
+            box(cell, METAL1, min(first, x1), y - STRAP / 2, max(last, x0), y + STRAP / 2)
+        low, high = rows[-1] - level - STRAP / 2, rows[0] + level + STRAP / 2
+        box(cell, METAL1, x0, low, x1, high)
+        box(cell, METAL2, x0, low, x1, high)
+        bus_vias = via_array(cell, VIA1, x0 + 0.05, low + 0.05, x1 - 0.05, high - 0.05)
         middle = (low + high) / 2
-        pin(cell, METAL3_PIN, net, x0, middle - 0.5, x1, middle + 0.5)
+        pin(cell, METAL2_PIN, net, x0, middle - 0.5, x1, middle + 0.5)
 
-        # the poly finger is left out: the rf model carries its gate sheet resistance and offset
-        start, end = spans[net]
-        feed = start - x1 if net == "a" else x0 - end
-        straps = 2 * STRIPS
-        stack = parallel(*(strip(layer, end - start, STRAP, "one") for layer in ("metal1", "metal2", "metal3")))
+        # the poly finger is left out: the rf model carries its gate sheet resistance and offset.
+        # the bus is fed at its middle and feeds the straps at both ends of its length
+        feed = (first - x1) if net == "a" else (x0 - last)
+        strap = strip("metal1", last - first, STRAP, "one")
+        lead = strip("metal1", feed, STRAP)
+        bus_half = strip("metal1+metal2", (high - low) / 2, GATE_BUS)
         paths.append(path(net, net,
                           cuts("poly_contact", 2 * POLY_CUTS * FINGERS),
-                          repeat(stack, straps),
-                          cuts("via1", cut_count[net]),
-                          cuts("via2", cut_count[net]),
-                          repeat(strip("metal3", feed, STRAP), straps),
-                          # fed at its middle, which counts as both ends
-                          strip("metal3", max(ends) - min(ends), x1 - x0, "both")))
+                          repeat((f"{strap[0]} and its lead {lead[0]}", strap[1] + lead[1]), len(straps[net])),
+                          (f"two halves of the bus, {bus_half[0]} with {bus_vias} via1", bus_half[1] / 2)))
+
+        # source and drain: contacts and vias of every column, and half of its bar
+        bar = strip("metal2", pitch, BAR)
+        column_ohm = CUT["contact"] / contacts + CUT["via1"] / SD_VIAS + bar[1] / 2
+        paths.append(path(net, "ctl",
+                          (f"{per_strip + 1} columns a strip, each {contacts} contact, {SD_VIAS} via1 and half "
+                           f"a bar {bar[0]}, carrying the current of {per_strip} fingers, two strips",
+                           column_ohm / per_strip / 2)))
     return cell, paths
 
 

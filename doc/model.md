@@ -1,15 +1,16 @@
 # Shifter model
 
-The model (`foyvane/model.py`) cascades the input port, the seven sections, the matching line, the swap quad, the matching line and the output port as differential 2-ports in scikit-rf, referred to 100 ohm. It works in the odd mode only, so each side's series impedance counts twice and each side's capacitance to ground counts half. State k has sections 1 to k mod 8 inverted and takes the crossed path of the quad for k of 8 or more.
+The model (`foyvane/model.py`) cascades the input port, the seven sections of three ladder cells each, the matching line, the swap quad, the matching line and the output port as differential 2-ports in scikit-rf, referred to 100 ohm. It works in the odd mode only, so each side's series impedance counts twice and each side's capacitance to ground counts half. State k has sections 1 to k mod 8 inverted and takes the crossed path of the quad for k of 8 or more.
 
 ## Equations
 
-A section is the varactor's admittance, the line and the varactor's admittance again:
+A section is three identical ladder cells. Each cell is a T of half its line, the varactor unit with the wire at its node, and half its line, so that the halves of neighbouring cells, and of neighbouring sections, join into one line between nodes:
 
     Y_var = w C (1/Q + j)
-    section = shunt(Y_var) . line(L, C_line) . shunt(Y_var)
+    cell = series(2 Z(L/6)) . shunt(Y_var + j w C_wire/6) . series(2 Z(L/6))
+    section = cell . cell . cell
 
-The line is four identical ladder cells, each a shunt of C_line/16, a series impedance of 2 Z(L/4) and a shunt of C_line/16 in the odd mode. Each spiral is Z(L) = 2 pi 60 GHz L / 15 + j w L, the series loss of the project's spiral model with a Q of 15 at 60 GHz. The section line is 134 pH and 8 fF per side and each matching line 110 pH and 4 fF, as in the netlists.
+L and C_wire are the section's line and wire per side, 165 pH and 10 fF, as in the netlist, so each cell holds L/3 and C_wire/3 a side. In the odd mode each side's series impedance counts twice and each side's capacitance to ground counts half. Each spiral is Z(L) = 2 pi 60 GHz L / 15 + j w L, the series loss of the project's spiral model with a Q of 15 at 60 GHz. The matching lines on both sides of the quad are the line cell, four ladder cells of L/4 with C/16 at the ends of each in the odd mode, 110 pH and 4 fF per side.
 
 The figures follow from S21 of the 16 cascades:
 
