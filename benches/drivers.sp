@@ -54,14 +54,14 @@ xd7 th6 ctl7 vdd 0 driver
 xd8 swap_n swap vdd 0 driver
 xd9 swap_b_n swap_b vdd 0 driver
 
-* load estimates: two varactors per section control, 265 fF at the top of the swing
-cl1 ctl1 0 265f
-cl2 ctl2 0 265f
-cl3 ctl3 0 265f
-cl4 ctl4 0 265f
-cl5 ctl5 0 265f
-cl6 ctl6 0 265f
-cl7 ctl7 0 265f
+* load estimates: three varactor units per section control, 350 fF at the top of the swing
+cl1 ctl1 0 350f
+cl2 ctl2 0 350f
+cl3 ctl3 0 350f
+cl4 ctl4 0 350f
+cl5 ctl5 0 350f
+cl6 ctl6 0 350f
+cl7 ctl7 0 350f
 
 * load estimates: swap quad gates, 127 fF at the top of the swing
 clswap swap 0 127f

@@ -1,64 +1,65 @@
 # Varactor layout
 
-The varactor is one unit for one node of a section's ladder, drawn by `scripts/draw_core.py`. It holds 16 sg13_lv_pmos fingers on `a` and 16 on `b`, each 1.5 um wide at L = 0.15 um, in two diffusion strips in one n-well. Each strip carries 8 fingers of each gate, alternating a, b, a, b on the kit PCell's pitch of 0.53 um, so the differential current flows between neighbouring fingers through the shared source and drain diffusion. Every source and drain column holds four contacts, the most that the 1.5 um width allows, and all of them are on `ctl`, joined by a Metal2 strip along the middle of the strip. A dummy finger at each end of a strip has its gate tied to its end column, and a well tie at each end of a strip keeps every finger within 6 um of a tie. The count of fingers on a gate is the constant `FINGERS`, and the strips share it equally.
+The varactor is one unit for one node of a section's ladder, drawn by `scripts/draw_core.py`. It holds 14 sg13_lv_pmos fingers on `a` and 14 on `b`, each 1.5 um wide at L = 0.15 um, in four diffusion strips of 7 fingers in one n-well. Each strip carries fingers of one gate only, and the strips are stacked `a`, `b`, `b`, `a` from the top. Every source and drain column holds four contacts, the most that the 1.5 um width allows, and three Via1 cuts, and all of them are on `ctl`.
 
-Each finger's poly runs out of the diffusion at both ends to a contacted pad with two contacts. On each side of a strip lie two Metal1 straps, 0.64 um wide: the inner one for `a` above the strip and for `b` below it, the outer one for the other gate. A finger contacts the inner strap at one end and passes under it, uncontacted, to the outer strap at the other end, so both gates have the same poly and the same straps. Every strap is covered by a Metal2 and a Metal3 strap of the same size, joined to it by two rows of Via1 and Via2 cuts along its whole length (19 cuts a row). The Metal3 straps of `a` run out to the left to a Metal3 bus beside the well, and those of `b` to the right to a second bus. The inner and outer straps are 1.2 um apart, and the two strips are 1.2 um apart, which keeps the stacked straps of `a` and `b` from coupling (see Wiring capacitance). Two Metal2 bars over the well ties join the `ctl` strips of both strips.
+Each finger's poly runs out of the diffusion at both ends to a pad with two contacts, because the kit's RF model takes every finger as contacted at both ends (`ngcon=2`). One Metal1 strap, 0.64 um wide, lies on each side of a strip over those pads, so no poly passes under a strap of the other gate. The straps of `a` run out to the left to a bus of Metal1 and Metal2, 2 um wide, and those of `b` to the right to a bus of the same size. Both buses span the whole unit and are pinned at their middle.
+
+The differential current flows from a finger of `a` through its channel into the source and drain columns, and across to the columns of the `b` strip beside it. A Metal2 bar, 0.3 um wide, runs over every column from each `a` strip across the two straps between them to the column of its `b` partner, so that path is 4.2 um of Metal2 and two sets of contacts and vias. The bars and a Metal2 strip along the middle of every strip join all columns to `ctl`. A well tie at each end of every strip, under a Metal2 bar, keeps every finger within 5 um of a tie. The n-well covers the strips and all their straps.
 
 | Port | Layer | Place |
 |---|---|---|
-| a | Metal3 | middle of the bus on the left |
-| b | Metal3 | middle of the bus on the right |
-| ctl | Metal2 | foot of the bar on the left, below the unit |
+| a | Metal2 | middle of the bus on the left |
+| b | Metal2 | middle of the bus on the right |
+| ctl | Metal2 | foot of the tie bar on the left, below the unit |
 
-The unit is 14.86 um wide and 15.72 um high, with the `ctl` pin stub below it. The buses are 1.5 um wide and 13.1 um long.
+The unit is 11.2 um wide and 16.8 um high. The count of fingers on a gate is the constant `FINGERS`, shared equally by the two strips of each gate.
+
+![varactor unit](varactor.png)
 
 ## Extracted against schematic
 
-Figures are differential, from the `varactor` bench at 60 GHz, with Cmin taken at `ctl` = 0 V and Cmax at `ctl` = `vdd`. C is per side. The schematic is simulated through `signoff sim signoff/varactor.toml varactor --schematic`, with the kit's RF layout estimate (`pre_layout=1`, its default). The extracted unit is the merged netlist that sign-off simulates, finger by finger with `pre_layout=0` and Magic's wiring capacitance, run through `signoff sim signoff/varactor.toml varactor`. For the run without wiring resistance, a copy of the merged netlist had its two `Rwire` resistors removed and was given as `-D varactor_netlist=`.
+Figures are differential, from the `varactor` bench at 60 GHz, with Cmin taken at `ctl` = 0 V and Cmax at `ctl` = `vdd`. C is per side. The schematic is run through `signoff sim signoff/varactor.toml varactor --schematic`, with the kit's RF layout estimate (`pre_layout=1`, its default). The extracted unit is the merged netlist that sign-off simulates, finger by finger with `pre_layout=0`, Magic's wiring capacitance and the computed wiring resistance, run through `signoff sim signoff/varactor.toml varactor`. For the row without wiring resistance, a copy of the merged netlist had its `Rwire` resistors removed and was given as `-D varactor_netlist=`.
 
 | Corner | Netlist | Cmin (fF) | Qmin | Cmax (fF) | Qmax | Cmax/Cmin |
 |---|---|---|---|---|---|---|
-| tt | schematic | 44.23 | 12.00 | 72.54 | 9.02 | 1.640 |
-| tt | extracted, without wiring resistance | 52.27 | 33.55 | 71.44 | 21.09 | 1.367 |
-| tt | extracted | 52.26 | 30.93 | 71.38 | 18.88 | 1.366 |
-| ss_hot | schematic | 43.03 | 11.92 | 69.30 | 8.20 | 1.611 |
-| ss_hot | extracted, without wiring resistance | 51.49 | 33.90 | 69.41 | 19.20 | 1.348 |
-| ss_hot | extracted | 51.48 | 31.33 | 69.35 | 17.46 | 1.347 |
+| tt | schematic | 38.70 | 12.00 | 63.48 | 9.02 | 1.640 |
+| tt | extracted, without wiring resistance | 33.78 | 25.33 | 50.58 | 17.06 | 1.497 |
+| tt | extracted | 33.77 | 22.28 | 50.48 | 14.10 | 1.495 |
+| ss_hot | schematic | 37.65 | 11.92 | 60.64 | 8.20 | 1.611 |
+| ss_hot | extracted, without wiring resistance | 33.11 | 25.28 | 48.81 | 15.37 | 1.474 |
+| ss_hot | extracted | 33.10 | 22.34 | 48.71 | 13.04 | 1.472 |
 
-The extracted unit tunes by 19.1 fF at tt and 17.9 fF at ss_hot (-6.5 %), which is 16 times the tuning of one finger on the `finger_width` bench (1.199 and 1.121 fF), so the wiring adds no tuning. Its wiring adds 26.1 fF a side of fixed capacitance, and the ratio is 1.37. The kit's layout estimate in the schematic adds 9 fF of tuning (28.3 fF against 19.1 fF at tt) and much loss, so the schematic overstates both the ratio and the loss of the drawn unit.
-
-## Wiring resistance
-
-Magic extracts capacitance only, so `draw_core.py` computes the series resistance of each gate's RF path from the drawing's cut counts and squares with the kit's typical sheet and cut resistances, and `merge_fingers.py` puts it in series with the gate of the merged device. The poly of the finger itself is left out, because the RF model carries its own gate sheet resistance and offset. A strap counts a third of its end-to-end resistance, since its fingers are spread along it and it is fed from one end, and the bus counts a twelfth, since it is fed at its middle.
-
-| Part of the path of `a` (the same for `b`) | Resistance (ohm) | Share of Qmax at tt |
-|---|---|---|
-| 64 poly contacts, two at each end of 16 fingers | 0.234 | 4.9 % |
-| 4 straps, Metal1, Metal2 and Metal3 in parallel, 7.72 x 0.64 um | 0.032 | 0.7 % |
-| 152 Via1 cuts | 0.059 | 1.2 % |
-| 152 Via2 cuts | 0.059 | 1.2 % |
-| 4 Metal3 feeds from the bus to the straps, 1.81 x 0.64 um | 0.062 | 1.3 % |
-| Metal3 bus, 12.44 x 1.5 um | 0.061 | 1.3 % |
-| whole path | 0.507 | 10.5 % |
-
-The wiring resistance lowers Qmax by 10.5 % at tt and 9.1 % at ss_hot, and Qmin by 7.8 % and 7.6 %, within the 15 % allowed. The share of each part is taken in proportion to its resistance. The poly contacts are nearly half of it.
+The extracted unit tunes by 16.7 fF at tt and 15.6 fF at ss_hot (-6.6 %), which is 14 times the tuning of one finger on the `finger_width` bench (1.199 and 1.121 fF), so the wiring adds no tuning. Its wiring adds about 11 fF a side of fixed capacitance. The kit's layout estimate in the schematic adds 8 fF of tuning and much loss, so the schematic overstates both the ratio and the loss of the drawn unit.
 
 ## Wiring capacitance
 
 | Capacitance from Magic | fF |
 |---|---|
-| a to b | 6.79 |
-| a to ctl | 7.95 |
-| a to substrate | 4.52 |
-| b to ctl | 7.63 |
-| b to substrate | 4.58 |
-| ctl to substrate | 0.59 |
+| a to b | 0.40 |
+| a to ctl | 6.44 |
+| a to substrate | 3.52 |
+| b to ctl | 6.70 |
+| b to substrate | 3.04 |
 
-A side sees its capacitance to `ctl` and to the substrate once and its capacitance to the other gate twice, 26.1 fF in all, or 1.6 fF a finger. Most of it is the poly outside the channel, which every finger needs in order to reach a strap at each end and to pass under the inner strap, and the stacked straps. With the straps 0.28 um apart and the buses beside the strips, Magic gave 20.2 fF between `a` and `b`. It gave 9.3 fF at 0.8 um and 7.6 fF at 1.2 um, and moving the buses outside the well brought it to 6.8 fF. A larger finger pitch made it worse, because the straps grow longer.
+A side sees its capacitance to `ctl` and to the substrate once and its capacitance to the other gate twice: 10.8 fF for `a` and 10.5 fF for `b`. The first drawing of this unit alternated `a` and `b` fingers in each strip, so that the differential current flowed through the shared diffusion. Every finger then had to pass under the other gate's strap to reach its own on the far side, and two stacked straps lay on each side of a strip. That gave 26 fF a side and a ratio of 1.37, and the shifter lost 13.6 dB at ss_hot in the model (note Varactor wiring capacitance in `doc/failures/`). Strips of one gate cut it to less than half, at the cost of the path through the columns and bars.
+
+## Wiring resistance
+
+Magic extracts capacitance only, so `draw_core.py` computes the series resistance of each RF path from the drawing's cut counts and squares with the kit's typical sheet and cut resistances, and `merge_fingers.py` puts it in series with the merged device's terminals. The poly of the finger itself is left out, because the RF model carries its own gate sheet resistance and offset. A strap counts a third of its end-to-end resistance, since its fingers are spread along it, and each half of a bus counts in full, since the bus is fed at its middle and its straps lie towards its ends. The resistance is the same at every corner.
+
+| Path, per side | Part | Resistance (ohm) |
+|---|---|---|
+| gate | 56 poly contacts, two at each end of 14 fingers | 0.268 |
+| gate | 4 Metal1 straps, 3.5 um over the fingers and 1.9 um to the bus | 0.130 |
+| gate | two halves of the bus, Metal1 and Metal2, with 132 Via1 cuts | 0.096 |
+| source and drain | 8 columns a strip, each 4 contacts, 3 Via1 cuts and half a bar, two strips | 0.562 |
+| whole side | | 1.056 |
+
+Against the same netlist without it, the wiring resistance lowers Qmax by 17.4 % at tt and 15.2 % at ss_hot, and Qmin by 12.1 % and 11.6 %, somewhat more than the 15 % aimed at. The contacts of the columns are the largest part, and they cannot be added to within the 1.5 um width. Against its devices' own Q (one finger of 1.5 um, 13.6 at tt and 12.1 at ss_hot) the unit's Qmax is higher, because its wiring capacitance is lossless.
 
 ## Width offset
 
-The kit's RF card (`rfmode=1`) computes the charge of every device on a finger about 0.48 um wider than drawn. The `finger_width` bench of `signoff/foyvane.toml` simulates one drawn finger on each gate, at the drawn 1.5 um and at 3 um, fits the tuning as k (W + w0) and prints the share w0 / (W + w0) that the offset gives at the drawn width. The project holds that share at a third or less (row `width_offset_share`). Results of `signoff sim signoff/foyvane.toml finger_width` at each corner:
+The kit's RF card (`rfmode=1`) computes the charge of every device on a finger about 0.48 um wider than drawn. The `finger_width` bench of `signoff/foyvane.toml` simulates one drawn finger on each gate, as the extraction writes it, at the drawn 1.5 um and at 3 um, fits the tuning as k (W + w0) and prints the share w0 / (W + w0) that the offset gives at the drawn width. The project holds that share at a third or less (row `width_offset_share`). Results of `signoff sim signoff/foyvane.toml finger_width`:
 
 | Corner | Cmax - Cmin at 1.5 um (fF) | at 3 um (fF) | k (fF/um) | w0 (um) | Share |
 |---|---|---|---|---|---|
@@ -66,22 +67,16 @@ The kit's RF card (`rfmode=1`) computes the charge of every device on a finger a
 | ss_hot | 1.121 | 1.941 | 0.546 | 0.552 | 0.269 |
 | ff_cold | 1.255 | 2.169 | 0.609 | 0.560 | 0.272 |
 
-The same deck run with `rfmode=0` at tt gives 0.726 fF at 1.5 um and 1.458 fF at 3 um, proportional to the width, so the standard card has no width offset. At L = 0.15 um it gives 61 % of the RF card's tuning of a 1.5 um finger, and at L = 0.14 um 58 % (0.568 against 0.987 fF).
+The tuning was checked against the kit's standard card (`rfmode=0`) in single-device runs at tt, with 16 fingers of 1.5 um at L = 0.15 um on each gate. With its default `pre_layout=1`, the standard card gives 18.72 fF of tuning, whether written as one device of 16 fingers or as 16 devices of one finger, against 19.19 fF on the RF card as the extraction writes it (16 devices of one finger), 2.5 % apart. With `pre_layout=0` the standard card gives 0.726 fF a finger, proportional to the width. The RF card written as one device of 16 fingers gives 9.80 fF and a Qmax of 4, because its charge length and gate resistance follow `ng`. The schematic therefore writes each finger as its own device, as Magic extracts it.
 
 ## N-well
 
-The n-well is one rectangle of 11.86 um by 10.18 um around both strips and their ties, 120.7 um² with a perimeter of 44.1 um. Magic does not extract its junction, which loads `ctl` only. A `ddnwpsub` diode with w = 11.86u and l = 10.18u has the same area and perimeter.
+The n-well is one rectangle of 6.03 um by 16.34 um, 98.5 um² with a perimeter of 44.7 um. Magic does not extract its junction, which loads `ctl` only. Each ladder cell carries a `ddnwpsub` diode of that size on its control.
 
 ## Extracted netlist
 
-Magic writes 36 devices for the unit, of which 4 are dummies with all terminals on `ctl`. `scripts/merge_fingers.py` drops the dummies, merges the 16 fingers of each gate into one device with m = 16, keeps Magic's capacitors and adds the two wiring resistors. The schematic, `cells/varactor.spice`, draws each gate the same way, as 16 devices of one finger, because the RF card widens each device for its charge rather than each finger.
+Magic writes one device for every finger, 28 for the unit. `scripts/merge_fingers.py` merges the 14 fingers of each gate into one device with m = 14, keeps Magic's capacitors and adds the four wiring resistors. The schematic, `cells/varactor.spice`, writes each gate the same way, as 14 devices of one finger.
 
 ## Sign-off
 
-`make layout` draws the cells, extracts them with Magic and merges the fingers. `signoff run signoff/varactor.toml -j 3` passes DRC and LVS, and holds Qmax at 7 or more on the `varactor` bench at every corner of the extracted unit:
-
-| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Qmax | 18.88 | 17.98 | 17.46 | 20.13 | 19.86 |
-
-Its planted fault draws the Metal3 feeds from the buses for the first strip only, which leaves the second strip's fingers on a net of their own, and LVS fails on it.
+`make layout` draws the cells, extracts them with Magic and merges the fingers. `signoff run signoff/varactor.toml` passes DRC and LVS, and holds Qmax at 7 or more on the `varactor` bench at every corner of the extracted unit. Its planted fault draws the straps of the first strip of each gate only, which leaves the other strip's fingers floating, and LVS fails on it.
