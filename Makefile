@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORE := varactor swap_quad driver
 
-.PHONY: all netlist layout shifter test pytest signoff selftest-ss-hot crossings tables touchstone plots production-cases clean
+.PHONY: all netlist layout pictures shifter test pytest signoff selftest-ss-hot crossings tables touchstone plots production-cases clean
 
 all: shifter
 
@@ -31,6 +31,12 @@ layout: $(BIN)/python
 	for cell in $(CORE); do \
 		$(BIN)/python scripts/merge_fingers.py build/magic/$$cell.spice build/merged/$$cell.spice \
 			--wiring build/gds/$$cell.wiring.json || exit 1; \
+	done
+
+# pictures of the drawn cells for the layout notes
+pictures: layout
+	for cell in $(CORE); do \
+		klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png -r scripts/layout_png.py || exit 1; \
 	done
 
 shifter: $(BIN)/python netlist layout

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was reviewed again later on the plan and the specification alone. The first cut was reviewed a third time on its netlists, benches and one whole sign-off run (cases C1 to C6). The table keeps each finding that held, with the run that covers it and the state of that run. Figures of R1 to R9 and S1 and S2 are from the schematic of the first cut, at the corner named; figures of C1 to C6 name their runs, and say whether the drawn core was in them.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was reviewed again later on the plan and the specification alone. The first cut was reviewed a third time on its netlists, benches and one whole sign-off run (cases C1 to C6), and the drawn core a fourth time (cases D1 to D4 here; D5 to D8 concern the production test, the line's common mode, the test mode without ``vdd`` and the switching current, and are not yet built). The table keeps each finding that held, with the run that covers it and the state of that run. Figures of R1 to R9 and S1 and S2 are from the schematic of the first cut, at the corner named; figures of C1 to C6 name their runs, and say whether the drawn core was in them.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - One kit device with ``m`` for each varactor array and quad unit, merged fingers in the extractions, the test mode ready in about 11 ns, 2.2 ns dwells, a 1 ps step shown by halving, only measured nodes saved, and KLU as the solver of the transients.
      - Whole ``.ci/run`` on a clean clone: 21.3 minutes and 143 CPU minutes, the slowest run 9.0 minutes (``selftest`` at ff_cold). Run and passed.
+   * - D1
+     - The drawn varactor's tuning rested on the RF card's charge-width offset: on 0.15 um fingers, each extracted as its own device, 77 % of Cmax - Cmin came from width that is not drawn, and the same four fingers tuned by 1.28, 0.54 or 0.21 fF depending on how the netlist wrote them.
+     - high
+     - A varactor unit of fingers 1.5 um wide at L = 0.15 um, 14 on each gate, each finger its own device in the schematic as in the extraction.
+     - ``finger_width`` bench at every corner, a row of the project's own (``width_offset_share``, a third at most): 0.269 to 0.272. The kit's standard card with its default ``pre_layout=1`` tunes 16 such fingers by 18.72 fF against 19.19 fF on the RF card (single-device runs at tt, in the varactor layout note). ``varactor`` bench on the extracted unit at tt and ss_hot against the schematic, in the same note. Run and passed.
+   * - D2
+     - Each section carried its varactor as two lumps at its ends, one cell of 90 to 112 degrees near its Bragg cutoff, so the step grew 13 % from 59 to 62 GHz and no size met the step, RMS and loss rows together (18.0 degrees of step error and 13.36 dB at ss_hot on the drawn core).
+     - high
+     - Each section is a ladder of three T cells with a unit at every node on the section's control, 212 pH and 12.7 fF a side a section, sized from the cascade and centred between ss_hot and ff_cold on S21 at 60 GHz.
+     - ``section`` bench prints each cell's Bloch phase at 59, 62 and 65 GHz, a row of the project's own (``cell_bloch_phase``, 55 degrees at most): 46.4 to 48.0 degrees. ``chain``, ``sparams`` and the model at every corner on the extracted core in the clean-clone run of ef80cae: step error 8.79 degrees, RMS error 7.17 degrees and mean loss 12.77 dB at worst (ss_hot), return loss 10.73 dB at worst. Run and passed.
+   * - D3
+     - The README's run-cost table had a header and no rows.
+     - low
+     - Table rewritten from the clean-clone run.
+     - Read on the README after the rewrite.
+   * - D4
+     - The drawn core fed its RF currents through single via cuts and its extraction held capacitance only, so every extracted row left out the core's largest loss (about 20 dB of mean loss at tt with 9 ohm a cut).
+     - high
+     - Every drawn cell redrawn with via arrays and wide straps and buses. The drawing script computes each RF path's resistance from its cut counts and squares with the kit's typical values, and the merge script adds it to the signed-off netlist and says so in its header.
+     - ``varactor``, ``swap_quad`` and ``driver`` configurations on the netlists with resistance at every corner, and every shifter bench on them: run and passed but for the quad's loss row (4.33 dB at ss_hot, pending). Magic's resistance extraction of the unit and the quad, finger by finger, outside CI: Qmax 14.01 and 12.96 at tt and ss_hot against 14.10 and 13.04, quad loss 3.56 and 4.37 dB against 3.49 and 4.33 dB. The wiring lowers the unit's Qmax by 17.4 % at tt (15 % aimed at) and adds 13.6 to 15.1 % to a quad device's on-resistance (10 % aimed at), both listed.

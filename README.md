@@ -1,6 +1,6 @@
 # Foyvane
 
-Foyvane is a 4-bit, 360-degree passive phase shifter for one receive path of a 60 GHz phased array, in IHP SG13G2. Seven varactor-loaded sections of a lumped 100 ohm differential line give eight states 22.5 degrees apart, and a cross-coupled NMOS quad at the output adds the 180-degree swap. A test mode taps the input and the output, mixes them in two Gilbert cells and gives I and Q as DC voltages, so a production tester can check all 16 states without an RF receiver. The shifter runs from the core rail `vdd` (1.08 to 1.32 V) and the test blocks from the I/O rail `vddio` (3.0 to 3.6 V), from -40 to 125 C.
+Foyvane is a 4-bit, 360-degree passive phase shifter for one receive path of a 60 GHz phased array, in IHP SG13G2. Seven varactor-loaded sections of a lumped 100 ohm differential line, each a ladder of three L-C cells with a varactor unit at every node, give eight states 22.5 degrees apart, and a cross-coupled NMOS quad at the output adds the 180-degree swap. A test mode taps the input and the output, mixes them in two Gilbert cells and gives I and Q as DC voltages, so a production tester can check all 16 states without an RF receiver. The shifter runs from the core rail `vdd` (1.08 to 1.32 V) and the test blocks from the I/O rail `vddio` (3.0 to 3.6 V), from -40 to 125 C.
 
 ```
  rfin ─ port ─┬─ sec1 ─ sec2 ─ ... ─ sec7 ─ swap_quad ─┬─ port ─ rfout
@@ -15,7 +15,7 @@ Foyvane is a 4-bit, 360-degree passive phase shifter for one receive path of a 6
                                  det_i_p/n               det_q_p/n     testbias (vtest, nbias, off)
 ```
 
-Each varactor is two arrays of sg13_lv PMOS on one control, with the gates on the two conductors and the source, drain and n-well on the control. The line sits at 0 V through the port inductors, so a control at `vdd` inverts the channel fully and a control at 0 V leaves it depleted, and the shared well is a virtual ground for the differential signal. Sections turn on in thermometer order, one for each step of `code[2:0]`, and `code[3]` selects the crossed pair of the quad.
+Each varactor unit is two sets of 14 sg13_lv PMOS fingers of 1.5 um on one control, with the gates on the two conductors and the source, drain and n-well on the control. A section carries three units, one at each node of its ladder, all on the section's control, so that every cell lies far below its Bragg cutoff (47 to 48 degrees at 65 GHz) and the step follows frequency nearly as a true time delay. The line sits at 0 V through the port inductors, so a control at `vdd` inverts the channel fully and a control at 0 V leaves it depleted, and the shared well is a virtual ground for the differential signal. Sections turn on in thermometer order, one for each step of `code[2:0]`, and `code[3]` selects the crossed pair of the quad.
 
 ## Ports
 
@@ -56,45 +56,47 @@ The reference line ends in an rppd of about 335 ohm to `vtest` on each side in p
 
 ## Drawn core
 
-The varactor, the swap quad and the control driver are drawn by `scripts/draw_core.py` with gdstk, and `make layout` draws them, extracts them with `signoff extract` (Magic, C only) and merges their parallel fingers into one device each with `scripts/merge_fingers.py`. The merged netlists hold all of Magic's capacitance and match the schematic, so they stand as the project's own extractions. Every shifter bench of `signoff/foyvane.toml` simulates these three cells from their merged extractions at every corner, and the line, ports, taps, hybrid, Gilbert cells, bias and routes stay schematic with estimated wire loads. The n-well junction of each varactor, which Magic does not extract, is carried on each section's control by the kit's `ddnwpsub` diode sized to the drawn well.
+The varactor unit, the swap quad and the control driver are drawn by `scripts/draw_core.py` with gdstk, and `make layout` draws them, extracts them with `signoff extract` (Magic, C only) and merges their parallel fingers into one device each with `scripts/merge_fingers.py`. Because Magic's extraction holds capacitance only, the drawing script also computes the series resistance of every RF path from its own cut counts and squares with the kit's typical sheet and cut resistances, and the merge script puts it in series with the merged devices' terminals and says so in the netlist's header. The merged netlists hold all of Magic's capacitance and that resistance, match the schematic, and stand as the project's own extractions. Magic's resistance extraction (`parasitics = "rc"`), run on the unit and the quad finger by finger as a check outside CI, gives a Qmax of 14.01 and 12.96 at tt and ss_hot against 14.10 and 13.04 from the merged unit, and a quad loss of 3.56 and 4.37 dB against 3.49 and 4.33 dB. Every shifter bench of `signoff/foyvane.toml` simulates these three cells from their merged extractions at every corner, and the line, ports, taps, hybrid, Gilbert cells, bias and routes stay schematic with estimated wire loads. The n-well junction of each unit, which Magic does not extract, is carried on its control by the kit's `ddnwpsub` diode sized to the drawn well.
 
-Each drawn cell has its own analog configuration, which runs the kit's KLayout DRC, LVS, the extraction and the cell's block bench at every corner. Their layouts are described in `doc/varactor-layout.md`, `doc/swap-quad-layout.md` and `doc/driver-layout.md`.
+Each drawn cell has its own analog configuration, which runs the kit's KLayout DRC, LVS, the extraction and the cell's block bench at every corner. Their layouts are described in `doc/varactor-layout.md`, `doc/swap-quad-layout.md` and `doc/driver-layout.md`, and `make pictures` draws the pictures below from the GDS.
 
-| Varactor bank | Swap quad | Driver |
+| Varactor unit | Swap quad | Driver |
 |---|---|---|
 | ![varactor](doc/varactor.png) | ![swap quad](doc/swap_quad.png) | ![driver](doc/driver.png) |
 
-The sections were centred again on the drawn varactor, whose tuning range is about 8 % smaller than the schematic's and moves more over the corners (-8.7 % at ss_hot and +5.7 % at ff_cold against -6.3 % and +4.1 %). Three line lengths were tried (134, 137 and 140 pH a side) and none meets the step, RMS and loss rows together, so the line stays at 134 pH and three rows stand on the pending list with their figures (note Sections on the drawn core in `doc/failures/`).
+The unit's fingers are 1.5 um wide because the kit's RF card widens every device by about 0.48 um for its charge: at 1.5 um that offset gives 27 % of a finger's tuning (row `width_offset_share`, a third at most), where on the 0.15 um fingers of the earlier bank it gave 77 %. The kit's standard card agrees with the RF card's tuning of the drawn fingers within 2.5 % (`doc/varactor-layout.md`). The sections were sized from the project's model with the drawn unit and quad, and centred between ss_hot and ff_cold on S21 at 60 GHz: 14 fingers a gate and 212 pH a side a section, with 12.7 fF of estimated wire (note Varactor wiring capacitance in `doc/failures/` for the drawing that came first).
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit c719f56 (23 December 2026), unless a table names another run. The varactor, swap quad and driver are simulated from their merged extractions in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input and the main curves.
+The figures below come from one `.ci/run` on a clean clone of commit ef80cae (23 December 2026), unless a table names another run. Later commits change only documents, pictures and the `pictures` make target. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input and the main curves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | 4.50 | 8.03 | 17.98 | 4.52 | 3.87 | missed at ss_hot, pending |
-| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 6.05 | 8.02 | 13.64 | 11.68 | 6.09 | missed at ss_hot and ff_cold, pending |
-| mean insertion loss at 60 GHz (dB) | 13 or less | 12.07 | 12.33 | 13.36 | 11.57 | 12.44 | missed at ss_hot, pending |
-| loss spread at 60 GHz (dB) | 7.5 or less | 3.07 | 3.44 | 3.56 | 2.73 | 2.63 | met |
-| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 9.49 | 9.57 | 9.52 | 9.33 | 9.45 | met |
-| least I/Q distance of adjacent states, -10 dBm (mV) | 15 or more | 138.7 | 87.3 | 42.8 | 51.8 | 172.4 | met |
+| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | 1.48 | 1.73 | 8.79 | 5.97 | 1.52 | met |
+| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 3.05 | 3.10 | 7.17 | 6.58 | 2.83 | met |
+| mean insertion loss at 60 GHz (dB) | 13 or less | 11.87 | 12.11 | 12.77 | 11.53 | 12.07 | met |
+| loss spread at 60 GHz (dB) | 7.5 or less | 3.43 | 3.73 | 3.65 | 3.16 | 3.01 | met |
+| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.07 | 11.27 | 11.58 | 10.73 | 11.00 | met |
+| least I/Q distance of adjacent states, -10 dBm (mV) | 15 or more | 125.5 | 83.0 | 43.7 | 51.6 | 154.6 | met |
 | test-mode current from vddio (mA) | 12 or less at tt | 6.22 | 4.17 | 6.04 | 6.53 | 9.12 | met |
-| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.20 | 1.18 | 1.03 | 1.36 | 1.22 | met |
-| model against transistors on RMS phase error (deg) | 1.5 or less | 0.001 | 0.001 | 0.002 | 0.001 | 0.002 | met |
-| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 19.24 | 19.29 | 23.88 | 27.11 | 20.19 | missed (stretch, gates nothing) |
-| input 1 dB compression at 60 GHz, worse state (dBm), stretch | 2 or more | 12.53 | 13.42 | 11.85 | 12.13 | 9.29 | met (state 7 holds past the 18 dBm top of the sweep) |
-| largest input with every sg13_lv gate within 1.5 V (dBm) | | 2.29 | 5.41 | 5.54 | -2.25 | -2.19 | the largest allowed input, below the 1 dB point |
+| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.21 | 1.18 | 1.04 | 1.38 | 1.22 | met |
+| model against transistors on RMS phase error (deg) | 1.5 or less | 0.022 | 0.023 | 0.023 | 0.022 | 0.023 | met |
+| Bloch phase of a ladder cell at 65 GHz, larger state (deg), project row | 55 or less | 47.24 | 46.92 | 46.41 | 47.97 | 47.46 | met |
+| share of a finger's tuning from the RF card's width offset, project row | 0.333 or less | 0.270 | 0.270 | 0.269 | 0.272 | 0.270 | met |
+| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 8.96 | 9.86 | 13.68 | 12.28 | 9.30 | missed at ss_hot and ff_cold (stretch, gates nothing) |
+| input 1 dB compression at 60 GHz, worse state (dBm), stretch | 2 or more | 12.20 | 13.51 | 11.38 | 12.12 | 8.79 | met (state 7 holds past the 18 dBm top of the sweep at four corners) |
+| largest input with every sg13_lv gate within 1.5 V (dBm) | | 4.51 | 7.35 | 7.35 | 0.16 | 0.10 | the largest allowed input, below the 1 dB point |
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | 116.4 (sample 2), 146.3 at most | met |
+| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | 109.0 (sample 1), 133.5 at most | met |
 | failed checks of the self-checking RTL bench | 0 | 0 | met |
 | outputs unknown after reset | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.509 | met |
 | worst hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.172 | met |
 | violations left by the router | 0 | 0 | met |
 
-The three rows missed on the drawn core were met before the core was drawn, with the schematic varactor, quad and driver and the line at 125.8 pH (`sparams` at every corner: RMS error 9.99 degrees at ff_cold, mean loss 12.22 dB at ss_hot, and a worst step error by S21 of 10.2 degrees at ss_hot). The planted faults, one in the logic, two in circuits and one in the drawn varactor, are each caught by the row that they aim at in the same run.
+The worst steps are the two that close each half turn: from state 15 to state 0 at ss_hot (8.79 degrees off 22.5), where the unit's tuning range is 6.6 % below tt, and from 7 to 8 at ff_cold (5.97 degrees off, where the range is 4.7 % above tt). Centred between them, the step keeps 2.5 degrees of margin. The mean loss at ss_hot keeps 0.23 dB, and the swap quad (4.3 dB there) is its largest single part. The planted faults, one in the logic, two in circuits and one in the drawn varactor, are each caught by the row that they aim at in the same run.
 
 ### Test mode
 
@@ -102,56 +104,59 @@ The `selftest` bench runs the test mode at transistor level with the logic. The 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| least I/Q distance (mV), and the pair | 138.7 (14, 15) | 87.3 (8, 9) | 42.8 (6, 7) | 51.8 (15, 0) | 172.4 (14, 15) |
-| worst test-mode phase against S21 (deg) | 4.04 | 2.98 | 7.56 | 10.14 | 3.71 |
-| largest drift within a reading (mV) | 0.04 | 1.59 | 0.67 | 0.06 | 0.04 |
-| npn13G2 collector-emitter voltage, whole run (V) | -0.06 to 1.20 | -0.05 to 1.18 | -0.05 to 1.03 | -0.07 to 1.36 | -0.05 to 1.22 |
+| least I/Q distance (mV), and the pair | 125.5 (13, 14) | 83.0 (13, 14) | 43.7 (13, 14) | 51.6 (15, 0) | 154.6 (5, 6) |
+| worst test-mode phase against S21 (deg) | 11.85 | 10.59 | 8.25 | 14.91 | 12.29 |
+| largest drift within a reading (mV) | 0.05 | 1.70 | 1.04 | 0.09 | 0.06 |
+| npn13G2 collector-emitter voltage, whole run (V) | -0.05 to 1.21 | -0.05 to 1.18 | -0.04 to 1.04 | -0.06 to 1.38 | -0.05 to 1.22 |
 
-In the six mismatch samples at tt the test-mode phase stays within 3.1 to 5.9 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, so it differs from S21 by up to 10 degrees at ff_cold, and the production test must compare readings with these simulated readings rather than with 22.5 degrees a state.
+In the six mismatch samples at tt the test-mode phase stays within 10.2 to 13.3 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, and with the ladder sections it differs from S21 by up to 15 degrees at ff_cold, against 10 degrees before. The production test compares readings with simulated readings rather than with 22.5 degrees a state, and its cases in `tests/cases/production` were simulated on the design before the ladder sections (`doc/production-test.md`).
 
-Six mismatch samples at ss_hot, where the margin is least, are run outside CI by `make selftest-ss-hot` (on this version): the least I/Q distance is 34.1 mV (sample 2) and at most 45.3 mV, the test-mode phase lies within 12.8 degrees of S21, and the collector-emitter voltage stays within -0.05 and 1.05 V.
+Six mismatch samples at ss_hot, where the margin is least, were run outside CI with the command of `make selftest-ss-hot` (`signoff sim signoff/foyvane.toml selftest --corner ss_hot --samples 6`) on commit f36159f, whose circuits are those of ef80cae: the least I/Q distance is 38.1 mV (sample 1) and at most 48.1 mV, and the test-mode phase lies within 11.1 degrees of S21.
 
 ### Accuracy of the benches
 
 | Check | Run | Result |
 |---|---|---|
-| `chain` against `sparams`, state by state at 60 GHz, tt | `signoff sim` of both at tt on this version, chain at 0.25 ps | within 0.25 degree (1.05 degrees at a 0.5 ps step) |
-| `chain` step halved from 0.5 to 0.25 ps, tt | the same two chain runs | phases moved by 0.80 degree at most, worst step error from 3.70 to 4.50 degrees; the error of the trapezoidal rule falls with the square of the step, so about 0.2 degree is estimated to remain |
-| `selftest` step halved from 1 to 0.5 ps, tt, states 0 to 4 | two runs of the selftest deck cut at 20.5 ns, 2 ns dwells | adjacent I/Q distances moved by -6.0 to +2.8 %, the angles between states by 2.0 degrees at most, and the whole constellation turned by 8 to 10 degrees; the S21 phases that the bench prints beside the readings moved by up to 2.2 degrees at state 4 |
-| `selftest` tolerances (reltol 2e-3, vntol 10 uV) against reltol 1e-3, ss_cold, states 0 to 1 | two runs cut at 16 ns | readings moved by 0.35 mV at most |
+| `chain` against `sparams`, state by state at 60 GHz, tt | both in the clean-clone run above, chain at 0.25 ps | within 0.12 degree |
+| `chain` step halved from 0.5 to 0.25 ps, tt | two chain runs on commit c719f56, before the ladder sections | phases moved by 0.80 degree at most; the error of the trapezoidal rule falls with the square of the step, so about 0.2 degree is estimated to remain. Not repeated on the ladder sections |
+| `selftest` step halved from 1 to 0.5 ps, tt, states 0 to 4 | two runs of the selftest deck cut at 20.5 ns, on commit c719f56 | adjacent I/Q distances moved by -6.0 to +2.8 %, the angles between states by 2.0 degrees at most, and the whole constellation turned by 8 to 10 degrees. Not repeated on the ladder sections |
+| `selftest` tolerances (reltol 2e-3, vntol 10 uV) against reltol 1e-3, ss_cold, states 0 to 1 | two runs cut at 16 ns, on commit c719f56 | readings moved by 0.35 mV at most. Not repeated on the ladder sections |
 
 The constellation as a whole turns with the step because the reference and the output reach the detectors through different lengths of line. The production test compares a part's readings with the simulated readings of each corner, so a common turn does not enter, but its guard bands must hold the 2 degrees by which the angles between states move.
 
 ### Run cost
 
-| Bench | CPU minutes a run at tt | Slowest corner |
-|---|---|---|
-CO| least I/Q distance (mV), and the pair | 138.7 (14, 15) | 87.3 (8, 9) | 42.8 (6, 7) | 51.8 (15, 0) | 172.4 (14, 15) |
-| worst test-mode phase against S21 (deg) | 4.04 | 2.98 | 7.56 | 10.14 | 3.71 |
-| largest drift within a reading (mV) | 0.04 | 1.59 | 0.67 | 0.06 | 0.04 |
-| npn13G2 collector-emitter voltage, whole run (V) | -0.06 to 1.20 | -0.05 to 1.18 | -0.05 to 1.03 | -0.07 to 1.36 | -0.05 to 1.22 |
+Each run is one ngspice process on one core. The minutes are the wall time of each run in the clean-clone CI run above, with eight runs sharing the machine, so they include some waiting and bound the CPU time from above.
 
-In the six mismatch samples at tt the test-mode phase stays within 3.1 to 5.9 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, so it differs from S21 by up to 10 degrees at ff_cold, and the production test must compare readings with these simulated readings rather than with 22.5 degrees a state.
+| Bench | Runs in CI | Minutes a run at tt | Slowest run |
+|---|---|---|---|
+| `selftest` | 5 corners and 6 mismatch samples at tt | 6.9 | 9.0 (ff_cold) |
+| `chain` | 5 corners | 5.3 | 5.3 (tt) |
+| `compression` | 5 corners | 2.6 | 3.0 (ss_cold) |
+| `model` | 5 corners, and 5 more for its planted fault | 0.8 | 0.9 (ff_hot) |
+| `sparams` | 5 corners, and 5 more for its planted fault | 0.7 | 0.9 (ff_hot) |
+| `flow` | once | 0.8 | |
+| `section`, `finger_width`, `varactor`, `swap_quad`, `driver`, `drivers`, `gilbert`, `testbias`, `selftest_quick`, `logic` | 5 corners each, the logic once | under 0.5 each | |
 
-The whole `.ci/run` on that clean clone took 21.3 minutes of wall time on this 8-core machine and 143 CPU minutes, within the 30 minutes aimed at. The same run on a clean clone of commit 11d9017, which adds the production test and the datasheet, took 19.5 minutes and 129 CPU minutes, on commit 512526f 20.9 minutes and 143 CPU minutes, on commit d857c45 20.2 minutes and 134 CPU minutes, and on commit 045a11b, the last change to code, 18.9 minutes and 126 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), with the same figures in every row.
+The whole `.ci/run` on that clean clone took 20.1 minutes of wall time on this 8-core machine and 134 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), within the 30 minutes aimed at.
 
 ### Blocks
 
-The drawn cells are held by their own configurations at every corner (the same CI run):
+The drawn cells are held by their own configurations at every corner (the same CI run), with their wiring resistance:
 
 | Cell | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Budget or row |
 |---|---|---|---|---|---|---|---|
-| varactor | Cmin, depleted (fF) | 49.9 | 49.4 | 49.0 | 50.9 | 50.4 | |
-| varactor | Qmin | 24.2 | 26.6 | 22.5 | 24.4 | 20.8 | 15 or more at ss_hot |
-| varactor | Cmax, inverted (fF) | 70.2 | 69.3 | 67.8 | 72.3 | 70.8 | |
-| varactor | Qmax | 24.9 | 22.9 | 18.7 | 30.7 | 25.8 | row: 7 or more, met |
-| varactor | Cmax - Cmin against tt | | -1.8 % | -7.8 % | +4.9 % | +0.1 % | 6 % at most, missed at ss_hot |
-| swap_quad | loss of the worse path (dB) | 4.00 | 4.29 | 4.92 | 3.59 | 4.17 | row: 3.2 at most, missed |
-| driver | slowest control edge, 10 to 90 % (ps) | 59.6 | 79.4 | 88.6 | 41.9 | 52.4 | row: 100 at most, met |
+| varactor | Cmin, depleted (fF) | 33.8 | 33.4 | 33.1 | 34.6 | 34.2 | |
+| varactor | Qmin | 22.3 | 23.5 | 22.3 | 21.5 | 20.5 | 15 or more at ss_hot |
+| varactor | Cmax, inverted (fF) | 50.5 | 49.8 | 48.7 | 52.1 | 50.9 | |
+| varactor | Qmax | 14.1 | 13.4 | 13.0 | 15.0 | 14.8 | row: 7 or more, met |
+| varactor | Cmax - Cmin against tt | | -1.6 % | -6.6 % | +4.7 % | +0.1 % | 6 % at most, missed at ss_hot |
+| swap_quad | loss of the worse path (dB) | 3.49 | 3.71 | 4.33 | 3.12 | 3.66 | row: 3.2 at most, missed |
+| driver | slowest control edge into three units, 10 to 90 % (ps) | 64.1 | 85.1 | 94.9 | 45.2 | 56.5 | row: 100 at most, met |
 
 Every drawn cell passes the kit's KLayout DRC and LVS in the same run, and the planted varactor fault is caught by LVS.
 
-The test-mode blocks, run with `signoff sim signoff/foyvane.toml gilbert testbias` on this version (schematic, with the routes of the floor plan):
+The test-mode blocks, run with `signoff sim signoff/foyvane.toml gilbert testbias` on commit 045a11b (schematic, with the routes of the floor plan). Neither these blocks nor their benches have changed since.
 
 | Block bench | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Budget |
 |---|---|---|---|---|---|---|---|
@@ -169,15 +174,15 @@ The test-mode blocks, run with `signoff sim signoff/foyvane.toml gilbert testbia
 | testbias | vtest under 0.1 V after test_en falls (ns) | 21.2 | 27.5 | 26.0 | 18.2 | 19.6 | |
 | testbias | npn13G2 collector-emitter voltage, both edges (V) | -0.04 to 1.13 | -0.04 to 1.17 | -0.03 to 1.02 | -0.05 to 1.27 | -0.04 to 1.15 | 0 to 1.5 |
 
-At the crossings of the ranges (`make crossings` on this version, five corners of `benches/crossings.toml`, the drawn cells from their extractions), every block works: the varactor's Qmax is 18.7 at least, the section step lies between 20.4 and 23.7 degrees at 60.5 GHz, the driver edge is 87 ps at most with no decode error, the Gilbert conversion is 11.3 at least with the hybrid within 84 to 88 degrees and the detectors up within 11.5 ns, and the test bias keeps every npn13G2 within -0.05 to 1.30 V. The level shifter at ss, -40 C, 1.08 V core and a 3.6 V rail stays off without `vdd` in all six mismatch samples (0.0004 uA). The swap quad loses 5.0 dB at its worst crossing (slow MOS with fast passives), on the pending list with its budget.
+At the crossings of the ranges (`make crossings` on commit ef80cae, five corners of `benches/crossings.toml`, the drawn cells from their extractions), every block works: the varactor's Qmax is 13.0 at least, the section step lies between 21.5 and 23.6 degrees at 60.5 GHz with every cell at 48.0 degrees or less at 65 GHz, the Gilbert conversion is 11.3 at least with the hybrid within 82.7 to 87.4 degrees, and the test bias keeps every npn13G2 within -0.05 to 1.30 V. The `drivers` bench, whose loads are capacitor estimates of 370 fF a control, decodes every state at every crossing, but its slowest edge is 104.7 ps at slow MOS with fast passives, against 94.9 ps on the drawn units in the `driver` bench at ss_hot. The level shifter at ss, -40 C, 1.08 V core and a 3.6 V rail stays off without `vdd` in all six mismatch samples (0.0004 uA). The swap quad loses 4.4 dB at its worst crossing (slow MOS with fast passives), on the pending list with its budget.
 
-The varactor, the swap quad, the Gilbert stack and the sections on the drawn core miss parts of their budgets or rows. Each miss, with its attempts, is kept in `doc/failures/` and stands on the pending list. The design review and the run that covers each of its findings are in `doc/design_review.rst`.
+The varactor, the swap quad and the Gilbert stack miss parts of their budgets or rows. Each miss, with its attempts, is kept in `doc/failures/` and stands on the pending list. The design review and the run that covers each of its findings are in `doc/design_review.rst`.
 
 ## Logic, flow and model
 
 `rtl/foyvane_ctrl.sv` decodes the state to the seven thermometer controls and the two swap controls. `scripts/synth_ctrl.sh` maps it onto sg13g2_stdcell with Yosys and writes its SPICE, so the transient benches run the logic as the kit's transistors. The `logic` bench runs a self-checking testbench and a reset test in Icarus, and the `flow` bench takes the logic through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate. Both are described, with their constraints and results, in `rtl/README.md`.
 
-`foyvane/model.py` cascades the port, the seven sections, the quad and the output section in scikit-rf, with the varactor, quad, port and detector taken from block runs at the same corner. The `model` bench runs those blocks and the whole circuit at each corner and prints the agreement of the two RMS phase errors. It also gives the noise figure as loss, sweeps from 55 to 65 GHz, the pointing error of a four-element array and the detector readings, whose noise is an estimate from `.noise` because ngspice has no periodic noise analysis. `doc/model.md` gives its equations, inputs and limits.
+`foyvane/model.py` cascades the port, the seven sections as their ladder cells, the matching lines and the quad in scikit-rf, with the varactor, quad, port and detector taken from block runs at the same corner. The `model` bench runs those blocks and the whole circuit at each corner and prints the agreement of the two RMS phase errors. It also gives the noise figure as loss, sweeps from 55 to 65 GHz, the pointing error of a four-element array and the detector readings, whose noise is an estimate from `.noise` because ngspice has no periodic noise analysis. `doc/model.md` gives its equations, inputs and limits.
 
 `make tables` writes the gm/ID, npn13G2 and driver tables at tt, ss_hot and ff_cold (`doc/sizing-tables.md`). The device sizes were chosen before the tables existed, so no size in the cells cites them.
 
@@ -194,7 +199,8 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws, extracts and merges the varactor, swap quad and driver |
+| `make layout` | draws, extracts and merges the varactor, swap quad and driver, with their wiring resistance |
+| `make pictures` | the pictures of the drawn cells in `doc/`, from their GDS |
 | `make selftest-ss-hot` | the self-test at ss_hot over six mismatch samples |
 | `make crossings` | the block benches at the crossings of the supply, temperature and process ranges |
 | `make tables` | the gm/ID, npn13G2 and driver sizing tables |
@@ -209,11 +215,11 @@ The project needs `signoff`, the sign-off command of this design environment, wi
 | Folder | Contents |
 |---|---|
 | cells | leaf cells, one subcircuit each: varactor, line, swap_quad, driver, port, tap, hybrid, gilbert, testbias, route, reference_line, bias_route |
-| netlists | levels above the cells: section, shifter, selftest, foyvane |
+| netlists | levels above the cells: the section with its ladder cell, shifter, selftest, foyvane |
 | models | the spiral inductor model (the PDK has none) |
 | rtl | the control logic `foyvane_ctrl`, its testbench, reset test and notes |
 | flow | OpenROAD flow settings and constraints of the control logic |
-| scripts | synthesis of the control logic, its Icarus and OpenROAD runs, the drawing of the core, the merging of extracted fingers, the sizing tables, and the datasheet's Touchstone files and plots |
+| scripts | synthesis of the control logic, its Icarus and OpenROAD runs, the drawing of the core and its pictures, the merging of extracted fingers with their wiring resistance, the sizing tables, and the datasheet's Touchstone files and plots |
 | benches | ngspice decks and their post scripts, the model's block decks, the sizing-table decks and the crossing configuration |
 | foyvane | measurement code, the scikit-rf model and the production test |
 | signoff | the sign-off configurations, the copy of the locked limits, and the pending list |

@@ -30,13 +30,13 @@ A source pad's own Metal1 counts a third of its length, since its contacts are s
 
 ## Control edge
 
-The `driver` bench drives the cell from the logic's output buffer (sg13g2_buf_16, fed through 1 kohm from a 50 ps edge, with 10 fF of wire) into one section's control: the two varactors, 20 fF of control wire and the n-well junction of each varactor. Magic does not extract the n-well, and the kit has no model of a plain n-well against the substrate, so the kit's isolated-well diode (`ddnwpsub`) is sized to the drawn well (190 um², 61 um of perimeter) and stands in for it. The a and b nodes of each varactor are held at 0 V through the 50 ohm ports, and the line between them is left out, since it is nearly a short at the edge's frequencies.
+The `driver` bench drives the cell from the logic's output buffer (sg13g2_buf_16, fed through 1 kohm from a 50 ps edge, with 10 fF of wire) into one section's control: its three varactor units, 20 fF of control wire and the n-well junction of each unit. Magic does not extract the n-well, and the kit has no model of a plain n-well against the substrate, so the kit's isolated-well diode (`ddnwpsub`) is sized to the drawn well of a unit (98.5 um², 44.7 um of perimeter) and stands in for it. The a and b nodes of each unit are held at 0 V through the 50 ohm ports, and the line between them is left out, since it is nearly a short at the edge's frequencies. A unit loads its control with 93 fF at 0 V and 117 fF at `vdd`, well diode included (scratch ngspice run at tt and ff_cold, 1 GHz).
 
-The figure is the slower of the 10 to 90 % rise and fall at `ctl`, from `signoff run signoff/driver.toml` on this version (extracted driver with its wiring resistance, drawn varactors). DRC and LVS are clean.
+The figure is the slower of the 10 to 90 % rise and fall at `ctl`, from the clean-clone CI run of commit ef80cae (extracted driver and units with their wiring resistance). DRC and LVS are clean.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Fall (ps) | 60.2 | 81.4 | 90.6 | 43.7 | 54.3 |
-| Rise (ps) | 61.1 | 80.8 | 89.0 | 42.4 | 49.1 |
+| Fall (ps) | 62.5 | 84.7 | 94.9 | 45.2 | 56.5 |
+| Rise (ps) | 64.1 | 85.1 | 94.2 | 44.2 | 51.5 |
 
-The edge meets its 100 ps budget at every corner, with 9.4 ps to spare at ss_hot. The previous drawing, with one Via1 a drain pad and single-layer buses, gave 59.6 ps at tt and 88.6 ps at ss_hot without wiring resistance. The wider bus adds output capacitance, which with the wiring costs 1.5 ps at tt and 2.0 ps at ss_hot. The schematic driver on the same load gives 59.1 ps at tt and 86.2 ps at ss_hot. The n-well diodes account for 8 ps at tt and 13 ps at ss_hot of the edge, and since the isolated-well model is taken for a plain n-well, this part of the figure is an estimate.
+The edge meets its 100 ps budget at every corner, with 5.1 ps to spare at ss_hot. Into the two 0.15 um banks that each section carried before the ladder sections, the same driver gave 61.1 ps at tt and 90.6 ps at ss_hot. The n-well diodes account for part of the edge, and since the isolated-well model is taken for a plain n-well, that part of the figure is an estimate.

@@ -10,7 +10,7 @@ A section is three identical ladder cells. Each cell is a T of half its line, th
     cell = series(2 Z(L/6)) . shunt(Y_var + j w C_wire/6) . series(2 Z(L/6))
     section = cell . cell . cell
 
-L and C_wire are the section's line and wire per side, 165 pH and 10 fF, as in the netlist, so each cell holds L/3 and C_wire/3 a side. In the odd mode each side's series impedance counts twice and each side's capacitance to ground counts half. Each spiral is Z(L) = 2 pi 60 GHz L / 15 + j w L, the series loss of the project's spiral model with a Q of 15 at 60 GHz. The matching lines on both sides of the quad are the line cell, four ladder cells of L/4 with C/16 at the ends of each in the odd mode, 110 pH and 4 fF per side.
+L and C_wire are the section's line and wire per side, 212 pH and 12.7 fF, as in the netlist, so each cell holds L/3 and C_wire/3 a side. In the odd mode each side's series impedance counts twice and each side's capacitance to ground counts half. Each spiral is Z(L) = 2 pi 60 GHz L / 15 + j w L, the series loss of the project's spiral model with a Q of 15 at 60 GHz. The matching lines on both sides of the quad are the line cell, four ladder cells of L/4 with C/16 at the ends of each in the odd mode, 110 pH and 4 fF per side.
 
 The figures follow from S21 of the 16 cascades:
 
@@ -44,20 +44,22 @@ The `model` bench is a command bench (`benches/model.py`). It runs the five deck
 
 ## Results
 
-The runs were `signoff sim signoff/foyvane.toml model --corner CORNER -j 1`, into `build/signoff/model` (tt), `build/signoff/model_ss_hot` and `build/signoff/model_ff_cold`. The varactor, quad and driver are the extracted layouts, and the other blocks are schematic. ss_cold and ff_hot were not run.
+The runs are the `model` bench of the clean-clone CI run of commit ef80cae at every corner. The varactor, quad and driver are the extracted layouts with their wiring resistance, and the other blocks are schematic.
 
-| Figure | tt | ss_hot | ff_cold | Source |
-|---|---|---|---|---|
-| RMS phase error, worst of 59 to 62 GHz (deg) | 6.044 | 13.634 | 11.682 | model |
-| RMS phase error, worst of 59 to 62 GHz (deg) | 6.045 | 13.635 | 11.681 | transistors |
-| agreement (deg), specification 1.5 or less | 0.001 | 0.002 | 0.001 | model against transistors |
-| RMS phase error, worst of 55 to 65 GHz (deg) | 19.25 | 23.88 | 27.11 | model |
-| mean insertion loss at 60 GHz (dB) | 12.07 | 13.36 | 11.57 | model |
-| loss spread at 60 GHz (dB) | 3.07 | 3.56 | 2.73 | model |
-| return loss, worst of both ports, 59 to 62 GHz (dB) | 9.49 | 9.52 | 9.33 | model |
-| noise figure, state 0 / state 7 (dB) | 10.12 / 13.18 | 11.12 / 14.69 | 9.81 / 12.51 | model |
-| worst pointing error, four elements (deg) | 0.60 | 2.60 | 0.81 | model |
-| least I/Q distance of adjacent states (mV) | 143.4 | 43.4 | 220.0 | model, linear detector |
-| detector noise at the pins, RMS (uV) | 33.6 | 37.7 | 30.4 | estimate from .noise |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| RMS phase error, worst of 59 to 62 GHz (deg) | 3.075 | 3.081 | 7.145 | 6.604 | 2.855 | model |
+| RMS phase error, worst of 59 to 62 GHz (deg) | 3.053 | 3.104 | 7.169 | 6.581 | 2.832 | transistors |
+| agreement (deg), specification 1.5 or less | 0.022 | 0.023 | 0.023 | 0.022 | 0.023 | model against transistors |
+| RMS phase error, worst of 55 to 65 GHz (deg) | 8.94 | 9.84 | 13.66 | 12.30 | 9.28 | model |
+| mean insertion loss at 60 GHz (dB) | 11.86 | 12.10 | 12.76 | 11.52 | 12.06 | model |
+| loss spread at 60 GHz (dB) | 3.42 | 3.73 | 3.65 | 3.16 | 3.01 | model |
+| return loss, worst of both ports, 59 to 62 GHz (dB) | 11.07 | 11.27 | 11.59 | 10.73 | 11.00 | model |
+| noise figure, state 0 / state 7 (dB) | 9.96 / 13.41 | 10.03 / 13.78 | 10.70 / 14.36 | 9.77 / 12.96 | 10.36 / 13.39 | model |
+| worst pointing error, four elements (deg) | 0.21 | 0.39 | 1.40 | 0.66 | 0.23 | model |
+| least I/Q distance of adjacent states (mV) | 141.5 | 90.7 | 53.1 | 222.3 | 181.1 | model, linear detector |
+| detector noise at the pins, RMS (uV) | 33.6 | 29.2 | 37.7 | 30.4 | 39.0 | estimate from .noise |
 
-The agreement is close because the model takes every active block from its own run at the same bias and frequency, so it differs from the whole circuit only by mode conversion and by the cascade of the blocks' ports, which the whole circuit does not have.
+The agreement is close because the model takes every active block from its own run at the same bias and frequency, so it differs from the whole circuit only by mode conversion and by the cascade of the blocks' ports, which the whole circuit does not have. The section's planted fault, which leaves the ladder cells on their defaults, moves the agreement to 14.3 degrees at tt (a `signoff sim` run of the model bench on a patched copy).
+
+The sections were sized before they were built with a scratch script, not kept in the project, that cascades the model's functions on block runs of the drawn unit and quad at every corner: the unit's finger count (12 to 17 a gate), the line of a section (100 to 300 pH) and the matching lines (80 to 130 pH) were swept for the least worst of the step, RMS and loss rows, and the line was set between 206 and 214 pH on the transistor-level `sparams` bench to centre the step between ss_hot and ff_cold.

@@ -30,7 +30,7 @@ The phase guard band holds 2 degrees of numerical error, by which halving the se
 
 `make production-cases` writes the cases into `tests/cases/production`, and `tests/test_production.py` judges every one against the reference parts. A healthy case must pass in every state, and a faulty one must fail in at least one. A case that the procedure gets wrong is listed in `tests/cases/production/misses.txt`, and the test checks that list rather than failing.
 
-The healthy cases are the self-test runs of the `.ci/run` on a clean clone of commit 2fb7177 (five corners, six mismatch samples at tt) and of `make selftest-ss-hot` (six mismatch samples at ss_hot). The faulty ones are the self-test bench at tt on a copy of the netlists with one fault each: a section's driver input tied so that its control stays at `vdd` (stuck on) or at 0 V (stuck off), both swap drivers tied (stuck straight or crossed), or the tail of one Gilbert cell cut off (dead I or Q). All are schematic figures with the drawn core extracted, like the sign-off rows.
+The healthy cases are the self-test runs of the `.ci/run` on a clean clone of commit 2fb7177 (five corners, six mismatch samples at tt) and of `make selftest-ss-hot` (six mismatch samples at ss_hot). The faulty ones are the self-test bench at tt on a copy of the netlists with one fault each: a section's driver input tied so that its control stays at `vdd` (stuck on) or at 0 V (stuck off), both swap drivers tied (stuck straight or crossed), or the tail of one Gilbert cell cut off (dead I or Q). All are schematic figures with the drawn core extracted, like the sign-off rows. These cases were simulated on the design before the sections became ladders of three cells. Since then the test-mode phase lies up to 15 degrees from S21 (11.85 degrees at tt) against up to 10 degrees before, so the cases and guard bands no longer describe the present shifter and are to be simulated again. The tests still run on them as they stand.
 
 | Cases | Count | Expected | Judged so | States failed |
 |---|---|---|---|---|

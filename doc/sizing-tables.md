@@ -83,7 +83,7 @@ npn13G2 (Nx = 1, VCE = 1.0 V):
 
 At tt gm/IC is 37.8 S/A at low current and falls to half that at about 0.73 mA.
 
-Driver into 285 fF (two varactors and the control wire of one section, as in the `drivers` bench):
+Driver into 285 fF (the two varactor banks and the control wire of one section before the ladder sections, as the `drivers` bench then estimated them):
 
 | Corner | Delay, falling output (ps) | Delay, rising output (ps) | Fall time (ps) | Rise time (ps) |
 |---|---|---|---|---|

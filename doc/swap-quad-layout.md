@@ -31,6 +31,10 @@ Magic extracts capacitance only. The series resistance of every RF path is compu
 
 The totals include 0.04 ohm of Metal1 between the contacts and the vias. A device's on-resistance is 21.8 ohm at tt and 27.9 ohm at ss_hot, from a scratch ngspice run of one merged device (10 fingers of 3 um, junctions as extracted, `rfmode=1`, `pre_layout=0`) with its gate at `vdd` through 940 ohm and 1 mA into the drain. The wiring adds 2.97 ohm (13.6 %) to xcp and xsn and 3.29 ohm (15.1 %) to xsp and xcn at tt.
 
+This is more than the 10 % aimed at, and stands on the pending list with the quad's budget. The quad of 30 fingers of 1 um on the same buses met it (8.3 to 9.5 %) but lost 0.7 dB more, because each finger carries the RF card's charge-width offset (note Drawn swap quad loss).
+
+As a check outside CI, the quad was extracted again with Magic's resistance extraction (`parasitics = "rc"` in a scratch copy of its configuration, 278 resistors, every finger its own device) and run on the `swap_quad` bench: 3.56 dB at tt and 4.37 dB at ss_hot in the worse path, against 3.49 and 4.33 dB from the merged netlist with the computed resistance, so the computed resistance is about 0.05 dB optimistic. Magic's netlist also shows 0.08 to 0.10 degree between the paths, where the merged one shows none.
+
 ## Extracted netlist
 
 Magic extracts 40 fingers and 20 resistors, which `scripts/merge_fingers.py` reduces to 4 transistors and the 20 resistors. The wiring adds these capacitances:

@@ -57,6 +57,8 @@ Magic extracts capacitance only, so `draw_core.py` computes the series resistanc
 
 Against the same netlist without it, the wiring resistance lowers Qmax by 17.4 % at tt and 15.2 % at ss_hot, and Qmin by 12.1 % and 11.6 %, somewhat more than the 15 % aimed at. The contacts of the columns are the largest part, and they cannot be added to within the 1.5 um width. Against its devices' own Q (one finger of 1.5 um, 13.6 at tt and 12.1 at ss_hot) the unit's Qmax is higher, because its wiring capacitance is lossless.
 
+As a check outside CI, the unit was extracted again with Magic's resistance extraction (`parasitics = "rc"` in a scratch copy of its configuration), which gives 222 resistors and every finger as its own device, and run on the `varactor` bench: Qmax 14.01 at tt and 12.96 at ss_hot, Qmin 21.95 and 21.99, and the same capacitance within 0.01 fF, against 14.10, 13.04, 22.28 and 22.34 from the merged netlist with the computed resistance. The merged netlist is the one signed off, because it costs two PSP devices where Magic's costs 28.
+
 ## Width offset
 
 The kit's RF card (`rfmode=1`) computes the charge of every device on a finger about 0.48 um wider than drawn. The `finger_width` bench of `signoff/foyvane.toml` simulates one drawn finger on each gate, as the extraction writes it, at the drawn 1.5 um and at 3 um, fits the tuning as k (W + w0) and prints the share w0 / (W + w0) that the offset gives at the drawn width. The project holds that share at a third or less (row `width_offset_share`). Results of `signoff sim signoff/foyvane.toml finger_width`:
@@ -79,4 +81,10 @@ Magic writes one device for every finger, 28 for the unit. `scripts/merge_finger
 
 ## Sign-off
 
-`make layout` draws the cells, extracts them with Magic and merges the fingers. `signoff run signoff/varactor.toml` passes DRC and LVS, and holds Qmax at 7 or more on the `varactor` bench at every corner of the extracted unit. Its planted fault draws the straps of the first strip of each gate only, which leaves the other strip's fingers floating, and LVS fails on it.
+`make layout` draws the cells, extracts them with Magic and merges the fingers. `signoff run signoff/varactor.toml` passes DRC and LVS, and holds Qmax at 7 or more on the `varactor` bench at every corner of the extracted unit (clean-clone CI run of commit ef80cae):
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Qmax | 14.10 | 13.44 | 13.04 | 15.03 | 14.80 |
+| Cmax - Cmin (fF) | 16.71 | 16.45 | 15.61 | 17.49 | 16.72 |
+ Its planted fault draws the straps of the first strip of each gate only, which leaves the other strip's fingers floating, and LVS fails on it.

@@ -28,3 +28,7 @@ A low control level was then tried in the shifter itself: scratch copies of the 
 
 The low level narrows the spread of state 7 over the corners from 14.5 to 12.9 % of tt, and the higher Q of the depleted state takes 0.19 dB off the mean loss. Attempt 6 brings the worst step within 11.25 degrees at ss_hot but not at ff_cold, and no length brings the RMS error within 11 degrees at ss_hot and ff_cold together: the step also grows with frequency across 59 to 62 GHz, so the RMS error at the band's edges adds to the corners' spread. None of these would meet the mean loss. The low level was not adopted, since it needs a bias rail and a separate body tie in the drawn driver for no row met.
 
+
+## Fix
+
+The cause lay in the sections, not in their length: each carried its varactor as two lumps at its ends, one cell near its Bragg cutoff. Each section is now a ladder of three cells with a varactor unit of 14 fingers of 1.5 um a gate at every node, and its line is 212 pH a side. In the clean-clone run of commit ef80cae the worst step error is 8.79 degrees (ss_hot), the RMS error 7.17 degrees (ss_hot) and the mean loss 12.77 dB (ss_hot), and all three rows are met at every corner. The line was set on the `sparams` bench at ss_hot and ff_cold from three lengths: 210 pH (step 9.58 and 5.06 degrees, 12.73 dB), 212 pH (8.87 and 5.86 degrees, 12.77 dB) and 214 pH (8.14 and 6.67 degrees, 12.81 dB).

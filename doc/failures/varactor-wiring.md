@@ -12,3 +12,5 @@ Two fixes hold. The sections can be re-centred on the extracted bank as drawn, w
 | ss_hot | 36.3 | 13.9 | 56.3 | 9.6 | 1.55 |
 
 This is close to the first-cut schematic, and Qmax stays above 7 at ss_hot. Its Cmax - Cmin falls by 10.2 % from tt to ss_hot, against 7.7 % for the drawn bank at L = 0.14 um and 6.6 % on the schematic, so the step must then be centred between the corners with less margin. The choice changes `cells/varactor.spice` and the section lines, and was not made here.
+
+The bank was replaced by one unit a ladder node of 14 fingers of 1.5 um a gate at L = 0.15 um, whose tuning rests far less on the RF card's width offset (27 % of a finger's tuning). Its own wiring is described in the note Varactor wiring capacitance.
