@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The kit's RF MOS model with its default ``pre_layout=1`` adds its own layout estimate, so the drawn varactor and quad could move the step and the loss by tens of percent.
      - high
      - Draw one varactor unit first and compare it with the schematic, then the bank, quad and driver; simulate their merged extractions in the shifter benches and re-centre the sections on them.
-     - ``signoff run`` on ``signoff/varactor.toml``, ``swap_quad.toml`` and ``driver.toml`` (DRC, LVS, block bench at every corner): drawn and clean; the quad misses its 3.2 dB budget (4.92 dB at ss_hot, listed). Re-centred in three attempts (134, 137 and 140 pH, note Sections on the drawn core); with 134 pH the drawn core misses ``function`` (18.0 degrees at ss_hot), ``rms_phase_error`` (13.6 at ss_hot) and ``mean_insertion_loss`` (13.36 dB at ss_hot). Run and missed; listed.
+     - ``signoff run`` on ``signoff/varactor.toml``, ``swap_quad.toml`` and ``driver.toml`` (DRC, LVS, block bench at every corner): drawn and clean; the quad misses its 3.2 dB budget (4.92 dB at ss_hot, listed). Re-centred in three attempts (134, 137 and 140 pH, note Sections on the drawn core); with 134 pH the drawn core misses ``function`` (18.0 degrees at ss_hot), ``rms_phase_error`` (13.6 at ss_hot) and ``mean_insertion_loss`` (13.36 dB at ss_hot). Run and missed at that time. The cause was the sections' lumped loading and the bank's narrow fingers, mended under D1 and D2, after which all three rows are met.
    * - C3
      - Test-mode routes carried 2 to 5 fF of wire while the reference must cross the whole shifter; with real route loads the conversion at ss_hot fell from 3.99 to 1.49 and the I/Q distance to about 10 mV.
      - high

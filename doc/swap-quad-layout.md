@@ -64,7 +64,7 @@ With 1 um fingers the shared-bus drawing keeps its wiring at 8.3 to 9.5 % of the
 
 ## Sign-off
 
-`signoff run signoff/swap_quad.toml` on this version judges the worse of the two paths' loss on the `swap_quad` bench against 3.2 dB at every corner, on the merged extraction with the wiring resistance. The matching lines in that bench are the schematic `line` cell (110 pH, 4 fF), included by the bench as a fixture. DRC and LVS are clean.
+`signoff run signoff/swap_quad.toml` (clean-clone CI run of commit ef80cae) judges the worse of the two paths' loss on the `swap_quad` bench against 3.2 dB at every corner, on the merged extraction with the wiring resistance. The matching lines in that bench are the schematic `line` cell (110 pH, 4 fF), included by the bench as a fixture. DRC and LVS are clean.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
