@@ -68,7 +68,7 @@ The unit's fingers are 1.5 um wide because the kit's RF card widens every device
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit ef80cae (23 December 2026), unless a table names another run. Later commits change only documents, pictures and the `pictures` make target. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input and the main curves.
+The figures below come from one `.ci/run` on a clean clone of commit ef80cae (23 December 2026), unless a table names another run. Later commits change only documents, pictures, the `pictures` make target and the description of the driver's row. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input and the main curves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ Each run is one ngspice process on one core. The minutes are the wall time of ea
 | `flow` | once | 0.8 | |
 | `section`, `finger_width`, `varactor`, `swap_quad`, `driver`, `drivers`, `gilbert`, `testbias`, `selftest_quick`, `logic` | 5 corners each, the logic once | under 0.5 each | |
 
-The whole `.ci/run` on that clean clone took 20.1 minutes of wall time on this 8-core machine and 134 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), within the 30 minutes aimed at.
+The whole `.ci/run` on that clean clone took 20.1 minutes of wall time on this 8-core machine and 134 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), within the 30 minutes aimed at. The same run on a clean clone of commit e31c9bc, which changes only documents, pictures, a make target and a row's description, took 22.9 minutes and 153 CPU minutes with the same figures in every row, and its slowest run, `selftest` at ff_cold, 10.8 minutes.
 
 ### Blocks
 
