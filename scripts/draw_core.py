@@ -106,10 +106,6 @@ def repeat(part, count):
     return f"{count} x {name}", ohm / count
 
 
-def parallel(*parts):
-    return "(" + " || ".join(name for name, _ in parts) + ")", 1 / sum(1 / ohm for _, ohm in parts)
-
-
 def via_array(cell, layer, x0, y0, x1, y1, pitch=0.48):
     """Cuts on a square pitch, centred in the box, which is the cut's landing less its end
     enclosure. The pitch keeps the wider space that arrays of more than three by three need."""
@@ -121,12 +117,6 @@ def via_array(cell, layer, x0, y0, x1, y1, pitch=0.48):
         for j in range(rows):
             square(cell, layer, left + i * pitch, bottom + j * pitch, VIA)
     return columns * rows
-
-
-def via_stack(cell, x, y):
-    square(cell, VIA1, x, y, VIA)
-    square(cell, METAL2, x, y, 0.40)
-    square(cell, VIA2, x, y, VIA)
 
 
 def column(cell, x, y, width, vias=1):
@@ -205,11 +195,17 @@ def varactor(name):
     for y, net in zip(rows, STRIPS):
         for side in (-1, 1):
             straps[net].append(y + side * level)
+    low, high = rows[-1] - level - STRAP / 2, rows[0] + level + STRAP / 2
+
+    # source and drain: contacts and vias of every column, and half of its bar
+    bar = strip("metal2", pitch, BAR)
+    column_ohm = CUT["contact"] / contacts + CUT["via1"] / SD_VIAS + bar[1] / 2
+    columns = (f"{per_strip + 1} columns a strip, each {contacts} contact, {SD_VIAS} via1 and half "
+               f"a bar {bar[0]}, carrying the current of {per_strip} fingers, two strips", column_ohm / per_strip / 2)
     paths = []
     for net, (x0, x1) in buses.items():
         for y in straps[net]:
             box(cell, METAL1, min(first, x1), y - STRAP / 2, max(last, x0), y + STRAP / 2)
-        low, high = rows[-1] - level - STRAP / 2, rows[0] + level + STRAP / 2
         box(cell, METAL1, x0, low, x1, high)
         box(cell, METAL2, x0, low, x1, high)
         bus_vias = via_array(cell, VIA1, x0 + 0.05, low + 0.05, x1 - 0.05, high - 0.05)
@@ -226,14 +222,7 @@ def varactor(name):
                           cuts("poly_contact", 2 * POLY_CUTS * FINGERS),
                           repeat((f"{strap[0]} and its lead {lead[0]}", strap[1] + lead[1]), len(straps[net])),
                           (f"two halves of the bus, {bus_half[0]} with {bus_vias} via1", bus_half[1] / 2)))
-
-        # source and drain: contacts and vias of every column, and half of its bar
-        bar = strip("metal2", pitch, BAR)
-        column_ohm = CUT["contact"] / contacts + CUT["via1"] / SD_VIAS + bar[1] / 2
-        paths.append(path(net, "ctl",
-                          (f"{per_strip + 1} columns a strip, each {contacts} contact, {SD_VIAS} via1 and half "
-                           f"a bar {bar[0]}, carrying the current of {per_strip} fingers, two strips",
-                           column_ohm / per_strip / 2)))
+        paths.append(path(net, "ctl", columns))
     return cell, paths
 
 
@@ -268,6 +257,8 @@ def switch_landings():
         via += 0.41
     return {"drain": (drain_contacts, drain_vias, drain_metal1, (min(drain_vias) - 0.145, DRAIN_REACH)),
             "source": (source_contacts, source_vias, source_metal1, (-SOURCE_REACH, max(source_vias) + 0.145))}
+
+
 TRACK = 4.0
 RESISTORS = 5
 RESISTOR_PITCH = 1.5

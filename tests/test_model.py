@@ -23,6 +23,7 @@ from foyvane.model import (
     shunt,
     steering,
 )
+from scripts.merge_fingers import value
 
 ROOT = Path(__file__).resolve().parent.parent
 F = np.array([60e9])
@@ -193,15 +194,10 @@ def test_blocks_read_back(tmp_path):
 
 # the model's line values against the netlists
 
-def spice_value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
-
-
 def test_section_line_is_the_netlist_line():
     text = (ROOT / "netlists" / "section.spice").read_text()
     values = dict(re.findall(r"(section_[lc])=(\S+)", text))
-    assert (spice_value(values["section_l"]), spice_value(values["section_c"])) == pytest.approx(SECTION_LINE)
+    assert (value(values["section_l"]), value(values["section_c"])) == pytest.approx(SECTION_LINE)
     assert len(re.findall(r"^xc\d+ .* ladder_cell ", text, re.M)) == SECTION_CELLS
 
 
@@ -210,4 +206,4 @@ def test_matching_lines_are_the_netlist_lines():
     lines = re.findall(r" line l=(\S+) c=(\S+)", text)
     assert len(lines) == 2
     for inductance, capacitance in lines:
-        assert (spice_value(inductance), spice_value(capacitance)) == pytest.approx(MATCHING_LINE)
+        assert (value(inductance), value(capacitance)) == pytest.approx(MATCHING_LINE)
