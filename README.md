@@ -138,7 +138,7 @@ Each run is one ngspice process on one core. The minutes are the wall time of ea
 | `flow` | once | 0.8 | |
 | `section`, `finger_width`, `varactor`, `swap_quad`, `driver`, `drivers`, `gilbert`, `testbias`, `selftest_quick`, `logic` | 5 corners each, the logic once | under 0.5 each | |
 
-The whole `.ci/run` on that clean clone took 20.1 minutes of wall time on this 8-core machine and 134 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), within the 30 minutes aimed at. The same run on a clean clone of commit e31c9bc, which changes only documents, pictures, a make target and a row's description, took 22.9 minutes and 153 CPU minutes with the same figures in every row, and its slowest run, `selftest` at ff_cold, 10.8 minutes.
+The whole `.ci/run` on that clean clone took 20.1 minutes of wall time on this 8-core machine and 134 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), within the 30 minutes aimed at. The same run on a clean clone of commit e31c9bc, which changes only documents, pictures, a make target and a row's description, took 22.9 minutes and 153 CPU minutes with the same figures in every row, and its slowest run, `selftest` at ff_cold, 10.8 minutes. On commit ebbe202, the last change to code, which removes unused drawing helpers and leaves the drawn cells and their netlists byte for byte as they were, it took 25.9 minutes and 172 CPU minutes with the same figures in every row, every run about a quarter slower than in the first, and its slowest run, `selftest` at ff_cold, 10.9 minutes.
 
 ### Blocks
 
