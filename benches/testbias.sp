@@ -1,13 +1,15 @@
-testbias: vddio ramped without vdd and test_en high, then test_en on and off
+testbias: vddio ramped without vdd and test_en high, test_en on and off, then vdd removed with the test mode on
 
 * supplies
 * vddio rises to 3.6 v with the core rail absent, then settles at the corner value
 vio vddio 0 pwl(0 0 100n 3.6 300n 3.6 320n {vddio})
-vcore vdd 0 pwl(0 0 400n 0 450n {vdd})
+vcore vdd 0 pwl(0 0 400n 0 450n {vdd} 4.85u {vdd} 4.9u 0)
 
 * test_en from a core-rail driver, 100 ps edges. It is held high through the ramp while
 * vdd is absent, then low until vdd is up, then on until the tester leads are charged.
-ven enable_source 0 pwl(0 {vdd} 200n {vdd} 200.1n 0 500n 0 500.1n {vdd} 4.5u {vdd} 4.5001u 0)
+* It comes on again and falls with vdd when the core rail is removed.
+ven enable_source 0 pwl(0 {vdd} 200n {vdd} 200.1n 0 500n 0 500.1n {vdd} 4.5u {vdd} 4.5001u 0
++ 4.75u 0 4.7501u {vdd} 4.85u {vdd} 4.9u 0)
 ren enable_source test_en 200
 
 * the test mode as placed in selftest, metered on vtest
@@ -45,7 +47,7 @@ save v(vtest) v(nbias) i(vio) i(vmeter) v(ref_p) v(ref_n) v(rf_p) v(rf_n)
 + v(xgilbert_q.out_p) v(xgilbert_q.out_n) v(xgilbert_q.node_a) v(xgilbert_q.node_b) v(xgilbert_q.tail)
 + v(xgilbert_q.quad_bias) v(xgilbert_q.diode_low)
 + v(xbias.reference) v(xbias.widlar) v(xbias.degeneration)
-tran 50p 4.7u 0 2n
+tran 50p 5.15u 0 2n
 
 let isupply = -i(vio)
 let ibias = -i(vio) - i(vmeter)
@@ -74,6 +76,11 @@ meas tran m_nbias_settled when nbias_error=nbias_band cross=last from=500n to=4.
 meas tran m_vtest_off max v(vtest) from=4.65u to=4.7u
 meas tran m_off_current avg isupply from=4.65u to=4.7u
 meas tran m_disable when v(vtest)=0.1 fall=1 from=4.5u
+
+* vdd removed with the test mode on
+meas tran m_loss_off when v(vtest)=0.1 fall=1 from=4.85u
+meas tran m_loss_vtest max v(vtest) from=5.1u to=5.15u
+meas tran m_loss_current avg isupply from=5.1u to=5.15u
 
 * collector to emitter of every npn13G2, whole run
 let vce_tap_in_q1 = v(xtap_in.lower_p) - v(xtap_in.emitter)
@@ -137,6 +144,9 @@ let nbias_settle_ns = 1e9 * (m_nbias_settled - 500n)
 let vtest_off_mv = 1e3 * m_vtest_off
 let off_current_ua = 1e6 * m_off_current
 let disable_ns = 1e9 * (m_disable - 4.5u)
+let vdd_loss_off_ns = 1e9 * (m_loss_off - 4.85u)
+let vdd_loss_vtest_mv = 1e3 * m_loss_vtest
+let vdd_loss_current_ua = 1e6 * m_loss_current
 echo "absent_vtest_mv = $&absent_vtest_mv"
 echo "absent_current_ua = $&absent_current_ua"
 echo "absent_peak_ua = $&absent_peak_ua"
@@ -150,6 +160,9 @@ echo "nbias_settle_ns = $&nbias_settle_ns"
 echo "vtest_off_mv = $&vtest_off_mv"
 echo "off_current_ua = $&off_current_ua"
 echo "disable_ns = $&disable_ns"
+echo "vdd_loss_off_ns = $&vdd_loss_off_ns"
+echo "vdd_loss_vtest_mv = $&vdd_loss_vtest_mv"
+echo "vdd_loss_current_ua = $&vdd_loss_current_ua"
 echo "vce_max_v = $&vce_max_v"
 echo "highest vce in $highest"
 echo "vce_min_v = $&vce_min_v"

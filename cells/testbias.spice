@@ -20,6 +20,18 @@ xmw latch vddio vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 xcl latch vss cap_cmim w=4u l=4u
 xclb latch_b vddio cap_cmim w=4u l=4u
 
+* forced off while vdd is low. the sense is pulled up only while the test mode is on, so it
+* draws nothing from vddio with the test mode off, whether vdd is present or not
+* holds the sense within 6 mv at 1.08 v, ss, -40 c and 3.6 v, and lets it go once vdd has
+* fallen to 0.73 v there and to 0.45 v at ff and 125 c
+xms sense vdd vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* long load, about 3 ua while the test mode is on
+xmsl sense_supply vss vddio vddio sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* smallest switch, because latch_b sets the timing of both enable edges
+xmsg sense latch_b sense_supply vddio sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* far stronger than the latch pmos, so the latch flips within 3 ns of the sense rising
+xmf latch sense vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * header driver
 xmb1p drive latch_b vddio vddio sg13_hv_pmos w=4u l=0.45u ng=1
 xmb1n drive latch_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1
