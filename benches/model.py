@@ -8,7 +8,7 @@ import numpy as np
 from foyvane.measure import differential_s, read_wrdata
 from foyvane.model import BAND, STATES, band_mask, evaluate, read_blocks, read_detector, rms_errors
 
-DECKS = ["varactor", "swap_quad", "port", "detector", "shifter"]
+DECKS = ["varactor", "swap_quad", "port", "cm_return", "detector", "shifter"]
 
 root = Path.cwd()
 run = Path(os.environ["SIGNOFF_DIR"])

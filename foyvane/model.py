@@ -19,6 +19,7 @@ LINE_CELLS = 4
 SECTION_CELLS = 3
 SECTION_LINE = (212e-12, 12.7e-15)
 MATCHING_LINE = (110e-12, 4e-15)
+COMMON_MODE_RETURN_AFTER = 4
 
 # -10 dBm into 100 ohm, as differential peak volts at a matched node
 TONE_PEAK_V = 0.141
@@ -108,6 +109,7 @@ class Blocks:
     quality: dict
     quad: dict
     port: np.ndarray
+    common_mode_return: np.ndarray
 
 
 def _two_port(folder, first, second):
@@ -120,7 +122,7 @@ def _two_port(folder, first, second):
 
 
 def read_blocks(folder):
-    """Varactor C and Q, quad and port Y from the block runs written in folder."""
+    """Varactor C and Q, quad, port and common-mode return Y from the block runs written in folder."""
     folder = Path(folder)
     grids = {}
     capacitance, quality = {}, {}
@@ -136,6 +138,7 @@ def read_blocks(folder):
     for path in ("straight", "crossed"):
         grids[f"quad_{path}"], quad[path] = _two_port(folder, f"quad_{path}_a", f"quad_{path}_b")
     grids["port"], port = _two_port(folder, "port_pad", "port_line")
+    grids["common_mode_return"], common_mode_return = read_wrdata(folder / "cm_return", ["y"])
 
     frequency = grids["varactor_depleted"]
     for name, grid in grids.items():
@@ -146,7 +149,7 @@ def read_blocks(folder):
             raise ValueError(f"block runs hold no point at {mark / 1e9:g} GHz")
     if not np.all(capacitance["inverted"] > capacitance["depleted"]):
         raise ValueError("the inverted varactor is not the larger")
-    return Blocks(frequency, capacitance, quality, quad, port)
+    return Blocks(frequency, capacitance, quality, quad, port, common_mode_return)
 
 
 # cascade
@@ -156,12 +159,14 @@ def inverted_sections(state):
 
 
 def shifter(blocks, state):
-    """The port, seven sections, matching line, quad, matching line and port, as one network."""
+    """The port, seven sections with the common-mode return, matching line, quad, matching line and port."""
     f = blocks.frequency
     parts = [y_network(f, blocks.port, "port")]
     for k in range(SECTIONS):
         control = "inverted" if k < inverted_sections(state) else "depleted"
         parts.append(network(f, section(f, blocks.capacitance[control], blocks.quality[control]), f"section {k + 1}"))
+        if k + 1 == COMMON_MODE_RETURN_AFTER:
+            parts.append(network(f, shunt(blocks.common_mode_return), "common-mode return"))
     parts.append(network(f, line(f, *MATCHING_LINE), "line in"))
     parts.append(y_network(f, blocks.quad["crossed" if state >= 8 else "straight"], "quad"))
     parts.append(network(f, line(f, *MATCHING_LINE), "line out"))

@@ -33,4 +33,15 @@ cw6 c6 0 20f
 cw7 c7 0 20f
 cw8 swap 0 20f
 cw9 swap_b 0 20f
+
+* decoupling, one cell beside each driver
+xdc1 vdd vss decap
+xdc2 vdd vss decap
+xdc3 vdd vss decap
+xdc4 vdd vss decap
+xdc5 vdd vss decap
+xdc6 vdd vss decap
+xdc7 vdd vss decap
+xdc8 vdd vss decap
+xdc9 vdd vss decap
 .ends foyvane

@@ -9,6 +9,9 @@ xs5 n4p n4n n5p n5n c5 section
 xs6 n5p n5n n6p n6n c6 section
 xs7 n6p n6n n7p n7n c7 section
 
+* common-mode return at the middle of the line
+xcm n4p n4n vss cm_return
+
 * swap quad between two short lines, a matched pi with the quad's own capacitance
 xlin n7p n7n qap qan line l=110p c=4f
 xquad qap qan qbp qbn swap swap_b vss swap_quad

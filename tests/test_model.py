@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from foyvane.model import (
+    COMMON_MODE_RETURN_AFTER,
     MATCHING_LINE,
     SECTION_CELLS,
     SECTION_LINE,
@@ -60,6 +61,7 @@ def write_blocks(folder):
         write_vectors(folder / f"quad_{path}_b", y12=-sign * through, y22=through)
     write_vectors(folder / "port_pad", y11=np.full(GRID.size, 0.1 - 0.2j), y21=np.full(GRID.size, -0.1 + 0.2j))
     write_vectors(folder / "port_line", y12=np.full(GRID.size, -0.1 + 0.2j), y22=np.full(GRID.size, 0.1 - 0.19j))
+    write_vectors(folder / "cm_return", y=np.full(GRID.size, 1e-4 + 2e-5j))
     (folder / "detector.log").write_text(DETECTOR_LOG)
     return folder
 
@@ -190,6 +192,13 @@ def test_blocks_read_back(tmp_path):
     assert blocks.capacitance["inverted"][10] == pytest.approx(35e-15)
     assert blocks.quality["depleted"][10] == pytest.approx(24)
     assert blocks.quad["crossed"][10, 1, 0] == pytest.approx(0.02 + 0.005j)
+    assert blocks.common_mode_return[10] == pytest.approx(1e-4 + 2e-5j)
+
+
+def test_common_mode_return_sits_where_the_netlist_puts_it():
+    text = (ROOT / "netlists" / "shifter.spice").read_text()
+    node = re.findall(r"^xcm n(\d)p n\1n vss cm_return$", text, re.M)
+    assert node == [str(COMMON_MODE_RETURN_AFTER)]
 
 
 # the model's line values against the netlists

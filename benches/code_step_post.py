@@ -1,0 +1,63 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from foyvane import gates
+from foyvane.measure import read_wrdata, tone
+
+FREQ = 60e9
+IMPEDANCE = 100.0
+SETTLED = 0.3e-9
+CHANGES = [(0.5e-9, "0_7"), (1.7e-9, "7_8"), (2.9e-9, "8_7"), (4.1e-9, "7_15"), (5.3e-9, "15_0")]
+
+run = Path(os.environ["SIGNOFF_DIR"])
+
+try:
+    t, emf, *columns = read_wrdata(run / "nodes", ["emf", *gates.nodes()])
+    voltage = dict(zip(gates.nodes(), columns))
+
+    # input power from the source's own tone before the first change
+    source = abs(tone(t, emf, FREQ, SETTLED, CHANGES[0][0]))
+    pin_dbm = 10 * np.log10(source**2 / (8 * IMPEDANCE) / 1e-3)
+
+    # stress of every device, and the tone it would take to reach the limit
+    late = t >= SETTLED
+    worst = {}
+    scale = {}
+    for device, gate, channel in gates.pairs():
+        difference = voltage[gate][late] - voltage[channel][late]
+        worst[device] = np.abs(difference).max()
+        grid, slow, fast = gates.separate(t[late], difference, FREQ)
+        period = int(round(1 / (FREQ * (grid[1] - grid[0]))))
+        scale[device] = gates.tone_scale(slow[period:-period], fast[period:-period])
+
+    by_change = {}
+    ends = [start for start, _ in CHANGES[1:]] + [t[-1]]
+    for (start, name), stop in zip(CHANGES, ends):
+        inside = (t >= start) & (t < stop)
+        by_change[name] = max(np.abs(voltage[gate][inside] - voltage[channel][inside]).max()
+                              for _, gate, channel in gates.pairs())
+
+    # common mode of the line, each ladder node's pair averaged over one period
+    common = []
+    ladder = gates.ladder_nodes()
+    for p, n in zip(ladder[0::2], ladder[1::2]):
+        _, slow, _ = gates.separate(t[late], (voltage[p][late] + voltage[n][late]) / 2, FREQ)
+        common.append(np.abs(slow[20:-20]).max())
+except ValueError as failure:
+    sys.exit(f"code_step: {failure}")
+
+device = max(worst, key=worst.get)
+limited = min(scale, key=scale.get)
+print(f"pin_dbm = {pin_dbm:.2f}")
+for name, stress in by_change.items():
+    print(f"gate_v_{name} = {stress:.3f}")
+print(f"common_mode_mv = {1e3 * max(common):.1f}")
+print(f"gate_v_max = {worst[device]:.3f}")
+print(f"worst device: {device}")
+if scale[limited] > 0:
+    print(f"code_step_limit_dbm = {pin_dbm + 20 * np.log10(scale[limited]):.2f}")
+else:
+    print(f"without the tone {limited} already reaches {gates.LIMIT} V")
