@@ -75,11 +75,12 @@ touchstone: $(BIN)/python netlist layout
 plots: $(BIN)/python
 	$(BIN)/python scripts/datasheet.py plots build/signoff/foyvane/spec
 
-# production-test cases: the self-test runs of the last make test and make selftest-ss-hot as
-# healthy parts, and every stuck section, stuck swap and dead detector simulated at tt
+# production-test cases from scratch: the selftest bench at every corner as healthy parts, with
+# six mismatch samples at tt and ss_hot, every fault at tt, and the cases made from those readings.
+# each run keeps its folder in build/signoff/production_CASE, and misses.txt is left to be read
 production-cases: $(BIN)/python netlist layout
-	$(BIN)/python scripts/production_cases.py --healthy build/signoff/foyvane/spec/selftest healthy_ci \
-		--healthy build/signoff/selftest-ss-hot/spec/selftest healthy_sshot --faults -j $(JOBS)
+	rm -f tests/cases/production/*.csv
+	$(BIN)/python scripts/production_cases.py -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from foyvane.measure import STATES, iq_distance, mean_level, read_wrdata, relative_phase, transmission
+from foyvane.measure import STATES, insertion_loss_db, iq_distance, mean_level, read_wrdata, relative_phase, transmission
 
 FREQ = 60e9
 FIRST_READING_END = 12.5e-9
@@ -40,6 +40,7 @@ try:
     test_shift = relative_phase(np.degrees(np.angle(reading)))
     s21_shift = relative_phase(np.degrees(np.angle(s21)))
     apart = (test_shift - s21_shift + 180) % 360 - 180
+    s21_loss = insertion_loss_db(s21)
 
     current_ma = 1e3 * mean_level(t, supply, FIRST_READING_END - READING, DISABLE)
 except ValueError as failure:
@@ -50,10 +51,12 @@ for k in range(STATES):
     print(f"q_mv_{k} = {q_mv[k]:.2f}")
     print(f"test_shift_deg_{k} = {test_shift[k]:.2f}")
     print(f"s21_shift_deg_{k} = {s21_shift[k]:.2f}")
+    print(f"s21_loss_db_{k} = {s21_loss[k]:.3f}")
 print(f"closest_pair_from = {first}")
 print(f"closest_pair_to = {second}")
 print(f"window_drift_mv = {max(drift_mv):.3f}")
 print(f"test_against_s21_deg = {np.max(np.abs(apart)):.2f}")
+print(f"s21_mean_loss_db = {s21_loss.mean():.3f}")
 print(f"test_current_ma = {current_ma:.3f}")
 print(f"iq_distance_mv = {distance:.2f}")
 

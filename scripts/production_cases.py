@@ -1,88 +1,290 @@
 import argparse
+import os
+import re
 import shutil
 import subprocess
 import sys
 import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from foyvane.production import read_selftest
+import numpy as np
+
+from foyvane.production import (STATES, centre, estimate, judge, load, load_simulated, read_selftest,
+                                read_simulated, reference)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "production"
+CONFIG = "signoff/foyvane.toml"
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SAMPLED = ["tt", "ss_hot"]
+
+# q of the section spirals in the lossy part, against 15 as designed. set by hand so that the
+# mean loss at 60 ghz rises by about 2 db at tt, which the case's own run reports
+LOSSY_Q = 10.3
+
+SHORT_STEP = 0.9
+
+
+def replace(text, old, new, count=1):
+    if text.count(old) != count:
+        raise ValueError(f"'{old}' found {text.count(old)} times, {count} expected")
+    return text.replace(old, new)
+
+
+def subcircuit(text, name, new_name):
+    """A copy of one subcircuit of a netlist under another name."""
+    found = re.search(rf"^\.subckt {name} .*?^\.ends {name}\n", text, re.M | re.S)
+    if not found:
+        raise ValueError(f"no subcircuit {name}")
+    copied = replace(found.group(0), f".subckt {name} ", f".subckt {new_name} ")
+    return replace(copied, f".ends {name}\n", f".ends {new_name}\n")
+
+
+def stuck_unit(section):
+    """The unit of the first cell of one section with its control tied to ground, so it never switches on."""
+    def edit(project):
+        path = project / "netlists" / "section.spice"
+        text = path.read_text()
+        cell = subcircuit(text, "ladder_cell", "ladder_cell_stuck")
+        cell = replace(cell, "xunit p n ctl varactor", "xunit p n 0 varactor")
+        cell = replace(cell, "xwell ctl 0 ", "xwell 0 0 ")
+        line = subcircuit(text, "section", "section_stuck")
+        line = replace(line, "xc1 ap an m1p m1n ctl ladder_cell ", "xc1 ap an m1p m1n ctl ladder_cell_stuck ")
+        path.write_text(text + "\n" + cell + "\n" + line)
+
+        path = project / "netlists" / "shifter.spice"
+        before = f"n{section - 1}p n{section - 1}n" if section > 1 else "inp inn"
+        drawn = f"xs{section} {before} n{section}p n{section}n c{section} section\n"
+        path.write_text(replace(path.read_text(), drawn, drawn.replace(" section\n", " section_stuck\n")))
+    return edit
+
+
+def lossy_line(project):
+    path = project / "netlists" / "section.spice"
+    path.write_text(replace(path.read_text(), "spiral l={l/2}\n", f"spiral l={{l/2}} q={LOSSY_Q}\n", count=4))
+
+
+def line_edit(netlist, drawn, broken):
+    def edit(project):
+        path = project / "netlists" / netlist
+        path.write_text(replace(path.read_text(), drawn, broken))
+    return edit
 
 
 def faults():
-    """Each fault as (name, netlist, line as drawn, line with the fault)."""
+    """Each simulated fault as (name, what it is, edit of a copy of the project)."""
     cases = []
     for section in range(1, 8):
         line = f"xd{section} t{section} c{section} vdd vss driver"
-        cases.append((f"stuck_on_{section}", "foyvane.spice", line, f"xd{section} vss c{section} vdd vss driver"))
-        cases.append((f"stuck_off_{section}", "foyvane.spice", line, f"xd{section} vdd c{section} vdd vss driver"))
+        cases.append((f"section_{section}_stuck_on", f"the driver input of section {section} tied to ground",
+                      line_edit("foyvane.spice", line, f"xd{section} vss c{section} vdd vss driver")))
+        cases.append((f"section_{section}_stuck_off", f"the driver input of section {section} tied to vdd",
+                      line_edit("foyvane.spice", line, f"xd{section} vdd c{section} vdd vss driver")))
+        cases.append((f"section_{section}_unit_stuck",
+                      f"the varactor unit of the first cell of section {section} with its control tied to ground",
+                      stuck_unit(section)))
     swap = "xd8 swap_n swap vdd vss driver\nxd9 swap_b_n swap_b vdd vss driver"
-    cases.append(("swap_stuck_straight", "foyvane.spice", swap, "xd8 vdd swap vdd vss driver\nxd9 vss swap_b vdd vss driver"))
-    cases.append(("swap_stuck_crossed", "foyvane.spice", swap, "xd8 vss swap vdd vss driver\nxd9 vdd swap_b vdd vss driver"))
+    cases.append(("swap_stuck_straight", "both swap driver inputs tied so that the quad stays straight",
+                  line_edit("foyvane.spice", swap, "xd8 vdd swap vdd vss driver\nxd9 vss swap_b vdd vss driver")))
+    cases.append(("swap_stuck_crossed", "both swap driver inputs tied so that the quad stays crossed",
+                  line_edit("foyvane.spice", swap, "xd8 vss swap vdd vss driver\nxd9 vdd swap_b vdd vss driver")))
     for axis in "iq":
         line = f"det_{axis}_p det_{axis}_n vtest nbias off vss gilbert"
-        cases.append((f"dead_{axis}", "selftest.spice", line, f"det_{axis}_p det_{axis}_n vtest vss off vss gilbert"))
+        cases.append((f"dead_{axis}_detector", f"the tail bias of the {axis.upper()} Gilbert cell tied to ground",
+                      line_edit("selftest.spice", line, f"det_{axis}_p det_{axis}_n vtest vss off vss gilbert")))
+    cases.append(("lossy_line", f"the section spirals at a q of {LOSSY_Q} instead of 15", lossy_line))
     return cases
 
 
-def write(name, readings, origin):
+def write(name, origin, readings, simulated=None):
     CASES.mkdir(parents=True, exist_ok=True)
     with open(CASES / f"{name}.csv", "w") as table:
         table.write(f"# generated by scripts/production_cases.py from {origin}\n")
-        table.write("state,i_mv,q_mv\n")
-        for state, value in enumerate(readings):
-            table.write(f"{state},{value.real:.2f},{value.imag:.2f}\n")
+        if simulated is None:
+            table.write("state,i_mv,q_mv\n")
+            for state, value in enumerate(readings):
+                table.write(f"{state},{value.real:.2f},{value.imag:.2f}\n")
+        else:
+            table.write("state,i_mv,q_mv,s21_shift_deg,s21_loss_db\n")
+            for state, value in enumerate(readings):
+                table.write(f"{state},{value.real:.2f},{value.imag:.2f},"
+                            f"{simulated.shift_deg[state]:.2f},{simulated.loss_db[state]:.3f}\n")
 
 
-def healthy(folder, prefix):
-    """Every run of a selftest folder of a sign-off or sim run, one case each."""
-    runs = sorted(path for path in Path(folder).iterdir() if (path / "post.log").exists())
-    if not runs:
-        raise ValueError(f"no selftest runs in {folder}")
-    for run in runs:
-        write(f"{prefix}_{run.name}", read_selftest(run), f"the selftest run {run.name}, no fault")
+def short_step(readings):
+    """Readings turned about their centre as if every section gave a fixed share less of its step."""
+    sections = np.arange(STATES) % 8
+    turn = np.radians((1 - SHORT_STEP) * 22.5 * sections)
+    middle = centre(readings)
+    return middle + (readings - middle) * np.exp(1j * turn)
 
 
-def simulate(scratch, case):
-    """One fault in its own copy of the project, simulated by the selftest bench at tt."""
-    name, netlist, drawn, broken = case
-    project = scratch / name
-    shutil.copytree(ROOT, project, ignore=shutil.ignore_patterns(
-        ".venv", ".git", "tests", "doc", "flow", "magic", "touchstone", "tables", "matplotlib"))
-    shutil.rmtree(project / "build" / "signoff", ignore_errors=True)
-    path = project / "netlists" / netlist
-    text = path.read_text()
-    if text.count(drawn) != 1:
-        raise ValueError(f"{netlist} does not hold exactly one '{drawn}'")
-    path.write_text(text.replace(drawn, broken))
-    subprocess.run(["signoff", "sim", "signoff/foyvane.toml", "selftest", "--corner", "tt", "--samples", "0",
-                    "-j", "1", "--out", "build/signoff/case"], cwd=project, stdout=subprocess.DEVNULL,
+class Cores:
+    """Counts the cores in use, so that a run of several samples waits for as many."""
+
+    def __init__(self, total):
+        self.total = total
+        self.free = total
+        self.condition = threading.Condition()
+
+    def take(self, count):
+        count = min(count, self.total)
+        with self.condition:
+            self.condition.wait_for(lambda: self.free >= count)
+            self.free -= count
+        return count
+
+    def give(self, count):
+        with self.condition:
+            self.free += count
+            self.condition.notify_all()
+
+
+def runs(folder, corner, samples):
+    names = [corner] + [f"{corner}_sample_{k}" for k in range(1, samples + 1)]
+    return [folder / "spec" / "selftest" / name for name in names]
+
+
+def simulate(project, corner, samples, cores, folder):
+    """One signoff sim of the selftest bench, which must leave the bench's post.log in every run."""
+    command = ["signoff", "sim", CONFIG, "selftest", "--corner", corner, "--samples", str(samples),
+               "-j", str(cores), "--out", str(folder)]
+    # the bench's post script runs as python3 and imports the project's package
+    path = f"{Path(sys.executable).parent}:{os.environ['PATH']}"
+    subprocess.run(command, cwd=project, env={**os.environ, "PATH": path}, stdout=subprocess.DEVNULL,
                    stderr=subprocess.STDOUT)
-    run = project / "build" / "signoff" / "case" / "spec" / "selftest" / "tt"
-    write(name, read_selftest(run), f"the selftest bench at tt with the fault {name}")
+    for run in runs(folder, corner, samples):
+        if not (run / "post.log").exists():
+            raise RuntimeError(f"{run} holds no post.log, see {folder}")
 
 
-def faulty(names, jobs):
-    chosen = [case for case in faults() if not names or case[0] in names]
-    with tempfile.TemporaryDirectory(prefix="foyvane-cases-") as scratch:
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            for done in pool.map(lambda case: simulate(Path(scratch), case), chosen):
-                pass
+def simulated(folder, corner, samples):
+    return all((run / "post.log").exists() for run in runs(folder, corner, samples))
+
+
+def healthy(corner, samples, cores, prefix, keep):
+    folder = ROOT / "build" / "signoff" / f"{prefix}_{corner}"
+    count = samples if corner in SAMPLED else 0
+    if not (keep and simulated(folder, corner, count)):
+        held = cores.take(count + 1)
+        try:
+            simulate(ROOT, corner, count, held, folder)
+        finally:
+            cores.give(held)
+    for run in runs(folder, corner, count):
+        part = read_simulated(run)
+        write(f"healthy_{run.name}", f"the selftest bench, {run.name.replace('_', ' ')}, no fault",
+              part.readings, part)
+    return folder
+
+
+def copy(destination):
+    """The project without its history, tests, documents and earlier runs, but with the built logic and core."""
+    def ignore(folder, names):
+        skipped = {".venv", ".git", "tests", "doc", "flow", "magic", "touchstone", "tables", "matplotlib"}
+        if Path(folder) == ROOT / "build":
+            skipped.add("signoff")
+        return [name for name in names if name in skipped]
+    shutil.copytree(ROOT, destination, ignore=ignore)
+
+
+def faulty(case, scratch, cores, prefix, keep):
+    name, what, edit = case
+    folder = ROOT / "build" / "signoff" / f"{prefix}_{name}"
+    if not (keep and simulated(folder, "tt", 0)):
+        project = scratch / name
+        copy(project)
+        edit(project)
+        held = cores.take(1)
+        try:
+            simulate(project, "tt", 0, held, project / "build" / "signoff" / "case")
+        finally:
+            cores.give(held)
+        shutil.rmtree(folder, ignore_errors=True)
+        shutil.copytree(project / "build" / "signoff" / "case", folder)
+        shutil.rmtree(project)
+    run = folder / "spec" / "selftest" / "tt"
+    loss = read_simulated(run).loss_db.mean()
+    write(name, f"the selftest bench at tt with {what} (mean S21 loss {loss:.2f} dB in the run)", read_selftest(run))
+    return folder
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cases", nargs="+", help="only these cases, by name (healthy_CORNER for a corner)")
+    parser.add_argument("--samples", type=int, default=6, help="mismatch samples at tt and ss_hot")
+    parser.add_argument("--prefix", default="production", help="run folders are build/signoff/PREFIX_CASE")
+    parser.add_argument("--keep", action="store_true", help="take runs already in their folders")
+    parser.add_argument("-j", type=int, default=8, help="cores, one for each run")
+    arguments = parser.parse_args()
+
+    everything = [f"healthy_{corner}" for corner in CORNERS] + [case[0] for case in faults()] + ["step_10_percent_short"]
+    chosen = arguments.cases or everything
+    unknown = sorted(set(chosen) - set(everything))
+    if unknown:
+        sys.exit(f"unknown cases: {', '.join(unknown)}")
+    if "step_10_percent_short" in chosen and "healthy_tt" not in chosen and not arguments.keep:
+        sys.exit("step_10_percent_short is made from healthy_tt: choose both, or --keep")
+
+    cores = Cores(arguments.j)
+    with tempfile.TemporaryDirectory(prefix="foyvane-cases-") as scratch, \
+            ThreadPoolExecutor(max_workers=arguments.j) as pool:
+        # the runs of several samples first, since they wait for as many free cores
+        order = sorted(CORNERS, key=lambda corner: corner not in SAMPLED)
+        jobs = [pool.submit(healthy, corner, arguments.samples, cores, arguments.prefix, arguments.keep)
+                for corner in order if f"healthy_{corner}" in chosen]
+        jobs += [pool.submit(faulty, case, Path(scratch), cores, arguments.prefix, arguments.keep)
+                 for case in faults() if case[0] in chosen]
+        failures = []
+        for job in jobs:
+            try:
+                print(f"written from {job.result().relative_to(ROOT)}")
+            except (RuntimeError, ValueError, OSError) as error:
+                failures.append(str(error))
+
+    if "step_10_percent_short" in chosen:
+        run = ROOT / "build" / "signoff" / f"{arguments.prefix}_tt" / "spec" / "selftest" / "tt"
+        write("step_10_percent_short", f"the readings of the selftest bench at tt, no fault, each turned about "
+              f"their centre as if every section gave {100 * (1 - SHORT_STEP):.0f} % less of its step",
+              short_step(read_selftest(run)))
+    if failures:
+        sys.exit("\n".join(failures))
+    summary()
+
+
+def summary():
+    """Each case in the folder judged as the tests judge it, for misses.txt and the production-test manual."""
+    healthy = sorted(CASES.glob("healthy_*.csv"))
+    tester = [path for path in healthy if path.stem == "healthy_tt" or path.stem.startswith("healthy_tt_sample")]
+    if not healthy or not tester:
+        return
+    limits = reference([load_simulated(path) for path in healthy], [load_simulated(path) for path in tester])
+    print("| State | Offset (deg) | Guard (deg) | Step offset (deg) | Step guard (deg) | Gain (dB) | Guard (dB) |")
+    print("|---|---|---|---|---|---|---|")
+    for state in range(STATES):
+        print(f"| {state} | {limits.offset_deg[state]:.2f} | {limits.offset_guard_deg[state]:.2f} "
+              f"| {limits.step_offset_deg[state]:.2f} | {limits.step_guard_deg[state]:.2f} "
+              f"| {limits.gain_db[state]:.2f} | {limits.gain_guard_db[state]:.2f} |")
+    print(f"conversion at the tester's temperature {limits.conversion_db[0]:.2f} to {limits.conversion_db[1]:.2f} dB")
+
+    misses = []
+    for path in sorted(CASES.glob("*.csv")):
+        absolute = path in tester or not path.stem.startswith("healthy")
+        readings = load(path)
+        part = estimate(readings, limits)
+        passed, _ = judge(readings, limits, absolute=absolute)
+        worst = int(np.argmax(part.guarded_step_deg))
+        print(f"{path.stem}: {'pass' if passed.all() else 'fail'}, failed {np.flatnonzero(~passed).tolist()}, "
+              f"step into {worst} {part.step_error_deg[worst]:+.2f} ({part.guarded_step_deg[worst]:.2f}) deg, "
+              f"rms {np.sqrt(np.mean(part.error_deg ** 2)):.2f} ({part.rms_deg:.2f}) deg, "
+              f"spread {part.spread_db:.2f} dB, mean loss {part.mean_loss_db[0]:.2f} dB")
+        if path.stem.startswith("healthy") != passed.all():
+            misses.append(path.stem)
+    print("misses:", " ".join(misses) or "none")
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--healthy", nargs=2, action="append", default=[], metavar=("FOLDER", "PREFIX"),
-                        help="selftest runs to take as healthy parts")
-    parser.add_argument("--faults", nargs="*", help="faults to simulate, or all of them when given bare")
-    parser.add_argument("-j", type=int, default=8)
-    arguments = parser.parse_args()
-    for folder, prefix in arguments.healthy:
-        healthy(folder, prefix)
-    if arguments.faults is not None:
-        faulty(arguments.faults, arguments.j)
-    if not arguments.healthy and arguments.faults is None:
-        sys.exit("nothing to do: give --healthy or --faults")
+    main()
