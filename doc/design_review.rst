@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was reviewed again later on the plan and the specification alone. The first cut was reviewed a third time on its netlists, benches and one whole sign-off run (cases C1 to C6), and the drawn core a fourth time (cases D1 to D4 here; D5 to D8 concern the production test, the line's common mode, the test mode without ``vdd`` and the switching current, and are not yet built). The table keeps each finding that held, with the run that covers it and the state of that run. Figures of R1 to R9 and S1 and S2 are from the schematic of the first cut, at the corner named; figures of C1 to C6 name their runs, and say whether the drawn core was in them.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was reviewed again later on the plan and the specification alone. The first cut was reviewed a third time on its netlists, benches and one whole sign-off run (cases C1 to C6), and the drawn core a fourth time (cases D1 to D8). The ladder-section core was reviewed a fifth time (E1, E2 and the reference state), and those findings are not yet built: they stand on the pending list. The table keeps each finding that held, with the run that covers it and the state of that run. Figures of R1 to R9 and S1 and S2 are from the schematic of the first cut, at the corner named; figures of C1 to C6 name their runs, and say whether the drawn core was in them.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - Every drawn cell redrawn with via arrays and wide straps and buses. The drawing script computes each RF path's resistance from its cut counts and squares with the kit's typical values, and the merge script adds it to the signed-off netlist and says so in its header.
      - ``varactor``, ``swap_quad`` and ``driver`` configurations on the netlists with resistance at every corner, and every shifter bench on them: run and passed but for the quad's loss row (4.33 dB at ss_hot, pending). Magic's resistance extraction of the unit and the quad, finger by finger, outside CI: Qmax 14.01 and 12.96 at tt and ss_hot against 14.10 and 13.04, quad loss 3.56 and 4.37 dB against 3.49 and 4.33 dB. The wiring lowers the unit's Qmax by 17.4 % at tt (15 % aimed at) and adds 13.6 to 15.1 % to a quad device's on-resistance (10 % aimed at), both listed.
+   * - D5
+     - The production test accepted any part within the envelope of the simulated healthy parts plus 4 degrees or 4 % of scale, and that envelope held corners that miss the RMS row: a part with every step 13 % short passed, one varactor of section 5, 6 or 7 that does not switch passed, and any uniform extra loss passed.
+     - high
+     - Each state's S21 phase and relative loss are estimated from the readings by taking off the simulated offset of the test-mode phase and amplitude from S21, state by state. A state fails when its step, RMS contribution or loss spread, with the guard band of its estimate, misses the specification's row, and a part fails when its mean loss, read against the parts at the tester's temperature, exceeds 13 dB. The guard bands are half the range of each offset over the corners and mismatch samples.
+     - ``make production-cases`` (44 cases simulated with the circuits of commit a613b9c) and ``tests/test_production.py`` in CI: every stuck section, stuck swap and dead detector fails, and so does the 10 % short step. Listed misses: the healthy parts at ss_hot (corner and six samples), at ff_cold and three samples at tt fail, five of the seven stuck units pass (each meets the rows at tt by its own S21), and the part with 2 dB more loss passes, because the detectors compress and the conversion spreads by 1.7 dB over the tt samples. Run, with 17 misses listed (``doc/production-test.md``).
+   * - D6
+     - A code change kicked the line's common mode by up to 0.24 V at ff_cold, and varactor gates whose control had not yet moved stood up to 1.53 V from it with no tone (1.67 V with a 0.10 dBm tone), because the common mode returned only through the port inductors.
+     - medium
+     - A centre-tapped spiral tuned to 60 GHz (``cm_return``) at the joint of sections 4 and 5 returns the common mode through a quarter of its inductance while the differential line sees an open tank. It costs 0.04 dB of mean loss at ss_hot. More tanks or a centre-tapped port were tried and cost more loss for the gain (note Line common mode on a code change). The largest allowed input is lowered to -6 dBm.
+     - ``code_step`` bench at every corner: the code stepped 0, 7, 8, 7, 15, 0 with a -6 dBm tone, every varactor unit read on its own ladder node against its control, every quad gate and every driver, under the trapezoidal rule. A row of the project's own (``code_step_gate``, 1.5 V at most), at ff_cold and ff_hot in CI: 1.496 and 1.477 V, and 1.20 to 1.34 V at the other corners in the clean-clone run of 4622929. The gate limit across the code changes is -5.63 dBm at ff_cold, which sets the largest allowed input. Run and passed.
+   * - D7
+     - With ``vddio`` up, removing ``vdd`` while the test mode was on left ``vtest`` at 3.26 V and 6 mA flowing, because the weak pull towards off could not overcome the latch.
+     - medium
+     - A sense of ``vdd`` in the ``vddio`` domain forces the latch off through a 2/0.45 um sg13_hv NMOS. Its pull-up conducts only while the test mode is on, so it draws no current with the test mode off.
+     - ``testbias`` bench at every corner, ``vdd`` and ``test_en`` ramped to 0 V over 50 ns with the test mode on, in the clean-clone run of fe63b7c: ``vtest`` under 0.1 V within 45.6 to 54.5 ns, and 0.0069 to 0.11 uA after it (the most at ff_hot, as with the test mode off), a row of the project's own (``testmode_off_after_vdd_loss``, 1 uA at most). Run and passed. At the level shifter's crossing (ss, -40 C, 1.08 V core, 3.6 V rail) over six mismatch samples, outside CI (``benches/crossings.toml``, row ``shifter_off_after_vdd_loss``): 41.4 to 41.8 ns and 0.0076 uA at most. Run and passed.
+   * - D8
+     - A large code change drew up to 37 mA from ``vdd`` in about 0.1 ns at ff_cold, with no decoupling in the IP.
+     - low
+     - Nine decoupling cells (``decap``), one beside each driver, each an sg13_lv PMOS of 2400 um² of gate (about 300 pF together), sized for 1.5 % of droop on the largest change.
+     - ``drivers`` bench at every corner, supply through 1 nH and 1 ohm, in the clean-clone run of fe63b7c: on the largest change (8 to 7) the pin's peak current is 6.0 to 7.8 mA against 14.6 to 32.5 mA without the cells, the charge 4.4 to 5.7 pC and the droop of the drivers' rail 19.7 mV at most. The decoupling leaks 0.3 to 20 uA. Both are in the datasheet. The slowest control edge into the bench's 370 fF loads is 106.0 ps at ss_hot against the plan's 100 ps (104.7 ps before the change), listed. Run, the edge budget missed.

@@ -17,6 +17,8 @@ Foyvane is a 4-bit, 360-degree passive phase shifter for one receive path of a 6
 
 Each varactor unit is two sets of 14 sg13_lv PMOS fingers of 1.5 um on one control, with the gates on the two conductors and the source, drain and n-well on the control. A section carries three units, one at each node of its ladder, all on the section's control, so that every cell lies far below its Bragg cutoff (47 to 48 degrees at 65 GHz) and the step follows frequency nearly as a true time delay. The line sits at 0 V through the port inductors, so a control at `vdd` inverts the channel fully and a control at 0 V leaves it depleted, and the shared well is a virtual ground for the differential signal. Sections turn on in thermometer order, one for each step of `code[2:0]`, and `code[3]` selects the crossed pair of the quad.
 
+A code change moves the controls of the switching sections by the whole of `vdd`, and the varactors on them move charge onto both conductors alike. The port inductors hold the line's DC level but return that common mode only after it has crossed the line, so a centre-tapped spiral, `cm_return`, sits at the joint of sections 4 and 5. Its halves couple so that the common mode sees a quarter of the 600 pH that each side presents to the differential line, and a MIM capacitor on each side tunes it to an open tank at 60 GHz. Nine decoupling cells on `vdd`, one beside each section driver, supply the charge of a code change (note Line common mode on a code change in `doc/failures/` for the attempts).
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -39,6 +41,7 @@ The shifter runs in a row along x from the outer edge of the input port, with y 
 | input port | 30, 0 | | | |
 | tap_in | 60, -70 | input line to tap input, inside the cell | 10 um | 1.5 fF, in the tap |
 | sections 1 to 7 | 60 to 690, 0 | | | |
+| cm_return | 375, 60 | beside the joint of sections 4 and 5 | inside the cell | |
 | swap_quad | 710, 0 | | | |
 | output section | 755, 0 | | | |
 | output port | 810, 0 | | | |
@@ -68,35 +71,38 @@ The unit's fingers are 1.5 um wide because the kit's RF card widens every device
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit ef80cae (23 December 2026), unless a table names another run. Later commits change only documents, pictures, the `pictures` make target and the description of the driver's row. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input and the main curves.
+The figures below come from one `.ci/run` on a clean clone of commit fe63b7c (23 December 2026), unless a table names another run. Later commits change only documents. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers, decoupling and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input and the main curves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | 1.48 | 1.73 | 8.79 | 5.97 | 1.52 | met |
-| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 3.05 | 3.10 | 7.17 | 6.58 | 2.83 | met |
-| mean insertion loss at 60 GHz (dB) | 13 or less | 11.87 | 12.11 | 12.77 | 11.53 | 12.07 | met |
-| loss spread at 60 GHz (dB) | 7.5 or less | 3.43 | 3.73 | 3.65 | 3.16 | 3.01 | met |
-| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.07 | 11.27 | 11.58 | 10.73 | 11.00 | met |
-| least I/Q distance of adjacent states, -10 dBm (mV) | 15 or more | 125.5 | 83.0 | 43.7 | 51.6 | 154.6 | met |
-| test-mode current from vddio (mA) | 12 or less at tt | 6.22 | 4.17 | 6.04 | 6.53 | 9.12 | met |
+| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | 1.49 | 1.75 | 8.80 | 5.96 | 1.52 | met |
+| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 3.04 | 3.09 | 7.15 | 6.57 | 2.82 | met |
+| mean insertion loss at 60 GHz (dB) | 13 or less | 11.92 | 12.16 | 12.81 | 11.57 | 12.12 | met |
+| loss spread at 60 GHz (dB) | 7.5 or less | 3.42 | 3.73 | 3.64 | 3.15 | 3.01 | met |
+| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.11 | 11.36 | 11.68 | 10.72 | 10.99 | met |
+| least I/Q distance of adjacent states, -10 dBm (mV) | 15 or more | 124.9 | 82.6 | 43.4 | 51.9 | 153.8 | met |
+| test-mode current from vddio (mA) | 12 or less at tt | 6.23 | 4.18 | 6.04 | 6.54 | 9.12 | met |
 | highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.21 | 1.18 | 1.04 | 1.38 | 1.22 | met |
-| model against transistors on RMS phase error (deg) | 1.5 or less | 0.022 | 0.023 | 0.023 | 0.022 | 0.023 | met |
-| Bloch phase of a ladder cell at 65 GHz, larger state (deg), project row | 55 or less | 47.24 | 46.92 | 46.41 | 47.97 | 47.46 | met |
+| model against transistors on RMS phase error (deg) | 1.5 or less | 0.020 | 0.020 | 0.021 | 0.020 | 0.021 | met |
+| Bloch phase of a ladder cell at 65 GHz, larger state (deg), project row | 55 or less | 47.24 | 46.92 | 46.41 | 47.97 | 47.45 | met |
 | share of a finger's tuning from the RF card's width offset, project row | 0.333 or less | 0.270 | 0.270 | 0.269 | 0.272 | 0.270 | met |
-| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 8.96 | 9.86 | 13.68 | 12.28 | 9.30 | missed at ss_hot and ff_cold (stretch, gates nothing) |
-| input 1 dB compression at 60 GHz, worse state (dBm), stretch | 2 or more | 12.20 | 13.51 | 11.38 | 12.12 | 8.79 | met (state 7 holds past the 18 dBm top of the sweep at four corners) |
-| largest input with every sg13_lv gate within 1.5 V (dBm) | | 4.51 | 7.35 | 7.35 | 0.16 | 0.10 | the largest allowed input, below the 1 dB point |
+| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 8.83 | 9.75 | 13.58 | 12.21 | 9.15 | missed at ss_hot and ff_cold (stretch, gates nothing) |
+| input 1 dB compression at 60 GHz, worse state (dBm), stretch | 2 or more | 12.18 | 13.53 | 11.38 | 12.11 | 8.78 | met (state 7 holds past the 18 dBm top of the sweep at four corners) |
+| highest sg13_lv gate-to-channel voltage across the largest code changes, -6 dBm tone (V), project row | 1.5 or less | 1.339 | 1.233 | 1.199 | 1.496 | 1.477 | met (tt, ss_cold and ss_hot from the clean-clone run of 4622929) |
+| vddio current after `vdd` is removed with the test mode on (uA), project row | 1 or less | 0.0096 | 0.0069 | 0.024 | 0.010 | 0.11 | met |
+| control levels off their rail in the `drivers` bench, 1 nH and 1 ohm supply, project row | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| largest input with every sg13_lv gate within 1.5 V across the code changes (dBm) | | 2.88 | 6.50 | 6.42 | -5.63 | -3.79 | the largest allowed input is -6 dBm, set by ff_cold |
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | 109.0 (sample 1), 133.5 at most | met |
+| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | 114.9 (sample 3), 142.4 at most | met |
 | failed checks of the self-checking RTL bench | 0 | 0 | met |
 | outputs unknown after reset | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.509 | met |
 | worst hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.172 | met |
 | violations left by the router | 0 | 0 | met |
 
-The worst steps are the two that close each half turn: from state 15 to state 0 at ss_hot (8.79 degrees off 22.5), where the unit's tuning range is 6.6 % below tt, and from 7 to 8 at ff_cold (5.97 degrees off, where the range is 4.7 % above tt). Centred between them, the step keeps 2.5 degrees of margin. The mean loss at ss_hot keeps 0.23 dB, and the swap quad (4.3 dB there) is its largest single part. The planted faults, one in the logic, two in circuits and one in the drawn varactor, are each caught by the row that they aim at in the same run.
+The worst steps are the two that close each half turn: from state 15 to state 0 at ss_hot (8.80 degrees off 22.5), where the unit's tuning range is 6.6 % below tt, and from 7 to 8 at ff_cold (5.96 degrees off, where the range is 4.7 % above tt). Centred between them, the step keeps 2.5 degrees of margin. The mean loss at ss_hot keeps 0.19 dB, of which the common-mode return takes 0.04 dB, and the swap quad (4.3 dB there) is its largest single part. The compression bench's own gate limit (4.53, 7.35, 7.35, 0.18 and 0.12 dBm) reads the section ends only under Gear integration and is on the pending list. The code-step limit lies below it at every fast corner and sets the largest allowed input. The planted faults, one in the logic, two in circuits and one in the drawn varactor, are each caught by the row that they aim at in the same run.
 
 ### Test mode
 
@@ -104,14 +110,14 @@ The `selftest` bench runs the test mode at transistor level with the logic. The 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| least I/Q distance (mV), and the pair | 125.5 (13, 14) | 83.0 (13, 14) | 43.7 (13, 14) | 51.6 (15, 0) | 154.6 (5, 6) |
-| worst test-mode phase against S21 (deg) | 11.85 | 10.59 | 8.25 | 14.91 | 12.29 |
-| largest drift within a reading (mV) | 0.05 | 1.70 | 1.04 | 0.09 | 0.06 |
+| least I/Q distance (mV), and the pair | 124.9 (13, 14) | 82.6 (13, 14) | 43.4 (13, 14) | 51.9 (15, 0) | 153.8 (13, 14) |
+| worst test-mode phase against S21 (deg) | 11.58 | 10.17 | 8.01 | 14.89 | 12.21 |
+| largest drift within a reading (mV) | 0.05 | 1.69 | 1.04 | 0.09 | 0.05 |
 | npn13G2 collector-emitter voltage, whole run (V) | -0.05 to 1.21 | -0.05 to 1.18 | -0.04 to 1.04 | -0.06 to 1.38 | -0.05 to 1.22 |
 
-In the six mismatch samples at tt the test-mode phase stays within 10.2 to 13.3 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, and with the ladder sections it differs from S21 by up to 15 degrees at ff_cold, against 10 degrees before. The production test compares readings with simulated readings rather than with 22.5 degrees a state, and its cases in `tests/cases/production` were simulated on the design before the ladder sections (`doc/production-test.md`).
+In the six mismatch samples at tt the test-mode phase stays within 9.8 to 12.8 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, and with the ladder sections it differs from S21 by up to 15 degrees at ff_cold. The production test estimates each state's S21 from the readings with the simulated offsets, judges it against the specification's rows with guard bands from the corner and mismatch spread, and reads the mean loss against simulated parts at 27 C. Of its 44 simulated cases 17 are listed misses, among them healthy parts at ss_hot and ff_cold and five parts with one stuck varactor unit (`doc/production-test.md`).
 
-Six mismatch samples at ss_hot, where the margin is least, were run outside CI with the command of `make selftest-ss-hot` (`signoff sim signoff/foyvane.toml selftest --corner ss_hot --samples 6`) on commit f36159f, whose circuits are those of ef80cae: the least I/Q distance is 38.1 mV (sample 1) and at most 48.1 mV, and the test-mode phase lies within 11.1 degrees of S21.
+Six mismatch samples at ss_hot, where the margin is least, were run outside CI by `make production-cases` with the circuits of commit a613b9c, which later commits leave unchanged: the least I/Q distance is 37.7 mV (sample 6) and at most 53.6 mV.
 
 ### Accuracy of the benches
 
@@ -130,15 +136,19 @@ Each run is one ngspice process on one core. The minutes are the wall time of ea
 
 | Bench | Runs in CI | Minutes a run at tt | Slowest run |
 |---|---|---|---|
-| `selftest` | 5 corners and 6 mismatch samples at tt | 6.9 | 9.0 (ff_cold) |
-| `chain` | 5 corners | 5.3 | 5.3 (tt) |
-| `compression` | 5 corners | 2.6 | 3.0 (ss_cold) |
-| `model` | 5 corners, and 5 more for its planted fault | 0.8 | 0.9 (ff_hot) |
-| `sparams` | 5 corners, and 5 more for its planted fault | 0.7 | 0.9 (ff_hot) |
-| `flow` | once | 0.8 | |
-| `section`, `finger_width`, `varactor`, `swap_quad`, `driver`, `drivers`, `gilbert`, `testbias`, `selftest_quick`, `logic` | 5 corners each, the logic once | under 0.5 each | |
+| `selftest` | 5 corners and 6 mismatch samples at tt | 9.3 | 11.5 (ff_cold) |
+| `chain` | 5 corners | 7.2 | 7.4 (ss_hot) |
+| `code_step` | ff_cold and ff_hot | | 4.1 (both) |
+| `compression` | 5 corners | 3.8 | 3.8 (tt) |
+| `drivers` | 5 corners | 1.3 | 1.7 (ss_cold) |
+| `model` | 5 corners, and 5 more for its planted fault | 1.0 | 1.3 (ff_cold) |
+| `sparams` | 5 corners, and 5 more for its planted fault | 0.8 | 1.3 (ss_hot) |
+| `flow` | once | | |
+| `section`, `finger_width`, `testbias`, `logic`, and the `varactor`, `swap_quad` and `driver` benches of the drawn cells' own configurations | 5 corners each, the logic once | under 0.5 each | |
 
-The whole `.ci/run` on that clean clone took 20.1 minutes of wall time on this 8-core machine and 134 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), within the 30 minutes aimed at. The same run on a clean clone of commit e31c9bc, which changes only documents, pictures, a make target and a row's description, took 22.9 minutes and 153 CPU minutes with the same figures in every row, and its slowest run, `selftest` at ff_cold, 10.8 minutes. On commit ebbe202, the last change to code, which removes unused drawing helpers and leaves the drawn cells and their netlists byte for byte as they were, it took 25.9 minutes and 172 CPU minutes with the same figures in every row, every run about a quarter slower than in the first, and its slowest run, `selftest` at ff_cold, 10.9 minutes.
+The `gilbert`, `selftest_quick` and `varactor` and `swap_quad` benches of `signoff/foyvane.toml` carry no row there, so `signoff run` does not run them. They are block benches for design work.
+
+The whole `.ci/run` on that clean clone took 30.1 minutes of wall time on this 8-core machine and 197 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), a few seconds over the 30 minutes aimed at and well within the two hours of CI. The clean-clone run of commit 4622929, which ran `code_step` at all five corners and not the `drivers` and `testbias` benches, took 30.3 minutes and 201 CPU minutes with the same figures in every row that both ran. The slowest single run is `selftest` at ff_cold, 11.5 minutes, under the 15 CPU minutes allowed a run. The transient runs take about a third longer than in the clean-clone run of ebbe202. The decoupling cells and the common-mode return are now in every transient, and how much each adds was not measured apart.
 
 ### Blocks
 
@@ -156,7 +166,7 @@ The drawn cells are held by their own configurations at every corner (the same C
 
 Every drawn cell passes the kit's KLayout DRC and LVS in the same run, and the planted varactor fault is caught by LVS.
 
-The test-mode blocks, run with `signoff sim signoff/foyvane.toml gilbert testbias` on commit 045a11b (schematic, with the routes of the floor plan). Neither these blocks nor their benches have changed since.
+The `gilbert` rows come from `signoff sim signoff/foyvane.toml gilbert` on commit 045a11b (schematic, with the routes of the floor plan). Its blocks have not changed since, but for the test bias's sense of `vdd`, which draws about 3 uA while the test mode is on and was not in that run. The `testbias` and `drivers` rows come from the clean-clone CI run above.
 
 | Block bench | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Budget |
 |---|---|---|---|---|---|---|---|
@@ -169,12 +179,22 @@ The test-mode blocks, run with `signoff sim signoff/foyvane.toml gilbert testbia
 | gilbert | tap input capacitance per side (fF) | 13.6 | 13.8 | 14.7 | 12.5 | 13.4 | 15 or less |
 | gilbert | Gilbert cell / tap current (mA) | 0.93 / 1.94 | 0.61 / 1.29 | 0.90 / 1.91 | 0.96 / 2.02 | 1.38 / 2.86 | 1.5 / 3 or less |
 | testbias | vtest with vdd at 0 V, test_en high, vddio ramped to 3.6 V (mV) | 77 | 84 | 80 | 73 | 69 | off |
-| testbias | vddio current then (uA) | 0.001 | 0.0004 | 0.016 | 0.002 | 0.097 | no current |
+| testbias | vddio current then (uA) | 0.0009 | 0.0004 | 0.016 | 0.0019 | 0.097 | no current |
+| testbias | vddio current, test mode off, vdd present (uA) | 0.015 | 0.011 | 0.030 | 0.016 | 0.117 | no current |
 | testbias | vtest up / nbias within 1 % after test_en (ns) | 2.2 / 4.7 | 3.1 / 5.4 | 3.6 / 10.0 | 1.5 / 5.4 | 1.9 / 3.2 | |
-| testbias | vtest under 0.1 V after test_en falls (ns) | 21.2 | 27.5 | 26.0 | 18.2 | 19.6 | |
-| testbias | npn13G2 collector-emitter voltage, both edges (V) | -0.04 to 1.13 | -0.04 to 1.17 | -0.03 to 1.02 | -0.05 to 1.27 | -0.04 to 1.15 | 0 to 1.5 |
+| testbias | vtest under 0.1 V after test_en falls (ns) | 21.2 | 27.5 | 26.1 | 18.2 | 19.7 | |
+| testbias | vtest under 0.1 V after vdd starts to fall with the test mode on (ns) | 47.7 | 45.6 | 53.1 | 46.7 | 54.5 | off when vdd goes |
+| testbias | vddio current 200 ns after vdd is gone (uA) | 0.0096 | 0.0069 | 0.024 | 0.010 | 0.11 | row: 1 at most, met |
+| testbias | npn13G2 collector-emitter voltage, both enable edges and the loss of vdd (V) | -0.04 to 1.16 | -0.04 to 1.17 | -0.03 to 1.04 | -0.05 to 1.27 | -0.04 to 1.18 | 0 to 1.5 |
+| drivers | slowest control edge of the four largest code changes, 370 fF loads (ps) | 69.7 | 97.0 | 106.0 | 48.0 | 59.2 | 100, missed at ss_hot |
+| drivers | longest delay from code to a control (ns) | 0.62 | 1.00 | 0.96 | 0.41 | 0.44 | |
+| drivers | peak current from the vdd pin, 8 to 7 (mA) | 6.8 | 6.0 | 6.0 | 7.6 | 7.8 | |
+| drivers | peak current of the drivers on their rail (mA) | 24.9 | 15.4 | 14.6 | 40.2 | 35.2 | |
+| drivers | charge of the change from 8 to 7 (pC) | 4.97 | 4.44 | 4.43 | 5.55 | 5.65 | |
+| drivers | droop of the drivers' rail (mV) | 16.9 | 13.5 | 13.8 | 19.4 | 19.7 | 1.5 % of vdd |
+| drivers | leakage of the decoupling, idle (uA) | 1.8 | 0.28 | 0.77 | 4.9 | 19.8 | |
 
-At the crossings of the ranges (`make crossings` on commit ef80cae, five corners of `benches/crossings.toml`, the drawn cells from their extractions), every block works: the varactor's Qmax is 13.0 at least, the section step lies between 21.5 and 23.6 degrees at 60.5 GHz with every cell at 48.0 degrees or less at 65 GHz, the Gilbert conversion is 11.3 at least with the hybrid within 82.7 to 87.4 degrees, and the test bias keeps every npn13G2 within -0.05 to 1.30 V. The `drivers` bench, whose loads are capacitor estimates of 370 fF a control, decodes every state at every crossing, but its slowest edge is 104.7 ps at slow MOS with fast passives, against 94.9 ps on the drawn units in the `driver` bench at ss_hot. The level shifter at ss, -40 C, 1.08 V core and a 3.6 V rail stays off without `vdd` in all six mismatch samples (0.0004 uA). The swap quad loses 4.4 dB at its worst crossing (slow MOS with fast passives), on the pending list with its budget.
+At the crossings of the ranges (`make crossings` on commit ef80cae, five corners of `benches/crossings.toml`, the drawn cells from their extractions), every block works: the varactor's Qmax is 13.0 at least, the section step lies between 21.5 and 23.6 degrees at 60.5 GHz with every cell at 48.0 degrees or less at 65 GHz, the Gilbert conversion is 11.3 at least with the hybrid within 82.7 to 87.4 degrees, and the test bias keeps every npn13G2 within -0.05 to 1.30 V. The `drivers` bench, whose loads are capacitor estimates of 370 fF a control, decodes every state at every crossing with its 1 nH and 1 ohm supply and the decoupling, but its slowest edge is 106.0 ps at slow MOS with fast passives, as at ss_hot, against 94.9 ps on the drawn units in the `driver` bench (`signoff sim benches/crossings.toml drivers testbias` with the circuits of commit a613b9c). The level shifter at ss, -40 C, 1.08 V core and a 3.6 V rail stays off without `vdd` in all six mismatch samples (0.0004 uA), and turns off 41.4 to 41.8 ns after `vdd` starts to fall with the test mode on, drawing 0.0076 uA at most after it (same run). The swap quad loses 4.4 dB at its worst crossing (slow MOS with fast passives), on the pending list with its budget.
 
 The varactor, the swap quad and the Gilbert stack miss parts of their budgets or rows. Each miss, with its attempts, is kept in `doc/failures/` and stands on the pending list. The design review and the run that covers each of its findings are in `doc/design_review.rst`.
 
@@ -182,7 +202,7 @@ The varactor, the swap quad and the Gilbert stack miss parts of their budgets or
 
 `rtl/foyvane_ctrl.sv` decodes the state to the seven thermometer controls and the two swap controls. `scripts/synth_ctrl.sh` maps it onto sg13g2_stdcell with Yosys and writes its SPICE, so the transient benches run the logic as the kit's transistors. The `logic` bench runs a self-checking testbench and a reset test in Icarus, and the `flow` bench takes the logic through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate. Both are described, with their constraints and results, in `rtl/README.md`.
 
-`foyvane/model.py` cascades the port, the seven sections as their ladder cells, the matching lines and the quad in scikit-rf, with the varactor, quad, port and detector taken from block runs at the same corner. The `model` bench runs those blocks and the whole circuit at each corner and prints the agreement of the two RMS phase errors. It also gives the noise figure as loss, sweeps from 55 to 65 GHz, the pointing error of a four-element array and the detector readings, whose noise is an estimate from `.noise` because ngspice has no periodic noise analysis. `doc/model.md` gives its equations, inputs and limits.
+`foyvane/model.py` cascades the port, the seven sections as their ladder cells with the common-mode return after section 4, the matching lines and the quad in scikit-rf, with the varactor, quad, port, common-mode return and detector taken from block runs at the same corner. The `model` bench runs those blocks and the whole circuit at each corner and prints the agreement of the two RMS phase errors. It also gives the noise figure as loss, sweeps from 55 to 65 GHz, the pointing error of a four-element array and the detector readings, whose noise is an estimate from `.noise` because ngspice has no periodic noise analysis. `doc/model.md` gives its equations, inputs and limits.
 
 `make tables` writes the gm/ID, npn13G2 and driver tables at tt, ss_hot and ff_cold (`doc/sizing-tables.md`). The device sizes were chosen before the tables existed, so no size in the cells cites them.
 
@@ -206,7 +226,7 @@ Two commands do all the set-up on a fresh machine:
 | `make tables` | the gm/ID, npn13G2 and driver sizing tables |
 | `make touchstone` | a Touchstone file for each state and corner in `build/touchstone`, from the `sparams` bench |
 | `make plots` | the datasheet's plots, from the last `make test` |
-| `make production-cases` | the production-test cases: the self-test runs of the last `make test` and `make selftest-ss-hot` as healthy parts, and each stuck section, stuck swap and dead detector simulated at tt |
+| `make production-cases` | the production-test cases from scratch: the self-test at every corner, with six mismatch samples at tt and at ss_hot, as healthy parts, and every stuck section, stuck varactor unit, stuck swap, dead detector and the lossy line simulated at tt (about 430 CPU minutes) |
 
 The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet.
 
@@ -214,9 +234,9 @@ The project needs `signoff`, the sign-off command of this design environment, wi
 
 | Folder | Contents |
 |---|---|
-| cells | leaf cells, one subcircuit each: varactor, line, swap_quad, driver, port, tap, hybrid, gilbert, testbias, route, reference_line, bias_route |
+| cells | leaf cells, one subcircuit each: varactor, line, cm_return, swap_quad, driver, decap, port, tap, hybrid, gilbert, testbias, route, reference_line, bias_route |
 | netlists | levels above the cells: the section with its ladder cell, shifter, selftest, foyvane |
-| models | the spiral inductor model (the PDK has none) |
+| models | the spiral inductor models, plain and centre-tapped (the PDK has none) |
 | rtl | the control logic `foyvane_ctrl`, its testbench, reset test and notes |
 | flow | OpenROAD flow settings and constraints of the control logic |
 | scripts | synthesis of the control logic, its Icarus and OpenROAD runs, the drawing of the core and its pictures, the merging of extracted fingers with their wiring resistance, the sizing tables, and the datasheet's Touchstone files and plots |

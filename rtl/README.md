@@ -62,17 +62,19 @@ The fault `sync_counter_reset` in `tests/faults` leaves `rst_n` out of the count
 
 ## Results
 
-The `drivers` bench runs the transistor-level netlist with nine `driver` cells, each loaded by a capacitor equal to the largest small-signal capacitance of its load plus 20 fF of wire (285 fF on a section control and 147 fF on a swap control). The inputs are driven through 1 kohm with 50 ps edges. The code is stepped through 0, 7, 8, 15, 5, 10 and 3, then the counter is cleared and stepped by four strobe edges in test mode, and the code is changed during test mode to check that it is ignored. `edge_ps` is the slowest 10 to 90 % edge of any control, `delay_ns` the longest delay from a code input to a control at half supply, and `decode_errors` the number of control levels outside 10 % of the expected rail at 14 sample times.
+The `drivers` bench runs the transistor-level netlist with nine `driver` cells, each loaded by a capacitor equal to the largest small-signal capacitance of its load plus 20 fF of wire (370 fF on a section control and 147 fF on a swap control), and nine `decap` cells on the drivers' rail. The rail comes from the supply through 1 nH of bond wire and package and 1 ohm of on-chip wiring. The inputs are driven through 1 kohm with 50 ps edges. The code is stepped through 0, 7, 8, 7, 15, 0, 5, 10 and 3, then the counter is cleared and stepped by four strobe edges in test mode, and the code is changed during test mode to check that it is ignored. `edge_ps` is the slowest 10 to 90 % edge of any control over the four largest changes (0 to 7, 7 to 8, 8 to 7 and 15 to 0), `delay_ns` the longest delay from a code input to a control at half supply, and `decode_errors` the number of control levels outside 10 % of the expected rail at 16 sample times. `peak_current_ma` is the largest current drawn from the supply pin, `switch_charge_pc` the largest charge that the logic and drivers draw over one change, and `rail_droop_mv` the largest droop of their rail, all over the four largest changes, of which 8 to 7 is the largest at every corner.
 
-| Corner | edge_ps | delay_ns | decode_errors |
-|---|---|---|---|
-| tt | 54.6 | 0.61 | 0 |
-| ss_hot | 85.5 | 0.95 | 0 |
-| ss_cold | 77.0 | 0.98 | 0 |
-| ff_cold | 38.2 | 0.41 | 0 |
-| ff_hot | 47.8 | 0.44 | 0 |
+| Corner | edge_ps | delay_ns | decode_errors | peak_current_ma | switch_charge_pc | rail_droop_mv |
+|---|---|---|---|---|---|---|
+| tt | 69.7 | 0.62 | 0 | 6.8 | 4.97 | 16.9 |
+| ss_cold | 97.0 | 1.00 | 0 | 6.0 | 4.44 | 13.5 |
+| ss_hot | 106.0 | 0.96 | 0 | 6.0 | 4.43 | 13.8 |
+| ff_cold | 48.0 | 0.41 | 0 | 7.6 | 5.55 | 19.4 |
+| ff_hot | 59.2 | 0.44 | 0 | 7.8 | 5.65 | 19.7 |
 
-These figures are from the schematic netlists, without extraction.
+The slowest edge misses the plan's 100 ps at ss_hot (104.7 ps with an ideal supply and no decoupling), and stands on the pending list.
+
+The drivers are simulated from their merged extraction and the logic from its synthesised netlist, in the clean-clone run named in the project's README. `decode_errors` is a row of the project's own there.
 
 ## Flow
 
