@@ -29,9 +29,8 @@ try:
     for device, gate, channel in gates.pairs():
         difference = voltage[gate][late] - voltage[channel][late]
         worst[device] = np.abs(difference).max()
-        grid, slow, fast = gates.separate(t[late], difference, FREQ)
-        period = int(round(1 / (FREQ * (grid[1] - grid[0]))))
-        scale[device] = gates.tone_scale(slow[period:-period], fast[period:-period])
+        _, slow, fast = gates.separate(t[late], difference, FREQ)
+        scale[device] = gates.tone_scale(slow, fast)
 
     by_change = {}
     ends = [start for start, _ in CHANGES[1:]] + [t[-1]]
@@ -45,7 +44,7 @@ try:
     ladder = gates.ladder_nodes()
     for p, n in zip(ladder[0::2], ladder[1::2]):
         _, slow, _ = gates.separate(t[late], (voltage[p][late] + voltage[n][late]) / 2, FREQ)
-        common.append(np.abs(slow[20:-20]).max())
+        common.append(np.abs(slow).max())
 except ValueError as failure:
     sys.exit(f"code_step: {failure}")
 

@@ -44,14 +44,19 @@ def pairs(top="xdut"):
 
 
 def separate(t, v, freq, step=0.25e-12):
-    """Uniform time, the part of v averaged over one period of freq, and the rest (the tone)."""
+    """Uniform time, the part of v averaged over one period of freq, and the rest (the tone).
+
+    Only the times that a whole period centred on them covers are kept, so the ends
+    carry no average over time outside the trace.
+    """
     grid = np.arange(t[0], t[-1], step)
     level = np.interp(grid, t, v)
     width = int(round(1 / (freq * step)))
     if width < 8 or grid.size < 4 * width:
         raise ValueError(f"{grid.size} samples for a period of {width}")
-    slow = np.convolve(level, np.ones(width) / width, mode="same")
-    return grid, slow, level - slow
+    slow = np.convolve(level, np.ones(width) / width, mode="valid")
+    kept = slice((width - 1) // 2, (width - 1) // 2 + slow.size)
+    return grid[kept], slow, level[kept] - slow
 
 
 def tone_scale(slow, fast, limit=LIMIT):
