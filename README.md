@@ -148,7 +148,7 @@ Each run is one ngspice process on one core. The minutes are the wall time of ea
 
 The `gilbert`, `selftest_quick` and `varactor` and `swap_quad` benches of `signoff/foyvane.toml` carry no row there, so `signoff run` does not run them. They are block benches for design work.
 
-The whole `.ci/run` on that clean clone took 30.1 minutes of wall time on this 8-core machine and 197 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), a few seconds over the 30 minutes aimed at and well within the two hours of CI. The clean-clone run of commit 4622929, which ran `code_step` at all five corners and not the `drivers` and `testbias` benches, took 30.3 minutes and 201 CPU minutes with the same figures in every row that both ran. The slowest single run is `selftest` at ff_cold, 11.5 minutes, under the 15 CPU minutes allowed a run. The transient runs take about a third longer than in the clean-clone run of ebbe202. The decoupling cells and the common-mode return are now in every transient, and how much each adds was not measured apart.
+The whole `.ci/run` on that clean clone took 30.1 minutes of wall time on this 8-core machine and 197 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), a few seconds over the 30 minutes aimed at and well within the two hours of CI. On commit 90b5f5c, the last change to code, which makes the code-step bench's one-period average keep only the times that a whole period covers, it took 26.3 minutes and 169 CPU minutes, exit 0, with the same verdicts and the same code-step figures (1.496 and 1.477 V, -5.63 and -3.79 dBm). The clean-clone run of commit 4622929, which ran `code_step` at all five corners and not the `drivers` and `testbias` benches, took 30.3 minutes and 201 CPU minutes with the same figures in every row that both ran. The slowest single run is `selftest` at ff_cold, 11.5 minutes, under the 15 CPU minutes allowed a run. The transient runs take about a third longer than in the clean-clone run of ebbe202. The decoupling cells and the common-mode return are now in every transient, and how much each adds was not measured apart.
 
 ### Blocks
 
