@@ -18,17 +18,19 @@ rdd vdd_pin vdd 1
 vddio vddio_pin 0 {vddio}
 rddio vddio_pin vddio 1
 
-* Code counts up from 0.45 ns, one state every 0.6 ns, with 50 ps edges. States 7 and 8
-* are held 0.7 and 0.95 ns and the last state 1.15 ns, because at ss_cold c7 rises up to
-* 0.77 ns and c1 falls up to 1.07 ns after their code change.
-vc0 s0 0 pwl(0 0 0.425n 0 0.475n {vdd} 1.025n {vdd} 1.075n 0 1.625n 0 1.675n {vdd}
-+ 2.225n {vdd} 2.275n 0 2.825n 0 2.875n {vdd} 3.425n {vdd} 3.475n 0 4.025n 0 4.075n {vdd}
-+ 4.725n {vdd} 4.775n 0 5.675n 0 5.725n {vdd} 6.275n {vdd} 6.325n 0 6.875n 0 6.925n {vdd}
-+ 7.475n {vdd} 7.525n 0 8.075n 0 8.125n {vdd} 8.675n {vdd} 8.725n 0 9.275n 0 9.325n {vdd})
-vc1 s1 0 pwl(0 0 1.025n 0 1.075n {vdd} 2.225n {vdd} 2.275n 0 3.425n 0 3.475n {vdd}
-+ 4.725n {vdd} 4.775n 0 6.275n 0 6.325n {vdd} 7.475n {vdd} 7.525n 0 8.675n 0 8.725n {vdd})
-vc2 s2 0 pwl(0 0 2.225n 0 2.275n {vdd} 4.725n {vdd} 4.775n 0 7.475n 0 7.525n {vdd})
-vc3 s3 0 pwl(0 0 4.725n 0 4.775n {vdd})
+* Code counts up from 0.45 ns, one state every 0.6 ns, with 50 ps edges. Codes 3 and 11
+* (line states 7 and 15) are held 0.7 ns and codes 4 and 12 (line states 8 and 0) 0.95 ns,
+* because at ss_cold c7 rises up to 0.77 ns and c1 falls up to 1.07 ns after their code change.
+* Code 8 is held 0.8 ns, because with 0.6 ns its line state stayed settled for only 142 ps
+* at ss_hot, short of the window. The last code is held 0.7 ns.
+vc0 s0 0 pwl(0 0 0.425n 0 0.475n {vdd} 1.025n {vdd} 1.075n 0 1.625n 0 1.675n {vdd} 2.325n {vdd}
++ 2.375n 0 3.275n 0 3.325n {vdd} 3.875n {vdd} 3.925n 0 4.475n 0 4.525n {vdd} 5.075n {vdd}
++ 5.125n 0 5.875n 0 5.925n {vdd} 6.475n {vdd} 6.525n 0 7.075n 0 7.125n {vdd} 7.775n {vdd}
++ 7.825n 0 8.725n 0 8.775n {vdd} 9.325n {vdd} 9.375n 0 9.925n 0 9.975n {vdd})
+vc1 s1 0 pwl(0 0 1.025n 0 1.075n {vdd} 2.325n {vdd} 2.375n 0 3.875n 0 3.925n {vdd} 5.075n {vdd}
++ 5.125n 0 6.475n 0 6.525n {vdd} 7.775n {vdd} 7.825n 0 9.325n 0 9.375n {vdd})
+vc2 s2 0 pwl(0 0 2.325n 0 2.375n {vdd} 5.075n {vdd} 5.125n 0 7.775n 0 7.825n {vdd})
+vc3 s3 0 pwl(0 0 5.075n 0 5.125n {vdd})
 rc0 s0 code0 1k
 rc1 s1 code1 1k
 rc2 s2 code2 1k
@@ -73,7 +75,7 @@ option numdgt=10
 * the controls are written too, to place each state's window after they settle
 save v(sip) v(sin) v(rfout_p) v(rfout_n) v(vdd)
 save xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
-tran 0.25p 10.45n 0 0.25p
+tran 0.25p 10.65n 0 0.25p
 
 let emf = v(sip) - v(sin)
 let vout = v(rfout_p) - v(rfout_n)

@@ -4,10 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from foyvane.measure import control_state, read_wrdata, relative_phase, settled_window, transmission, worst_step_error
+from foyvane.measure import (STATES, control_state, line_state, read_wrdata, relative_phase, settled_window, transmission,
+                             worst_step_error)
 
 FREQ = 60e9
-STATES = 16
 WINDOW = 10 / FREQ
 SETTLE = 50e-12
 GUARD = 10e-12
@@ -26,8 +26,8 @@ try:
     # holds the reflected wave too, so its phase moves with S11 from state to state.
     ratio = []
     drift = []
-    for state in range(STATES):
-        start, stop = settled_window(t, held, state, WINDOW, SETTLE, GUARD, TONE_START)
+    for code in range(STATES):
+        start, stop = settled_window(t, held, line_state(code), WINDOW, SETTLE, GUARD, TONE_START)
         middle = (start + stop) / 2
         ratio.append(transmission(t, emf, vout, FREQ, start, stop))
         early = transmission(t, emf, vout, FREQ, start, middle)

@@ -20,12 +20,13 @@ rdd vdd_pin vdd 1
 vddio vddio_pin 0 {vddio}
 rddio vddio_pin vddio 1
 
-* code 0, 7, 8, 7, 15, 0 from 0.5 ns, 1.2 ns a state, 50 ps edges: every control
-* rises together, falls together under the swap both ways, and the swap turns alone
+* code 12, 3, 4, 3, 11, 12 (line states 0, 7, 8, 7, 15, 0) from 0.5 ns, 1.2 ns a state,
+* 50 ps edges: every control rises together, falls together under the swap both ways,
+* and the swap turns alone
 vc0 s0 0 pwl(0 0 0.475n 0 0.525n {vdd} 1.675n {vdd} 1.725n 0 2.875n 0 2.925n {vdd} 5.275n {vdd} 5.325n 0)
 vc1 s1 0 pwl(0 0 0.475n 0 0.525n {vdd} 1.675n {vdd} 1.725n 0 2.875n 0 2.925n {vdd} 5.275n {vdd} 5.325n 0)
-vc2 s2 0 pwl(0 0 0.475n 0 0.525n {vdd} 1.675n {vdd} 1.725n 0 2.875n 0 2.925n {vdd} 5.275n {vdd} 5.325n 0)
-vc3 s3 0 pwl(0 0 1.675n 0 1.725n {vdd} 2.875n {vdd} 2.925n 0 4.075n 0 4.125n {vdd} 5.275n {vdd} 5.325n 0)
+vc2 s2 0 pwl(0 {vdd} 0.475n {vdd} 0.525n 0 1.675n 0 1.725n {vdd} 2.875n {vdd} 2.925n 0 5.275n 0 5.325n {vdd})
+vc3 s3 0 pwl(0 {vdd} 0.475n {vdd} 0.525n 0 4.075n 0 4.125n {vdd})
 rc0 s0 code0 1k
 rc1 s1 code1 1k
 rc2 s2 code2 1k

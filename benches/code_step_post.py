@@ -5,12 +5,14 @@ from pathlib import Path
 import numpy as np
 
 from foyvane import gates
-from foyvane.measure import read_wrdata, tone
+from foyvane.measure import control_state, line_state, read_wrdata, tone
 
 FREQ = 60e9
 IMPEDANCE = 100.0
 SETTLED = 0.3e-9
-CHANGES = [(0.5e-9, "0_7"), (1.7e-9, "7_8"), (2.9e-9, "8_7"), (4.1e-9, "7_15"), (5.3e-9, "15_0")]
+FIRST = 12
+CHANGES = [(0.5e-9, 3), (1.7e-9, 4), (2.9e-9, 3), (4.1e-9, 11), (5.3e-9, 12)]
+EDGE = 25e-12
 
 run = Path(os.environ["SIGNOFF_DIR"])
 
@@ -32,12 +34,21 @@ try:
         _, slow, fast = gates.separate(t[late], difference, FREQ)
         scale[device] = gates.tone_scale(slow, fast)
 
+    # each code must have reached its line state on the controls before the next change
+    held = control_state(np.column_stack([voltage[node] for node in gates.controls()]), max(
+        voltage["xdut.c1"].max(), voltage["xdut.swap"].max()))
     by_change = {}
     ends = [start for start, _ in CHANGES[1:]] + [t[-1]]
-    for (start, name), stop in zip(CHANGES, ends):
+    before = FIRST
+    for (start, code), stop in zip(CHANGES, ends):
+        if held[np.searchsorted(t, start - EDGE)] != line_state(before):
+            raise ValueError(f"code {before} does not hold line state {line_state(before)} at {(start - EDGE) * 1e9:.3f} ns")
         inside = (t >= start) & (t < stop)
-        by_change[name] = max(np.abs(voltage[gate][inside] - voltage[channel][inside]).max()
-                              for _, gate, channel in gates.pairs())
+        by_change[f"{before}_{code}"] = max(np.abs(voltage[gate][inside] - voltage[channel][inside]).max()
+                                            for _, gate, channel in gates.pairs())
+        before = code
+    if held[-1] != line_state(before):
+        raise ValueError(f"code {before} does not hold line state {line_state(before)} at the end")
 
     # common mode of the line, each ladder node's pair averaged over one period
     common = []
@@ -52,7 +63,9 @@ device = max(worst, key=worst.get)
 limited = min(scale, key=scale.get)
 print(f"pin_dbm = {pin_dbm:.2f}")
 for name, stress in by_change.items():
+    first, second = (int(code) for code in name.split("_"))
     print(f"gate_v_{name} = {stress:.3f}")
+    print(f"line_states_{name} = {line_state(first)} to {line_state(second)}")
 print(f"common_mode_mv = {1e3 * max(common):.1f}")
 print(f"gate_v_max = {worst[device]:.3f}")
 print(f"worst device: {device}")

@@ -1,4 +1,4 @@
-foyvane compression at 60 ghz, states 0 and 7
+foyvane compression at 60 ghz, codes 12 and 3 (no section on, every section on)
 .param vdd=1.2 vddio=3.3
 .include ../netlists/foyvane.spice
 
@@ -52,44 +52,58 @@ rdqn det_q_n 0 10meg
 xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n
 + det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane
 
-.option klu
+* peak voltages of the 60 ghz tone, so trapezoidal as in chain
+.option method=trap klu
 
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=7
 op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* source, output, and the terminals of every sg13_lv device on the line
-save v(sip) v(sin) v(rfout_p) v(rfout_n)
-save xdut.inp xdut.inn xdut.xshift.n1p xdut.xshift.n1n xdut.xshift.n2p xdut.xshift.n2n
-save xdut.xshift.n3p xdut.xshift.n3n xdut.xshift.n4p xdut.xshift.n4n xdut.xshift.n5p xdut.xshift.n5n
-save xdut.xshift.n6p xdut.xshift.n6n xdut.xshift.n7p xdut.xshift.n7n
+* every ladder node, the section controls and driver inputs, the quad's nodes
+save xdut.xshift.xs1.xc1.p xdut.xshift.xs1.xc1.n xdut.xshift.xs1.xc2.p xdut.xshift.xs1.xc2.n xdut.xshift.xs1.xc3.p xdut.xshift.xs1.xc3.n
+save xdut.xshift.xs2.xc1.p xdut.xshift.xs2.xc1.n xdut.xshift.xs2.xc2.p xdut.xshift.xs2.xc2.n xdut.xshift.xs2.xc3.p xdut.xshift.xs2.xc3.n
+save xdut.xshift.xs3.xc1.p xdut.xshift.xs3.xc1.n xdut.xshift.xs3.xc2.p xdut.xshift.xs3.xc2.n xdut.xshift.xs3.xc3.p xdut.xshift.xs3.xc3.n
+save xdut.xshift.xs4.xc1.p xdut.xshift.xs4.xc1.n xdut.xshift.xs4.xc2.p xdut.xshift.xs4.xc2.n xdut.xshift.xs4.xc3.p xdut.xshift.xs4.xc3.n
+save xdut.xshift.xs5.xc1.p xdut.xshift.xs5.xc1.n xdut.xshift.xs5.xc2.p xdut.xshift.xs5.xc2.n xdut.xshift.xs5.xc3.p xdut.xshift.xs5.xc3.n
+save xdut.xshift.xs6.xc1.p xdut.xshift.xs6.xc1.n xdut.xshift.xs6.xc2.p xdut.xshift.xs6.xc2.n xdut.xshift.xs6.xc3.p xdut.xshift.xs6.xc3.n
+save xdut.xshift.xs7.xc1.p xdut.xshift.xs7.xc1.n xdut.xshift.xs7.xc2.p xdut.xshift.xs7.xc2.n xdut.xshift.xs7.xc3.p xdut.xshift.xs7.xc3.n
 save xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
+save xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.swap_n xdut.swap_b_n
 save xdut.xshift.qap xdut.xshift.qan xdut.xshift.qbp xdut.xshift.qbn
+save v(sip) v(sin) v(rfout_p) v(rfout_n)
 
-* State 0 stops at +14 dBm and state 7 at +18 dBm. At +16 dBm in state 0 and near +20 dBm
-* in state 7, the junctions on the line and in the taps conduct hard and ngspice stops
-* with a timestep too small.
-foreach state 0 7
-  if $state = 7
+* Code 12 (line state 0) stops at +14 dBm and code 3 (line state 7) at +18 dBm. At +16 dBm
+* in line state 0 and near +20 dBm in line state 7, the junctions on the line and in the
+* taps conduct hard and ngspice stops with a timestep too small.
+foreach code 12 3
+  if $code = 3
     alter vc0 dc = $supply
     alter vc1 dc = $supply
-    alter vc2 dc = $supply
+    alter vc2 dc = 0
+    alter vc3 dc = 0
     tran 0.25p 1.66n 0 0.5p
   else
+    alter vc2 dc = $supply
+    alter vc3 dc = $supply
     tran 0.25p 1.4n 0 0.5p
   end
 
   let emf = v(sip) - v(sin)
   let vout = v(rfout_p) - v(rfout_n)
-  wrdata out_$state emf vout
-  + xdut.inp xdut.inn xdut.xshift.n1p xdut.xshift.n1n xdut.xshift.n2p xdut.xshift.n2n
-  + xdut.xshift.n3p xdut.xshift.n3n xdut.xshift.n4p xdut.xshift.n4n xdut.xshift.n5p xdut.xshift.n5n
-  + xdut.xshift.n6p xdut.xshift.n6n xdut.xshift.n7p xdut.xshift.n7n
+  wrdata out_$code emf vout
+  + xdut.xshift.xs1.xc1.p xdut.xshift.xs1.xc1.n xdut.xshift.xs1.xc2.p xdut.xshift.xs1.xc2.n xdut.xshift.xs1.xc3.p xdut.xshift.xs1.xc3.n
+  + xdut.xshift.xs2.xc1.p xdut.xshift.xs2.xc1.n xdut.xshift.xs2.xc2.p xdut.xshift.xs2.xc2.n xdut.xshift.xs2.xc3.p xdut.xshift.xs2.xc3.n
+  + xdut.xshift.xs3.xc1.p xdut.xshift.xs3.xc1.n xdut.xshift.xs3.xc2.p xdut.xshift.xs3.xc2.n xdut.xshift.xs3.xc3.p xdut.xshift.xs3.xc3.n
+  + xdut.xshift.xs4.xc1.p xdut.xshift.xs4.xc1.n xdut.xshift.xs4.xc2.p xdut.xshift.xs4.xc2.n xdut.xshift.xs4.xc3.p xdut.xshift.xs4.xc3.n
+  + xdut.xshift.xs5.xc1.p xdut.xshift.xs5.xc1.n xdut.xshift.xs5.xc2.p xdut.xshift.xs5.xc2.n xdut.xshift.xs5.xc3.p xdut.xshift.xs5.xc3.n
+  + xdut.xshift.xs6.xc1.p xdut.xshift.xs6.xc1.n xdut.xshift.xs6.xc2.p xdut.xshift.xs6.xc2.n xdut.xshift.xs6.xc3.p xdut.xshift.xs6.xc3.n
+  + xdut.xshift.xs7.xc1.p xdut.xshift.xs7.xc1.n xdut.xshift.xs7.xc2.p xdut.xshift.xs7.xc2.n xdut.xshift.xs7.xc3.p xdut.xshift.xs7.xc3.n
   + xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
+  + xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.swap_n xdut.swap_b_n
   + xdut.xshift.qap xdut.xshift.qan xdut.xshift.qbp xdut.xshift.qbn
 end
 .endc

@@ -26,9 +26,9 @@ ran3 an3 0 50
 
 * n-well junction of each unit, which magic does not extract. the kit models no plain
 * n-well, so its isolated well to substrate diode stands in, sized to the drawn well
-xwell1 ctl 0 ddnwpsub w=6.03u l=16.34u
-xwell2 ctl 0 ddnwpsub w=6.03u l=16.34u
-xwell3 ctl 0 ddnwpsub w=6.03u l=16.34u
+xwell1 ctl 0 ddnwpsub w=6.56u l=15.34u
+xwell2 ctl 0 ddnwpsub w=6.56u l=15.34u
+xwell3 ctl 0 ddnwpsub w=6.56u l=15.34u
 
 .control
 save v(ctl)

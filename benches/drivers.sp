@@ -13,11 +13,12 @@ rdd vdd_pin vdd 1
 vmctrl vdd vdd_ctrl 0
 vmdrv vdd vdd_drv 0
 
-* code 0 7 8 7 15 0 5 10 3 every 4 ns from 2 ns, then 12 at 42 ns while in test mode
+* code 12 3 4 3 11 12 1 6 15 (line states 0 7 8 7 15 0 5 10 3) every 4 ns from 2 ns, then
+* 12 at 42 ns while in test mode
 vcode0 src0 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 10n 0 10.05n {vdd} 18n {vdd} 18.05n 0 22n 0 22.05n {vdd} 26n {vdd} 26.05n 0 30n 0 30.05n {vdd} 42n {vdd} 42.05n 0)
 vcode1 src1 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 10n 0 10.05n {vdd} 18n {vdd} 18.05n 0 26n 0 26.05n {vdd} 42n {vdd} 42.05n 0)
-vcode2 src2 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 10n 0 10.05n {vdd} 18n {vdd} 18.05n 0 22n 0 22.05n {vdd} 26n {vdd} 26.05n 0 42n 0 42.05n {vdd})
-vcode3 src3 0 pwl(0 0 6n 0 6.05n {vdd} 10n {vdd} 10.05n 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0 42n 0 42.05n {vdd})
+vcode2 src2 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 6n 0 6.05n {vdd} 10n {vdd} 10.05n 0 18n 0 18.05n {vdd} 22n {vdd} 22.05n 0 26n 0 26.05n {vdd})
+vcode3 src3 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 14n 0 14.05n {vdd} 22n {vdd} 22.05n 0 30n 0 30.05n {vdd})
 
 * test mode from 36 to 112 ns, counter cleared at 38 ns, strobe at 50 MHz from 44 ns
 vtest srctest 0 pwl(0 0 36n 0 36.05n {vdd} 112n {vdd} 112.05n 0)
@@ -101,7 +102,7 @@ cwswapl swap 0 20f
 cwswapbl swap_b 0 20f
 
 .control
-save v(vdd) v(code0) v(code3) v(ctl1) v(ctl2) v(ctl3) v(ctl4) v(ctl5) v(ctl6) v(ctl7) v(swap) v(swap_b)
+save v(vdd) v(code0) v(code2) v(ctl1) v(ctl2) v(ctl3) v(ctl4) v(ctl5) v(ctl6) v(ctl7) v(swap) v(swap_b)
 save i(vsup) i(vmdrv) i(vmctrl)
 tran 0.5n 118n 0 5p
 
@@ -126,17 +127,18 @@ foreach line ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 swap swap_b
   end
 end
 
-* code 0 to 7, 7 to 8 and 8 to 7
+* line state 0 to 7, 7 to 8 and 8 to 7: code0 rises first at 2 ns, code2 rises first at
+* 6 ns and falls for the second time at 10 ns
 let delay = 0
 foreach line ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7
   meas tran up_$line trig v(code0) val=$&half rise=1 targ v($line) val=$&half rise=1
-  meas tran down_$line trig v(code3) val=$&half rise=1 targ v($line) val=$&half fall=1
+  meas tran down_$line trig v(code2) val=$&half rise=1 targ v($line) val=$&half fall=1
   let delay = max(delay, max(up_$line, down_$line))
 end
-meas tran up_swap trig v(code3) val=$&half rise=1 targ v(swap) val=$&half rise=1
-meas tran down_swap_b trig v(code3) val=$&half rise=1 targ v(swap_b) val=$&half fall=1
-meas tran down_swap trig v(code3) val=$&half fall=1 targ v(swap) val=$&half fall=1
-meas tran up_swap_b trig v(code3) val=$&half fall=1 targ v(swap_b) val=$&half rise=1
+meas tran up_swap trig v(code2) val=$&half rise=1 targ v(swap) val=$&half rise=1
+meas tran down_swap_b trig v(code2) val=$&half rise=1 targ v(swap_b) val=$&half fall=1
+meas tran down_swap trig v(code2) val=$&half fall=2 targ v(swap) val=$&half fall=1
+meas tran up_swap_b trig v(code2) val=$&half fall=2 targ v(swap_b) val=$&half rise=1
 let delay = max(delay, max(max(up_swap, down_swap), max(up_swap_b, down_swap_b)))
 
 let edge_ps = edge * 1e12
@@ -181,9 +183,9 @@ print switch_charge_pc
 print rail_droop_mv
 print idle_current_ua
 
-* decode check: sample time, then the state expected there
+* decode check: sample time, then the line state expected there
 compose sample values 1.5e-9 5.5e-9 9.5e-9 13.5e-9 17.5e-9 21.5e-9 25.5e-9 29.5e-9 33.5e-9 41.5e-9 43.5e-9 53e-9 73e-9 93e-9 111e-9 117e-9
-compose expected values 0 7 8 7 15 0 5 10 3 0 0 1 2 3 4 12
+compose expected values 0 7 8 7 15 0 5 10 3 4 4 5 6 7 8 0
 define wrong(level, want, rail) want * (level lt 0.9 * rail) + (1 - want) * (level gt 0.1 * rail)
 let errors = 0
 let i = 0

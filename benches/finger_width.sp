@@ -1,6 +1,6 @@
 varactor finger tuning against width at 60 ghz
 .param vdd=1.2
-.param width=1.5u length=0.15u
+.param width=1.25u length=0.15u
 .csparam width={width}
 .csparam supply={vdd}
 

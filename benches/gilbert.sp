@@ -55,6 +55,10 @@ cdin det_i_n 0 10p
 cdqp det_q_p 0 10p
 cdqn det_q_n 0 10p
 
+* a 60 ghz tone read for its amplitude and phase, so trapezoidal as in chain. gear at
+* 1 ps turned the hybrid 0.7 degree and took 0.9 % off the conversion at tt
+.option method=trap
+
 .control
 * small signal at 60 ghz, line loading of one tap and gain of the output tap
 op

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from foyvane.measure import differential_s, read_wrdata
-from foyvane.model import BAND, STATES, band_mask, evaluate, read_blocks, read_detector, rms_errors
+from foyvane.model import BAND, STATES, band_mask, evaluate, read_blocks, read_detector, rms_errors, spiral_quality
 
 DECKS = ["varactor", "swap_quad", "port", "cm_return", "detector", "shifter"]
 
@@ -27,9 +27,15 @@ for deck in DECKS:
     if status != 0 or failed:
         sys.exit(f"{deck} run failed (exit {status}): {failed[0] if failed else 'see ' + str(log)}")
 
+
 try:
     blocks = read_blocks(run)
     result = evaluate(blocks, read_detector(run / "detector.log"))
+
+    # the line's spirals at the run's temperature, their series resistance following
+    # topmetal2 at the square root of its resistivity, against q = 15 at every corner
+    spiral_q = spiral_quality(float(os.environ["SIGNOFF_TEMP"]))
+    warm = evaluate(blocks, line_quality=spiral_q)
     s21 = []
     for state in range(STATES):
         frequency, vin, vout = read_wrdata(run / f"shifter_{state}", ["vin", "vout"])
@@ -58,6 +64,9 @@ print(f"mean_loss_db = {result['mean_loss_db']:.3f}")
 print(f"loss_spread_db = {result['loss_spread_db']:.3f}")
 print(f"return_loss_db = {result['return_loss_db']:.3f}")
 print(f"pointing_error_deg = {result['pointing_error_deg']:.3f}")
+print(f"spiral_q = {spiral_q:.2f}")
+print(f"spiral_mean_loss_db = {warm['mean_loss_db']:.3f}")
+print(f"spiral_rms_error_deg = {warm['rms_error_deg']:.3f}")
 print(f"iq_distance_mv = {result['iq_distance_mv']:.1f}")
 print(f"detector_noise_uv = {result['detector_noise_uv']:.1f}")
 print("note: detector_noise_uv is an estimate from .noise at the quiescent point, "

@@ -18,7 +18,7 @@ rdd vdd_pin vdd 1
 vddio vddio_pin 0 {vddio}
 rddio vddio_pin vddio 1
 
-* code held at state 0
+* code held at 0, which test mode ignores
 vc0 s0 0 0
 vc1 s1 0 0
 vc2 s2 0 0

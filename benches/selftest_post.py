@@ -33,7 +33,7 @@ try:
     i_mv, q_mv, s21 = np.array(i_mv), np.array(q_mv), np.array(s21)
     distance, (first, second) = iq_distance(i_mv, q_mv)
 
-    # States k and k + 8 differ by the swap alone, so they lie opposite each other about
+    # Codes k and k + 8 differ by the swap alone, so they lie opposite each other about
     # the centre of the readings, and the angle of a reading about it falls as the lag grows.
     centre = complex(i_mv.mean(), q_mv.mean())
     reading = i_mv + 1j * q_mv - centre
@@ -61,7 +61,7 @@ print(f"test_current_ma = {current_ma:.3f}")
 print(f"iq_distance_mv = {distance:.2f}")
 
 with open(run / "states.md", "w") as table:
-    table.write("| State | I (mV) | Q (mV) | Test-mode shift (deg) | S21 shift (deg) | Apart (deg) |\n")
+    table.write("| Code | I (mV) | Q (mV) | Test-mode shift (deg) | S21 shift (deg) | Apart (deg) |\n")
     table.write("|---|---|---|---|---|---|\n")
     for k in range(STATES):
         table.write(f"| {k} | {i_mv[k]:.1f} | {q_mv[k]:.1f} | {test_shift[k]:.1f} | {s21_shift[k]:.1f} | {apart[k]:+.1f} |\n")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from foyvane.measure import insertion_loss_db, read_two_port, relative_phase, rms_phase_error
+from foyvane.measure import insertion_loss_db, line_state, read_two_port, relative_phase, rms_phase_error
 
 run = Path(os.environ["SIGNOFF_DIR"])
 states = range(16)
@@ -46,6 +46,7 @@ print(f"loss_spread_db = {loss.max() - loss.min():.3f}")
 print(f"return_loss_db = {return_loss.min():.3f}")
 
 with open(run / "states.md", "w") as table:
-    table.write("| State | Phase shift (deg) | Error (deg) | Insertion loss (dB) |\n|---|---|---|---|\n")
+    table.write("| Code | Line state | Phase shift (deg) | Error (deg) | Insertion loss (dB) |\n|---|---|---|---|---|\n")
     for state in states:
-        table.write(f"| {state} | {shift[state]:.1f} | {shift[state] - 22.5 * state:+.1f} | {loss[state]:.2f} |\n")
+        table.write(f"| {state} | {line_state(state)} | {shift[state]:.1f} | {shift[state] - 22.5 * state:+.1f} "
+                    f"| {loss[state]:.2f} |\n")

@@ -1,4 +1,6 @@
 """Gate and channel nodes of every sg13_lv device on the line, as the foyvane level names them."""
+from pathlib import Path
+
 import numpy as np
 
 SECTIONS = 7
@@ -41,6 +43,87 @@ def pairs(top="xdut"):
     for gate, drain in zip(driver_inputs(top), controls(top)):
         found.append((f"driver {drain.rsplit('.', 1)[1]}", gate, drain))
     return found
+
+
+def statements(path):
+    """Lines of a deck in lower case, continuations joined, comments dropped and includes read in."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    found = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise ValueError(f"{path} begins with a continuation")
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    lines = []
+    for line in found:
+        words = line.split()
+        if words[0].lower() == ".include" and len(words) == 2:
+            included = Path(words[1].strip("'\""))
+            if not included.is_absolute():
+                included = path.parent / included
+            if included.suffix in (".spice", ".sp", ".cir"):
+                lines += statements(included)
+                continue
+        lines.append(line.lower())
+    return lines
+
+
+def instances_of(lines, cell):
+    """Full node names on the ports of every instance of a subcircuit, from the top level down."""
+    bodies, current = {}, None
+    top = []
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            ports = [word for word in words[2:] if "=" not in word]
+            bodies[current] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            bodies[current][1].append(words)
+        else:
+            top.append(words)
+
+    found = []
+
+    def walk(body, prefix, names):
+        for words in body:
+            if not words[0].startswith("x"):
+                continue
+            terminals = [word for word in words[1:] if "=" not in word]
+            if not terminals:
+                continue
+            *nets, name = terminals
+            full = [net if net == "0" else names.get(net, f"{prefix}{net}") for net in nets]
+            if name == cell:
+                found.append(full)
+            elif name in bodies:
+                ports, inner = bodies[name]
+                if len(ports) != len(full):
+                    raise ValueError(f"{words[0]} gives {name} {len(full)} nodes, it has {len(ports)} ports")
+                walk(inner, f"{prefix}{words[0]}.", dict(zip(ports, full)))
+
+    walk(top, "", {})
+    return found
+
+
+def missing_varactors(deck, top="xdut"):
+    """Gate nodes of varactor units in a deck that the pairs do not read against their control."""
+    listed = {(gate, channel) for _, gate, channel in pairs(top)}
+    missing = []
+    for a, b, control in instances_of(statements(deck), "varactor"):
+        missing += [gate for gate in (a, b) if (gate, control) not in listed]
+    return missing
 
 
 def separate(t, v, freq, step=0.25e-12):

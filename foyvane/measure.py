@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 
 STATES = 16
+# line state of code 0: four of the seven sections on, the middle of the line's delay range
+REFERENCE_STATE = 4
 MIN_SAMPLES_PER_PERIOD = 8
 SMALL_SIGNAL_POINTS = 3
 
@@ -285,8 +287,18 @@ def bloch(s11, s12, s21, s22, z0=100.0):
     return np.degrees(np.abs(gamma.imag)), 20 * np.log10(np.e) * np.abs(gamma.real), np.abs(impedance)
 
 
+def line_state(code):
+    """Line state that a code drives: k mod 8 sections on, and the swap crossed for k of 8 or more."""
+    return (np.asarray(code) + REFERENCE_STATE) % STATES
+
+
+def code_of(line):
+    """Code that drives a line state."""
+    return (np.asarray(line) - REFERENCE_STATE) % STATES
+
+
 def control_state(levels, rail, rest=0.05):
-    """State shown by the nine controls (seven thermometer lines, swap, swap_b) at each sample.
+    """Line state shown by the nine controls (seven thermometer lines, swap, swap_b) at each sample.
 
     A sample gives -1 while any control is more than rest times the rail from
     a rail, or while the pattern is no code.

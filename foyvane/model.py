@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import skrf as rf
 
-from foyvane.measure import insertion_loss_db, iq_distance, read_wrdata, relative_phase, rms_phase_error
+from foyvane.measure import insertion_loss_db, iq_distance, line_state, read_wrdata, relative_phase, rms_phase_error
 
 Z0 = 100.0
 SECTIONS = 7
@@ -15,6 +15,8 @@ STEP_DEG = 22.5
 # line values as in the netlists
 INDUCTOR_Q = 15.0
 Q_FREQUENCY = 60e9
+# topmetal2 sheet coefficient of the process specification, about 27 c
+TOPMETAL2_TC = 0.0038
 LINE_CELLS = 4
 SECTION_CELLS = 3
 SECTION_LINE = (212e-12, 12.7e-15)
@@ -53,6 +55,12 @@ def chain(*matrices):
 def spiral(f, inductance, quality=INDUCTOR_Q):
     """Series impedance of the spiral model: its loss resistance is fixed by Q at 60 GHz."""
     return 2 * np.pi * Q_FREQUENCY * inductance / quality + 2j * np.pi * f * inductance
+
+
+def spiral_quality(temperature):
+    """Q of a spiral that is 15 at 27 C and whose series resistance follows the square root of
+    its metal's resistivity, as it does where the skin depth is under the metal's thickness."""
+    return INDUCTOR_Q / np.sqrt(1 + TOPMETAL2_TC * (temperature - 27))
 
 
 def line(f, inductance, capacitance, quality=INDUCTOR_Q, cells=LINE_CELLS):
@@ -154,22 +162,20 @@ def read_blocks(folder):
 
 # cascade
 
-def inverted_sections(state):
-    return state % 8
-
-
-def shifter(blocks, state):
-    """The port, seven sections with the common-mode return, matching line, quad, matching line and port."""
+def shifter(blocks, state, line_quality=INDUCTOR_Q):
+    """The port, seven sections with the common-mode return, matching line, quad, matching line and port,
+    in line state `state`: state mod 8 sections inverted, and the quad crossed from 8."""
     f = blocks.frequency
     parts = [y_network(f, blocks.port, "port")]
     for k in range(SECTIONS):
-        control = "inverted" if k < inverted_sections(state) else "depleted"
-        parts.append(network(f, section(f, blocks.capacitance[control], blocks.quality[control]), f"section {k + 1}"))
+        control = "inverted" if k < state % 8 else "depleted"
+        parts.append(network(f, section(f, blocks.capacitance[control], blocks.quality[control],
+                                        line_quality=line_quality), f"section {k + 1}"))
         if k + 1 == COMMON_MODE_RETURN_AFTER:
             parts.append(network(f, shunt(blocks.common_mode_return), "common-mode return"))
-    parts.append(network(f, line(f, *MATCHING_LINE), "line in"))
+    parts.append(network(f, line(f, *MATCHING_LINE, quality=line_quality), "line in"))
     parts.append(y_network(f, blocks.quad["crossed" if state >= 8 else "straight"], "quad"))
-    parts.append(network(f, line(f, *MATCHING_LINE), "line out"))
+    parts.append(network(f, line(f, *MATCHING_LINE, quality=line_quality), "line out"))
     parts.append(y_network(f, blocks.port, "port").flipped())
     return rf.network.cascade_list(parts)
 
@@ -313,11 +319,11 @@ def readings(detector, input_node, output_node):
 
 # figures
 
-def evaluate(blocks, detector=None):
+def evaluate(blocks, detector=None, line_quality=INDUCTOR_Q):
     f = blocks.frequency
     band, wide = band_mask(f, BAND), band_mask(f, WIDE)
     centre = int(np.argmin(np.abs(f - CENTRE)))
-    networks = [shifter(blocks, state) for state in range(STATES)]
+    networks = [shifter(blocks, line_state(code), line_quality) for code in range(STATES)]
     s11 = np.array([n.s[:, 0, 0] for n in networks])
     s21 = np.array([n.s[:, 1, 0] for n in networks])
     s22 = np.array([n.s[:, 1, 1] for n in networks])
@@ -340,7 +346,7 @@ def evaluate(blocks, detector=None):
     }
     result["pointing_error_deg"] = float(np.abs(result["pointing"]).max())
     if detector is not None:
-        nodes = np.array([[node[centre] for node in line_nodes(blocks, state)] for state in range(STATES)])
+        nodes = np.array([[node[centre] for node in line_nodes(blocks, line_state(code))] for code in range(STATES)])
         i, q = readings(detector, nodes[:, 0], nodes[:, 1])
         result["det_i"], result["det_q"] = i, q
         result["iq_distance_mv"] = 1e3 * iq_distance(i, q)[0]

@@ -18,7 +18,7 @@ cwn n 0 {c}
 
 * n-well junction of the unit, which magic does not extract. the kit models no plain
 * n-well, so its isolated well to substrate diode stands in, sized to the drawn well
-xwell ctl 0 ddnwpsub w=6.03u l=16.34u
+xwell ctl 0 ddnwpsub w=6.56u l=15.34u
 .ends ladder_cell
 
 .subckt section ap an bp bn ctl l={section_l} c={section_c}

@@ -8,8 +8,12 @@ module foyvane_ctrl (
   output logic       swap_b_n
 );
 
+  // code 0 drives the line state with four sections on, the middle of the line's delay range
+  localparam logic [3:0] REFERENCE = 4'd4;
+
   logic [3:0] count;
   logic [3:0] state;
+  logic [3:0] line;
 
   // test counter
   always_ff @(posedge strobe or negedge rst_n)
@@ -19,13 +23,14 @@ module foyvane_ctrl (
       count <= count + 4'd1;
 
   assign state = test_en ? count : code;
+  assign line  = state + REFERENCE;
 
   // thermometer decode, active low for the inverting drivers
   for (genvar k = 0; k < 7; k++) begin : decode
-    assign therm_n[k] = !(state[2:0] > 3'(k));
+    assign therm_n[k] = !(line[2:0] > 3'(k));
   end
 
-  assign swap_n   = !state[3];
-  assign swap_b_n = state[3];
+  assign swap_n   = !line[3];
+  assign swap_b_n = line[3];
 
 endmodule

@@ -8,12 +8,14 @@ module foyvane_ctrl_tb;
   int checks;
   int failures;
 
-  // reference outputs {swap_n, swap_b_n, therm_n}
+  // reference outputs {swap_n, swap_b_n, therm_n}, the line state four above the state
   function automatic logic [8:0] expected(input int state);
+    int line;
     logic [6:0] therm;
     logic [1:0] swap;
 
-    case (state % 8)
+    line = (state + 4) % 16;
+    case (line % 8)
       0: therm = 7'b1111111;
       1: therm = 7'b1111110;
       2: therm = 7'b1111100;
@@ -23,7 +25,7 @@ module foyvane_ctrl_tb;
       6: therm = 7'b1000000;
       7: therm = 7'b0000000;
     endcase
-    swap = (state >= 8) ? 2'b01 : 2'b10;
+    swap = (line >= 8) ? 2'b01 : 2'b10;
     return {swap, therm};
   endfunction
 

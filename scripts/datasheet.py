@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 import skrf as rf
 
-from foyvane.measure import STATES, read_two_port, relative_phase, rms_phase_error
+from foyvane.measure import STATES, line_state, read_two_port, relative_phase, rms_phase_error
 from foyvane.production import read_selftest
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -18,12 +18,15 @@ PLOTS = Path("doc")
 
 
 def shifter_networks(run):
-    """The 16 states as differential 2-ports referred to 100 ohm."""
+    """The 16 codes as differential 2-ports referred to 100 ohm."""
     networks = []
-    for state in range(STATES):
-        frequency, s = read_two_port(run / f"forward_{state}", run / f"reverse_{state}")
+    for code in range(STATES):
+        frequency, s = read_two_port(run / f"forward_{code}", run / f"reverse_{code}")
+        line = int(line_state(code))
+        comments = (f"foyvane, code {code}, line state {line} ({line % 8} sections on, swap "
+                    f"{'crossed' if line >= 8 else 'straight'}), differential, from {run}")
         networks.append(rf.Network(frequency=rf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0,
-                                   name=f"state{state}"))
+                                   name=f"code{code}", comments=comments))
     return networks
 
 
@@ -38,17 +41,17 @@ def write_touchstone(spec):
 def plot(spec):
     shifter = {corner: shifter_networks(spec / "sparams" / corner) for corner in CORNERS}
     detector = {corner: read_selftest(spec / "selftest" / corner) for corner in CORNERS}
-    # phase and loss of every state at tt
+    # phase and loss of every code at tt
     networks = shifter["tt"]
     frequency = networks[0].f / 1e9
     phase = np.array([np.degrees(np.angle(network.s[:, 1, 0])) for network in networks])
     shift = np.array([relative_phase(phase[:, k]) for k in range(frequency.size)]).T
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
-    for state in range(STATES):
-        left.plot(frequency, shift[state], lw=1)
-        right.plot(frequency, -20 * np.log10(np.abs(networks[state].s[:, 1, 0])), lw=1)
-    left.set(xlabel="frequency (GHz)", ylabel="shift against state 0 (deg)", title="phase, 16 states, tt")
-    right.set(xlabel="frequency (GHz)", ylabel="insertion loss (dB)", title="loss, 16 states, tt")
+    for code in range(STATES):
+        left.plot(frequency, shift[code], lw=1)
+        right.plot(frequency, -20 * np.log10(np.abs(networks[code].s[:, 1, 0])), lw=1)
+    left.set(xlabel="frequency (GHz)", ylabel="shift against code 0 (deg)", title="phase, 16 codes, tt")
+    right.set(xlabel="frequency (GHz)", ylabel="insertion loss (dB)", title="loss, 16 codes, tt")
     for axis in (left, right):
         axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -67,7 +70,7 @@ def plot(spec):
     right.axhline(8, color="k", lw=0.8, ls="--")
     left.axvspan(59, 62, color="0.9")
     right.axvspan(59, 62, color="0.9")
-    left.set(xlabel="frequency (GHz)", ylabel="RMS phase error (deg)", title="RMS error, 16 states")
+    left.set(xlabel="frequency (GHz)", ylabel="RMS phase error (deg)", title="RMS error, 16 codes")
     right.set(xlabel="frequency (GHz)", ylabel="return loss (dB)", title="worst return loss, both ports")
     for axis in (left, right):
         axis.grid(alpha=0.3)
@@ -81,7 +84,7 @@ def plot(spec):
         closed = np.append(values, values[0])
         axis.plot(closed.real, closed.imag, marker="o", ms=3, lw=0.8, label=corner)
         axis.annotate("0", (values[0].real, values[0].imag), fontsize=7)
-    axis.set(xlabel="I (mV)", ylabel="Q (mV)", title="test-mode readings, 16 states", aspect="equal")
+    axis.set(xlabel="I (mV)", ylabel="Q (mV)", title="test-mode readings, 16 codes", aspect="equal")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()

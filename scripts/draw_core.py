@@ -26,10 +26,12 @@ CONTACT = 0.16
 VIA = 0.19
 
 # varactor unit: sg13_lv_pmos fingers on the kit pcell's pitch for l = 0.15 um. FINGERS is
-# the count on each gate, in strips of one gate each, ordered a, b, b, a from the top
-FINGERS = 14
+# the count on each gate, in strips of one gate each, ordered a, b, b, a from the top. the
+# width is the narrowest that keeps the rf card's width offset under a third of the tuning,
+# because the rf card's gate loss grows with the square of a finger's width
+FINGERS = 16
 STRIPS = ("a", "b", "b", "a")
-FINGER_WIDTH = 1.5
+FINGER_WIDTH = 1.25
 FINGER_LENGTH = 0.15
 PITCH = 0.53
 GATE_OFFSET = 0.34

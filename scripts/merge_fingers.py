@@ -6,6 +6,9 @@ from collections import defaultdict
 
 JUNCTION = ("as", "ad", "ps", "pd")
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
+# temperature coefficient of the kit's parasitic resistor model (Rparasitic), nominal 27 c,
+# taken for every computed wiring resistor, metal and cuts alike
+TC1 = 0.00353
 
 
 def value(text):
@@ -67,13 +70,14 @@ def add_wiring(lines, paths):
     for n, path in enumerate(paths):
         if n not in used:
             raise ValueError(f"no merged device has gate {path['gate']} and a terminal on {path['net']}")
-        resistors.append(f"Rwire{n} {path['net']} {path['net']}_wire{n} {path['ohm']:.4g}")
+        resistors.append(f"Rwire{n} {path['net']} {path['net']}_wire{n} {path['ohm']:.4g} tc1={TC1}")
         parts = ", ".join(f"{name} {ohm:.3g}" for name, ohm in path["parts"])
         notes.append(f"* Rwire{n}: {path['net']} to the devices on gate {path['gate']}: {parts} ohm")
     start = next(n for n, line in enumerate(out) if line.lower().startswith(".subckt"))
     header = ["* rf wiring resistance, which magic's c-only extraction leaves out: computed by",
               "* scripts/draw_core.py from the drawing's cut counts and squares with the kit's typical",
-              "* sheet and cut resistances, and added here", *notes]
+              "* sheet and cut resistances, and added here. each carries tc1 = 0.00353 about 27 c,",
+              "* the coefficient of the kit's parasitic resistor model, for metal and cuts alike", *notes]
     end = next(n for n, line in enumerate(out) if line.lower().startswith(".ends"))
     return out[:start] + header + out[start:end] + resistors + out[end:]
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from foyvane.measure import line_state
 from foyvane.production import (STATES, centre, estimate, judge, load, load_simulated, read_selftest,
                                 read_simulated, reference)
 
@@ -116,7 +117,7 @@ def write(name, origin, readings, simulated=None):
 
 def short_step(readings):
     """Readings turned about their centre as if every section gave a fixed share less of its step."""
-    sections = np.arange(STATES) % 8
+    sections = line_state(np.arange(STATES)) % 8
     turn = np.radians((1 - SHORT_STEP) * 22.5 * sections)
     middle = centre(readings)
     return middle + (readings - middle) * np.exp(1j * turn)

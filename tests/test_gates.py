@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -60,3 +62,56 @@ def test_tone_scale_takes_the_worse_sign():
 
 def test_tone_scale_is_zero_when_the_level_alone_reaches_the_limit():
     assert gates.tone_scale(np.full(10, 1.55), np.full(10, 0.01)) == 0.0
+
+
+def project_deck(folder, section_edit=None):
+    """A deck of the foyvane level from copies of the project's netlists, the logic left as a stub."""
+    root = Path(__file__).resolve().parent.parent
+    for name in ("foyvane", "shifter", "section", "selftest"):
+        text = (root / "netlists" / f"{name}.spice").read_text()
+        if name == "foyvane":
+            text = text.replace("$ROOT/build/ctrl/foyvane_ctrl.spice", "logic.spice")
+        if name == "section" and section_edit:
+            text = section_edit(text)
+        (folder / f"{name}.spice").write_text(text)
+    (folder / "logic.spice").write_text("* no cells\n")
+    models = folder.parent / "models"
+    models.mkdir(exist_ok=True)
+    (models / "inductor.spice").write_text((root / "models" / "inductor.spice").read_text())
+    deck = folder / "top.sp"
+    deck.write_text("top\n.include foyvane.spice\n"
+                    "xdut rfin_p rfin_n rfout_p rfout_n code0 code1 code2 code3 test_en strobe rst_n\n"
+                    "+ det_i_p det_i_n det_q_p det_q_n vdd vddio 0 foyvane\n.end\n")
+    return deck
+
+
+def test_every_varactor_of_the_netlist_is_read(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    deck = project_deck(folder)
+    units = gates.instances_of(gates.statements(deck), "varactor")
+    assert len(units) == gates.SECTIONS * gates.CELLS
+    assert ["xdut.xshift.xs7.xc3.p", "xdut.xshift.xs7.xc3.n", "xdut.c7"] in units
+    assert gates.missing_varactors(deck) == []
+
+
+def test_a_varactor_off_the_list_is_found(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+
+    def fourth_cell(text):
+        return text.replace("xc3 m2p m2n bp bn ctl ladder_cell l={l/3} c={c/3}",
+                            "xc3 m2p m2n m3p m3n ctl ladder_cell l={l/3} c={c/3}\n"
+                            "xc4 m3p m3n bp bn ctl ladder_cell l={l/3} c={c/3}")
+
+    deck = project_deck(folder, fourth_cell)
+    missing = gates.missing_varactors(deck)
+    assert len(missing) == 2 * gates.SECTIONS
+    assert "xdut.xshift.xs4.xc4.n" in missing
+
+
+def test_a_missing_include_fails(tmp_path):
+    deck = tmp_path / "top.sp"
+    deck.write_text("top\n.include nowhere.spice\n.end\n")
+    with pytest.raises(ValueError):
+        gates.statements(deck)

@@ -2,7 +2,10 @@ import numpy as np
 import pytest
 
 from foyvane.measure import (
+    STATES,
+    code_of,
     control_state,
+    line_state,
     limit_crossing,
     mean_level,
     settled_window,
@@ -535,3 +538,14 @@ def test_read_two_port_rejects_other_grids(tmp_path):
     with pytest.raises(ValueError, match="frequency grids"):
         read_two_port(forward, reverse)
 
+
+
+def test_code_zero_drives_the_middle_of_the_line():
+    codes = np.arange(STATES)
+    line = line_state(codes)
+    assert line[0] == 4 and line[12] == 0 and line[3] == 7 and line[4] == 8
+    assert sorted(line) == list(codes)
+    assert np.array_equal(code_of(line), codes)
+    # codes k and k + 8 differ by the swap alone
+    assert np.array_equal(line[:8] % 8, line[8:] % 8)
+    assert np.array_equal(line[:8] >= 8, ~(line[8:] >= 8))

@@ -54,8 +54,18 @@ def test_wiring_goes_in_series_with_its_terminals():
     nmos = next(line for line in merged if "sg13_lv_nmos" in line).split()
     assert pmos[2] == "a_wire0" and nmos[2] == "a_wire0"
     assert nmos[1] == "b_wire1" and nmos[3] == "ctl"
-    assert "Rwire0 a a_wire0 2.5" in merged and "Rwire1 b b_wire1 1.25" in merged
-    assert merged.index("Rwire1 b b_wire1 1.25") < merged.index(".ends cell")
+    assert "Rwire0 a a_wire0 2.5 tc1=0.00353" in merged and "Rwire1 b b_wire1 1.25 tc1=0.00353" in merged
+    assert merged.index("Rwire1 b b_wire1 1.25 tc1=0.00353") < merged.index(".ends cell")
+
+
+def test_every_wiring_resistor_moves_with_temperature():
+    paths = [{"gate": "a", "net": "a", "ohm": 2.5, "parts": [["via", 2.5]]},
+             {"gate": "a", "net": "b", "ohm": 1.25, "parts": [["metal1", 1.25]]}]
+    merged = add_wiring(merge(NETLIST), paths)
+    wires = [line.split() for line in merged if line.startswith("Rwire")]
+    assert len(wires) == 2
+    assert all(words[4:] == ["tc1=0.00353"] for words in wires)
+    assert any("tc1 = 0.00353" in line for line in merged if line.startswith("*"))
 
 
 def test_wiring_of_one_model_leaves_the_other():

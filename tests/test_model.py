@@ -22,6 +22,7 @@ from foyvane.model import (
     section,
     series,
     shunt,
+    spiral_quality,
     steering,
 )
 from scripts.merge_fingers import value
@@ -216,3 +217,10 @@ def test_matching_lines_are_the_netlist_lines():
     assert len(lines) == 2
     for inductance, capacitance in lines:
         assert (value(inductance), value(capacitance)) == pytest.approx(MATCHING_LINE)
+
+
+def test_spiral_quality_follows_the_square_root_of_resistivity():
+    assert spiral_quality(27) == pytest.approx(15.0)
+    assert spiral_quality(125) == pytest.approx(15 / np.sqrt(1.3724), rel=1e-6)
+    assert 12.7 < spiral_quality(125) < 12.9
+    assert spiral_quality(-40) > 15

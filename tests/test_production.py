@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from foyvane.measure import line_state
 from foyvane.production import STATES, Simulated, estimate, judge, load, load_simulated, reference
 
 CASES = Path(__file__).parent / "cases" / "production"
@@ -133,14 +134,17 @@ def test_rms_guard_band_at_the_limit():
 
 
 def test_uniformly_short_step_fails_where_the_half_turn_closes():
-    # every section 10 % short: the steps into states 8 and 0 close the half turn 15.75 degrees long
-    shift = 0.9 * 22.5 * LINE + 180 * (np.arange(STATES) >= 8)
+    # every section 10 % short, measured from code 0 with four sections on: the error is
+    # 2.25 degrees a section from the middle, and the steps from codes 3 and 11 into 4 and 12,
+    # where the sections all turn off under the swap, close the half turn 15.75 degrees long
+    line = line_state(np.arange(STATES))
+    shift = 0.9 * 22.5 * (line % 8 - line[0] % 8) + 180 * (line >= 8) - 180 * (line[0] >= 8)
     part = estimate(readings(shift, OFFSET), plain_limits())
-    assert part.rms_deg == pytest.approx(2.25 * np.sqrt(np.mean(LINE ** 2)), abs=1e-6)
-    assert part.step_error_deg[[0, 8]] == pytest.approx([15.75, 15.75], abs=1e-6)
+    assert part.rms_deg == pytest.approx(2.25 * np.sqrt(np.mean((line % 8 - 4) ** 2)), abs=1e-6)
+    assert part.step_error_deg[[4, 12]] == pytest.approx([15.75, 15.75], abs=1e-6)
     passed, reasons = judge(readings(shift, OFFSET), plain_limits())
-    assert np.flatnonzero(~passed).tolist() == [7, 15]
-    assert "step 7 to 8" in reasons[7][0] and "step 15 to 0" in reasons[15][0]
+    assert np.flatnonzero(~passed).tolist() == [4, 12]
+    assert "step 3 to 4" in reasons[4][0] and "step 11 to 12" in reasons[12][0]
 
 
 def test_stuck_swap_fails_the_upper_half():

@@ -2,17 +2,25 @@
 
 `foyvane_ctrl` turns the 4-bit state into the seven section controls and the two swap controls. The state is `code` while `test_en` is low. While `test_en` is high it is a 4-bit counter, which is cleared asynchronously by `rst_n` low and advances on every rising edge of `strobe` (50 MHz at most). The path from `code` to the outputs is combinational and must settle within 2 ns.
 
-Each output drives one `driver` cell, a plain CMOS inverter whose output is the control line, so the outputs are active low. Control line k+1 is at `vdd` when `state[2:0]` is above k (k = 0 to 6), `swap` is at `vdd` when `state[3]` is high, and `swap_b` is at `vdd` when it is low.
+The state drives the line state `line` = (state + 4) mod 16, so that state 0 has four sections on and every state is measured from the middle of the line's delay range. The offset is the parameter `REFERENCE` and appears nowhere else in the RTL. The Python package holds the same offset once, as `foyvane.measure.REFERENCE_STATE`.
+
+Each output drives one `driver` cell, a plain CMOS inverter whose output is the control line, so the outputs are active low. Control line k+1 is at `vdd` when `line[2:0]` is above k (k = 0 to 6), `swap` is at `vdd` when `line[3]` is high, and `swap_b` is at `vdd` when it is low.
+
+| State | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Line state | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 0 | 1 | 2 | 3 |
+| Sections on | 4 | 5 | 6 | 7 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 0 | 1 | 2 | 3 |
+| Swap | straight | straight | straight | straight | crossed | crossed | crossed | crossed | crossed | crossed | crossed | crossed | straight | straight | straight | straight |
 
 | Port | Direction | Function |
 |---|---|---|
-| code[3:0] | in | state outside test mode, code[3] is the 180-degree swap |
+| code[3:0] | in | state outside test mode |
 | test_en | in | selects the counter as the state, active high |
 | strobe | in | advances the counter on its rising edge |
 | rst_n | in | clears the counter, active low |
-| therm_n[6:0] | out | therm_n[k] is low when state[2:0] is above k |
-| swap_n | out | inverse of state[3] |
-| swap_b_n | out | equal to state[3] |
+| therm_n[6:0] | out | therm_n[k] is low when line[2:0] is above k |
+| swap_n | out | inverse of line[3] |
+| swap_b_n | out | equal to line[3] |
 
 ## Netlist
 
@@ -38,7 +46,7 @@ The netlist holds 32 cells with an area of 811 um2: four `sg13g2_dfrbpq_1` flip-
 
 Two self-checking testbenches run the RTL in Icarus Verilog (`iverilog -g2012`). `scripts/logic.sh` compiles and runs both and prints their figures. It exits with an error when a compile or a simulation fails or a figure is missing, and it writes its logs to `build/logic` when run alone. It is the `logic` bench of `signoff/foyvane.toml`, whose rows `logic_bench` and `logic_reset` allow no failure and no unknown output. Both testbenches include `foyvane_ctrl_harness.svh`, which declares the ports, instantiates `foyvane_ctrl` and holds the 50 MHz strobe task.
 
-`foyvane_ctrl_tb` compares the nine outputs 2 ns after every input change with a table of the eight thermometer patterns and the two swap levels, and `failures` counts every output bit that differs or is unknown. Its 99 checks cover:
+`foyvane_ctrl_tb` compares the nine outputs 2 ns after every input change with a table of the eight thermometer patterns and the two swap levels, indexed by the line state four above the state, and `failures` counts every output bit that differs or is unknown. Its 99 checks cover:
 
 - every code outside test mode, ascending and descending
 - the counter from reset through its wrap from 15 to 0 and on to 2, after each rising and each falling edge of a 50 MHz strobe
