@@ -22,7 +22,8 @@ rddio vddio_pin vddio 1
 * (line states 7 and 15) are held 0.7 ns and codes 4 and 12 (line states 8 and 0) 0.95 ns,
 * because at ss_cold c7 rises up to 0.77 ns and c1 falls up to 1.07 ns after their code change.
 * Code 8 is held 0.8 ns, because with 0.6 ns its line state stayed settled for only 142 ps
-* at ss_hot, short of the window. The last code is held 0.7 ns.
+* at ss_hot, short of the window. The last code is held 1.15 ns, since the controls follow
+* the code by up to 1 ns.
 vc0 s0 0 pwl(0 0 0.425n 0 0.475n {vdd} 1.025n {vdd} 1.075n 0 1.625n 0 1.675n {vdd} 2.325n {vdd}
 + 2.375n 0 3.275n 0 3.325n {vdd} 3.875n {vdd} 3.925n 0 4.475n 0 4.525n {vdd} 5.075n {vdd}
 + 5.125n 0 5.875n 0 5.925n {vdd} 6.475n {vdd} 6.525n 0 7.075n 0 7.125n {vdd} 7.775n {vdd}
@@ -75,7 +76,7 @@ option numdgt=10
 * the controls are written too, to place each state's window after they settle
 save v(sip) v(sin) v(rfout_p) v(rfout_n) v(vdd)
 save xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
-tran 0.25p 10.65n 0 0.25p
+tran 0.25p 11.10n 0 0.25p
 
 let emf = v(sip) - v(sin)
 let vout = v(rfout_p) - v(rfout_n)

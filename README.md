@@ -15,7 +15,7 @@ Foyvane is a 4-bit, 360-degree passive phase shifter for one receive path of a 6
                                  det_i_p/n               det_q_p/n     testbias (vtest, nbias, off)
 ```
 
-Each varactor unit is two sets of 14 sg13_lv PMOS fingers of 1.5 um on one control, with the gates on the two conductors and the source, drain and n-well on the control. A section carries three units, one at each node of its ladder, all on the section's control, so that every cell lies far below its Bragg cutoff (47 to 48 degrees at 65 GHz) and the step follows frequency nearly as a true time delay. The line sits at 0 V through the port inductors, so a control at `vdd` inverts the channel fully and a control at 0 V leaves it depleted, and the shared well is a virtual ground for the differential signal. Sections turn on in thermometer order, one for each step of `code[2:0]`, and `code[3]` selects the crossed pair of the quad.
+Each varactor unit is two sets of 16 sg13_lv PMOS fingers of 1.25 um on one control, with the gates on the two conductors and the source, drain and n-well on the control. A section carries three units, one at each node of its ladder, all on the section's control, so that every cell lies far below its Bragg cutoff (47 to 48 degrees at 65 GHz) and the step follows frequency nearly as a true time delay. The line sits at 0 V through the port inductors, so a control at `vdd` inverts the channel fully and a control at 0 V leaves it depleted, and the shared well is a virtual ground for the differential signal. Sections turn on in thermometer order. The logic adds 4 to the code, modulo 16, to give the line state: line state k has k mod 8 sections on and the quad crossed from 8. Code 0 therefore has four sections on, the middle of the line's delay range, and every code is measured from there, which halves the RMS error against a reference with no section on while the steps between codes stay the same.
 
 A code change moves the controls of the switching sections by the whole of `vdd`, and the varactors on them move charge onto both conductors alike. The port inductors hold the line's DC level but return that common mode only after it has crossed the line, so a centre-tapped spiral, `cm_return`, sits at the joint of sections 4 and 5. Its halves couple so that the common mode sees a quarter of the 600 pH that each side presents to the differential line, and a MIM capacitor on each side tunes it to an open tank at 60 GHz. Nine decoupling cells on `vdd`, one beside each section driver, supply the charge of a code change (note Line common mode on a code change in `doc/failures/` for the attempts).
 
@@ -25,7 +25,7 @@ A code change moves the controls of the switching sections by the whole of `vdd`
 |---|---|---|---|
 | rfin_p, rfin_n | in | RF | 100 ohm differential input, AC-coupled |
 | rfout_p, rfout_n | out | RF | 100 ohm differential output, AC-coupled |
-| code[3:0] | in | vdd | state, code[3] is the 180-degree swap |
+| code[3:0] | in | vdd | phase state, 22.5 degrees a step |
 | test_en | in | vdd | test mode, active high |
 | strobe | in | vdd | steps the state in test mode on its rising edge, 50 MHz at most |
 | rst_n | in | vdd | clears the test counter, active low |

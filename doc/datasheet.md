@@ -10,7 +10,7 @@ Every figure here names its source. "Drawn core" means the varactor, swap quad a
 |---|---|---|---|
 | rfin_p, rfin_n | in | RF | 100 ohm differential input, AC-coupled |
 | rfout_p, rfout_n | out | RF | 100 ohm differential output, AC-coupled |
-| code[3:0] | in | vdd | state, code[3] is the 180-degree swap |
+| code[3:0] | in | vdd | phase state, 22.5 degrees a step |
 | test_en | in | vdd | test mode, active high |
 | strobe | in | vdd | steps the state in test mode on its rising edge, 50 MHz at most |
 | rst_n | in | vdd | clears the test counter, active low |
