@@ -59,7 +59,7 @@ The reference line ends in an rppd of about 335 ohm to `vtest` on each side in p
 
 ## Drawn core
 
-The varactor unit, the swap quad and the control driver are drawn by `scripts/draw_core.py` with gdstk, and `make layout` draws them, extracts them with `signoff extract` (Magic, C only) and merges their parallel fingers into one device each with `scripts/merge_fingers.py`. Because Magic's extraction holds capacitance only, the drawing script also computes the series resistance of every RF path from its own cut counts and squares with the kit's typical sheet and cut resistances, and the merge script puts it in series with the merged devices' terminals and says so in the netlist's header. The merged netlists hold all of Magic's capacitance and that resistance, match the schematic, and stand as the project's own extractions. Magic's resistance extraction (`parasitics = "rc"`), run on the unit and the quad finger by finger as a check outside CI, gives a Qmax of 14.01 and 12.96 at tt and ss_hot against 14.10 and 13.04 from the merged unit, and a quad loss of 3.56 and 4.37 dB against 3.49 and 4.33 dB. Every shifter bench of `signoff/foyvane.toml` simulates these three cells from their merged extractions at every corner, and the line, ports, taps, hybrid, Gilbert cells, bias and routes stay schematic with estimated wire loads. The n-well junction of each unit, which Magic does not extract, is carried on its control by the kit's `ddnwpsub` diode sized to the drawn well.
+The varactor unit, the swap quad and the control driver are drawn by `scripts/draw_core.py` with gdstk, and `make layout` draws them, extracts them with `signoff extract` (Magic, C only) and merges their parallel fingers into one device each with `scripts/merge_fingers.py`. Because Magic's extraction holds capacitance only, the drawing script also computes the series resistance of every RF path from its own cut counts and squares with the kit's typical sheet and cut resistances, and the merge script puts it in series with the merged devices' terminals and says so in the netlist's header. The merged netlists hold all of Magic's capacitance and that resistance, match the schematic, and stand as the project's own extractions. Every computed wiring resistor carries the temperature coefficient of the kit's parasitic resistor model (TC1 = 0.00353 about 27 C). Magic's resistance extraction (`parasitics = "rc"`), run finger by finger as a check outside CI on the earlier unit of 14 fingers of 1.5 um and on the quad, without the coefficient, gave a Qmax of 14.01 and 12.96 at tt and ss_hot against 14.10 and 13.04 from the merged unit, and a quad loss of 3.56 and 4.37 dB against 3.49 and 4.33 dB. It was not repeated on the unit of 16 fingers. Every shifter bench of `signoff/foyvane.toml` simulates these three cells from their merged extractions at every corner, and the line, ports, taps, hybrid, Gilbert cells, bias and routes stay schematic with estimated wire loads. The n-well junction of each unit, which Magic does not extract, is carried on its control by the kit's `ddnwpsub` diode sized to the drawn well.
 
 Each drawn cell has its own analog configuration, which runs the kit's KLayout DRC, LVS, the extraction and the cell's block bench at every corner. Their layouts are described in `doc/varactor-layout.md`, `doc/swap-quad-layout.md` and `doc/driver-layout.md`, and `make pictures` draws the pictures below from the GDS.
 
@@ -67,65 +67,63 @@ Each drawn cell has its own analog configuration, which runs the kit's KLayout D
 |---|---|---|
 | ![varactor](doc/varactor.png) | ![swap quad](doc/swap_quad.png) | ![driver](doc/driver.png) |
 
-The unit's fingers are 1.5 um wide because the kit's RF card widens every device by about 0.48 um for its charge: at 1.5 um that offset gives 27 % of a finger's tuning (row `width_offset_share`, a third at most), where on the 0.15 um fingers of the earlier bank it gave 77 %. The kit's standard card agrees with the RF card's tuning of the drawn fingers within 2.5 % (`doc/varactor-layout.md`). The sections were sized from the project's model with the drawn unit and quad, and centred between ss_hot and ff_cold on S21 at 60 GHz: 14 fingers a gate and 212 pH a side a section, with 12.7 fF of estimated wire (note Varactor wiring capacitance in `doc/failures/` for the drawing that came first).
+The unit's fingers are 1.25 um wide. The kit's RF card widens every device by about 0.48 um for its charge, which at 1.25 um gives {{share_tt_pct}} % of a finger's tuning (row `width_offset_share`, a third at most), where on the 0.15 um fingers of the earlier bank it gave 77 %. The card's gate loss of a finger grows with the square of its width, so the unit of 16 fingers of 1.25 um has a higher Q than the earlier one of 14 fingers of 1.5 um for the same tuning, which the mean loss at ss_hot needed once the wiring carried its temperature coefficient (note Mean loss with the wiring at temperature). The kit's standard card agreed with the RF card's tuning of the earlier 1.5 um fingers within 2.5 % (`doc/varactor-layout.md`). The sections were sized from the project's model with the drawn unit and quad, and centred between ss_hot and ff_cold on S21 at 60 GHz: 212 pH a side a section, with 12.7 fF of estimated wire (note Varactor wiring capacitance in `doc/failures/` for the drawing that came first).
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit fe63b7c (23 December 2026), unless a table names another run. Later commits change only documents. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers, decoupling and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input and the main curves.
+The figures below come from one `.ci/run` on a clean clone of commit {{ci_commit}} ({{ci_date}}), unless a table names another run. Later commits change only documents. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers, decoupling and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input, the state table and the main curves. Every phase figure is taken against code 0, which has four sections on (line state 4).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | 1.49 | 1.75 | 8.80 | 5.96 | 1.52 | met |
-| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 3.04 | 3.09 | 7.15 | 6.57 | 2.82 | met |
-| mean insertion loss at 60 GHz (dB) | 13 or less | 11.92 | 12.16 | 12.81 | 11.57 | 12.12 | met |
-| loss spread at 60 GHz (dB) | 7.5 or less | 3.42 | 3.73 | 3.64 | 3.15 | 3.01 | met |
-| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.11 | 11.36 | 11.68 | 10.72 | 10.99 | met |
-| least I/Q distance of adjacent states, -10 dBm (mV) | 15 or more | 124.9 | 82.6 | 43.4 | 51.9 | 153.8 | met |
-| test-mode current from vddio (mA) | 12 or less at tt | 6.23 | 4.18 | 6.04 | 6.54 | 9.12 | met |
-| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.21 | 1.18 | 1.04 | 1.38 | 1.22 | met |
-| model against transistors on RMS phase error (deg) | 1.5 or less | 0.020 | 0.020 | 0.021 | 0.020 | 0.021 | met |
-| Bloch phase of a ladder cell at 65 GHz, larger state (deg), project row | 55 or less | 47.24 | 46.92 | 46.41 | 47.97 | 47.45 | met |
-| share of a finger's tuning from the RF card's width offset, project row | 0.333 or less | 0.270 | 0.270 | 0.269 | 0.272 | 0.270 | met |
-| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 8.83 | 9.75 | 13.58 | 12.21 | 9.15 | missed at ss_hot and ff_cold (stretch, gates nothing) |
-| input 1 dB compression at 60 GHz, worse state (dBm), stretch | 2 or more | 12.18 | 13.53 | 11.38 | 12.11 | 8.78 | met (state 7 holds past the 18 dBm top of the sweep at four corners) |
-| highest sg13_lv gate-to-channel voltage across the largest code changes, -6 dBm tone (V), project row | 1.5 or less | 1.339 | 1.233 | 1.199 | 1.496 | 1.477 | met (tt, ss_cold and ss_hot from the clean-clone run of 4622929) |
-| vddio current after `vdd` is removed with the test mode on (uA), project row | 1 or less | 0.0096 | 0.0069 | 0.024 | 0.010 | 0.11 | met |
-| control levels off their rail in the `drivers` bench, 1 nH and 1 ohm supply, project row | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| largest input with every sg13_lv gate within 1.5 V across the code changes (dBm) | | 2.88 | 6.50 | 6.42 | -5.63 | -3.79 | the largest allowed input is -6 dBm, set by ff_cold |
+| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | {{step_row}} | met |
+| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | {{rms_row}} | met |
+| mean insertion loss at 60 GHz (dB) | 13 or less | {{loss_row}} | met |
+| loss spread at 60 GHz (dB) | 7.5 or less | {{spread_row}} | met |
+| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | {{rl_row}} | met |
+| least I/Q distance of adjacent codes, -10 dBm (mV) | 15 or more | {{iq_row}} | met |
+| test-mode current from vddio (mA) | 12 or less at tt | {{tcur_row}} | met |
+| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | {{vce_row}} | met |
+| model against transistors on RMS phase error (deg) | 1.5 or less | {{agreement_row}} | met |
+| Bloch phase of a ladder cell at 65 GHz, larger state (deg), project row | 55 or less | {{bloch_row}} | met |
+| share of a finger's tuning from the RF card's width offset, project row | 0.333 or less | {{share_row}} | met |
+| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | {{rms_wide_row}} | {{rms_wide_status}} |
+| input 1 dB compression at 60 GHz, worse of codes 12 and 3 (dBm), stretch | 2 or more | {{p1db_row}} | {{p1db_status}} |
+| highest sg13_lv gate-to-channel voltage across the largest code changes, -6 dBm tone (V), project row | 1.5 or less | {{code_step_gate_row}} | met ({{code_step_other_source}} at tt, ss_cold and ss_hot) |
+| vddio current after `vdd` is removed with the test mode on (uA), project row | 1 or less | {{vddloss_ua_row}} | met |
+| control levels off their rail in the `drivers` bench, 1 nH and 1 ohm supply, project row | 0 | {{decode_row}} | met |
+| largest input with every sg13_lv gate within 1.5 V across the code changes (dBm) | | {{code_step_limit_row}} | the largest allowed input is -6 dBm, set by ff_cold |
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | 114.9 (sample 3), 142.4 at most | met |
-| failed checks of the self-checking RTL bench | 0 | 0 | met |
-| outputs unknown after reset | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.509 | met |
-| worst hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.172 | met |
-| violations left by the router | 0 | 0 | met |
+| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | {{iq_mm_tt_text}} | met |
+| failed checks of the self-checking RTL bench | 0 | {{logic_failures}} | met |
+| outputs unknown after reset | 0 | {{logic_unknown}} | met |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | 0 or more | {{setup}} | met |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | {{hold}} | met |
+| violations left by the router | 0 | {{route}} | met |
 
-The worst steps are the two that close each half turn: from state 15 to state 0 at ss_hot (8.80 degrees off 22.5), where the unit's tuning range is 6.6 % below tt, and from 7 to 8 at ff_cold (5.96 degrees off, where the range is 4.7 % above tt). Centred between them, the step keeps 2.5 degrees of margin. The mean loss at ss_hot keeps 0.19 dB, of which the common-mode return takes 0.04 dB, and the swap quad (4.3 dB there) is its largest single part. The compression bench's own gate limit (4.53, 7.35, 7.35, 0.18 and 0.12 dBm) reads the section ends only under Gear integration and is on the pending list. The code-step limit lies below it at every fast corner and sets the largest allowed input. The planted faults, one in the logic, two in circuits and one in the drawn varactor, are each caught by the row that they aim at in the same run.
+{{results_note}}
 
 ### Test mode
 
-The `selftest` bench runs the test mode at transistor level with the logic. The -10 dBm tone is on before `test_en` rises at 0.5 ns, state 0 is read up to the first strobe edge at 12.5 ns, the strobe then steps the counter through the other 15 states every 2 ns, and `test_en` falls at 42.5 ns. Each reading is the mean of the detector over the last 12 periods of its dwell, and the pins carry 10 pF and 10 Mohm of tester. For every state the bench prints I and Q, the phase that the test mode measures (the angle of the reading about the centre of the 16) and the phase of S21 taken in the same run (`test_shift_deg_k` and `s21_shift_deg_k`), and writes them as a table, `states.md`, into the run folder. The run holds the first 3 ns of the disable edge, and the `testbias` bench below holds the whole of it.
+The `selftest` bench runs the test mode at transistor level with the logic. The -10 dBm tone is on before `test_en` rises at 0.5 ns, code 0 is read up to the first strobe edge at 12.5 ns, the strobe then steps the counter through the other 15 codes every 2 ns, and `test_en` falls at 42.5 ns. Each reading is the mean of the detector over the last 12 periods of its dwell, and the pins carry 10 pF and 10 Mohm of tester. For every code the bench prints I and Q, the phase that the test mode measures (the angle of the reading about the centre of the 16) and the phase of S21 taken in the same run (`test_shift_deg_k` and `s21_shift_deg_k`), and writes them as a table, `states.md`, into the run folder. The run holds the first 3 ns of the disable edge, and the `testbias` bench below holds the whole of it.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| least I/Q distance (mV), and the pair | 124.9 (13, 14) | 82.6 (13, 14) | 43.4 (13, 14) | 51.9 (15, 0) | 153.8 (13, 14) |
-| worst test-mode phase against S21 (deg) | 11.58 | 10.17 | 8.01 | 14.89 | 12.21 |
-| largest drift within a reading (mV) | 0.05 | 1.69 | 1.04 | 0.09 | 0.05 |
-| npn13G2 collector-emitter voltage, whole run (V) | -0.05 to 1.21 | -0.05 to 1.18 | -0.04 to 1.04 | -0.06 to 1.38 | -0.05 to 1.22 |
+| least I/Q distance (mV), and the pair of codes | {{iq_pair_row}} |
+| worst test-mode phase against S21 (deg) | {{apart_row}} |
+| largest drift within a reading (mV) | {{drift_row}} |
+| npn13G2 collector-emitter voltage, whole run (V) | {{vce_range_row}} |
 
-In the six mismatch samples at tt the test-mode phase stays within 9.8 to 12.8 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, and with the ladder sections it differs from S21 by up to 15 degrees at ff_cold. The production test estimates each state's S21 from the readings with the simulated offsets, judges it against the specification's rows with guard bands from the corner and mismatch spread, and reads the mean loss against simulated parts at 27 C. Of its 44 simulated cases 17 are listed misses, among them healthy parts at ss_hot and ff_cold and five parts with one stuck varactor unit (`doc/production-test.md`).
-
-Six mismatch samples at ss_hot, where the margin is least, were run outside CI by `make production-cases` with the circuits of commit a613b9c, which later commits leave unchanged: the least I/Q distance is 37.7 mV (sample 6) and at most 53.6 mV.
+{{testmode_note}}
 
 ### Accuracy of the benches
 
 | Check | Run | Result |
 |---|---|---|
 | `chain` against `sparams`, state by state at 60 GHz, tt | both in the clean-clone run above, chain at 0.25 ps | within 0.12 degree |
-| `chain` step halved from 0.5 to 0.25 ps, tt | two chain runs on commit c719f56, before the ladder sections | phases moved by 0.80 degree at most; the error of the trapezoidal rule falls with the square of the step, so about 0.2 degree is estimated to remain. Not repeated on the ladder sections |
-| `selftest` step halved from 1 to 0.5 ps, tt, states 0 to 4 | two runs of the selftest deck cut at 20.5 ns, on commit c719f56 | adjacent I/Q distances moved by -6.0 to +2.8 %, the angles between states by 2.0 degrees at most, and the whole constellation turned by 8 to 10 degrees. Not repeated on the ladder sections |
+| `chain` step halved from 0.5 to 0.25 ps, tt | two chain runs on the ladder sections, commit 748695c (the 0.5 ps run in a scratch copy whose deck differs in its step alone) | phases moved by 0.23 degree at most and losses by 0.03 dB, and the worst step error from 1.33 to 1.39 degrees; the error of the trapezoidal rule falls with the square of the step, so about 0.08 degree is estimated to remain. On commit c719f56, before the ladder sections, the same halving moved the phases by 0.80 degree |
+| `selftest` step halved from 1 to 0.5 ps, tt, codes 0 to 4 | two runs of the selftest deck cut at 20.5 ns, in scratch copies of commit 80b5531 | adjacent I/Q distances moved by -2.7 to +4.5 %, the angles between states by 1.9 degrees at most, and the whole constellation turned by 8.4 to 10.3 degrees (-6.0 to +2.8 %, 2.0 and 8 to 10 degrees on commit c719f56, before the ladder sections) |
 | `selftest` tolerances (reltol 2e-3, vntol 10 uV) against reltol 1e-3, ss_cold, states 0 to 1 | two runs cut at 16 ns, on commit c719f56 | readings moved by 0.35 mV at most. Not repeated on the ladder sections |
 
 The constellation as a whole turns with the step because the reference and the output reach the detectors through different lengths of line. The production test compares a part's readings with the simulated readings of each corner, so a common turn does not enter, but its guard bands must hold the 2 degrees by which the angles between states move.
@@ -166,16 +164,16 @@ The drawn cells are held by their own configurations at every corner (the same C
 
 Every drawn cell passes the kit's KLayout DRC and LVS in the same run, and the planted varactor fault is caught by LVS.
 
-The `gilbert` rows come from `signoff sim signoff/foyvane.toml gilbert` on commit 045a11b (schematic, with the routes of the floor plan). Its blocks have not changed since, but for the test bias's sense of `vdd`, which draws about 3 uA while the test mode is on and was not in that run. The `testbias` and `drivers` rows come from the clean-clone CI run above.
+The `gilbert` rows come from `signoff sim signoff/foyvane.toml gilbert` on commit 748695c (schematic, with the routes of the floor plan), under the trapezoidal rule. Under Gear at 1 ps, as before, the same bench read the conversion 0.9 % lower and the hybrid's phase 0.7 degree further from 90 at tt. The `testbias` and `drivers` rows come from the clean-clone CI run above.
 
 | Block bench | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Budget |
 |---|---|---|---|---|---|---|---|
-| gilbert | conversion, taps, reference line and hybrid in front | 12.5 | 8.42 | 4.88 | 18.0 | 15.8 | 3.5 or more at ss_hot |
-| gilbert | settling after a 180-degree step (ns) | 0.47 | 0.55 | 0.55 | 0.41 | 0.41 | |
+| gilbert | conversion, taps, reference line and hybrid in front | 12.6 | 8.50 | 4.98 | 18.0 | 16.0 | 3.5 or more at ss_hot |
+| gilbert | settling after a 180-degree step (ns) | 0.47 | 0.54 | 0.55 | 0.41 | 0.41 | |
 | gilbert | detectors within 2 % after test_en (ns) | 6.25 | 7.0 | 11.25 | 6.75 | 5.5 | about 10 |
-| gilbert | hybrid output phase difference (deg) | 84.5 | 84.1 | 94.0 | 84.1 | 87.9 | 90 +/- 10 |
-| gilbert | hybrid imbalance (dB) | 0.34 | 0.62 | 1.31 | 1.31 | 0.33 | 1.5 or less |
-| gilbert | LO amplitude at the quad bases (mV) | 126 | 99 | 92 | 135 | 142 | |
+| gilbert | hybrid output phase difference (deg) | 83.8 | 83.2 | 92.8 | 84.0 | 87.4 | 90 +/- 10 |
+| gilbert | hybrid imbalance (dB) | 0.24 | 0.54 | 1.25 | 1.43 | 0.21 | 1.5 or less |
+| gilbert | LO amplitude at the quad bases (mV) | 127 | 99 | 93 | 134 | 144 | |
 | gilbert | tap input capacitance per side (fF) | 13.6 | 13.8 | 14.7 | 12.5 | 13.4 | 15 or less |
 | gilbert | Gilbert cell / tap current (mA) | 0.93 / 1.94 | 0.61 / 1.29 | 0.90 / 1.91 | 0.96 / 2.02 | 1.38 / 2.86 | 1.5 / 3 or less |
 | testbias | vtest with vdd at 0 V, test_en high, vddio ramped to 3.6 V (mV) | 77 | 84 | 80 | 73 | 69 | off |

@@ -1,6 +1,6 @@
 # Shifter model
 
-The model (`foyvane/model.py`) cascades the input port, the seven sections of three ladder cells each, the matching line, the swap quad, the matching line and the output port as differential 2-ports in scikit-rf, referred to 100 ohm. It works in the odd mode only, so each side's series impedance counts twice and each side's capacitance to ground counts half. State k has sections 1 to k mod 8 inverted and takes the crossed path of the quad for k of 8 or more.
+The model (`foyvane/model.py`) cascades the input port, the seven sections of three ladder cells each, the matching line, the swap quad, the matching line and the output port as differential 2-ports in scikit-rf, referred to 100 ohm. It works in the odd mode only, so each side's series impedance counts twice and each side's capacitance to ground counts half. Line state m has sections 1 to m mod 8 inverted and takes the crossed path of the quad for m of 8 or more, and code k drives line state (k + 4) mod 16 through `foyvane.measure.line_state`, as the logic does.
 
 ## Equations
 
@@ -10,16 +10,16 @@ A section is three identical ladder cells. Each cell is a T of half its line, th
     cell = series(2 Z(L/6)) . shunt(Y_var + j w C_wire/6) . series(2 Z(L/6))
     section = cell . cell . cell
 
-L and C_wire are the section's line and wire per side, 212 pH and 12.7 fF, as in the netlist, so each cell holds L/3 and C_wire/3 a side. In the odd mode each side's series impedance counts twice and each side's capacitance to ground counts half. Each spiral is Z(L) = 2 pi 60 GHz L / 15 + j w L, the series loss of the project's spiral model with a Q of 15 at 60 GHz. The matching lines on both sides of the quad are the line cell, four ladder cells of L/4 with C/16 at the ends of each in the odd mode, 110 pH and 4 fF per side.
+L and C_wire are the section's line and wire per side, 212 pH and 12.7 fF, as in the netlist, so each cell holds L/3 and C_wire/3 a side. In the odd mode each side's series impedance counts twice and each side's capacitance to ground counts half. Each spiral is Z(L) = 2 pi 60 GHz L / Q + j w L, the series loss of the project's spiral model with Q = 15 at 60 GHz, as the specification gives it at every corner. The bench also evaluates the cascade with the line's spirals at Q / sqrt(1 + 0.0038 (T - 27 C)) for the run's temperature T, a TopMetal2 spiral whose series resistance follows the square root of the metal's resistivity, and prints its mean loss and RMS error as `spiral_mean_loss_db` and `spiral_rms_error_deg` (12.80 at 125 C). The ports and the common-mode return keep Q = 15 in it. The matching lines on both sides of the quad are the line cell, four ladder cells of L/4 with C/16 at the ends of each in the odd mode, 110 pH and 4 fF per side.
 
 The figures follow from S21 of the 16 cascades:
 
 | Figure | Definition |
 |---|---|
-| shift, RMS phase error | the phase of S21 against state 0 and 22.5 degree steps, by the same code as the `sparams` bench |
+| shift, RMS phase error | the phase of S21 of each code against code 0 and 22.5 degree steps, by the same code as the `sparams` bench |
 | loss | -20 log10 abs(S21) at 60 GHz |
 | noise figure | the inverse of the available gain from a 100 ohm source, 1 - abs(S22)^2 over abs(S21)^2, which is the loss less its mismatch part for a passive network at 290 K |
-| pointing error | the peak of the array factor of four elements at half a wavelength, element n in state n m mod 16, against arcsin of the ideal progressive phase over pi, for each m |
+| pointing error | the peak of the array factor of four elements at half a wavelength, element n at code n m mod 16, against arcsin of the ideal progressive phase over pi, for each m |
 | detector readings | offset plus Re(conj(c) V_out), with V_out the output line phasor taken against the phase of the input line phasor for a -10 dBm tone |
 
 ## Inputs
@@ -32,7 +32,7 @@ Every input comes from a run at the same corner, through the cells that signoff 
 | swap quad with its drivers, both paths | `benches/model/swap_quad.sp` | differential Y-parameters |
 | port with the tap on its line side, test mode off | `benches/model/port.sp` | differential Y-parameters, pad to line |
 | taps, reference line, hybrid and both Gilbert cells, test mode on | `benches/model/detector.sp` | conversion, angle and offset of each detector from a 25 mV output tone turned through 0, 90, 180 and 270 degrees, and the RMS noise at the pins from `.noise` |
-| the whole circuit at transistor level, logic included, 16 states | `benches/model/shifter.sp` | no input: its RMS phase error is compared with the model's |
+| the whole circuit at transistor level, logic included, 16 codes | `benches/model/shifter.sp` | no input: its RMS phase error is compared with the model's |
 
 The port is taken from a block run rather than its netlist values because its MIM capacitor and the off tap follow the corner.
 
@@ -44,21 +44,7 @@ The `model` bench is a command bench (`benches/model.py`). It runs the five deck
 
 ## Results
 
-The runs are the `model` bench of the clean-clone CI run of commit ef80cae at every corner. The varactor, quad and driver are the extracted layouts with their wiring resistance, and the other blocks are schematic.
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
-|---|---|---|---|---|---|---|
-| RMS phase error, worst of 59 to 62 GHz (deg) | 3.075 | 3.081 | 7.145 | 6.604 | 2.855 | model |
-| RMS phase error, worst of 59 to 62 GHz (deg) | 3.053 | 3.104 | 7.169 | 6.581 | 2.832 | transistors |
-| agreement (deg), specification 1.5 or less | 0.022 | 0.023 | 0.023 | 0.022 | 0.023 | model against transistors |
-| RMS phase error, worst of 55 to 65 GHz (deg) | 8.94 | 9.84 | 13.66 | 12.30 | 9.28 | model |
-| mean insertion loss at 60 GHz (dB) | 11.86 | 12.10 | 12.76 | 11.52 | 12.06 | model |
-| loss spread at 60 GHz (dB) | 3.42 | 3.73 | 3.65 | 3.16 | 3.01 | model |
-| return loss, worst of both ports, 59 to 62 GHz (dB) | 11.07 | 11.27 | 11.59 | 10.73 | 11.00 | model |
-| noise figure, state 0 / state 7 (dB) | 9.96 / 13.41 | 10.03 / 13.78 | 10.70 / 14.36 | 9.77 / 12.96 | 10.36 / 13.39 | model |
-| worst pointing error, four elements (deg) | 0.21 | 0.39 | 1.40 | 0.66 | 0.23 | model |
-| least I/Q distance of adjacent states (mV) | 141.5 | 90.7 | 53.1 | 222.3 | 181.1 | model, linear detector |
-| detector noise at the pins, RMS (uV) | 33.6 | 29.2 | 37.7 | 30.4 | 39.0 | estimate from .noise |
+{{model_results}}
 
 The agreement is close because the model takes every active block from its own run at the same bias and frequency, so it differs from the whole circuit only by mode conversion and by the cascade of the blocks' ports, which the whole circuit does not have. The section's planted fault, which leaves the ladder cells on their defaults, moves the agreement to 14.3 degrees at tt (a `signoff sim` run of the model bench on a patched copy).
 
