@@ -35,8 +35,8 @@ try:
         scale[device] = gates.tone_scale(slow, fast)
 
     # each code must have reached its line state on the controls before the next change
-    held = control_state(np.column_stack([voltage[node] for node in gates.controls()]), max(
-        voltage["xdut.c1"].max(), voltage["xdut.swap"].max()))
+    levels = np.column_stack([voltage[node] for node in gates.controls()])
+    held = control_state(levels, levels[0].max())
     by_change = {}
     ends = [start for start, _ in CHANGES[1:]] + [t[-1]]
     before = FIRST
