@@ -141,20 +141,20 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Every resistance of the RF path kept its 27 C value at 125 C. The wiring that the drawing script computes went into the merged netlists without the temperature coefficient of the kit's parasitic resistor model (TC1 = 0.00353), and with it the mean loss at ss_hot was 13.07 dB against 13 dB.
      - high
      - The merge script writes every computed wiring resistor with ``tc1=0.00353`` (nominal 27 C, metal and cuts alike) and says so in the netlist's header. The varactor unit is redrawn with 16 fingers of 1.25 um a gate instead of 14 of 1.5 um, which keeps its tuning and raises its Qmax at ss_hot from 12.39 to 13.15, because the RF card's gate loss of a finger grows with the square of its width. Five other attempts (more Via1 cuts, more poly contacts and wider straps, a Metal3 gate bus, wider quad stubs, a larger port capacitor) gave back less or cost the step (note Mean loss with the wiring at temperature). The port inductors, given their winding capacitance, are 400 pH, which costs 0.03 dB less than 600 pH. The line's spiral Q stays 15 at every corner, as the specification gives it, and the datasheet gives the model's loss for a spiral whose Q falls with temperature.
-     - ``tests/test_merge_fingers.py`` checks that every ``Rwire`` line carries the coefficient. ``sparams`` at every corner on the merged netlists, in the clean-clone run of {{ci_commit}}: mean loss {{loss_ss_hot}} dB at ss_hot, {{loss_range}} at the other corners. The 12.6 dB aimed at is missed by {{loss_miss}} dB. ``model`` at ss_hot with the spirals at Q = 12.80 (TopMetal2 at the square root of its resistivity at 125 C): {{spiral_loss}} dB. Run and passed.
+     - ``tests/test_merge_fingers.py`` checks that every ``Rwire`` line carries the coefficient. ``sparams`` at every corner on the merged netlists, in the clean-clone run of 5f0f30a: mean loss 12.91 dB at ss_hot, 11.20 to 12.21 dB at the other corners. The 12.6 dB aimed at is missed by 0.31 dB. ``model`` at ss_hot with the spirals at Q = 12.80 (TopMetal2 at the square root of its resistivity at 125 C): 13.75 dB. Run and passed.
    * - E2
      - The largest allowed input was read on the section ends, where no varactor sits, and under Gear integration, which damps a 60 GHz tone: the gate limit read 0.12 dBm at ff_hot where the inner nodes under the trapezoidal rule give -0.31 dBm.
      - medium
      - The ``compression`` bench runs trapezoidal and reads every varactor unit on its own ladder node against its control, every quad gate against the quad's nodes and every driver, by the node list that the ``code_step`` bench uses. Its post script reads the varactor instances from the netlist that was run and fails when a gate node of one is missing from the list.
-     - ``tests/test_gates.py`` builds the foyvane level from the project's netlists and checks that every varactor gate is on the list, and that a fourth ladder cell in every section is found missing. ``compression`` at every corner in the clean-clone run of {{ci_commit}}: gate limit {{gate_limit_range}} dBm with a line state held, above the code-change limit of {{code_step_limit}} dBm at ff_cold, which sets the largest allowed input of -6 dBm. Run and passed.
+     - ``tests/test_gates.py`` builds the foyvane level from the project's netlists and checks that every varactor gate is on the list, and that a fourth ladder cell in every section is found missing. ``compression`` at every corner in the clean-clone run of 5f0f30a: gate limit -0.28 to 7.01 dBm with a line state held, above the code-change limit of -5.47 dBm at ff_cold, which sets the largest allowed input of -6 dBm. Run and passed.
    * - E3
      - The RMS error was taken against a state with no section on, so it grew with the number of sections on and reached 7.15 degrees at ss_hot (59 to 62 GHz) and 13.58 degrees across 55 to 65 GHz, missing the stretch row.
      - design change
      - ``foyvane_ctrl`` drives line state (code + 4) mod 16, with the offset once in the RTL (``REFERENCE``) and once in Python (``foyvane.measure.REFERENCE_STATE``). Every bench and script that maps codes to line states goes through it: the RTL bench, ``chain``, ``code_step``, ``compression``, ``drivers``, the model and its pointing error, the production cases, the Touchstone names and the datasheet's state table.
-     - ``logic`` bench with the offset in its expected outputs, and a test of the mapping in ``tests/test_measure.py``. ``sparams`` at every corner in the clean-clone run of {{ci_commit}}: RMS error {{rms_worst}} degrees at worst from 59 to 62 GHz and {{rms_wide_worst}} degrees from 55 to 65 GHz, which meets the stretch row at every corner. The worst adjacent step ({{step_worst}} degrees) and the pointing error of an array ({{pointing_worst}} degrees) do not depend on the reference. Run and passed.
+     - ``logic`` bench with the offset in its expected outputs, and a test of the mapping in ``tests/test_measure.py``. ``sparams`` at every corner in the clean-clone run of 5f0f30a: RMS error 4.10 degrees at worst from 59 to 62 GHz and 7.69 degrees from 55 to 65 GHz, which meets the stretch row at every corner. The worst adjacent step (9.57 degrees) does not depend on the reference, since the same pairs of line states stay adjacent. The array's pointing error is computed on codes, so it does, and it is 0.84 degrees at worst. Run and passed.
    * - E4
      - Lesser points: the port inductors carried no winding capacitance, the varactor cell's comment gave 16 fingers where it had 14, the ``gilbert`` bench ran under Gear, and the time-step checks of ``chain`` and ``selftest`` were older than the ladder sections.
      - low
      - The port spirals carry 8 fF/nH. The comment is corrected. The ``gilbert`` bench runs trapezoidal: at tt Gear had turned the hybrid by 0.7 degree and taken 0.9 % off the conversion.
-     - ``gilbert`` at every corner under the trapezoidal rule on commit 80b5531 (README). ``chain`` at 0.5 and 0.25 ps and ``selftest`` at 1 and 0.5 ps on the ladder sections at tt, in the README's accuracy table. Run.
+     - ``gilbert`` at every corner under the trapezoidal rule on commit 748695c (README). ``chain`` at 0.5 and 0.25 ps and ``selftest`` at 1 and 0.5 ps on the ladder sections at tt, in the README's accuracy table. Run.
 

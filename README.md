@@ -67,42 +67,42 @@ Each drawn cell has its own analog configuration, which runs the kit's KLayout D
 |---|---|---|
 | ![varactor](doc/varactor.png) | ![swap quad](doc/swap_quad.png) | ![driver](doc/driver.png) |
 
-The unit's fingers are 1.25 um wide. The kit's RF card widens every device by about 0.48 um for its charge, which at 1.25 um gives {{share_tt_pct}} % of a finger's tuning (row `width_offset_share`, a third at most), where on the 0.15 um fingers of the earlier bank it gave 77 %. The card's gate loss of a finger grows with the square of its width, so the unit of 16 fingers of 1.25 um has a higher Q than the earlier one of 14 fingers of 1.5 um for the same tuning, which the mean loss at ss_hot needed once the wiring carried its temperature coefficient (note Mean loss with the wiring at temperature). The kit's standard card agreed with the RF card's tuning of the earlier 1.5 um fingers within 2.5 % (`doc/varactor-layout.md`). The sections were sized from the project's model with the drawn unit and quad, and centred between ss_hot and ff_cold on S21 at 60 GHz: 212 pH a side a section, with 12.7 fF of estimated wire (note Varactor wiring capacitance in `doc/failures/` for the drawing that came first).
+The unit's fingers are 1.25 um wide. The kit's RF card widens every device by about 0.48 um for its charge, which at 1.25 um gives 29 % of a finger's tuning (row `width_offset_share`, a third at most), where on the 0.15 um fingers of the earlier bank it gave 77 %. The card's gate loss of a finger grows with the square of its width, so the unit of 16 fingers of 1.25 um has a higher Q than the earlier one of 14 fingers of 1.5 um for the same tuning, which the mean loss at ss_hot needed once the wiring carried its temperature coefficient (note Mean loss with the wiring at temperature). The kit's standard card agreed with the RF card's tuning of the earlier 1.5 um fingers within 2.5 % (`doc/varactor-layout.md`). The sections were sized from the project's model with the drawn unit and quad, and centred between ss_hot and ff_cold on S21 at 60 GHz: 212 pH a side a section, with 12.7 fF of estimated wire (note Varactor wiring capacitance in `doc/failures/` for the drawing that came first).
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit {{ci_commit}} ({{ci_date}}), unless a table names another run. Later commits change only documents. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers, decoupling and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input, the state table and the main curves. Every phase figure is taken against code 0, which has four sections on (line state 4).
+The figures below come from one `.ci/run` on a clean clone of commit 5f0f30a (24 December 2026), unless a table names another run. Later commits change only documents and the wording of the pending list. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers, decoupling and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input, the state table and the main curves. Every phase figure is taken against code 0, which has four sections on (line state 4).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | {{step_row}} | met |
-| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | {{rms_row}} | met |
-| mean insertion loss at 60 GHz (dB) | 13 or less | {{loss_row}} | met |
-| loss spread at 60 GHz (dB) | 7.5 or less | {{spread_row}} | met |
-| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | {{rl_row}} | met |
-| least I/Q distance of adjacent codes, -10 dBm (mV) | 15 or more | {{iq_row}} | met |
-| test-mode current from vddio (mA) | 12 or less at tt | {{tcur_row}} | met |
-| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | {{vce_row}} | met |
-| model against transistors on RMS phase error (deg) | 1.5 or less | {{agreement_row}} | met |
-| Bloch phase of a ladder cell at 65 GHz, larger state (deg), project row | 55 or less | {{bloch_row}} | met |
-| share of a finger's tuning from the RF card's width offset, project row | 0.333 or less | {{share_row}} | met |
-| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | {{rms_wide_row}} | {{rms_wide_status}} |
-| input 1 dB compression at 60 GHz, worse of codes 12 and 3 (dBm), stretch | 2 or more | {{p1db_row}} | {{p1db_status}} |
-| highest sg13_lv gate-to-channel voltage across the largest code changes, -6 dBm tone (V), project row | 1.5 or less | {{code_step_gate_row}} | met ({{code_step_other_source}} at tt, ss_cold and ss_hot) |
-| vddio current after `vdd` is removed with the test mode on (uA), project row | 1 or less | {{vddloss_ua_row}} | met |
-| control levels off their rail in the `drivers` bench, 1 nH and 1 ohm supply, project row | 0 | {{decode_row}} | met |
-| largest input with every sg13_lv gate within 1.5 V across the code changes (dBm) | | {{code_step_limit_row}} | the largest allowed input is -6 dBm, set by ff_cold |
+| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | 1.39 | 1.89 | 9.57 | 5.92 | 1.45 | met |
+| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 1.97 | 1.60 | 4.05 | 4.10 | 1.76 | met |
+| mean insertion loss at 60 GHz (dB) | 13 or less | 11.75 | 11.82 | 12.91 | 11.20 | 12.21 | met |
+| loss spread at 60 GHz (dB) | 7.5 or less | 3.20 | 3.40 | 3.62 | 2.77 | 2.95 | met |
+| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.11 | 11.33 | 11.76 | 10.65 | 11.05 | met |
+| least I/Q distance of adjacent codes, -10 dBm (mV) | 15 or more | 126.0 | 84.6 | 42.5 | 60.1 | 152.2 | met |
+| test-mode current from vddio (mA) | 12 or less at tt | 6.23 | 4.18 | 6.04 | 6.54 | 9.12 | met |
+| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.20 | 1.17 | 1.03 | 1.36 | 1.22 | met |
+| model against transistors on RMS phase error (deg) | 1.5 or less | 0.004 | 0.004 | 0.003 | 0.004 | 0.005 | met |
+| Bloch phase of a ladder cell at 65 GHz, larger state (deg), project row | 55 or less | 47.39 | 47.09 | 46.53 | 48.14 | 47.59 | met |
+| share of a finger's tuning from the RF card's width offset, project row | 0.333 or less | 0.294 | 0.293 | 0.292 | 0.296 | 0.294 | met |
+| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 5.09 | 5.41 | 7.69 | 7.48 | 5.19 | met at every corner (stretch) |
+| input 1 dB compression at 60 GHz, worse of codes 12 and 3 (dBm), stretch | 2 or more | 11.76 | 13.10 | 10.96 | 11.64 | 8.32 | met (code 3 holds past the 18 dBm top of its sweep at three corners) |
+| highest sg13_lv gate-to-channel voltage across the largest code changes, -6 dBm tone (V), project row | 1.5 or less | 1.340 | 1.216 | 1.201 | 1.495 | 1.478 | met (tt, ss_cold and ss_hot from one `signoff sim` run of the bench on commit 5f0f30a, outside CI) |
+| vddio current after `vdd` is removed with the test mode on (uA), project row | 1 or less | 0.0096 | 0.0069 | 0.024 | 0.01 | 0.11 | met |
+| control levels off their rail in the `drivers` bench, 1 nH and 1 ohm supply, project row | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| largest input with every sg13_lv gate within 1.5 V across the code changes (dBm) | | 2.95 | 5.26 | 5.86 | -5.47 | -3.99 | the largest allowed input is -6 dBm, set by ff_cold |
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | {{iq_mm_tt_text}} | met |
-| failed checks of the self-checking RTL bench | 0 | {{logic_failures}} | met |
-| outputs unknown after reset | 0 | {{logic_unknown}} | met |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | 0 or more | {{setup}} | met |
-| worst hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | {{hold}} | met |
-| violations left by the router | 0 | {{route}} | met |
+| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | 116.5 (sample 3), 140.2 at most | met |
+| failed checks of the self-checking RTL bench | 0 | 0 | met |
+| outputs unknown after reset | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.397 | met |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.171 | met |
+| violations left by the router | 0 | 0 | met |
 
-{{results_note}}
+The worst steps are the two that close each half turn, from code 3 to 4 and from code 11 to 12 (line states 7 to 8 and 15 to 0): 9.57 degrees off 22.5 at ss_hot, where the unit's tuning range is 6.9 % below tt, and 5.92 degrees at ff_cold, where it is 4.9 % above. The step keeps 1.68 degrees of margin. Every phase is taken against code 0, which has four sections on, so the RMS error is 4.10 degrees at worst from 59 to 62 GHz (ff_cold) and 7.69 degrees from 55 to 65 GHz (ss_hot), which meets the stretch row at every corner. The worst adjacent step and the differences between codes do not depend on that choice, since the same pairs of line states stay adjacent. The mean loss at ss_hot keeps 0.09 dB with every computed wiring resistor at its temperature, short of the 0.4 dB aimed at (note Mean loss with the wiring at temperature), and the swap quad (4.4 dB there) is its largest single part. The compression bench reads every ladder node under the trapezoidal rule, and its gate limit with a code held (-0.28 dBm at ff_cold and ff_hot) lies above the code-step limit, which sets the largest allowed input. The planted faults, one in the logic, two in circuits and one in the drawn varactor, are each caught by the row that they aim at in the same run.
 
 ### Test mode
 
@@ -110,18 +110,20 @@ The `selftest` bench runs the test mode at transistor level with the logic. The 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| least I/Q distance (mV), and the pair of codes | {{iq_pair_row}} |
-| worst test-mode phase against S21 (deg) | {{apart_row}} |
-| largest drift within a reading (mV) | {{drift_row}} |
-| npn13G2 collector-emitter voltage, whole run (V) | {{vce_range_row}} |
+| least I/Q distance (mV), and the pair of codes | 126.0 (9, 10) | 84.6 (9, 10) | 42.5 (1, 2) | 60.1 (3, 4) | 152.2 (9, 10) |
+| worst test-mode phase against S21 (deg) | 9.99 | 8.80 | 7.89 | 11.19 | 9.59 |
+| largest drift within a reading (mV) | 0.04 | 4.33 | 2.32 | 0.10 | 0.06 |
+| npn13G2 collector-emitter voltage, whole run (V) | -0.05 to 1.20 | -0.05 to 1.17 | -0.04 to 1.03 | -0.06 to 1.36 | -0.05 to 1.22 |
 
-{{testmode_note}}
+In the six mismatch samples at tt the test-mode phase stays within 7.4 to 12.1 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, and with the ladder sections it differs from S21 by up to 11.2 degrees at ff_cold. The production test estimates each code's S21 from the readings with the simulated offsets, judges it against the specification's rows with guard bands from the corner and mismatch spread, and reads the mean loss against simulated parts at 27 C. Of its 44 simulated cases 16 are listed misses, among them healthy parts at ss_hot and ff_cold and all seven parts with one stuck varactor unit (`doc/production-test.md`).
+
+Six mismatch samples at ss_hot, where the margin is least, were run outside CI by `make production-cases` on commit 80b5531, whose circuits later commits leave unchanged: the least I/Q distance is 36.9 mV (sample 3) and at most 52.6 mV.
 
 ### Accuracy of the benches
 
 | Check | Run | Result |
 |---|---|---|
-| `chain` against `sparams`, state by state at 60 GHz, tt | both in the clean-clone run above, chain at 0.25 ps | within 0.12 degree |
+| `chain` against `sparams`, code by code at 60 GHz, tt | both in the clean-clone run above, chain at 0.25 ps | within 0.06 degree and 0.01 dB |
 | `chain` step halved from 0.5 to 0.25 ps, tt | two chain runs on the ladder sections, commit 748695c (the 0.5 ps run in a scratch copy whose deck differs in its step alone) | phases moved by 0.23 degree at most and losses by 0.03 dB, and the worst step error from 1.33 to 1.39 degrees; the error of the trapezoidal rule falls with the square of the step, so about 0.08 degree is estimated to remain. On commit c719f56, before the ladder sections, the same halving moved the phases by 0.80 degree |
 | `selftest` step halved from 1 to 0.5 ps, tt, codes 0 to 4 | two runs of the selftest deck cut at 20.5 ns, in scratch copies of commit 80b5531 | adjacent I/Q distances moved by -2.7 to +4.5 %, the angles between states by 1.9 degrees at most, and the whole constellation turned by 8.4 to 10.3 degrees (-6.0 to +2.8 %, 2.0 and 8 to 10 degrees on commit c719f56, before the ladder sections) |
 | `selftest` tolerances (reltol 2e-3, vntol 10 uV) against reltol 1e-3, ss_cold, states 0 to 1 | two runs cut at 16 ns, on commit c719f56 | readings moved by 0.35 mV at most. Not repeated on the ladder sections |
@@ -134,19 +136,19 @@ Each run is one ngspice process on one core. The minutes are the wall time of ea
 
 | Bench | Runs in CI | Minutes a run at tt | Slowest run |
 |---|---|---|---|
-| `selftest` | 5 corners and 6 mismatch samples at tt | 9.3 | 11.5 (ff_cold) |
-| `chain` | 5 corners | 7.2 | 7.4 (ss_hot) |
-| `code_step` | ff_cold and ff_hot | | 4.1 (both) |
-| `compression` | 5 corners | 3.8 | 3.8 (tt) |
+| `selftest` | 5 corners and 6 mismatch samples at tt | 7.1 | 9.7 (ff_cold) |
+| `chain` | 5 corners | 5.8 | 5.8 (four corners) |
+| `code_step` | ff_cold and ff_hot | | 3.7 (ff_hot) |
+| `compression` | 5 corners | 2.9 | 3.1 (ss_cold) |
 | `drivers` | 5 corners | 1.3 | 1.7 (ss_cold) |
-| `model` | 5 corners, and 5 more for its planted fault | 1.0 | 1.3 (ff_cold) |
-| `sparams` | 5 corners, and 5 more for its planted fault | 0.8 | 1.3 (ss_hot) |
-| `flow` | once | | |
+| `model` | 5 corners, and 5 more for its planted fault | 0.9 | 1.0 (four corners) |
+| `sparams` | 5 corners, and 5 more for its planted fault | 0.6 | 0.9 (ss_cold, ff_hot) |
+| `flow` | once | | 0.8 |
 | `section`, `finger_width`, `testbias`, `logic`, and the `varactor`, `swap_quad` and `driver` benches of the drawn cells' own configurations | 5 corners each, the logic once | under 0.5 each | |
 
 The `gilbert`, `selftest_quick` and `varactor` and `swap_quad` benches of `signoff/foyvane.toml` carry no row there, so `signoff run` does not run them. They are block benches for design work.
 
-The whole `.ci/run` on that clean clone took 30.1 minutes of wall time on this 8-core machine and 197 CPU minutes (`time CI=true bash .ci/run` with an empty HOME), a few seconds over the 30 minutes aimed at and well within the two hours of CI. On commit 90b5f5c, the last change to code, which makes the code-step bench's one-period average keep only the times that a whole period covers, it took 26.3 minutes and 169 CPU minutes, exit 0, with the same verdicts and the same code-step figures (1.496 and 1.477 V, -5.63 and -3.79 dBm). The clean-clone run of commit 4622929, which ran `code_step` at all five corners and not the `drivers` and `testbias` benches, took 30.3 minutes and 201 CPU minutes with the same figures in every row that both ran. The slowest single run is `selftest` at ff_cold, 11.5 minutes, under the 15 CPU minutes allowed a run. The transient runs take about a third longer than in the clean-clone run of ebbe202. The decoupling cells and the common-mode return are now in every transient, and how much each adds was not measured apart.
+The whole `.ci/run` on that clean clone took 25.0 minutes of wall time on this 8-core machine and 161 CPU minutes (`time CI=true bash .ci/run` with an empty HOME, exit 0, pytest 147 passed), within the 30 minutes aimed at and the two hours of CI. The slowest single run is `selftest` at ff_cold, 9.7 minutes, under the 15 CPU minutes allowed a run. The compression bench, now under the trapezoidal rule and reading every ladder node, took 2.9 minutes at tt against 3.8 in the earlier run under Gear.
 
 ### Blocks
 
@@ -154,13 +156,13 @@ The drawn cells are held by their own configurations at every corner (the same C
 
 | Cell | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Budget or row |
 |---|---|---|---|---|---|---|---|
-| varactor | Cmin, depleted (fF) | 33.8 | 33.4 | 33.1 | 34.6 | 34.2 | |
-| varactor | Qmin | 22.3 | 23.5 | 22.3 | 21.5 | 20.5 | 15 or more at ss_hot |
-| varactor | Cmax, inverted (fF) | 50.5 | 49.8 | 48.7 | 52.1 | 50.9 | |
-| varactor | Qmax | 14.1 | 13.4 | 13.0 | 15.0 | 14.8 | row: 7 or more, met |
-| varactor | Cmax - Cmin against tt | | -1.6 % | -6.6 % | +4.7 % | +0.1 % | 6 % at most, missed at ss_hot |
-| swap_quad | loss of the worse path (dB) | 3.49 | 3.71 | 4.33 | 3.12 | 3.66 | row: 3.2 at most, missed |
-| driver | slowest control edge into three units, 10 to 90 % (ps) | 64.1 | 85.1 | 94.9 | 45.2 | 56.5 | row: 100 at most, met |
+| varactor | Cmin, depleted (fF) | 34.1 | 33.7 | 33.4 | 34.9 | 34.6 | |
+| varactor | Qmin | 23.5 | 25.6 | 22.6 | 23.4 | 20.8 | 15 or more at ss_hot |
+| varactor | Cmax, inverted (fF) | 50.8 | 50.2 | 49.0 | 52.4 | 51.2 | |
+| varactor | Qmax | 15.2 | 15.0 | 13.1 | 17.2 | 15.0 | row: 7 or more, met |
+| varactor | Cmax - Cmin against tt | | -1.5 % | -6.9 % | +4.9 % | -0.1 % | 6 % at most, missed at ss_hot |
+| swap_quad | loss of the worse path (dB) | 3.49 | 3.66 | 4.40 | 3.07 | 3.74 | row: 3.2 at most, missed |
+| driver | slowest control edge into three units, 10 to 90 % (ps) | 64.2 | 85.0 | 95.7 | 44.9 | 57.2 | row: 100 at most, met |
 
 Every drawn cell passes the kit's KLayout DRC and LVS in the same run, and the planted varactor fault is caught by LVS.
 
@@ -181,18 +183,18 @@ The `gilbert` rows come from `signoff sim signoff/foyvane.toml gilbert` on commi
 | testbias | vddio current, test mode off, vdd present (uA) | 0.015 | 0.011 | 0.030 | 0.016 | 0.117 | no current |
 | testbias | vtest up / nbias within 1 % after test_en (ns) | 2.2 / 4.7 | 3.1 / 5.4 | 3.6 / 10.0 | 1.5 / 5.4 | 1.9 / 3.2 | |
 | testbias | vtest under 0.1 V after test_en falls (ns) | 21.2 | 27.5 | 26.1 | 18.2 | 19.7 | |
-| testbias | vtest under 0.1 V after vdd starts to fall with the test mode on (ns) | 47.7 | 45.6 | 53.1 | 46.7 | 54.5 | off when vdd goes |
+| testbias | vtest under 0.1 V after vdd starts to fall with the test mode on (ns) | 47.7 | 45.6 | 53.1 | 46.7 | 54.4 | off when vdd goes |
 | testbias | vddio current 200 ns after vdd is gone (uA) | 0.0096 | 0.0069 | 0.024 | 0.010 | 0.11 | row: 1 at most, met |
 | testbias | npn13G2 collector-emitter voltage, both enable edges and the loss of vdd (V) | -0.04 to 1.16 | -0.04 to 1.17 | -0.03 to 1.04 | -0.05 to 1.27 | -0.04 to 1.18 | 0 to 1.5 |
-| drivers | slowest control edge of the four largest code changes, 370 fF loads (ps) | 69.7 | 97.0 | 106.0 | 48.0 | 59.2 | 100, missed at ss_hot |
-| drivers | longest delay from code to a control (ns) | 0.62 | 1.00 | 0.96 | 0.41 | 0.44 | |
-| drivers | peak current from the vdd pin, 8 to 7 (mA) | 6.8 | 6.0 | 6.0 | 7.6 | 7.8 | |
-| drivers | peak current of the drivers on their rail (mA) | 24.9 | 15.4 | 14.6 | 40.2 | 35.2 | |
-| drivers | charge of the change from 8 to 7 (pC) | 4.97 | 4.44 | 4.43 | 5.55 | 5.65 | |
-| drivers | droop of the drivers' rail (mV) | 16.9 | 13.5 | 13.8 | 19.4 | 19.7 | 1.5 % of vdd |
-| drivers | leakage of the decoupling, idle (uA) | 1.8 | 0.28 | 0.77 | 4.9 | 19.8 | |
+| drivers | slowest control edge of the four largest code changes, 370 fF loads (ps) | 69.4 | 96.5 | 106.7 | 47.4 | 59.5 | 100, missed at ss_hot |
+| drivers | longest delay from code to a control (ns) | 0.72 | 1.14 | 1.11 | 0.48 | 0.51 | |
+| drivers | peak current from the vdd pin, line state 8 to 7 (mA) | 6.7 | 5.8 | 5.8 | 7.5 | 7.8 | |
+| drivers | peak current of the drivers on their rail (mA) | 25.4 | 14.2 | 14.3 | 41.2 | 36.1 | |
+| drivers | charge of the change from line state 8 to 7 (pC) | 4.97 | 4.43 | 4.42 | 5.55 | 5.69 | |
+| drivers | droop of the drivers' rail (mV) | 16.3 | 12.8 | 13.2 | 19.0 | 19.5 | 1.5 % of vdd |
+| drivers | leakage of the decoupling, idle (uA) | 1.8 | 0.28 | 0.77 | 4.9 | 19.9 | |
 
-At the crossings of the ranges (`make crossings` on commit ef80cae, five corners of `benches/crossings.toml`, the drawn cells from their extractions), every block works: the varactor's Qmax is 13.0 at least, the section step lies between 21.5 and 23.6 degrees at 60.5 GHz with every cell at 48.0 degrees or less at 65 GHz, the Gilbert conversion is 11.3 at least with the hybrid within 82.7 to 87.4 degrees, and the test bias keeps every npn13G2 within -0.05 to 1.30 V. The `drivers` bench, whose loads are capacitor estimates of 370 fF a control, decodes every state at every crossing with its 1 nH and 1 ohm supply and the decoupling, but its slowest edge is 106.0 ps at slow MOS with fast passives, as at ss_hot, against 94.9 ps on the drawn units in the `driver` bench (`signoff sim benches/crossings.toml drivers testbias` with the circuits of commit a613b9c). The level shifter at ss, -40 C, 1.08 V core and a 3.6 V rail stays off without `vdd` in all six mismatch samples (0.0004 uA), and turns off 41.4 to 41.8 ns after `vdd` starts to fall with the test mode on, drawing 0.0076 uA at most after it (same run). The swap quad loses 4.4 dB at its worst crossing (slow MOS with fast passives), on the pending list with its budget.
+At the crossings of the ranges (`make crossings` on commit ef80cae, five corners of `benches/crossings.toml`, the drawn cells from their extractions, with the earlier varactor unit of 14 fingers of 1.5 um and no temperature coefficient on the wiring, not repeated since), every block worked: the varactor's Qmax is 13.0 at least, the section step lies between 21.5 and 23.6 degrees at 60.5 GHz with every cell at 48.0 degrees or less at 65 GHz, the Gilbert conversion is 11.3 at least with the hybrid within 82.7 to 87.4 degrees, and the test bias keeps every npn13G2 within -0.05 to 1.30 V. The `drivers` bench, whose loads are capacitor estimates of 370 fF a control, decodes every state at every crossing with its 1 nH and 1 ohm supply and the decoupling, but its slowest edge is 106.0 ps at slow MOS with fast passives, as at ss_hot, against 94.9 ps on the drawn units in the `driver` bench (`signoff sim benches/crossings.toml drivers testbias` with the circuits of commit a613b9c). The level shifter at ss, -40 C, 1.08 V core and a 3.6 V rail stays off without `vdd` in all six mismatch samples (0.0004 uA), and turns off 41.4 to 41.8 ns after `vdd` starts to fall with the test mode on, drawing 0.0076 uA at most after it (same run). The swap quad loses 4.4 dB at its worst crossing (slow MOS with fast passives), on the pending list with its budget.
 
 The varactor, the swap quad and the Gilbert stack miss parts of their budgets or rows. Each miss, with its attempts, is kept in `doc/failures/` and stands on the pending list. The design review and the run that covers each of its findings are in `doc/design_review.rst`.
 
@@ -224,7 +226,7 @@ Two commands do all the set-up on a fresh machine:
 | `make tables` | the gm/ID, npn13G2 and driver sizing tables |
 | `make touchstone` | a Touchstone file for each state and corner in `build/touchstone`, from the `sparams` bench |
 | `make plots` | the datasheet's plots, from the last `make test` |
-| `make production-cases` | the production-test cases from scratch: the self-test at every corner, with six mismatch samples at tt and at ss_hot, as healthy parts, and every stuck section, stuck varactor unit, stuck swap, dead detector and the lossy line simulated at tt (about 430 CPU minutes) |
+| `make production-cases` | the production-test cases from scratch: the self-test at every corner, with six mismatch samples at tt and at ss_hot, as healthy parts, and every stuck section, stuck varactor unit, stuck swap, dead detector and the lossy line simulated at tt (about 320 CPU minutes) |
 
 The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet.
 

@@ -2,7 +2,7 @@
 
 Foyvane is a 4-bit, 360-degree passive phase shifter for one receive path of a 60 GHz phased array, in IHP SG13G2. Seven varactor-loaded sections of a lumped 100 ohm differential line, each a ladder of three L-C cells with a varactor unit at every node, give eight states 22.5 degrees apart, and a cross-coupled NMOS quad adds 180 degrees. Code 0 has four sections on, so that every code is measured from the middle of the line's delay range. A centre-tapped spiral at the middle of the line returns its common mode to ground. In normal operation the shifter draws only the gate leakage of its decoupling and, on a code change, the charge of its controls (see Supply current). A test mode, powered from `vddio`, mixes the input and output signals in two Gilbert cells and gives I and Q as DC voltages for a production tester.
 
-Every figure here names its source. "Drawn core" means the varactor, swap quad and driver simulated from their extracted layouts, with every other block from its schematic and estimated wire loads. Unless a table says otherwise, the figures come from one `.ci/run` on a clean clone of commit {{ci_commit}} ({{ci_date}}). The drawn cells carry the series resistance of their RF paths, computed from their drawing.
+Every figure here names its source. "Drawn core" means the varactor, swap quad and driver simulated from their extracted layouts, with every other block from its schematic and estimated wire loads. Unless a table says otherwise, the figures come from one `.ci/run` on a clean clone of commit 5f0f30a (24 December 2026). The drawn cells carry the series resistance of their RF paths, computed from their drawing.
 
 ## Ports
 
@@ -17,7 +17,7 @@ Every figure here names its source. "Drawn core" means the varactor, swap quad a
 | det_i_p, det_i_n, det_q_p, det_q_n | out | vddio | detector readings, DC, behind 50 kohm, read by a high-impedance meter |
 | vdd, vddio, vss | supply | | core rail, I/O rail, ground |
 
-Code k lags code 0 by 22.5 k degrees nominally. The logic drives line state (k + 4) mod 16, where line state m has m mod 8 sections on and the quad crossed for m of 8 or more (table below). `code` reaches the controls within {{delay_max}} ns at every corner (`drivers` bench, the drivers from their extraction).
+Code k lags code 0 by 22.5 k degrees nominally. The logic drives line state (k + 4) mod 16, where line state m has m mod 8 sections on and the quad crossed for m of 8 or more (table below). `code` reaches the controls within 1.14 ns at every corner (`drivers` bench, the drivers from their extraction).
 
 ## Operating conditions
 
@@ -30,40 +30,57 @@ Code k lags code 0 by 22.5 k degrees nominally. The logic drives line state (k +
 | source and load, differential (ohm) | | 100 | |
 | input power (dBm) | | -10 | -6 |
 
-The largest allowed input is the smallest of the 1 dB compression point, the input at which every sg13_lv gate stays within its 1.5 V rating with a code held, and the input at which it still does across the largest code changes. A code change kicks the line's common mode, and a gate whose control has not moved yet sees the kick on top of the control voltage and the tone. The code-change limit is the smallest at ff_cold, and -6 dBm is given with {{allowed_margin}} dB of margin to it:
+The largest allowed input is the smallest of the 1 dB compression point, the input at which every sg13_lv gate stays within its 1.5 V rating with a code held, and the input at which it still does across the largest code changes. A code change kicks the line's common mode, and a gate whose control has not moved yet sees the kick on top of the control voltage and the tone. The code-change limit is the smallest at ff_cold, and -6 dBm is given with 0.53 dB of margin to it:
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| input 1 dB compression, worse of codes 12 and 3 (dBm) | {{p1db_row}} |
-| input with every sg13_lv gate within 1.5 V, codes 12 and 3 held (dBm) | {{gate_limit_row}} |
-| input with every sg13_lv gate within 1.5 V across the code changes (dBm) | {{code_step_limit_row}} |
-| highest gate voltage across the code changes with a -6 dBm tone (V) | {{code_step_gate_row}} |
+| input 1 dB compression, worse of codes 12 and 3 (dBm) | 11.76 | 13.10 | 10.96 | 11.64 | 8.32 |
+| input with every sg13_lv gate within 1.5 V, codes 12 and 3 held (dBm) | 4.13 | 7.01 | 7.00 | -0.28 | -0.28 |
+| input with every sg13_lv gate within 1.5 V across the code changes (dBm) | 2.95 | 5.26 | 5.86 | -5.47 | -3.99 |
+| highest gate voltage across the code changes with a -6 dBm tone (V) | 1.340 | 1.216 | 1.201 | 1.495 | 1.478 |
 
-The first two rows are from the `compression` bench, which holds code 12 (no section on) and code 3 (every section on), steps the tone up to +14 and +18 dBm, and reads every varactor unit on its own ladder node against its control, every quad gate against the quad's nodes and every driver's input against its output, under the trapezoidal rule. Its post script takes the varactor units from the netlist that was run and stops when one is not read. The last two are from the `code_step` bench, which steps the code 12, 3, 4, 3, 11, 12 (line states 0, 7, 8, 7, 15, 0) with the tone on and reads the same nodes. Its input limit holds the code-change part of each gate voltage and scales the tone part. All are on the drawn core. The `code_step` figures at tt, ss_cold and ss_hot come from {{code_step_other_source}}, because CI runs that bench at the fast corners only. {{compression_note}}
+The first two rows are from the `compression` bench, which holds code 12 (no section on) and code 3 (every section on), steps the tone up to +14 and +18 dBm, and reads every varactor unit on its own ladder node against its control, every quad gate against the quad's nodes and every driver's input against its output, under the trapezoidal rule. Its post script takes the varactor units from the netlist that was run and stops when one is not read. The last two are from the `code_step` bench, which steps the code 12, 3, 4, 3, 11, 12 (line states 0, 7, 8, 7, 15, 0) with the tone on and reads the same nodes. Its input limit holds the code-change part of each gate voltage and scales the tone part. All are on the drawn core. The `code_step` figures at tt, ss_cold and ss_hot come from one `signoff sim` run of the bench at those corners on commit 5f0f30a, outside CI, because CI runs that bench at the fast corners only. Code 3 holds within 1 dB up to the +18 dBm top of its sweep at tt, ss_cold and ff_cold, and compresses at 17.63 dBm at ss_hot and 16.88 dBm at ff_hot. With a code held, the gate limit is set in code 3 by the first varactor unit of section 1, the one nearest the input, and in code 12 by the quad's gates.
 
 ## Performance
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| worst adjacent step error of the 16 codes (deg) | 11.25 or less | {{step_row}} | drawn core, `chain` transient with the logic |
-| RMS phase error against code 0, worst of 59 to 62 GHz (deg) | 11 or less | {{rms_row}} | drawn core, `sparams` |
-| RMS phase error against code 0, worst of 55 to 65 GHz (deg) | 11 or less, stretch | {{rms_wide_row}} | drawn core, `sparams` |
-| mean insertion loss at 60 GHz (dB) | 13 or less | {{loss_row}} | drawn core, `sparams` |
-| loss spread of the 16 codes at 60 GHz (dB) | 7.5 or less | {{spread_row}} | drawn core, `sparams` |
-| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | {{rl_row}} | drawn core, `sparams` |
-| noise figure, code 12 / code 3 at 60 GHz (dB) | | {{nf_row}} | model, the loss of a passive network less its mismatch part |
-| worst pointing error of a four-element array (deg) | | {{pointing_row}} | model |
-| model against transistors on RMS phase error (deg) | 1.5 or less | {{agreement_row}} | model and drawn core |
+| worst adjacent step error of the 16 codes (deg) | 11.25 or less | 1.39 | 1.89 | 9.57 | 5.92 | 1.45 | drawn core, `chain` transient with the logic |
+| RMS phase error against code 0, worst of 59 to 62 GHz (deg) | 11 or less | 1.97 | 1.60 | 4.05 | 4.10 | 1.76 | drawn core, `sparams` |
+| RMS phase error against code 0, worst of 55 to 65 GHz (deg) | 11 or less, stretch | 5.09 | 5.41 | 7.69 | 7.48 | 5.19 | drawn core, `sparams` |
+| mean insertion loss at 60 GHz (dB) | 13 or less | 11.75 | 11.82 | 12.91 | 11.20 | 12.21 | drawn core, `sparams` |
+| loss spread of the 16 codes at 60 GHz (dB) | 7.5 or less | 3.20 | 3.40 | 3.62 | 2.77 | 2.95 | drawn core, `sparams` |
+| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.11 | 11.33 | 11.76 | 10.65 | 11.05 | drawn core, `sparams` |
+| noise figure, code 12 / code 3 at 60 GHz (dB) | | 10.0 / 13.2 | 9.9 / 13.3 | 10.9 / 14.5 | 9.6 / 12.4 | 10.5 / 13.5 | model, the loss of a passive network less its mismatch part |
+| worst pointing error of a four-element array (deg) | | 0.18 | 0.20 | 0.84 | 0.73 | 0.12 | model |
+| model against transistors on RMS phase error (deg) | 1.5 or less | 0.004 | 0.004 | 0.003 | 0.004 | 0.005 | model and drawn core |
 
-{{performance_note}}
+No row misses its limit. Every phase is taken against code 0, which drives the line state with four sections on, the middle of the line's delay range. Against the line state with no section on, as in the clean-clone run of fe63b7c, the RMS error was 7.15 degrees at ss_hot from 59 to 62 GHz and 13.58 degrees from 55 to 65 GHz. The worst adjacent step and the differences between codes do not depend on the reference, since the same pairs of line states stay adjacent. The pointing error is computed on codes, element n at code n m, so it does depend on it, and it moved from 1.40 to 0.84 degrees at ss_hot between the two runs, which also differ in the varactor unit. The step is centred between ss_hot and ff_cold, where the varactor's tuning range lies 6.9 % below and 4.9 % above tt, so the steps that close each half turn (code 3 to 4 and 11 to 12) carry seven times that error. The mean loss includes 0.04 dB at ss_hot for the common-mode return, and the computed wiring of the drawn cells at each corner's temperature.
 
-The line's spirals are taken at a Q of 15 at every corner, as the specification gives it. A spiral of TopMetal2 whose series resistance follows the square root of the metal's resistivity (3800 ppm/K) falls to a Q of 12.80 at 125 C, and the model then gives a mean loss of {{spiral_loss}} dB at ss_hot against {{model_loss}} dB with Q = 15 (`model` bench, `spiral_mean_loss_db`, in the same run), so such a line would miss the loss row at ss_hot. The computed wiring of the drawn cells carries the temperature coefficient of the kit's parasitic resistor model at every corner.
+The line's spirals are taken at a Q of 15 at every corner, as the specification gives it. A spiral of TopMetal2 whose series resistance follows the square root of the metal's resistivity (3800 ppm/K) falls to a Q of 12.80 at 125 C, and the model then gives a mean loss of 13.75 dB at ss_hot against 12.91 dB with Q = 15, and 13.06 dB at ff_hot against 12.20 (`model` bench, `spiral_mean_loss_db`, in the same run), so such a line would miss the loss row at both hot corners. The computed wiring of the drawn cells carries the temperature coefficient of the kit's parasitic resistor model at every corner.
 
 ## States
 
 Phase and loss of each code at tt and 60 GHz, from the `sparams` bench (drawn core, `states.md` of its run):
 
-{{state_table}}
+| Code | Line state | Phase shift (deg) | Error (deg) | Insertion loss (dB) |
+|---|---|---|---|---|
+| 0 | 4 | 0.0 | +0.0 | 11.93 |
+| 1 | 5 | 22.4 | -0.1 | 12.47 |
+| 2 | 6 | 44.7 | -0.3 | 12.89 |
+| 3 | 7 | 67.8 | +0.3 | 13.26 |
+| 4 | 8 | 90.6 | +0.6 | 10.07 |
+| 5 | 9 | 111.7 | -0.8 | 10.61 |
+| 6 | 10 | 135.2 | +0.2 | 11.19 |
+| 7 | 11 | 158.0 | +0.5 | 11.59 |
+| 8 | 12 | 180.0 | -0.0 | 11.93 |
+| 9 | 13 | 202.4 | -0.1 | 12.47 |
+| 10 | 14 | 224.7 | -0.3 | 12.89 |
+| 11 | 15 | 247.8 | +0.3 | 13.27 |
+| 12 | 0 | 270.6 | +0.6 | 10.07 |
+| 13 | 1 | 291.7 | -0.8 | 10.61 |
+| 14 | 2 | 315.2 | +0.2 | 11.19 |
+| 15 | 3 | 338.1 | +0.6 | 11.59 |
 
 ![phase and loss of the 16 codes at tt](datasheet-states.png)
 
@@ -75,13 +92,13 @@ In normal operation the shifter draws from `vdd` only the gate leakage of its de
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| peak current from the vdd pin (mA) | {{pin_row}} |
-| peak current of the drivers on the local rail (mA) | {{drv_peak_row}} |
-| charge of the change (pC) | {{charge_row}} |
-| droop of the local rail (mV) | {{droop_row}} |
-| leakage of the decoupling, no change (uA) | {{idle_row}} |
+| peak current from the vdd pin (mA) | 6.7 | 5.8 | 5.8 | 7.5 | 7.8 |
+| peak current of the drivers on the local rail (mA) | 25.4 | 14.2 | 14.3 | 41.2 | 36.1 |
+| charge of the change (pC) | 4.97 | 4.43 | 4.42 | 5.55 | 5.69 |
+| droop of the local rail (mV) | 16.3 | 12.8 | 13.2 | 19.0 | 19.5 |
+| leakage of the decoupling, no change (uA) | 1.8 | 0.28 | 0.77 | 4.9 | 20 |
 
-The drivers bench loads the controls with capacitor estimates of the varactor units. Without the decoupling cells (the bench's `decoupled=0`, run outside CI on the same circuits) the peak current from the pin is 14.6 to 32.5 mA and the rail droops by up to 342 mV, which slows the control edges to 243 ps. With it the slowest control edge into the bench's 370 fF loads is {{edge_ss_hot}} ps at ss_hot, against the plan's 100 ps, and {{driver_edge}} ps into the drawn units of the `driver` bench.
+The drivers bench loads the controls with capacitor estimates of the varactor units. Without the decoupling cells (the bench's `decoupled=0`, run outside CI on the same circuits) the peak current from the pin is 14.6 to 32.5 mA and the rail droops by up to 342 mV, which slows the control edges to 243 ps. With it the slowest control edge into the bench's 370 fF loads is 106.7 ps at ss_hot, against the plan's 100 ps, and 95.7 ps into the drawn units of the `driver` bench.
 
 ## Test mode
 
@@ -91,16 +108,16 @@ A tester applies a -10 dBm tone at 60 GHz, raises `test_en`, clears the counter,
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| least I/Q distance of adjacent codes (mV) | 15 or more | {{iq_row}} | drawn core, `selftest` |
-| least I/Q distance over six mismatch samples (mV) | 15 or more | {{iq_mm_tt}} | | {{iq_mm_ss_hot}} | | | drawn core, `selftest` (ss_hot outside CI, by `make production-cases` on commit 80b5531) |
-| worst test-mode phase against S21 (deg) | | {{apart_row}} | drawn core, `selftest` |
-| current from vddio in test mode (mA) | 12 or less at tt | {{tcur_row}} | drawn core, `selftest` |
-| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | {{vce_row}} | drawn core, `selftest` |
+| least I/Q distance of adjacent codes (mV) | 15 or more | 126.0 | 84.6 | 42.5 | 60.1 | 152.2 | drawn core, `selftest` |
+| least I/Q distance over six mismatch samples (mV) | 15 or more | 116.5 | | 36.9 | | | drawn core, `selftest` (ss_hot outside CI, by `make production-cases` on commit 80b5531) |
+| worst test-mode phase against S21 (deg) | | 9.99 | 8.80 | 7.89 | 11.19 | 9.59 | drawn core, `selftest` |
+| current from vddio in test mode (mA) | 12 or less at tt | 6.23 | 4.18 | 6.04 | 6.54 | 9.12 | drawn core, `selftest` |
+| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.20 | 1.17 | 1.03 | 1.36 | 1.22 | drawn core, `selftest` |
 | detectors within 2 % after test_en (ns) | | 6.25 | 7.0 | 11.25 | 6.75 | 5.5 | schematic, `gilbert` bench, trapezoidal, on commit 748695c |
-| vddio current with vdd at 0 V and test_en high (uA) | | {{absent_row}} | schematic, `testbias` |
-| vtest under 0.1 V after vdd is removed with the test mode on (ns) | | {{vddloss_ns_row}} | schematic, `testbias` |
-| vddio current after vdd is removed with the test mode on (uA) | 1 or less, project row | {{vddloss_ua_row}} | schematic, `testbias` |
-| detector noise at the pins (uV rms) | | {{noise_row}} | model, an estimate from `.noise` at the quiescent point |
+| vddio current with vdd at 0 V and test_en high (uA) | | 0.0009 | 0.0004 | 0.016 | 0.0019 | 0.097 | schematic, `testbias` |
+| vtest under 0.1 V after vdd is removed with the test mode on (ns) | | 47.7 | 45.6 | 53.1 | 46.7 | 54.4 | schematic, `testbias` |
+| vddio current after vdd is removed with the test mode on (uA) | 1 or less, project row | 0.0096 | 0.0069 | 0.024 | 0.01 | 0.11 | schematic, `testbias` |
+| detector noise at the pins (uV rms) | | 33.6 | 29.2 | 37.7 | 30.4 | 39.0 | model, an estimate from `.noise` at the quiescent point |
 
 The test mode reads the output against incident plus reflected wave at the input tap, so its phase differs from S21 by up to 15 degrees. The production test (`foyvane/production.py`, described with its cases in `doc/production-test.md`) therefore takes the simulated offset of the test-mode phase and amplitude from S21 off each code's reading, judges the estimate against the specification's rows with the spread of that offset as its guard band, and reads the mean loss against simulated parts at 27 C. The detector noise leaves out what the switching quads fold down from the LO harmonics, because ngspice has no periodic noise analysis.
 

@@ -44,7 +44,24 @@ The `model` bench is a command bench (`benches/model.py`). It runs the five deck
 
 ## Results
 
-{{model_results}}
+The runs are the `model` bench of the clean-clone CI run of commit 5f0f30a at every corner. The varactor, quad and driver are the extracted layouts with their wiring resistance at each corner's temperature, and the other blocks are schematic. Phases are taken against code 0.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| RMS phase error, worst of 59 to 62 GHz (deg) | 1.964 | 1.605 | 4.056 | 4.093 | 1.759 | model |
+| RMS phase error, worst of 59 to 62 GHz (deg) | 1.968 | 1.601 | 4.053 | 4.097 | 1.763 | transistors |
+| agreement (deg), specification 1.5 or less | 0.004 | 0.004 | 0.003 | 0.004 | 0.005 | model against transistors |
+| RMS phase error, worst of 55 to 65 GHz (deg) | 5.09 | 5.41 | 7.69 | 7.47 | 5.19 | model |
+| mean insertion loss at 60 GHz (dB) | 11.74 | 11.81 | 12.90 | 11.19 | 12.20 | model |
+| loss spread at 60 GHz (dB) | 3.20 | 3.40 | 3.62 | 2.77 | 2.95 | model |
+| return loss, worst of both ports, 59 to 62 GHz (dB) | 11.11 | 11.33 | 11.76 | 10.65 | 11.05 | model |
+| noise figure, code 12 / code 3 (dB) | 9.96 / 13.18 | 9.92 / 13.35 | 10.87 / 14.51 | 9.64 / 12.44 | 10.54 / 13.51 | model |
+| worst pointing error, four elements (deg) | 0.18 | 0.20 | 0.84 | 0.73 | 0.12 | model |
+| least I/Q distance of adjacent codes (mV) | 143.6 | 93.8 | 51.8 | 232.2 | 178.0 | model, linear detector |
+| detector noise at the pins, RMS (uV) | 33.6 | 29.2 | 37.7 | 30.4 | 39.0 | estimate from .noise |
+| line spirals' Q at the corner's temperature | 15.00 | 17.37 | 12.80 | 17.37 | 12.80 | model |
+| mean insertion loss with those spirals (dB) | 11.74 | 11.14 | 13.75 | 10.50 | 13.06 | model |
+| RMS phase error with those spirals, 59 to 62 GHz (deg) | 1.964 | 1.587 | 4.089 | 4.099 | 1.742 | model |
 
 The agreement is close because the model takes every active block from its own run at the same bias and frequency, so it differs from the whole circuit only by mode conversion and by the cascade of the blocks' ports, which the whole circuit does not have. The section's planted fault, which leaves the ladder cells on their defaults, moves the agreement to 14.3 degrees at tt (a `signoff sim` run of the model bench on a patched copy).
 

@@ -1,6 +1,6 @@
 # Production test
 
-The tester applies a -10 dBm tone at 60 GHz through 100 ohm, raises `test_en`, clears the counter with `rst_n`, and reads I and Q for each of the 16 states as the strobe steps them (see the datasheet). The test is taken at 27 C with `vdd` at 1.2 V and `vddio` at 3.3 V, the typical conditions of the datasheet. `foyvane/production.py` turns the 32 readings of a part into an estimate of the S21 phase and relative loss of every state, and fails a state where the specification's rows would be missed once the guard band of each estimate is applied:
+The tester applies a -10 dBm tone at 60 GHz through 100 ohm, raises `test_en`, clears the counter with `rst_n`, and reads I and Q for each of the 16 states as the strobe steps them (see the datasheet). The test is taken at 27 C with `vdd` at 1.2 V and `vddio` at 3.3 V, the typical conditions of the datasheet. `foyvane/production.py` turns the 32 readings of a part into an estimate of the S21 phase and relative loss of every state, and fails a state where the specification's rows would be missed once the guard band of each estimate is applied: A state here is a code, 0 to 15, as the counter steps it. Code 0 drives the line state with four sections on, so every phase is taken from the middle of the line's delay range.
 
     python -m foyvane.production --reference SIMULATED.csv ... --tester-reference SIMULATED.csv ... -- PART.csv ...
 
@@ -42,30 +42,30 @@ A step that misses is charged to one state, so that a state set apart fails alon
 
 ## Reference parts and guard bands
 
-The reference parts are the `selftest` runs that `make production-cases` made with the circuits of commit a613b9c, which later commits leave unchanged: the five corners, six mismatch samples at tt and six at ss_hot, 17 runs in `build/signoff/production_CORNER`. As in the sign-off rows they come from the schematic with the drawn core extracted: the varactor, swap quad and driver from their merged extractions with wiring resistance, every other block from its schematic with estimated wire loads. The offsets and guards below are taken over all 17.
+The reference parts are the `selftest` runs that `make production-cases` made on commit 80b5531, whose circuits later commits leave unchanged: the five corners, six mismatch samples at tt and six at ss_hot, 17 runs in `build/signoff/production_CORNER`. As in the sign-off rows they come from the schematic with the drawn core extracted: the varactor, swap quad and driver from their merged extractions with wiring resistance, every other block from its schematic with estimated wire loads. The offsets and guards below are taken over all 17.
 
-| State | Offset (deg) | Guard (deg) | Step offset (deg) | Step guard (deg) | Gain (dB) | Guard (dB) |
+| Code | Offset (deg) | Guard (deg) | Step offset (deg) | Step guard (deg) | Gain (dB) | Guard (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 0.00 | 0.00 | -6.45 | 3.68 | -0.08 | 1.29 |
-| 1 | 3.95 | 5.38 | 3.95 | 5.38 | -0.36 | 1.04 |
-| 2 | -1.34 | 9.07 | -5.25 | 3.73 | -0.73 | 0.56 |
-| 3 | -1.44 | 9.85 | 0.58 | 1.47 | -0.34 | 0.38 |
-| 4 | 4.53 | 7.84 | 5.68 | 2.74 | -0.14 | 0.72 |
-| 5 | 8.82 | 6.04 | 2.69 | 3.40 | -0.08 | 0.97 |
-| 6 | 8.36 | 3.99 | -1.12 | 2.71 | 0.49 | 0.76 |
-| 7 | 6.51 | 3.61 | -1.86 | 1.21 | 0.98 | 0.29 |
-| 8 | -0.40 | 2.21 | -6.26 | 3.88 | -0.00 | 1.36 |
-| 9 | 4.17 | 5.74 | 5.48 | 4.43 | -0.39 | 1.02 |
-| 10 | -1.10 | 7.80 | -4.41 | 2.91 | -0.63 | 0.56 |
-| 11 | -1.59 | 8.98 | 0.02 | 1.70 | -0.30 | 0.38 |
-| 12 | 4.58 | 7.57 | 5.04 | 3.00 | -0.18 | 0.71 |
-| 13 | 8.47 | 6.42 | 2.34 | 2.79 | -0.03 | 0.92 |
-| 14 | 8.01 | 4.36 | -1.06 | 2.66 | 0.47 | 0.78 |
-| 15 | 6.45 | 3.68 | -1.46 | 1.79 | 0.87 | 0.41 |
+| 0 | 0.00 | 0.00 | 4.74 | 2.02 | -0.31 | 0.88 |
+| 1 | 3.03 | 3.61 | 3.03 | 3.61 | -0.21 | 1.06 |
+| 2 | 2.09 | 6.55 | -0.94 | 2.94 | 0.38 | 0.78 |
+| 3 | 0.53 | 7.42 | -1.92 | 1.23 | 0.94 | 0.31 |
+| 4 | -5.55 | 6.63 | -5.49 | 3.04 | 0.01 | 1.28 |
+| 5 | -0.84 | 3.53 | 5.54 | 4.36 | -0.33 | 0.96 |
+| 6 | -4.54 | 3.90 | -4.42 | 2.59 | -0.63 | 0.54 |
+| 7 | -4.82 | 2.41 | -0.05 | 1.72 | -0.28 | 0.37 |
+| 8 | 0.64 | 1.00 | 5.02 | 2.97 | -0.22 | 0.76 |
+| 9 | 3.00 | 3.76 | 2.39 | 2.79 | 0.01 | 0.85 |
+| 10 | 2.03 | 5.98 | -1.30 | 2.55 | 0.50 | 0.67 |
+| 11 | 0.65 | 7.28 | -1.69 | 1.60 | 0.84 | 0.38 |
+| 12 | -3.69 | 8.27 | -5.30 | 3.22 | 0.09 | 1.35 |
+| 13 | 0.07 | 3.75 | 4.35 | 5.11 | -0.28 | 1.07 |
+| 14 | -5.31 | 2.45 | -4.99 | 3.46 | -0.69 | 0.60 |
+| 15 | -4.74 | 2.02 | 0.51 | 1.34 | -0.29 | 0.34 |
 
-In most states ss_hot and its samples set one end of the offset's range and ff_cold the other, and the mismatch samples at ss_hot widen the phase guards of states 2, 3, 10 and 11 to 8 to 10 degrees. The guard bands hold only the spread of the simulated parts. The time-step error of the bench is the same in every run and is not in them. It was last measured on the design before the ladder sections, where halving the step moved the angles between states by up to 2.0 degrees.
+In most codes ss_hot and its samples set one end of the offset's range and ff_cold the other, and the mismatch samples at ss_hot widen the phase guards of codes 2 to 4 and 10 to 12 to 6.0 to 8.3 degrees. The guard bands hold only the spread of the simulated parts. The time-step error of the bench is the same in every run and is not in them. Halving the step on the ladder sections at tt turned the angles between codes by up to 1.9 degrees (README, accuracy of the benches).
 
-The estimates are of S21 as the `selftest` bench takes it, with the test mode on and a 1 ps step. That S21 gives a mean loss of 12.28 dB at tt and 13.33 dB at ss_hot, where the sign-off `sparams` bench gives about 0.4 and 0.5 dB less, and a worst step error of 7.12 degrees at ss_hot, where the `chain` bench gives more (the README's results). The guard bands do not hold that difference either.
+The estimates are of S21 as the `selftest` bench takes it, with the test mode on and a 1 ps step. That S21 gives a mean loss of 12.09 dB at tt and 13.41 dB at ss_hot, and a worst step error of 7.92 degrees at ss_hot and 7.90 degrees at ff_cold, where the sign-off `sparams` and `chain` benches give their own figures (the README's results). The guard bands do not hold that difference either.
 
 ## Mean loss
 
@@ -73,68 +73,68 @@ The detectors' conversion moves far more over the corners than the loss does, so
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| conversion (dB) | 63.79 | 60.64 | 56.29 | 65.95 | 65.75 |
-| mean S21 loss in the run (dB) | 12.28 | 12.54 | 13.33 | 11.84 | 12.47 |
+| conversion (dB) | 63.69 | 60.45 | 56.23 | 65.63 | 65.77 |
+| mean S21 loss in the run (dB) | 12.09 | 12.19 | 13.41 | 11.44 | 12.54 |
 
-The six mismatch samples at tt span 63.20 to 64.91 dB. The tester references are the parts at 27 C and typical supplies, the tt run and its six samples, and a part fails every state when the weakest of them puts its mean loss above 13 dB. The hot and cold corners are no reference for an absolute amplitude, and their healthy cases are judged without the mean-loss check. Process corners at 27 C were not simulated. Taking the conversion as linear in temperature between the cold and hot runs gives about 58.5 dB for ss and 65.9 dB for ff at 27 C (at their corners' supplies), so a slow part at 27 C can read about 5 dB below tt and be failed on its mean loss, and a fast part can hide about 2 dB of extra loss. The window needs `selftest` runs of the ss and ff corners at 27 C and typical supplies before it can be trusted across process.
+The six mismatch samples at tt span 63.10 to 64.81 dB. The tester references are the parts at 27 C and typical supplies, the tt run and its six samples, and a part fails every state when the weakest of them puts its mean loss above 13 dB. The hot and cold corners are no reference for an absolute amplitude, and their healthy cases are judged without the mean-loss check. Process corners at 27 C were not simulated. Taking the conversion as linear in temperature between the cold and hot runs gives about 58.5 dB for ss and 65.9 dB for ff at 27 C (at their corners' supplies), so a slow part at 27 C can read about 5 dB below tt and be failed on its mean loss, and a fast part can hide about 2 dB of extra loss. The window needs `selftest` runs of the ss and ff corners at 27 C and typical supplies before it can be trusted across process.
 
-The detectors also compress. The lossy case lost 2.0 dB more than tt, and its readings shrank by about 1.2 dB, so the test reads extra loss about 40 % low. With the spread of 1.7 dB in conversion over the tt samples, the lossy case now passes.
+The detectors also compress. The lossy case lost 2.0 dB more than tt, and its readings shrank by about 1.2 dB, so the test reads extra loss about 40 % low. With the spread of 1.7 dB in conversion over the tt samples, the lossy case passes.
 
 ## Cases
 
 `tests/test_production.py` judges every case in `tests/cases/production` against the reference parts there, and compares the cases that come out other than expected with `tests/cases/production/misses.txt`. Healthy cases are expected to pass and every other case to fail. The simulated fault cases are the `selftest` bench at tt on a copy of the netlists with one fault, from the schematic with the drawn core extracted like the reference. A stuck section has its driver's input tied so that its control stays at `vdd` (on) or at 0 V (off). A stuck unit is the varactor unit of the first cell of a section with its control tied to ground. The stuck swap ties both swap drivers' inputs, a dead detector has the tail of its Gilbert cell cut off, and the lossy line has every section spiral at a Q of 10.3 instead of 15, set by hand so that the mean loss rises by about 2 dB at tt. The short step is made from the readings of the tt run, each turned about their centre by a tenth of its ideal section phase. Each fault case carries only its readings, and the mean S21 loss of its run is in its first line. Every figure in the table is the procedure's estimate, and the guarded figure follows the estimate.
 
-| Case | Expected | Judged | States failed | Worst step error, guarded (deg) | RMS error, guarded (deg) | Loss spread (dB) | Mean loss, estimated (dB) | Mean S21 loss in its run (dB) |
+| Case | Expected | Judged | Codes failed | Worst step error, guarded (deg) | RMS error, guarded (deg) | Loss spread (dB) | Mean loss, estimated (dB) | Mean S21 loss in its run (dB) |
 |---|---|---|---|---|---|---|---|---|
-| dead_i_detector | fail | fail | every state | 154.93, 160.31 | 92.93, 98.84 | 32.76 | 18.79 | 12.27 |
-| dead_q_detector | fail | fail | every state | 152.57, 155.57 | 49.21, 55.29 | 24.14 | 16.32 | 12.27 |
-| healthy_ff_cold | pass | fail (miss) | 2 to 7, 10 to 15 | 11.80, 15.68 | 9.22, 15.29 | 3.22 | 9.08 | 11.84 |
-| healthy_ff_hot | pass | pass | none | 3.16, 6.89 | 3.54, 9.78 | 4.89 | 9.91 | 12.47 |
-| healthy_ss_cold | pass | pass | none | 1.44, 6.82 | 3.30, 9.52 | 4.76 | 15.10 | 12.54 |
-| healthy_ss_hot | pass | fail (miss) | 2 to 7, 10 to 15 | 8.42, 12.30 | 6.10, 12.16 | 7.01 | 20.23 | 13.33 |
-| healthy_ss_hot_sample_1 | pass | fail (miss) | 1 to 7, 9 to 15 | 8.26, 13.64 | 10.58, 16.82 | 7.50 | 18.94 | 13.29 |
-| healthy_ss_hot_sample_2 | pass | fail (miss) | 2 to 3, 5 to 7, 10 to 11, 13 to 15 | 8.83, 12.71 | 5.34, 11.11 | 6.61 | 19.91 | 13.34 |
-| healthy_ss_hot_sample_3 | pass | fail (miss) | 7, 15 | 11.62, 15.50 | 5.42, 10.74 | 6.38 | 21.13 | 13.29 |
-| healthy_ss_hot_sample_4 | pass | fail (miss) | 1 to 7, 9 to 14 | 7.89, 11.77 | 7.12, 13.35 | 7.36 | 20.41 | 13.29 |
-| healthy_ss_hot_sample_5 | pass | fail (miss) | 7, 15 | 8.70, 12.38 | 4.95, 10.45 | 6.44 | 20.68 | 13.29 |
-| healthy_ss_hot_sample_6 | pass | fail (miss) | 2 to 7, 10 to 15 | 9.37, 13.05 | 6.03, 11.70 | 6.67 | 21.05 | 13.33 |
-| healthy_tt | pass | pass | none | 3.60, 7.33 | 4.21, 10.45 | 4.62 | 11.69 | 12.28 |
-| healthy_tt_sample_1 | pass | pass | none | 3.65, 7.53 | 2.17, 8.35 | 4.78 | 10.53 | 12.24 |
-| healthy_tt_sample_2 | pass | fail (miss) | 2 to 4, 10 to 12 | 4.78, 8.52 | 5.25, 11.46 | 4.61 | 11.35 | 12.29 |
-| healthy_tt_sample_3 | pass | fail (miss) | 2 to 4, 10 to 12 | 3.59, 8.97 | 4.88, 11.06 | 4.50 | 12.25 | 12.25 |
-| healthy_tt_sample_4 | pass | pass | none | 2.80, 6.48 | 3.70, 9.92 | 4.88 | 11.69 | 12.25 |
-| healthy_tt_sample_5 | pass | fail (miss) | 2 to 4, 10 to 12 | 3.87, 9.26 | 4.96, 11.12 | 4.72 | 12.10 | 12.26 |
-| healthy_tt_sample_6 | pass | pass | none | 2.50, 7.88 | 4.06, 10.21 | 4.93 | 12.10 | 12.29 |
-| lossy_line | fail | pass (miss) | none | 3.40, 7.13 | 3.52, 9.70 | 5.36 | 12.93 | 14.29 |
-| section_1_stuck_off | fail | fail | 1 to 7, 9 to 15 | 27.97, 32.40 | 21.16, 27.17 | 3.70 | 11.00 | 11.86 |
-| section_1_stuck_on | fail | fail | 1 to 7, 9 to 15 | 27.97, 32.40 | 22.90, 28.85 | 3.61 | 11.81 | 12.34 |
-| section_1_unit_stuck | fail | pass (miss) | none | 3.31, 7.04 | 2.69, 8.85 | 4.08 | 11.22 | 12.01 |
-| section_2_stuck_off | fail | fail | 2 to 7, 10 to 15 | 18.08, 21.00 | 11.21, 17.10 | 3.94 | 11.31 | 11.84 |
-| section_2_stuck_on | fail | fail | 2 to 7, 10 to 15 | 18.08, 21.00 | 12.43, 18.24 | 3.95 | 11.86 | 12.46 |
-| section_2_unit_stuck | fail | pass (miss) | none | 1.82, 7.20 | 1.89, 7.96 | 4.75 | 11.90 | 12.24 |
-| section_3_stuck_off | fail | fail | 2 to 7, 10 to 15 | 23.05, 24.52 | 15.04, 20.58 | 4.83 | 11.99 | 12.12 |
-| section_3_stuck_on | fail | fail | 3 to 7, 11 to 15 | 27.08, 30.96 | 19.78, 24.92 | 4.01 | 11.73 | 12.46 |
-| section_3_unit_stuck | fail | fail | 2 to 7, 10 to 15 | 7.31, 11.19 | 5.62, 11.36 | 4.69 | 11.86 | 12.31 |
-| section_4_stuck_off | fail | fail | 2 to 7, 10 to 15 | 28.17, 30.91 | 17.20, 22.27 | 4.43 | 11.75 | 12.15 |
-| section_4_stuck_on | fail | fail | 1 to 7, 9 to 15 | 28.17, 30.91 | 14.72, 20.54 | 3.72 | 11.87 | 12.54 |
-| section_4_unit_stuck | fail | pass (miss) | none | 8.38, 11.12 | 4.82, 10.80 | 4.34 | 11.59 | 12.22 |
-| section_5_stuck_off | fail | fail | 2 to 7, 10 to 15 | 25.18, 28.58 | 12.95, 17.95 | 4.09 | 11.55 | 12.10 |
-| section_5_stuck_on | fail | fail | 2 to 7, 10 to 15 | 25.18, 28.58 | 13.88, 18.54 | 3.99 | 11.91 | 12.69 |
-| section_5_unit_stuck | fail | pass (miss) | none | 6.16, 9.56 | 4.37, 10.58 | 4.41 | 11.64 | 12.24 |
-| section_6_stuck_off | fail | fail | 2 to 4, 6 to 7, 10 to 12, 14 to 15 | 21.44, 24.09 | 10.01, 14.99 | 4.28 | 11.63 | 12.18 |
-| section_6_stuck_on | fail | fail | 2 to 3, 6 to 7, 10 to 11, 14 to 15 | 23.63, 27.52 | 12.59, 16.95 | 3.85 | 11.78 | 12.63 |
-| section_6_unit_stuck | fail | fail | 2 to 4, 10 to 12 | 8.20, 10.86 | 4.85, 11.06 | 4.54 | 11.70 | 12.27 |
-| section_7_stuck_off | fail | fail | 2 to 4, 7, 10 to 12, 15 | 19.70, 23.58 | 8.16, 13.22 | 4.30 | 11.65 | 12.22 |
-| section_7_stuck_on | fail | fail | 2 to 4, 7, 10 to 12, 15 | 20.74, 24.62 | 9.50, 14.84 | 3.86 | 11.96 | 12.81 |
-| section_7_unit_stuck | fail | pass (miss) | none | 4.87, 8.75 | 4.53, 10.73 | 4.51 | 11.67 | 12.27 |
-| step_10_percent_short | fail | fail | 5 to 7, 13 to 15 | 13.93, 17.81 | 7.31, 11.90 | 4.62 | 11.69 |  |
-| swap_stuck_crossed | fail | fail | 2 to 4, 8 to 15 | 172.95, 176.83 | 124.20, 128.53 | 3.45 | 11.21 | 12.28 |
-| swap_stuck_straight | fail | fail | 2 to 4, 8 to 15 | 172.92, 176.80 | 124.20, 128.53 | 3.45 | 11.21 | 12.28 |
+| dead_i_detector | fail | fail | every state | 167.80, 170.84 | 55.92, 60.60 | 47.50 | 20.39 | 12.09 |
+| dead_q_detector | fail | fail | every state | 152.65, 155.62 | 92.12, 95.83 | 21.52 | 15.91 | 12.09 |
+| healthy_ff_cold | pass | fail (miss) | 4, 12 | 11.05, 14.27 | 4.63, 8.80 | 2.96 | 8.91 | 11.44 |
+| healthy_ff_hot | pass | pass | none | 2.83, 6.29 | 2.72, 7.49 | 4.67 | 9.88 | 12.54 |
+| healthy_ss_cold | pass | pass | none | 1.04, 6.15 | 3.00, 7.84 | 4.10 | 14.85 | 12.19 |
+| healthy_ss_hot | pass | fail (miss) | 12 | 8.15, 11.37 | 2.40, 6.95 | 6.70 | 20.28 | 13.41 |
+| healthy_ss_hot_sample_1 | pass | fail (miss) | 4, 12 | 7.99, 13.11 | 5.47, 10.08 | 7.50 | 18.98 | 13.38 |
+| healthy_ss_hot_sample_2 | pass | fail (miss) | 3, 11 | 9.22, 12.44 | 2.57, 7.37 | 6.39 | 19.95 | 13.42 |
+| healthy_ss_hot_sample_3 | pass | fail (miss) | 3, 11 | 11.31, 14.34 | 3.37, 8.15 | 6.09 | 21.17 | 13.37 |
+| healthy_ss_hot_sample_4 | pass | fail (miss) | 4 | 6.93, 11.29 | 3.37, 7.79 | 6.96 | 20.47 | 13.38 |
+| healthy_ss_hot_sample_5 | pass | fail (miss) | 11 | 9.24, 12.46 | 2.74, 7.51 | 6.28 | 20.72 | 13.38 |
+| healthy_ss_hot_sample_6 | pass | fail (miss) | 3, 11 | 10.18, 13.40 | 2.78, 7.58 | 6.36 | 21.09 | 13.42 |
+| healthy_tt | pass | pass | none | 1.64, 6.75 | 3.18, 7.99 | 4.25 | 11.50 | 12.09 |
+| healthy_tt_sample_1 | pass | pass | none | 1.85, 6.96 | 2.76, 7.29 | 4.37 | 10.36 | 12.06 |
+| healthy_tt_sample_2 | pass | pass | none | 4.48, 7.93 | 4.65, 9.48 | 4.21 | 11.17 | 12.10 |
+| healthy_tt_sample_3 | pass | pass | none | 3.40, 8.52 | 3.90, 8.74 | 4.18 | 12.06 | 12.06 |
+| healthy_tt_sample_4 | pass | pass | none | 3.11, 6.33 | 2.42, 7.03 | 4.50 | 11.51 | 12.06 |
+| healthy_tt_sample_5 | pass | pass | none | 3.72, 8.83 | 3.77, 8.63 | 4.34 | 11.91 | 12.08 |
+| healthy_tt_sample_6 | pass | pass | none | 3.03, 7.39 | 3.28, 8.03 | 4.51 | 11.91 | 12.10 |
+| lossy_line | fail | pass (miss) | none | 1.49, 6.61 | 2.90, 7.75 | 4.97 | 12.72 | 14.11 |
+| section_1_stuck_off | fail | fail | 4, 6, 12 to 13 | 28.02, 32.38 | 7.92, 12.07 | 3.38 | 10.83 | 11.68 |
+| section_1_stuck_on | fail | fail | 4, 12 | 28.01, 32.37 | 8.42, 12.49 | 3.32 | 11.63 | 12.15 |
+| section_1_unit_stuck | fail | pass (miss) | none | 2.97, 6.43 | 2.81, 7.62 | 3.74 | 11.05 | 11.85 |
+| section_2_stuck_off | fail | fail | 4 to 5, 12 to 13 | 17.50, 20.96 | 6.24, 10.45 | 3.60 | 11.15 | 11.69 |
+| section_2_stuck_on | fail | fail | 4 to 5, 12 to 13 | 17.50, 20.96 | 7.71, 11.72 | 3.62 | 11.67 | 12.26 |
+| section_2_unit_stuck | fail | pass (miss) | none | 1.62, 6.74 | 1.98, 6.75 | 4.40 | 11.73 | 12.07 |
+| section_3_stuck_off | fail | fail | 4 to 6, 12 to 14 | 23.01, 24.34 | 12.14, 15.64 | 4.44 | 11.82 | 11.96 |
+| section_3_stuck_on | fail | fail | 4 to 6, 12 to 14 | 27.04, 30.26 | 14.28, 18.02 | 3.69 | 11.53 | 12.26 |
+| section_3_unit_stuck | fail | pass (miss) | none | 9.67, 11.01 | 4.57, 8.85 | 4.32 | 11.68 | 12.12 |
+| section_4_stuck_off | fail | fail | 4 to 7, 12 to 15 | 27.51, 30.48 | 17.60, 20.96 | 4.05 | 11.58 | 11.98 |
+| section_4_stuck_on | fail | fail | 4 to 7, 12 to 15 | 27.51, 30.48 | 17.08, 20.43 | 3.38 | 11.67 | 12.34 |
+| section_4_unit_stuck | fail | pass (miss) | none | 7.93, 10.90 | 4.37, 8.56 | 3.97 | 11.41 | 12.03 |
+| section_5_stuck_off | fail | fail | 1 to 4, 9 to 12 | 25.49, 29.09 | 15.62, 19.79 | 3.73 | 11.37 | 11.93 |
+| section_5_stuck_on | fail | fail | 1 to 4, 9 to 12 | 25.50, 29.11 | 16.61, 20.83 | 3.67 | 11.71 | 12.48 |
+| section_5_unit_stuck | fail | pass (miss) | none | 6.37, 9.98 | 5.40, 10.17 | 4.04 | 11.46 | 12.06 |
+| section_6_stuck_off | fail | fail | 2 to 4, 10 to 12 | 21.54, 24.48 | 11.79, 16.08 | 3.91 | 11.45 | 12.00 |
+| section_6_stuck_on | fail | fail | 2 to 3, 10 to 11 | 23.86, 27.08 | 12.40, 16.54 | 3.52 | 11.58 | 12.43 |
+| section_6_unit_stuck | fail | pass (miss) | none | 8.28, 11.22 | 5.56, 10.28 | 4.18 | 11.52 | 12.08 |
+| section_7_stuck_off | fail | fail | 3 to 4, 11 to 12 | 19.24, 22.46 | 9.25, 13.36 | 3.96 | 11.47 | 12.04 |
+| section_7_stuck_on | fail | fail | 2 to 4, 10 to 12 | 20.55, 23.77 | 11.15, 15.42 | 3.52 | 11.75 | 12.59 |
+| section_7_unit_stuck | fail | pass (miss) | none | 4.73, 7.95 | 4.67, 9.38 | 4.15 | 11.49 | 12.09 |
+| step_10_percent_short | fail | fail | 3, 11 | 13.73, 16.95 | 5.34, 10.04 | 4.25 | 11.50 |  |
+| swap_stuck_crossed | fail | fail | 2 to 12 | 173.82, 177.04 | 124.89, 128.06 | 3.28 | 11.06 | 12.09 |
+| swap_stuck_straight | fail | fail | 2 to 12 | 173.78, 177.00 | 124.89, 128.06 | 3.28 | 11.06 | 12.09 |
 
-Of 44 cases, 27 come out as expected and 17 are listed misses. Every stuck section, stuck swap and dead detector fails, and so does the short step. The misses fall in three groups.
+Of 44 cases, 28 come out as expected and 16 are listed misses. Every stuck section, stuck swap and dead detector fails, and so does the short step. The misses fall in three groups.
 
-- Healthy parts at ss_hot (the corner and its six samples), at ff_cold and three mismatch samples at tt fail. The corner and mismatch spread of the test-mode phase against S21 is as wide as the margin that these parts keep on their rows, and a part at the end of the range is estimated with an error of up to half the range, to which the guard adds the other half. The RMS check fails every state whose guarded error exceeds 11 degrees on its own, which at ss_hot is most of them.
-- Five of the seven stuck units pass. A stuck unit takes about a third of a section's step, and by the S21 of their own runs every stuck-unit part meets the step and RMS rows at tt (worst step error 4.9 to 8.5 degrees, RMS error 1.7 to 6.6 degrees), so passing them is right against the specification at 27 C, and they stand as misses because a fault case is expected to fail. Section 1's unit sits half a cell from the input node, whose voltage is the test mode's reference, and hardly shows (estimated RMS error 2.7 degrees against 6.6 by its own S21). Those of sections 3 and 6 fail.
+- Healthy parts at ss_hot (the corner and its six samples) and at ff_cold fail. The corner and mismatch spread of the test-mode phase against S21 is as wide as the margin that these parts keep on the step row, and a part at the end of the range is estimated with an error of up to half the range, to which the guard adds the other half. They fail on the steps into or out of codes 3, 4, 11 and 12, which close each half turn. Every healthy part at tt, and its six mismatch samples, passes.
+- All seven stuck units pass. A stuck unit takes about a third of a section's step, and by the S21 of their own runs every stuck-unit part meets the step and RMS rows at tt (worst step error 5.1 to 8.5 degrees, RMS error 1.9 to 4.1 degrees), so passing them is right against the specification at 27 C, and they stand as misses because a fault case is expected to fail. With every phase taken from the middle of the line, the RMS error of these parts is about half what it was against a reference with no section on, so none of them reaches the RMS limit with its guard.
 - The lossy line passes, for the reasons under Mean loss.
 
 A part with a stuck unit that also misses a row when hot can pass, because the test judges the rows at the tester's temperature only.
@@ -150,4 +150,4 @@ A part with a stuck unit that also misses a row when hot can pass, because the t
 | swap stuck straight or crossed, dead I or Q detector, lossy line | 5 runs at tt |
 | step 10 % short | made from the tt run |
 
-Each run keeps its folder in `build/signoff/production_CASE`, a fault's run being made in its own copy of the project. `-j` sets the cores, one for each run, and a corner with samples waits for as many cores as it has runs. A run takes 6 to 10 minutes, so the whole set takes about 430 CPU minutes. `--cases` makes some cases only, and `--keep` takes runs already in their folders. The script ends by judging every case as the tests do and printing the guard bands and the misses. `misses.txt` and this manual are brought up to date from that print by hand. The cases in the tree were made by one `make production-cases JOBS=6` with the circuits of commit a613b9c, 72 minutes on six cores.
+Each run keeps its folder in `build/signoff/production_CASE`, a fault's run being made in its own copy of the project. `-j` sets the cores, one for each run, and a corner with samples waits for as many cores as it has runs. A run takes 6 to 10 minutes, so the whole set takes about 320 CPU minutes. `--cases` makes some cases only, and `--keep` takes runs already in their folders. The script ends by judging every case as the tests do and printing the guard bands and the misses. `misses.txt` and this manual are brought up to date from that print by hand. The cases in the tree were made by one `make production-cases JOBS=6` on commit 80b5531, 67 minutes on six cores.

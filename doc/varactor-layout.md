@@ -29,7 +29,7 @@ Figures are differential, from the `varactor` bench at 60 GHz, with Cmin taken a
 | ss_hot | extracted, without wiring resistance | 33.45 | 26.71 | 49.13 | 16.44 | 1.469 |
 | ss_hot | extracted | 33.44 | 22.61 | 49.00 | 13.15 | 1.465 |
 
-The extracted unit tunes by 16.7 fF at tt and 15.6 fF at ss_hot (-6.9 %), which is 16 times the tuning of one finger on the `finger_width` bench ({{fw_tt}} and {{fw_ss_hot}} fF), so the wiring adds no tuning. Its wiring adds about 11 fF a side of fixed capacitance. The kit's layout estimate in the schematic adds 8 fF of tuning and much loss, so the schematic overstates both the ratio and the loss of the drawn unit.
+The extracted unit tunes by 16.7 fF at tt and 15.6 fF at ss_hot (-6.9 %), which is 16 times the tuning of one finger on the `finger_width` bench (1.049 and 0.980 fF), so the wiring adds no tuning. Its wiring adds about 11 fF a side of fixed capacitance. The kit's layout estimate in the schematic adds 8 fF of tuning and much loss, so the schematic overstates both the ratio and the loss of the drawn unit.
 
 ## Finger width
 
@@ -69,7 +69,9 @@ The kit's RF card (`rfmode=1`) computes the charge of every device on a finger a
 
 | Corner | Cmax - Cmin at 1.25 um (fF) | at 2.5 um (fF) | k (fF/um) | w0 (um) | Share |
 |---|---|---|---|---|---|
-{{fw_table}}
+| tt | 1.049 | 1.789 | 0.592 | 0.521 | 0.294 |
+| ss_hot | 0.980 | 1.674 | 0.555 | 0.516 | 0.292 |
+| ff_cold | 1.098 | 1.872 | 0.619 | 0.526 | 0.296 |
 
 The tuning of the earlier unit's fingers was checked against the kit's standard card (`rfmode=0`) in single-device runs at tt, with 16 fingers of 1.5 um at L = 0.15 um on each gate. With its default `pre_layout=1`, the standard card gives 18.72 fF of tuning, whether written as one device of 16 fingers or as 16 devices of one finger, against 19.19 fF on the RF card as the extraction writes it (16 devices of one finger), 2.5 % apart. With `pre_layout=0` the standard card gives 0.726 fF a finger, proportional to the width. The RF card written as one device of 16 fingers gives 9.80 fF and a Qmax of 4, because its charge length and gate resistance follow `ng`. The schematic therefore writes each finger as its own device, as Magic extracts it.
 
@@ -87,5 +89,6 @@ Magic writes one device for every finger, 32 for the unit. `scripts/merge_finger
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-{{varactor_signoff}}
+| Qmax | 15.19 | 14.97 | 13.15 | 17.22 | 15.04 |
+| Cmax - Cmin (fF) | 16.71 | 16.46 | 15.56 | 17.52 | 16.69 |
  Its planted fault draws the straps of the first strip of each gate only, which leaves the other strip's fingers floating, and LVS fails on it.

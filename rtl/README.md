@@ -40,7 +40,7 @@ The instances follow the port order of the kit's SPICE subcircuits. Benches incl
 | 17 | vdd | core supply |
 | 18 | vss | ground |
 
-The netlist holds 32 cells with an area of 811 um2: four `sg13g2_dfrbpq_1` flip-flops, 19 logic cells and nine `sg13g2_buf_16`.
+The netlist holds 34 cells with an area of 826 um2: four `sg13g2_dfrbpq_1` flip-flops, 21 logic cells, among them the adder of the offset, and nine `sg13g2_buf_16`.
 
 ## Testbenches
 
@@ -70,17 +70,17 @@ The fault `sync_counter_reset` in `tests/faults` leaves `rst_n` out of the count
 
 ## Results
 
-The `drivers` bench runs the transistor-level netlist with nine `driver` cells, each loaded by a capacitor equal to the largest small-signal capacitance of its load plus 20 fF of wire (370 fF on a section control and 147 fF on a swap control), and nine `decap` cells on the drivers' rail. The rail comes from the supply through 1 nH of bond wire and package and 1 ohm of on-chip wiring. The inputs are driven through 1 kohm with 50 ps edges. The code is stepped through 0, 7, 8, 7, 15, 0, 5, 10 and 3, then the counter is cleared and stepped by four strobe edges in test mode, and the code is changed during test mode to check that it is ignored. `edge_ps` is the slowest 10 to 90 % edge of any control over the four largest changes (0 to 7, 7 to 8, 8 to 7 and 15 to 0), `delay_ns` the longest delay from a code input to a control at half supply, and `decode_errors` the number of control levels outside 10 % of the expected rail at 16 sample times. `peak_current_ma` is the largest current drawn from the supply pin, `switch_charge_pc` the largest charge that the logic and drivers draw over one change, and `rail_droop_mv` the largest droop of their rail, all over the four largest changes, of which 8 to 7 is the largest at every corner.
+The `drivers` bench runs the transistor-level netlist with nine `driver` cells, each loaded by a capacitor equal to the largest small-signal capacitance of its load plus 20 fF of wire (370 fF on a section control and 147 fF on a swap control), and nine `decap` cells on the drivers' rail. The rail comes from the supply through 1 nH of bond wire and package and 1 ohm of on-chip wiring. The inputs are driven through 1 kohm with 50 ps edges. The code is stepped through 12, 3, 4, 3, 11, 12, 1, 6 and 15 (line states 0, 7, 8, 7, 15, 0, 5, 10 and 3), then the counter is cleared and stepped by four strobe edges in test mode (line states 4 to 8), and the code is changed during test mode to check that it is ignored. `edge_ps` is the slowest 10 to 90 % edge of any control over the four largest changes (line states 0 to 7, 7 to 8, 8 to 7 and 15 to 0), `delay_ns` the longest delay from a code input to a control at half supply, and `decode_errors` the number of control levels outside 10 % of the expected rail at 16 sample times. `peak_current_ma` is the largest current drawn from the supply pin, `switch_charge_pc` the largest charge that the logic and drivers draw over one change, and `rail_droop_mv` the largest droop of their rail, all over the four largest changes, of which line state 8 to 7 (code 4 to 3) is the largest at every corner.
 
 | Corner | edge_ps | delay_ns | decode_errors | peak_current_ma | switch_charge_pc | rail_droop_mv |
 |---|---|---|---|---|---|---|
-| tt | 69.7 | 0.62 | 0 | 6.8 | 4.97 | 16.9 |
-| ss_cold | 97.0 | 1.00 | 0 | 6.0 | 4.44 | 13.5 |
-| ss_hot | 106.0 | 0.96 | 0 | 6.0 | 4.43 | 13.8 |
-| ff_cold | 48.0 | 0.41 | 0 | 7.6 | 5.55 | 19.4 |
-| ff_hot | 59.2 | 0.44 | 0 | 7.8 | 5.65 | 19.7 |
+| tt | 69.4 | 0.72 | 0 | 6.7 | 4.97 | 16.3 |
+| ss_cold | 96.5 | 1.14 | 0 | 5.8 | 4.43 | 12.8 |
+| ss_hot | 106.7 | 1.11 | 0 | 5.8 | 4.42 | 13.2 |
+| ff_cold | 47.4 | 0.48 | 0 | 7.5 | 5.55 | 19.0 |
+| ff_hot | 59.5 | 0.51 | 0 | 7.8 | 5.69 | 19.5 |
 
-The slowest edge misses the plan's 100 ps at ss_hot (104.7 ps with an ideal supply and no decoupling), and stands on the pending list.
+The slowest edge misses the plan's 100 ps at ss_hot (104.7 ps with an ideal supply, no decoupling and the earlier varactor), and stands on the pending list. The longest delay from `code` to a control is 0.07 to 0.18 ns longer than in the earlier run, which had no adder of the offset in its path.
 
 The drivers are simulated from their merged extraction and the logic from its synthesised netlist, in the clean-clone run named in the project's README. `decode_errors` is a row of the project's own there.
 
@@ -107,11 +107,11 @@ The 2 ns is set by `set_max_delay` and not by input and output delays, because `
 
 The load is the gate of one `driver` (115 fF, from its gate charge over a 1.08 V step at ss and 125 C) and 10 fF of wire. The outputs are not sized for it by the flow. A limit on output ports is reported but never repaired. A slew limit on the whole design brings them only to `sg13g2_buf_8` at 0.15 ns, leaves violations on inner nets at 0.1 ns and makes `repair_design` crash at 0.09 ns. In a transient of the driver schematic alone at ss, 1.08 V and 125 C into 285 fF, a `sg13g2_buf_8` ahead of it gave a 101 ps control edge and a `sg13g2_buf_16` gave 81 ps, against the 100 ps budget. `flow/output_stage.tcl` therefore replaces the port buffer of every output by a `sg13g2_buf_16` after global placement and marks it dont_touch, as in the SPICE netlist. The 0.1 ns limit on the outputs stays in the constraints as a check. That transient is not kept in the project.
 
-The results below are from `signoff sim signoff/foyvane.toml flow --corner tt --out build/signoff/flow`, timed on the routed layout with its extracted parasitics. One run takes 1.2 CPU minutes.
+The results below are from the `flow` bench of the clean-clone CI run named in the project's README (commit 5f0f30a), timed on the routed layout with its extracted parasitics. One run takes 1.2 CPU minutes.
 
 | Corner | Liberty | setup_slack_ns | hold_slack_ns |
 |---|---|---|---|
-| slow | 1.08 V, 125 C | 0.509 | 0.411 |
-| fast | 1.32 V, -40 C | 1.365 | 0.172 |
+| slow | 1.08 V, 125 C | 0.397 | 0.408 |
+| fast | 1.32 V, -40 C | 1.316 | 0.171 |
 
-The detailed router leaves no violation. The layout holds 47 cells with an area of 938 um2 (21 % of the core): four flip-flops, 24 logic cells, nine `sg13g2_buf_16` at the outputs, six input buffers, three clock buffers and one dummy clock load. The worst setup path runs from the counter to `therm_n[4]` in 1.49 ns at the slow corner, and the longest path from `code` takes 1.22 ns. The outputs switch in 64 to 70 ps (20 to 80 %) at the slow corner.
+The detailed router leaves no violation. The cell counts, paths and output edges below were read on the layout of the logic before the offset was added, and were not read again: it held 47 cells with an area of 938 um2 (21 % of the core), four flip-flops, 24 logic cells, nine `sg13g2_buf_16` at the outputs, six input buffers, three clock buffers and one dummy clock load. Its worst setup path ran from the counter to `therm_n[4]` in 1.49 ns at the slow corner, the longest path from `code` took 1.22 ns, and the outputs switched in 64 to 70 ps (20 to 80 %) at the slow corner. The slack above, 0.112 ns less at the slow corner than then, is from the present logic.

@@ -24,3 +24,5 @@ Attempts 1 to 3 buy resistance with capacitance: the longer Metal1 column of att
 What works is the finger itself. The RF card's gate loss of a finger grows with the square of its width, so a unit of narrower fingers, more of them, keeps its tuning and gains Q. A sweep of the width on the netlist alone, with the same wiring, gave a Qmax at ss_hot of 11.64 for 12 fingers of 1.84 um, 12.59 for 14 of 1.5 um, 13.29 for 16 of 1.24 um, 13.69 for 18 of 1.05 um and 14.02 for 20 of 0.88 um. The width is held from below by the project's rule that the RF card's width offset gives at most a third of a finger's tuning (about 1.12 um), and each gate needs an even count for its two strips.
 
 Attempt 7 is drawn: 16 fingers of 1.25 um a gate keep the unit's tuning within 0.1 % at tt and ss_hot and move Cmin by 1.0 % and Cmax by 0.7 %, where attempt 6 loses 0.6 % of the tuning for 0.036 dB. Its width offset share is 0.294 at tt on the `finger_width` bench. The mean loss at ss_hot meets 13 dB with 0.11 dB to spare and misses the 12.6 dB aimed at. The results of the whole shifter with it are in the README.
+
+The port inductors were then given their winding capacitance of 8 fF/nH, which at 600 pH cost 0.064 dB of mean loss at ss_hot (12.953 dB with the drawn unit of attempt 7), because the capacitance leaves less susceptance than the port's match was set for. Scratch runs of `sparams` at ss_hot, each with its own winding capacitance: 300 pH 12.935 dB, 350 pH 12.918 dB, 400 pH 12.915 dB, 460 pH 12.922 dB, 520 pH 12.934 dB. The port inductors are 400 pH with 3.2 fF, and the return loss at ss_hot rose from 11.10 to 11.76 dB with them.
