@@ -32,11 +32,11 @@ A source pad's own Metal1 counts a third of its length, since its contacts are s
 
 The `driver` bench drives the cell from the logic's output buffer (sg13g2_buf_16, fed through 1 kohm from a 50 ps edge, with 10 fF of wire) into one section's control: its three varactor units, 20 fF of control wire and the n-well junction of each unit. Magic does not extract the n-well, and the kit has no model of a plain n-well against the substrate, so the kit's isolated-well diode (`ddnwpsub`) is sized to the drawn well of a unit (98.5 um², 44.7 um of perimeter) and stands in for it. The a and b nodes of each unit are held at 0 V through the 50 ohm ports, and the line between them is left out, since it is nearly a short at the edge's frequencies. A unit loads its control with 93 fF at 0 V and 117 fF at `vdd`, well diode included (scratch ngspice run at tt and ff_cold, 1 GHz).
 
-The figure is the slower of the 10 to 90 % rise and fall at `ctl`, from the clean-clone CI run of commit ef80cae (extracted driver and units with their wiring resistance). DRC and LVS are clean.
+The figure is the slower of the 10 to 90 % rise and fall at `ctl`, from the clean-clone CI run of commit 5f0f30a (extracted driver and units of 16 fingers of 1.25 um, with their wiring resistance at each corner's temperature). DRC and LVS are clean.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Fall (ps) | 62.5 | 84.7 | 94.9 | 45.2 | 56.5 |
-| Rise (ps) | 64.1 | 85.1 | 94.2 | 44.2 | 51.5 |
+| Fall (ps) | 62.6 | 84.5 | 95.7 | 44.9 | 57.2 |
+| Rise (ps) | 64.2 | 85.0 | 94.9 | 44.0 | 52.1 |
 
-The edge meets its 100 ps budget at every corner, with 5.1 ps to spare at ss_hot. Into the two 0.15 um banks that each section carried before the ladder sections, the same driver gave 61.1 ps at tt and 90.6 ps at ss_hot. The n-well diodes account for part of the edge, and since the isolated-well model is taken for a plain n-well, that part of the figure is an estimate.
+The edge meets its 100 ps budget at every corner, with 4.3 ps to spare at ss_hot. Into the two 0.15 um banks that each section carried before the ladder sections, the same driver gave 61.1 ps at tt and 90.6 ps at ss_hot. The n-well diodes account for part of the edge, and since the isolated-well model is taken for a plain n-well, that part of the figure is an estimate.

@@ -64,12 +64,12 @@ With 1 um fingers the shared-bus drawing keeps its wiring at 8.3 to 9.5 % of the
 
 ## Sign-off
 
-`signoff run signoff/swap_quad.toml` (clean-clone CI run of commit ef80cae) judges the worse of the two paths' loss on the `swap_quad` bench against 3.2 dB at every corner, on the merged extraction with the wiring resistance. The matching lines in that bench are the schematic `line` cell (110 pH, 4 fF), included by the bench as a fixture. DRC and LVS are clean.
+`signoff run signoff/swap_quad.toml` (clean-clone CI run of commit 5f0f30a, the wiring resistance at each corner's temperature) judges the worse of the two paths' loss on the `swap_quad` bench against 3.2 dB at every corner, on the merged extraction with the wiring resistance. The matching lines in that bench are the schematic `line` cell (110 pH, 4 fF), included by the bench as a fixture. DRC and LVS are clean.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Loss (dB) | 3.49 | 3.71 | 4.33 | 3.12 | 3.66 |
-| Return loss (dB) | 16.4 | 16.5 | 16.0 | 16.7 | 16.4 |
+| Loss (dB) | 3.49 | 3.66 | 4.40 | 3.07 | 3.74 |
+| Return loss (dB) | 16.4 | 16.4 | 16.1 | 16.6 | 16.6 |
 | Path error (degree) | < 1e-5 | < 1e-5 | < 1e-5 | < 1e-5 | < 1e-5 |
 
 The straight and crossed losses agree within 1e-6 dB. The row misses at four corners and stands on the pending list. At the crossings of `benches/crossings.toml` the loss is 3.06 dB (fast MOS, slow passives) to 4.38 dB (slow MOS, fast passives).
