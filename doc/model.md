@@ -63,6 +63,6 @@ The runs are the `model` bench of the clean-clone CI run of commit 5f0f30a at ev
 | mean insertion loss with those spirals (dB) | 11.74 | 11.14 | 13.75 | 10.50 | 13.06 | model |
 | RMS phase error with those spirals, 59 to 62 GHz (deg) | 1.964 | 1.587 | 4.089 | 4.099 | 1.742 | model |
 
-The agreement is close because the model takes every active block from its own run at the same bias and frequency, so it differs from the whole circuit only by mode conversion and by the cascade of the blocks' ports, which the whole circuit does not have. The section's planted fault, which leaves the ladder cells on their defaults, moves the agreement to 14.3 degrees at tt (a `signoff sim` run of the model bench on a patched copy).
+The agreement is close because the model takes every active block from its own run at the same bias and frequency, so it differs from the whole circuit only by mode conversion and by the cascade of the blocks' ports, which the whole circuit does not have. The section's planted fault, which leaves the ladder cells on their defaults, moves the agreement to 3.79 to 8.33 degrees over the corners in the same CI run (7.55 at tt), and the row catches it.
 
 The sections were sized before they were built with a scratch script, not kept in the project, that cascades the model's functions on block runs of the drawn unit and quad at every corner: the unit's finger count (12 to 17 a gate), the line of a section (100 to 300 pH) and the matching lines (80 to 130 pH) were swept for the least worst of the step, RMS and loss rows, and the line was set between 206 and 214 pH on the transistor-level `sparams` bench to centre the step between ss_hot and ff_cold.
