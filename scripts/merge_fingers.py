@@ -76,7 +76,7 @@ def add_wiring(lines, paths):
     start = next(n for n, line in enumerate(out) if line.lower().startswith(".subckt"))
     header = ["* rf wiring resistance, which magic's c-only extraction leaves out: computed by",
               "* scripts/draw_core.py from the drawing's cut counts and squares with the kit's typical",
-              "* sheet and cut resistances, and added here. each carries tc1 = 0.00353 about 27 c,",
+              f"* sheet and cut resistances, and added here. each carries tc1 = {TC1} about 27 c,",
               "* the coefficient of the kit's parasitic resistor model, for metal and cuts alike", *notes]
     end = next(n for n, line in enumerate(out) if line.lower().startswith(".ends"))
     return out[:start] + header + out[start:end] + resistors + out[end:]
