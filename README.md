@@ -148,7 +148,7 @@ Each run is one ngspice process on one core. The minutes are the wall time of ea
 
 The `gilbert`, `selftest_quick` and `varactor` and `swap_quad` benches of `signoff/foyvane.toml` carry no row there, so `signoff run` does not run them. They are block benches for design work.
 
-The whole `.ci/run` on that clean clone took 25.0 minutes of wall time on this 8-core machine and 161 CPU minutes (`time CI=true bash .ci/run` with an empty HOME, exit 0, pytest 147 passed), within the 30 minutes aimed at and the two hours of CI. The slowest single run is `selftest` at ff_cold, 9.7 minutes, under the 15 CPU minutes allowed a run. The compression bench, now under the trapezoidal rule and reading every ladder node, took 2.9 minutes at tt against 3.8 in the earlier run under Gear. A second clean-clone run, of commit bbd9883, whose later changes are documents only, took 27.1 minutes and 173 CPU minutes, exit 0, with the same verdicts.
+The whole `.ci/run` on that clean clone took 25.0 minutes of wall time on this 8-core machine and 161 CPU minutes (`time CI=true bash .ci/run` with an empty HOME, exit 0, pytest 147 passed), within the 30 minutes aimed at and the two hours of CI. The slowest single run is `selftest` at ff_cold, 9.7 minutes, under the 15 CPU minutes allowed a run. The compression bench, now under the trapezoidal rule and reading every ladder node, took 2.9 minutes at tt against 3.8 in the earlier run under Gear. A second clean-clone run, of commit bbd9883, took 27.1 minutes and 173 CPU minutes. A third, of commit 80bc73b, the last change to code, which writes the merge script's header from its coefficient and leaves the merged netlists unchanged, took 28.7 minutes and 183 CPU minutes. Both exited 0 with the same verdicts and the same figures as the first.
 
 ### Blocks
 
