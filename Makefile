@@ -75,11 +75,11 @@ touchstone: $(BIN)/python netlist layout
 plots: $(BIN)/python
 	$(BIN)/python scripts/datasheet.py plots build/signoff/foyvane/spec
 
-# production-test cases from scratch: the selftest bench at every corner as healthy parts, with
-# six mismatch samples at tt and ss_hot, every fault at tt, and the cases made from those readings.
-# each run keeps its folder in build/signoff/production_CASE, and misses.txt is left to be read
+# production-test cases from scratch: the selftest and sparams benches on healthy parts of every
+# process at 27 c with six mismatch samples, the sparams bench at both ends of the temperature
+# range, every fault, and the cases, drift and truth tables made from those runs. each job keeps
+# its runs in build/signoff/production/JOB
 production-cases: $(BIN)/python netlist layout
-	rm -f tests/cases/production/*.csv
 	$(BIN)/python scripts/production_cases.py -j $(JOBS)
 
 clean:

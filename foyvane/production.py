@@ -1,9 +1,11 @@
-"""Pass or fail for each state of a part, from its 32 test-mode readings, on the specification's phase and loss rows.
+"""Pass or fail for each code of a part read at 27 C, on the specification's phase and loss rows at 27 C and at both ends of the temperature range.
 
 The test mode reads the output against incident plus reflected wave at the input, so its
-phase and amplitude are not those of S21. Simulated healthy parts carry both, and their
-difference, state by state, is taken off a part's readings to estimate its S21. The spread
-of that difference over the simulated parts is the guard band of each estimate.
+phase and amplitude are not those of S21. Simulated healthy parts at 27 C carry both, and
+their difference, code by code, is taken off a part's readings to estimate its S21. The
+spread of that difference over the simulated parts is the guard band of each estimate.
+Each estimate is then moved by the simulated drift of its code to -40 C and to 125 C, and
+every row is held at 27 C and at each end.
 """
 import argparse
 import csv
@@ -14,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from foyvane.measure import relative_phase
+from foyvane.measure import relative_phase, step_errors
 
 STATES = 16
 STEP_DEG = 22.5
@@ -24,46 +26,102 @@ STEP_ERROR_DEG = 11.25
 RMS_ERROR_DEG = 11.0
 MEAN_LOSS_DB = 13.0
 LOSS_SPREAD_DB = 7.5
+RETURN_LOSS_DB = 8.0
 
 # a detector whose readings span less than a fifth of the other's is taken as dead
 DEAD_SPAN = 0.2
 
 PART_COLUMNS = ("state", "i_mv", "q_mv")
 SIMULATED_COLUMNS = PART_COLUMNS + ("s21_shift_deg", "s21_loss_db")
+DRIFT_COLUMNS = ("process", "end", "state", "shift_deg", "loss_db")
+TRUTH_COLUMNS = ("case", "temperature", "step_error_deg", "rms_error_deg", "mean_loss_db", "loss_spread_db",
+                 "return_loss_db")
+ENDS = ("cold", "hot")
 
 
 @dataclass
 class Simulated:
-    """A simulated healthy part: its readings, and the S21 of each state from the same run."""
+    """A simulated healthy part: its readings, and the S21 of each code at 60 GHz."""
     readings: np.ndarray
     shift_deg: np.ndarray
     loss_db: np.ndarray
 
 
-def _table(path, allowed):
-    """The 16 rows of a state table in state order, each as {column: value}, with one of the allowed column sets."""
-    lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
-    table = list(csv.DictReader(lines))
+@dataclass
+class Drift:
+    """Change of each code's S21 shift against code 0, and of its loss, from 27 C to one end."""
+    name: str
+    shift_deg: np.ndarray
+    loss_db: np.ndarray
+
+    @property
+    def step_deg(self):
+        return _fold(self.shift_deg - np.roll(self.shift_deg, 1))
+
+    @property
+    def relative_loss_db(self):
+        return self.loss_db - self.loss_db.mean()
+
+
+AT_27C = Drift("27 C", np.zeros(STATES), np.zeros(STATES))
+
+
+def _lines(path):
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    return [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+
+
+def _records(path, allowed):
+    """Rows of a csv table as {column: text}, with one of the allowed column sets."""
+    table = list(csv.DictReader(_lines(path)))
     if not table or set(table[0]) not in [set(columns) for columns in allowed]:
         names = " or ".join(", ".join(columns) for columns in allowed)
         raise ValueError(f"{path}: columns must be {names}")
-    rows = {}
     for line, row in enumerate(table, 2):
         if None in row or None in row.values():
             raise ValueError(f"{path}: row {line} does not match the header")
-        try:
-            state = int(row["state"])
-            values = {name: float(text) for name, text in row.items() if name != "state"}
-        except ValueError:
-            raise ValueError(f"{path}: row {line} is not a number") from None
-        if state in rows or not 0 <= state < STATES:
-            raise ValueError(f"{path}: state {state} repeated or out of range")
-        if not all(np.isfinite(list(values.values()))):
-            raise ValueError(f"{path}: state {state} is not a number")
-        rows[state] = values
-    if len(rows) != STATES:
-        raise ValueError(f"{path}: {STATES - len(rows)} states missing")
-    return [rows[state] for state in range(STATES)]
+    return table
+
+
+def _numbers(path, row, names):
+    try:
+        values = {name: float(row[name]) for name in names}
+    except ValueError:
+        raise ValueError(f"{path}: {row} is not a number") from None
+    if not all(np.isfinite(list(values.values()))):
+        raise ValueError(f"{path}: {row} is not a finite number")
+    return values
+
+
+def _state(path, text):
+    try:
+        state = int(text)
+    except ValueError:
+        raise ValueError(f"{path}: state {text} is not a whole number") from None
+    if not 0 <= state < STATES:
+        raise ValueError(f"{path}: state {state} out of range")
+    return state
+
+
+def _by_state(path, rows, names):
+    """The 16 rows of one part or drift in state order, each as {column: value}."""
+    found = {}
+    for row in rows:
+        state = _state(path, row["state"])
+        if state in found:
+            raise ValueError(f"{path}: state {state} repeated")
+        found[state] = _numbers(path, row, names)
+    if len(found) != STATES:
+        raise ValueError(f"{path}: {STATES - len(found)} states missing")
+    return [found[state] for state in range(STATES)]
+
+
+def _table(path, allowed):
+    table = _records(path, allowed)
+    return _by_state(path, table, [name for name in table[0] if name != "state"])
 
 
 def load(path):
@@ -78,6 +136,63 @@ def load_simulated(path):
     return Simulated(readings=np.array([complex(row["i_mv"], row["q_mv"]) for row in rows]),
                      shift_deg=np.array([row["s21_shift_deg"] for row in rows]),
                      loss_db=np.array([row["s21_loss_db"] for row in rows]))
+
+
+def load_drifts(path):
+    """Every process's drift to each end, from a process,end,state,shift_deg,loss_db table."""
+    table = _records(path, [DRIFT_COLUMNS])
+    groups = {}
+    for row in table:
+        if row["end"] not in ENDS:
+            raise ValueError(f"{path}: end {row['end']} is not one of {', '.join(ENDS)}")
+        groups.setdefault((row["process"], row["end"]), []).append(row)
+    drifts = []
+    for (process, end), rows in sorted(groups.items()):
+        values = _by_state(path, rows, ["shift_deg", "loss_db"])
+        drift = Drift(f"{process} {'-40 C' if end == 'cold' else '125 C'}",
+                      np.array([row["shift_deg"] for row in values]), np.array([row["loss_db"] for row in values]))
+        if drift.shift_deg[0] != 0:
+            raise ValueError(f"{path}: {drift.name} moves code 0, which is the reference of every shift")
+        drifts.append(drift)
+    if {end for _, end in groups} != set(ENDS):
+        raise ValueError(f"{path}: drifts to both ends are needed")
+    return drifts
+
+
+def load_truth(path):
+    """Each case's own S21 figures at each temperature, as {case: {temperature: {figure: value}}}."""
+    truth = {}
+    for row in _records(path, [TRUTH_COLUMNS]):
+        figures = _numbers(path, row, TRUTH_COLUMNS[2:])
+        temperatures = truth.setdefault(row["case"], {})
+        if row["temperature"] in temperatures:
+            raise ValueError(f"{path}: {row['case']} at {row['temperature']} repeated")
+        temperatures[row["temperature"]] = figures
+    for case, temperatures in truth.items():
+        if len(temperatures) != 3:
+            raise ValueError(f"{path}: {case} needs its figures at 27 C and at both ends")
+    return truth
+
+
+def misses_of_rows(figures):
+    """The specification's rows that a part's own S21 misses at one temperature."""
+    missed = []
+    if figures["step_error_deg"] > STEP_ERROR_DEG:
+        missed.append(f"step {figures['step_error_deg']:.2f} deg")
+    if figures["rms_error_deg"] > RMS_ERROR_DEG:
+        missed.append(f"rms {figures['rms_error_deg']:.2f} deg")
+    if figures["mean_loss_db"] > MEAN_LOSS_DB:
+        missed.append(f"mean loss {figures['mean_loss_db']:.2f} dB")
+    if figures["loss_spread_db"] > LOSS_SPREAD_DB:
+        missed.append(f"spread {figures['loss_spread_db']:.2f} dB")
+    if figures["return_loss_db"] < RETURN_LOSS_DB:
+        missed.append(f"return loss {figures['return_loss_db']:.2f} dB")
+    return missed
+
+
+def worst_step_deg(shift_deg):
+    """Largest error of the 16 adjacent steps at one frequency, the last closing the turn."""
+    return float(np.max(np.abs(step_errors(shift_deg, STEP_DEG))))
 
 
 def _post_values(run, names):
@@ -96,11 +211,15 @@ def read_selftest(run):
     return i_mv + 1j * q_mv
 
 
-def read_simulated(run):
-    """A selftest run folder as a simulated healthy part, readings and S21."""
-    return Simulated(readings=read_selftest(run),
-                     shift_deg=_post_values(run, [f"s21_shift_deg_{state}" for state in range(STATES)]),
-                     loss_db=_post_values(run, [f"s21_loss_db_{state}" for state in range(STATES)]))
+def read_sparams(run):
+    """S21 shift and loss of each code at 60 GHz, and the row figures, from a sparams run folder."""
+    shift = _post_values(run, [f"shift_deg_{state}" for state in range(STATES)])
+    loss = _post_values(run, [f"loss_db_{state}" for state in range(STATES)])
+    rms, mean, spread, return_loss = _post_values(
+        run, ["rms_error_deg", "mean_loss_db", "loss_spread_db", "return_loss_db"])
+    figures = {"step_error_deg": worst_step_deg(shift), "rms_error_deg": rms, "mean_loss_db": mean,
+               "loss_spread_db": spread, "return_loss_db": return_loss}
+    return shift, loss, figures
 
 
 def _fold(degrees):
@@ -124,14 +243,34 @@ def centre(readings):
     return complex(-d / 2, -e / 2)
 
 
-def reading_shift(readings):
+def corrected(readings):
+    """Centred readings with the part's own I/Q gain and quadrature imbalance taken out.
+
+    The centred readings are whitened by their covariance, which turns the ellipse that
+    unequal detectors draw back into a circle of the same area.
+    """
+    centred = readings - centre(readings)
+    points = np.column_stack([centred.real, centred.imag])
+    values, vectors = np.linalg.eigh(points.T @ points / STATES)
+    if values[0] <= 0:
+        raise ValueError("the readings lie on a line, so their imbalance cannot be taken out")
+    whitening = vectors @ np.diag(np.sqrt(np.sqrt(values.prod()) / values)) @ vectors.T
+    white = points @ whitening
+    return white[:, 0] + 1j * white[:, 1]
+
+
+def centred(readings, correct=True):
+    return corrected(readings) if correct else readings - centre(readings)
+
+
+def reading_shift(readings, correct=True):
     """Phase shift of each state against state 0 as the test mode reads it, lag positive."""
-    return relative_phase(np.degrees(np.angle(readings - centre(readings))))
+    return relative_phase(np.degrees(np.angle(centred(readings, correct))))
 
 
-def amplitude_db(readings):
+def amplitude_db(readings, correct=True):
     """Size of each reading about the centre, in dB against 1 mV."""
-    return 20 * np.log10(np.abs(readings - centre(readings)))
+    return 20 * np.log10(np.abs(centred(readings, correct)))
 
 
 def _band(values):
@@ -150,42 +289,33 @@ class Reference:
     gain_db: np.ndarray
     gain_guard_db: np.ndarray
     conversion_db: tuple
+    correct: bool = True
 
 
-def reference(parts, tester_parts):
-    """Offsets and guard bands from simulated healthy parts.
-
-    The phase and relative-loss offsets take every part given. The conversion of the
-    readings' mean amplitude into mean loss takes only the parts simulated at the
-    tester's temperature, because the detectors' conversion moves far more with
-    process and temperature than the loss does.
-    """
-    if not parts or not tester_parts:
-        raise ValueError("reference parts and parts at the tester's temperature are both needed")
-    offsets = np.array([_fold(reading_shift(part.readings) - part.shift_deg) for part in parts])
+def reference(parts, correct=True):
+    """Offsets and guard bands from simulated healthy parts at the tester's temperature."""
+    if not parts:
+        raise ValueError("reference parts are needed")
+    offsets = np.array([_fold(reading_shift(part.readings, correct) - part.shift_deg) for part in parts])
     steps = _fold(offsets - np.roll(offsets, 1, axis=1))
-    gains = np.array([amplitude_db(part.readings) + part.loss_db for part in parts])
-    gains -= gains.mean(axis=1, keepdims=True)
-    conversion = [np.mean(amplitude_db(part.readings) + part.loss_db) for part in tester_parts]
+    gains = np.array([amplitude_db(part.readings, correct) + part.loss_db for part in parts])
+    conversion = gains.mean(axis=1)
+    gains -= conversion[:, None]
 
     offset, offset_guard = _band(offsets)
     step, step_guard = _band(steps)
     gain, gain_guard = _band(gains)
     return Reference(offset_deg=offset, offset_guard_deg=offset_guard, step_offset_deg=step,
                      step_guard_deg=step_guard, gain_db=gain, gain_guard_db=gain_guard,
-                     conversion_db=(min(conversion), max(conversion)))
+                     conversion_db=(float(conversion.min()), float(conversion.max())), correct=correct)
 
 
 @dataclass
 class Estimate:
-    """A part's S21 as estimated from its readings, with each figure widened by its guard band."""
+    """A part's S21 at 27 C as estimated from its readings."""
     error_deg: np.ndarray
-    guarded_error_deg: np.ndarray
     step_error_deg: np.ndarray
-    guarded_step_deg: np.ndarray
-    rms_deg: float
     loss_db: np.ndarray
-    spread_db: float
     mean_loss_db: tuple
     span_ratio: float
 
@@ -196,29 +326,57 @@ def estimate(readings, limits):
     if readings.shape != (STATES,) or not np.all(np.isfinite(readings)):
         raise ValueError(f"{STATES} finite readings needed")
     span_ratio = float(np.ptp(readings.real) / max(np.ptp(readings.imag), 1e-12))
+    if not DEAD_SPAN <= span_ratio <= 1 / DEAD_SPAN:
+        nothing = np.full(STATES, np.nan)
+        return Estimate(nothing, nothing, nothing, (np.nan, np.nan), span_ratio)
 
-    measured = reading_shift(readings)
+    measured = reading_shift(readings, limits.correct)
     error = _fold(measured - limits.offset_deg - STEP_DEG * np.arange(STATES))
-    guarded_error = np.abs(error) + limits.offset_guard_deg
 
     # step into each state, the one into state 0 closing the turn from state 15
     step_error = _fold(measured - np.roll(measured, 1) - limits.step_offset_deg - STEP_DEG)
-    guarded_step = np.abs(step_error) + limits.step_guard_deg
 
-    amplitude = amplitude_db(readings)
+    amplitude = amplitude_db(readings, limits.correct)
     loss = limits.gain_db - (amplitude - amplitude.mean())
-    spread = float(np.max(loss + limits.gain_guard_db) - np.min(loss - limits.gain_guard_db))
     mean_loss = (limits.conversion_db[0] - amplitude.mean(), limits.conversion_db[1] - amplitude.mean())
-    return Estimate(error_deg=error, guarded_error_deg=guarded_error, step_error_deg=step_error,
-                    guarded_step_deg=guarded_step, rms_deg=float(np.sqrt(np.mean(guarded_error ** 2))),
-                    loss_db=loss, spread_db=spread, mean_loss_db=mean_loss, span_ratio=span_ratio)
+    return Estimate(error_deg=error, step_error_deg=step_error, loss_db=loss, mean_loss_db=mean_loss,
+                    span_ratio=span_ratio)
 
 
-def judge(readings, limits, absolute=True):
+@dataclass
+class Guarded:
+    """One part's figures at one temperature, each estimate moved by its drift and widened by its guard band."""
+    name: str
+    error_deg: np.ndarray
+    guarded_error_deg: np.ndarray
+    step_error_deg: np.ndarray
+    guarded_step_deg: np.ndarray
+    rms_deg: float
+    loss_db: np.ndarray
+    spread_db: float
+
+
+def at_end(part, limits, drift):
+    error = part.error_deg + drift.shift_deg
+    step = part.step_error_deg + drift.step_deg
+    loss = part.loss_db + drift.relative_loss_db
+    guarded_error = np.abs(error) + limits.offset_guard_deg
+    spread = float(np.max(loss + limits.gain_guard_db) - np.min(loss - limits.gain_guard_db))
+    return Guarded(name=drift.name, error_deg=error, guarded_error_deg=guarded_error, step_error_deg=step,
+                   guarded_step_deg=np.abs(step) + limits.step_guard_deg,
+                   rms_deg=float(np.sqrt(np.mean(guarded_error ** 2))), loss_db=loss, spread_db=spread)
+
+
+def ends(part, limits, drifts):
+    """The part's guarded figures at 27 C and at every drift given."""
+    return [at_end(part, limits, drift) for drift in [AT_27C, *drifts]]
+
+
+def judge(readings, limits, drifts):
     """Pass (True) or fail for each of the 16 states, with the reason of each failure.
 
-    The mean loss is judged only with absolute set, for readings taken at the tester's
-    temperature, since the conversion of the detectors is known there alone.
+    The mean loss is not judged, because the detectors' conversion moves with process
+    by more than the loss row's margin and no reading on the part cancels it.
     """
     part = estimate(readings, limits)
     passed = np.ones(STATES, bool)
@@ -233,52 +391,107 @@ def judge(readings, limits, absolute=True):
         fail(range(STATES), f"I to Q span {part.span_ratio:.2f}, a detector is dead")
         return passed, reasons
 
-    # A step that misses is charged to whichever of its two states lies further from its
-    # ideal phase, so that one state set apart fails alone rather than with both neighbours.
-    for state in np.flatnonzero(part.guarded_step_deg > STEP_ERROR_DEG):
-        before = (state - 1) % STATES
-        charged = state if abs(part.error_deg[state]) >= abs(part.error_deg[before]) else before
-        fail([charged], f"step {before} to {state} {part.step_error_deg[state]:+.1f} deg, "
-                        f"{part.guarded_step_deg[state]:.1f} with its guard band")
+    for guarded in ends(part, limits, drifts):
+        # A step that misses is charged to whichever of its two states lies further from its
+        # ideal phase, so that one state set apart fails alone rather than with both neighbours.
+        for state in np.flatnonzero(guarded.guarded_step_deg > STEP_ERROR_DEG):
+            before = (state - 1) % STATES
+            charged = state if abs(guarded.error_deg[state]) >= abs(guarded.error_deg[before]) else before
+            fail([charged], f"step {before} to {state} {guarded.step_error_deg[state]:+.1f} deg at "
+                            f"{guarded.name}, {guarded.guarded_step_deg[state]:.1f} with its guard band")
 
-    # if the guarded rms misses, at least one state lies beyond the rms limit on its own
-    if part.rms_deg > RMS_ERROR_DEG:
-        for state in np.flatnonzero(part.guarded_error_deg > RMS_ERROR_DEG):
-            fail([state], f"rms error {part.rms_deg:.1f} deg with guard bands, "
-                          f"this state {part.guarded_error_deg[state]:.1f}")
+        # if the guarded rms misses, at least one state lies beyond the rms limit on its own
+        if guarded.rms_deg > RMS_ERROR_DEG:
+            for state in np.flatnonzero(guarded.guarded_error_deg > RMS_ERROR_DEG):
+                fail([state], f"rms error {guarded.rms_deg:.1f} deg at {guarded.name} with guard bands, "
+                              f"this state {guarded.guarded_error_deg[state]:.1f}")
 
-    least = np.min(part.loss_db - limits.gain_guard_db)
-    for state in np.flatnonzero(part.loss_db + limits.gain_guard_db - least > LOSS_SPREAD_DB):
-        fail([state], f"loss {part.loss_db[state] + limits.gain_guard_db[state] - least:.1f} dB "
-                      f"above the least with guard bands")
-
-    if absolute and part.mean_loss_db[0] > MEAN_LOSS_DB:
-        fail(range(STATES), f"mean loss {part.mean_loss_db[0]:.1f} dB at least")
+        least = np.min(guarded.loss_db - limits.gain_guard_db)
+        for state in np.flatnonzero(guarded.loss_db + limits.gain_guard_db - least > LOSS_SPREAD_DB):
+            fail([state], f"loss {guarded.loss_db[state] + limits.gain_guard_db[state] - least:.1f} dB "
+                          f"above the least at {guarded.name} with guard bands")
     return passed, reasons
+
+
+def code_windows(limits, drifts):
+    """Window of each code's estimated step error and phase error at 27 C that holds its row at both ends.
+
+    Each window is the row's limit less the guard band, moved in from either side by the
+    largest drift of that code towards it over the processes and ends.
+    """
+    steps = np.array([drift.step_deg for drift in [AT_27C, *drifts]])
+    shifts = np.array([drift.shift_deg for drift in [AT_27C, *drifts]])
+    step = (-STEP_ERROR_DEG + limits.step_guard_deg - steps.min(0), STEP_ERROR_DEG - limits.step_guard_deg - steps.max(0))
+    phase = (-RMS_ERROR_DEG + limits.offset_guard_deg - shifts.min(0), RMS_ERROR_DEG - limits.offset_guard_deg - shifts.max(0))
+    return step, phase
+
+
+REFERENCE_CORNERS = ("tt", "ss_27", "ff_27")
+
+
+def is_reference(name):
+    """Whether a case is a simulated healthy part at the tester's temperature."""
+    corner = name.removeprefix("healthy_").split("_sample_")[0]
+    return name.startswith("healthy_") and corner in REFERENCE_CORNERS
+
+
+@dataclass
+class Case:
+    """A simulated case judged by the test, beside the verdict that its own S21 gives."""
+    name: str
+    expected: bool
+    missed_rows: list
+    passed: np.ndarray
+    estimate: Estimate
+
+
+def case_paths(folder):
+    """Every part's readings in a folder of cases, without its drift and truth tables."""
+    return sorted(path for path in Path(folder).glob("*.csv") if path.stem not in ("drift", "truth"))
+
+
+def judge_cases(folder, correct=True):
+    """Every case in a folder judged against its healthy parts at 27 C, its drifts and its own S21."""
+    folder = Path(folder)
+    paths = case_paths(folder)
+    references = [load_simulated(path) for path in paths if is_reference(path.stem)]
+    limits = reference(references, correct)
+    drifts = load_drifts(folder / "drift.csv")
+    truth = load_truth(folder / "truth.csv")
+    cases = []
+    for path in paths:
+        if path.stem not in truth:
+            raise ValueError(f"{folder / 'truth.csv'} has no figures for {path.stem}")
+        missed = [f"{row} at {temperature}" for temperature, figures in truth[path.stem].items()
+                  for row in misses_of_rows(figures)]
+        readings = load(path)
+        passed, _ = judge(readings, limits, drifts)
+        cases.append(Case(path.stem, not missed, missed, passed, estimate(readings, limits)))
+    return limits, drifts, cases
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--reference", nargs="+", required=True,
-                        help="simulated healthy parts with their S21, every corner and sample")
-    parser.add_argument("--tester-reference", nargs="+", required=True,
-                        help="simulated healthy parts at the tester's temperature, for the mean loss")
+                        help="simulated healthy parts at 27 C with their S21, every process and sample")
+    parser.add_argument("--drift", required=True, help="table of every process's drift to -40 C and 125 C")
     parser.add_argument("parts", nargs="+", help="readings of the parts under test, after --")
     arguments = parser.parse_args()
-    limits = reference([load_simulated(path) for path in arguments.reference],
-                       [load_simulated(path) for path in arguments.tester_reference])
+    limits = reference([load_simulated(path) for path in arguments.reference])
+    drifts = load_drifts(arguments.drift)
     failed = False
     for path in arguments.parts:
         readings = load(path)
         part = estimate(readings, limits)
-        passed, reasons = judge(readings, limits)
+        passed, reasons = judge(readings, limits, drifts)
         failed |= not passed.all()
-        worst = int(np.argmax(part.guarded_step_deg))
         print(f"{path}: {'pass' if passed.all() else 'fail'}")
-        print(f"  worst step {(worst - 1) % STATES} to {worst} {part.step_error_deg[worst]:+.2f} deg "
-              f"({part.guarded_step_deg[worst]:.2f} guarded), rms error {part.rms_deg:.2f} deg guarded, "
-              f"loss spread {part.spread_db:.2f} dB guarded, "
-              f"mean loss {part.mean_loss_db[0]:.2f} to {part.mean_loss_db[1]:.2f} dB")
+        if np.isfinite(part.mean_loss_db[0]):
+            worst = max(ends(part, limits, drifts), key=lambda guarded: guarded.guarded_step_deg.max())
+            state = int(np.argmax(worst.guarded_step_deg))
+            print(f"  worst step {(state - 1) % STATES} to {state} {worst.step_error_deg[state]:+.2f} deg at "
+                  f"{worst.name} ({worst.guarded_step_deg[state]:.2f} guarded), mean loss "
+                  f"{part.mean_loss_db[0]:.2f} to {part.mean_loss_db[1]:.2f} dB at 27 C, not judged")
         for state in range(STATES):
             print(f"  state {state:2d} {'pass' if passed[state] else 'fail, ' + ', '.join(reasons[state])}")
     sys.exit(1 if failed else 0)

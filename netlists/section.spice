@@ -1,7 +1,7 @@
 .include ../models/inductor.spice
 
 * line of one section a side, and the wire along it
-.param section_l=212p section_c=12.7f
+.param section_l=216p section_c=12.7f
 
 .subckt ladder_cell ap an bp bn ctl l=50p c=3f
 * half the cell's line on each side of its node, so that cells in a row join their

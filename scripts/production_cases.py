@@ -7,20 +7,28 @@ import sys
 import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from foyvane.measure import line_state
-from foyvane.production import (STATES, centre, estimate, judge, load, load_simulated, read_selftest,
-                                read_simulated, reference)
+from foyvane.measure import line_state, rms_phase_error
+from foyvane.production import (STATES, TRUTH_COLUMNS, centre, code_windows, judge_cases, read_selftest,
+                                read_sparams, reference, worst_step_deg, load_simulated, case_paths, is_reference)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "production"
-CONFIG = "signoff/foyvane.toml"
+CONFIG = "benches/production.toml"
+RUNS = ROOT / "build" / "signoff" / "production"
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-SAMPLED = ["tt", "ss_hot"]
+# each process at the tester's 27 c and at the two ends of the temperature range
+PROCESSES = {"tt": ("tt", "tt_cold", "tt_hot"), "ss": ("ss_27", "ss_cold", "ss_hot"),
+             "ff": ("ff_27", "ff_cold", "ff_hot")}
+TEMPERATURES = ("27 C", "-40 C", "125 C")
+SAMPLES = 6
+
+# healthy parts read at the ends of the range, where no tester reads, with their samples
+OFF_TEMPERATURE = {"ss_cold": 0, "ss_hot": SAMPLES, "ff_cold": 0, "ff_hot": 0}
 
 # q of the section spirals in the lossy part, against 15 as designed. set by hand so that the
 # mean loss at 60 ghz rises by about 2 db at tt, which the case's own run reports
@@ -75,52 +83,42 @@ def line_edit(netlist, drawn, broken):
     return edit
 
 
+def stuck_section(section, level):
+    line = f"xd{section} t{section} c{section} vdd vss driver"
+    tied = "vss" if level == "on" else "vdd"
+    return line_edit("foyvane.spice", line, f"xd{section} {tied} c{section} vdd vss driver")
+
+
 def faults():
-    """Each simulated fault as (name, what it is, edit of a copy of the project)."""
+    """Each simulated fault as (name, process, what it is, edit of a copy of the project)."""
     cases = []
     for section in range(1, 8):
-        line = f"xd{section} t{section} c{section} vdd vss driver"
-        cases.append((f"section_{section}_stuck_on", f"the driver input of section {section} tied to ground",
-                      line_edit("foyvane.spice", line, f"xd{section} vss c{section} vdd vss driver")))
-        cases.append((f"section_{section}_stuck_off", f"the driver input of section {section} tied to vdd",
-                      line_edit("foyvane.spice", line, f"xd{section} vdd c{section} vdd vss driver")))
-        cases.append((f"section_{section}_unit_stuck",
+        cases.append((f"section_{section}_stuck_on", "tt", f"the driver input of section {section} tied to ground",
+                      stuck_section(section, "on")))
+        cases.append((f"section_{section}_stuck_off", "tt", f"the driver input of section {section} tied to vdd",
+                      stuck_section(section, "off")))
+        cases.append((f"section_{section}_unit_stuck", "tt",
                       f"the varactor unit of the first cell of section {section} with its control tied to ground",
                       stuck_unit(section)))
     swap = "xd8 swap_n swap vdd vss driver\nxd9 swap_b_n swap_b vdd vss driver"
-    cases.append(("swap_stuck_straight", "both swap driver inputs tied so that the quad stays straight",
+    cases.append(("swap_stuck_straight", "tt", "both swap driver inputs tied so that the quad stays straight",
                   line_edit("foyvane.spice", swap, "xd8 vdd swap vdd vss driver\nxd9 vss swap_b vdd vss driver")))
-    cases.append(("swap_stuck_crossed", "both swap driver inputs tied so that the quad stays crossed",
+    cases.append(("swap_stuck_crossed", "tt", "both swap driver inputs tied so that the quad stays crossed",
                   line_edit("foyvane.spice", swap, "xd8 vss swap vdd vss driver\nxd9 vdd swap_b vdd vss driver")))
     for axis in "iq":
         line = f"det_{axis}_p det_{axis}_n vtest nbias off vss gilbert"
-        cases.append((f"dead_{axis}_detector", f"the tail bias of the {axis.upper()} Gilbert cell tied to ground",
+        cases.append((f"dead_{axis}_detector", "tt", f"the tail bias of the {axis.upper()} Gilbert cell tied to ground",
                       line_edit("selftest.spice", line, f"det_{axis}_p det_{axis}_n vtest vss off vss gilbert")))
-    cases.append(("lossy_line", f"the section spirals at a q of {LOSSY_Q} instead of 15", lossy_line))
+    cases.append(("lossy_line", "tt", f"the section spirals at a q of {LOSSY_Q} instead of 15", lossy_line))
+    for process in ("ss", "ff"):
+        cases.append((f"{process}_section_4_stuck_off", process, "the driver input of section 4 tied to vdd",
+                      stuck_section(4, "off")))
+        cases.append((f"{process}_section_6_unit_stuck", process,
+                      "the varactor unit of the first cell of section 6 with its control tied to ground",
+                      stuck_unit(6)))
+        cases.append((f"{process}_lossy_line", process, f"the section spirals at a q of {LOSSY_Q} instead of 15",
+                      lossy_line))
     return cases
-
-
-def write(name, origin, readings, simulated=None):
-    CASES.mkdir(parents=True, exist_ok=True)
-    with open(CASES / f"{name}.csv", "w") as table:
-        table.write(f"# generated by scripts/production_cases.py from {origin}\n")
-        if simulated is None:
-            table.write("state,i_mv,q_mv\n")
-            for state, value in enumerate(readings):
-                table.write(f"{state},{value.real:.2f},{value.imag:.2f}\n")
-        else:
-            table.write("state,i_mv,q_mv,s21_shift_deg,s21_loss_db\n")
-            for state, value in enumerate(readings):
-                table.write(f"{state},{value.real:.2f},{value.imag:.2f},"
-                            f"{simulated.shift_deg[state]:.2f},{simulated.loss_db[state]:.3f}\n")
-
-
-def short_step(readings):
-    """Readings turned about their centre as if every section gave a fixed share less of its step."""
-    sections = line_state(np.arange(STATES)) % 8
-    turn = np.radians((1 - SHORT_STEP) * 22.5 * sections)
-    middle = centre(readings)
-    return middle + (readings - middle) * np.exp(1j * turn)
 
 
 class Cores:
@@ -144,42 +142,34 @@ class Cores:
             self.condition.notify_all()
 
 
-def runs(folder, corner, samples):
+@dataclass
+class Job:
+    """Runs of one part, or of one process and its samples, each (bench, corner, samples)."""
+    name: str
+    runs: list
+    edit: object = None
+    folders: dict = field(default_factory=dict)
+
+
+def run_folders(folder, bench, corner, samples):
     names = [corner] + [f"{corner}_sample_{k}" for k in range(1, samples + 1)]
-    return [folder / "spec" / "selftest" / name for name in names]
+    return [folder / "spec" / bench / name for name in names]
 
 
-def simulate(project, corner, samples, cores, folder):
-    """One signoff sim of the selftest bench, which must leave the bench's post.log in every run."""
-    command = ["signoff", "sim", CONFIG, "selftest", "--corner", corner, "--samples", str(samples),
+def finished(folder, bench, corner, samples):
+    return all((run / "post.log").exists() for run in run_folders(folder, bench, corner, samples))
+
+
+def simulate(project, bench, corner, samples, cores, folder):
+    """One signoff sim of a bench, which must leave the bench's post.log in every run."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
                "-j", str(cores), "--out", str(folder)]
-    # the bench's post script runs as python3 and imports the project's package
+    # the benches' post scripts run as python3 and import the project's package
     path = f"{Path(sys.executable).parent}:{os.environ['PATH']}"
     subprocess.run(command, cwd=project, env={**os.environ, "PATH": path}, stdout=subprocess.DEVNULL,
                    stderr=subprocess.STDOUT)
-    for run in runs(folder, corner, samples):
-        if not (run / "post.log").exists():
-            raise RuntimeError(f"{run} holds no post.log, see {folder}")
-
-
-def simulated(folder, corner, samples):
-    return all((run / "post.log").exists() for run in runs(folder, corner, samples))
-
-
-def healthy(corner, samples, cores, prefix, keep):
-    folder = ROOT / "build" / "signoff" / f"{prefix}_{corner}"
-    count = samples if corner in SAMPLED else 0
-    if not (keep and simulated(folder, corner, count)):
-        held = cores.take(count + 1)
-        try:
-            simulate(ROOT, corner, count, held, folder)
-        finally:
-            cores.give(held)
-    for run in runs(folder, corner, count):
-        part = read_simulated(run)
-        write(f"healthy_{run.name}", f"the selftest bench, {run.name.replace('_', ' ')}, no fault",
-              part.readings, part)
-    return folder
+    if not finished(folder, bench, corner, samples):
+        raise RuntimeError(f"a run of {bench} at {corner} holds no post.log, see {folder}")
 
 
 def copy(destination):
@@ -192,99 +182,221 @@ def copy(destination):
     shutil.copytree(ROOT, destination, ignore=ignore)
 
 
-def faulty(case, scratch, cores, prefix, keep):
-    name, what, edit = case
-    folder = ROOT / "build" / "signoff" / f"{prefix}_{name}"
-    if not (keep and simulated(folder, "tt", 0)):
-        project = scratch / name
+def execute(job, scratch, cores, keep):
+    """Every run of a job that its folder does not hold yet, a fault's in its own copy of the project."""
+    home = RUNS / job.name
+    missing = [(bench, corner, samples) for bench, corner, samples in job.runs
+               if not (keep and finished(home / f"{bench}_{corner}", bench, corner, samples))]
+    project = ROOT
+    if missing and job.edit:
+        project = scratch / job.name
         copy(project)
-        edit(project)
-        held = cores.take(1)
-        try:
-            simulate(project, "tt", 0, held, project / "build" / "signoff" / "case")
-        finally:
-            cores.give(held)
-        shutil.rmtree(folder, ignore_errors=True)
-        shutil.copytree(project / "build" / "signoff" / "case", folder)
-        shutil.rmtree(project)
-    run = folder / "spec" / "selftest" / "tt"
-    loss = read_simulated(run).loss_db.mean()
-    write(name, f"the selftest bench at tt with {what} (mean S21 loss {loss:.2f} dB in the run)", read_selftest(run))
-    return folder
+        job.edit(project)
+    try:
+        for bench, corner, samples in missing:
+            folder = project / "build" / "signoff" / "case" / f"{bench}_{corner}" if job.edit else \
+                home / f"{bench}_{corner}"
+            held = cores.take(samples + 1)
+            try:
+                shutil.rmtree(folder, ignore_errors=True)
+                simulate(project, bench, corner, samples, held, folder)
+            finally:
+                cores.give(held)
+            if job.edit:
+                shutil.rmtree(home / f"{bench}_{corner}", ignore_errors=True)
+                shutil.copytree(folder, home / f"{bench}_{corner}")
+    finally:
+        if project != ROOT:
+            shutil.rmtree(project, ignore_errors=True)
+    return home
+
+
+def jobs():
+    found = []
+    for process, corners in PROCESSES.items():
+        found.append(Job(f"healthy_{process}", [("selftest", corners[0], SAMPLES)] +
+                         [("sparams", corner, SAMPLES) for corner in corners]))
+    for corner, samples in OFF_TEMPERATURE.items():
+        found.append(Job(f"healthy_{corner}", [("selftest", corner, samples)]))
+    for name, process, _, edit in faults():
+        corners = PROCESSES[process]
+        found.append(Job(name, [("selftest", corners[0], 0)] + [("sparams", corner, 0) for corner in corners], edit))
+    return found
+
+
+def header(origin):
+    return f"# generated by scripts/production_cases.py from {origin}\n"
+
+
+def write_part(name, origin, readings, shift=None, loss=None):
+    with open(CASES / f"{name}.csv", "w") as table:
+        table.write(header(origin))
+        if shift is None:
+            table.write("state,i_mv,q_mv\n")
+            for state, value in enumerate(readings):
+                table.write(f"{state},{value.real:.2f},{value.imag:.2f}\n")
+        else:
+            table.write("state,i_mv,q_mv,s21_shift_deg,s21_loss_db\n")
+            for state, value in enumerate(readings):
+                table.write(f"{state},{value.real:.2f},{value.imag:.2f},{shift[state]:.2f},{loss[state]:.3f}\n")
+
+
+def short_step(readings):
+    """Readings turned about their centre as if every section gave a fixed share less of its step."""
+    turn = np.radians((1 - SHORT_STEP) * 22.5 * sections())
+    middle = centre(readings)
+    return middle + (readings - middle) * np.exp(1j * turn)
+
+
+def sections():
+    return line_state(np.arange(STATES)) % 8
+
+
+def short_step_truth(shift, figures):
+    """The S21 figures of a part whose every section gives a fixed share less of its step, at 60 GHz."""
+    moved = shift - (1 - SHORT_STEP) * 22.5 * (sections() - sections()[0])
+    return {**figures, "step_error_deg": worst_step_deg(moved), "rms_error_deg": rms_phase_error(moved)}
+
+
+def collect():
+    """Case tables, the drift of every process and each case's own S21, from the runs in build."""
+    CASES.mkdir(parents=True, exist_ok=True)
+    for path in case_paths(CASES):
+        path.unlink()
+    truth = {}
+    nominal = {}
+    for process, corners in PROCESSES.items():
+        home = RUNS / f"healthy_{process}"
+        s21 = {corner: [read_sparams(run) for run in run_folders(home / f"sparams_{corner}", "sparams", corner, SAMPLES)]
+               for corner in corners}
+        nominal[process] = [s21[corner][0] for corner in corners]
+        selftests = run_folders(home / f"selftest_{corners[0]}", "selftest", corners[0], SAMPLES)
+        for sample, run in enumerate(selftests):
+            shift, loss, _ = s21[corners[0]][sample]
+            write_part(f"healthy_{run.name}", f"the selftest bench, {run.name.replace('_', ' ')}, no fault, with "
+                       f"the S21 of the sparams bench at 60 GHz of the same part", read_selftest(run), shift, loss)
+            truth[f"healthy_{run.name}"] = [s21[corner][sample][2] for corner in corners]
+
+        # the same parts read off the tester's temperature
+        for corner, samples in OFF_TEMPERATURE.items():
+            if corner not in corners:
+                continue
+            off = RUNS / f"healthy_{corner}"
+            for sample, run in enumerate(run_folders(off / f"selftest_{corner}", "selftest", corner, samples)):
+                write_part(f"healthy_{run.name}", f"the selftest bench, {run.name.replace('_', ' ')}, no fault, "
+                           "read where no tester reads", read_selftest(run))
+                truth[f"healthy_{run.name}"] = [s21[other][sample][2] for other in corners]
+
+    for name, process, what, _ in faults():
+        home = RUNS / name
+        corners = PROCESSES[process]
+        results = [read_sparams(run_folders(home / f"sparams_{corner}", "sparams", corner, 0)[0])
+                   for corner in corners]
+        write_part(name, f"the selftest bench at {corners[0]} with {what} (mean S21 loss "
+                   f"{results[0][2]['mean_loss_db']:.2f} dB at 60 GHz in the sparams bench)",
+                   read_selftest(run_folders(home / f"selftest_{corners[0]}", "selftest", corners[0], 0)[0]))
+        truth[name] = [figures for _, _, figures in results]
+
+    typical = RUNS / "healthy_tt" / "selftest_tt" / "spec" / "selftest" / "tt"
+    write_part("step_10_percent_short", f"the readings of the selftest bench at tt, no fault, each turned about "
+               f"their centre as if every section gave {100 * (1 - SHORT_STEP):.0f} % less of its step",
+               short_step(read_selftest(typical)))
+    truth["step_10_percent_short"] = [short_step_truth(shift, figures) for shift, _, figures in nominal["tt"]]
+
+    with open(CASES / "drift.csv", "w") as table:
+        table.write(header("the sparams bench at 60 GHz, each process at 27 C against -40 C and 125 C, no mismatch"))
+        table.write("process,end,state,shift_deg,loss_db\n")
+        for process, (warm, cold, hot) in nominal.items():
+            for end, (shift, loss, _) in (("cold", cold), ("hot", hot)):
+                for state in range(STATES):
+                    table.write(f"{process},{end},{state},{shift[state] - warm[0][state]:.3f},"
+                                f"{loss[state] - warm[1][state]:.3f}\n")
+
+    with open(CASES / "truth.csv", "w") as table:
+        table.write(header("the sparams bench on each case's own netlist at its process, at 27 C and both ends; "
+                           "the short step from the typical part's phases at 60 GHz"))
+        table.write(",".join(TRUTH_COLUMNS) + "\n")
+        for name in sorted(truth):
+            for temperature, figures in zip(TEMPERATURES, truth[name]):
+                table.write(f"{name},{temperature}," + ",".join(f"{figures[column]:.3f}" for column in TRUTH_COLUMNS[2:])
+                            + "\n")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cases", nargs="+", help="only these cases, by name (healthy_CORNER for a corner)")
-    parser.add_argument("--samples", type=int, default=6, help="mismatch samples at tt and ss_hot")
-    parser.add_argument("--prefix", default="production", help="run folders are build/signoff/PREFIX_CASE")
+    parser.add_argument("--jobs", nargs="+", help="only these jobs, by name (healthy_PROCESS, healthy_CORNER or a fault)")
     parser.add_argument("--keep", action="store_true", help="take runs already in their folders")
+    parser.add_argument("--summary", action="store_true", help="judge the cases in the tree and print, no runs")
     parser.add_argument("-j", type=int, default=8, help="cores, one for each run")
     arguments = parser.parse_args()
+    if arguments.summary:
+        summary()
+        return
 
-    everything = [f"healthy_{corner}" for corner in CORNERS] + [case[0] for case in faults()] + ["step_10_percent_short"]
-    chosen = arguments.cases or everything
-    unknown = sorted(set(chosen) - set(everything))
+    everything = jobs()
+    chosen = [job for job in everything if not arguments.jobs or job.name in arguments.jobs]
+    unknown = sorted(set(arguments.jobs or []) - {job.name for job in everything})
     if unknown:
-        sys.exit(f"unknown cases: {', '.join(unknown)}")
-    if "step_10_percent_short" in chosen and "healthy_tt" not in chosen and not arguments.keep:
-        sys.exit("step_10_percent_short is made from healthy_tt: choose both, or --keep")
+        sys.exit(f"unknown jobs: {', '.join(unknown)}")
 
     cores = Cores(arguments.j)
     with tempfile.TemporaryDirectory(prefix="foyvane-cases-") as scratch, \
             ThreadPoolExecutor(max_workers=arguments.j) as pool:
         # the runs of several samples first, since they wait for as many free cores
-        order = sorted(CORNERS, key=lambda corner: corner not in SAMPLED)
-        jobs = [pool.submit(healthy, corner, arguments.samples, cores, arguments.prefix, arguments.keep)
-                for corner in order if f"healthy_{corner}" in chosen]
-        jobs += [pool.submit(faulty, case, Path(scratch), cores, arguments.prefix, arguments.keep)
-                 for case in faults() if case[0] in chosen]
+        order = sorted(chosen, key=lambda job: -max(samples for _, _, samples in job.runs))
+        futures = [pool.submit(execute, job, Path(scratch), cores, arguments.keep) for job in order]
         failures = []
-        for job in jobs:
+        for future in futures:
             try:
-                print(f"written from {job.result().relative_to(ROOT)}")
+                print(f"simulated into {future.result().relative_to(ROOT)}", flush=True)
             except (RuntimeError, ValueError, OSError) as error:
                 failures.append(str(error))
-
-    if "step_10_percent_short" in chosen:
-        run = ROOT / "build" / "signoff" / f"{arguments.prefix}_tt" / "spec" / "selftest" / "tt"
-        write("step_10_percent_short", f"the readings of the selftest bench at tt, no fault, each turned about "
-              f"their centre as if every section gave {100 * (1 - SHORT_STEP):.0f} % less of its step",
-              short_step(read_selftest(run)))
     if failures:
         sys.exit("\n".join(failures))
-    summary()
+    collect()
+    summary(write_lists=True)
 
 
-def summary():
-    """Each case in the folder judged as the tests judge it, for misses.txt and the production-test manual."""
-    healthy = sorted(CASES.glob("healthy_*.csv"))
-    tester = [path for path in healthy if path.stem == "healthy_tt" or path.stem.startswith("healthy_tt_sample")]
-    if not healthy or not tester:
-        return
-    limits = reference([load_simulated(path) for path in healthy], [load_simulated(path) for path in tester])
-    print("| State | Offset (deg) | Guard (deg) | Step offset (deg) | Step guard (deg) | Gain (dB) | Guard (dB) |")
-    print("|---|---|---|---|---|---|---|")
+def summary(write_lists=False):
+    """Guard bands before and after the i/q correction, the test limits code by code, and every case judged."""
+    references = [load_simulated(path) for path in case_paths(CASES) if is_reference(path.stem)]
+    before = reference(references, correct=False)
+    limits, drifts, cases = judge_cases(CASES)
+    step, phase = code_windows(limits, drifts)
+
+    print("| Code | Phase guard before / after (deg) | Step guard before / after (deg) | Loss guard before / after (dB) "
+          "| Step error at 27 C (deg) | Phase error at 27 C (deg) |")
+    print("|---|---|---|---|---|---|")
     for state in range(STATES):
-        print(f"| {state} | {limits.offset_deg[state]:.2f} | {limits.offset_guard_deg[state]:.2f} "
-              f"| {limits.step_offset_deg[state]:.2f} | {limits.step_guard_deg[state]:.2f} "
-              f"| {limits.gain_db[state]:.2f} | {limits.gain_guard_db[state]:.2f} |")
-    print(f"conversion at the tester's temperature {limits.conversion_db[0]:.2f} to {limits.conversion_db[1]:.2f} dB")
+        print(f"| {state} | {before.offset_guard_deg[state]:.2f} / {limits.offset_guard_deg[state]:.2f} "
+              f"| {before.step_guard_deg[state]:.2f} / {limits.step_guard_deg[state]:.2f} "
+              f"| {before.gain_guard_db[state]:.2f} / {limits.gain_guard_db[state]:.2f} "
+              f"| {step[0][state]:+.2f} to {step[1][state]:+.2f} | {phase[0][state]:+.2f} to {phase[1][state]:+.2f} |")
+    print(f"conversion of the reference parts {limits.conversion_db[0]:.2f} to {limits.conversion_db[1]:.2f} dB")
+    for drift in drifts:
+        print(f"drift to {drift.name}: phase {drift.shift_deg.min():+.2f} to {drift.shift_deg.max():+.2f} deg, "
+              f"step {drift.step_deg.min():+.2f} to {drift.step_deg.max():+.2f} deg, "
+              f"mean loss {drift.loss_db.mean():+.2f} dB")
 
-    misses = []
-    for path in sorted(CASES.glob("*.csv")):
-        absolute = path in tester or not path.stem.startswith("healthy")
-        readings = load(path)
-        part = estimate(readings, limits)
-        passed, _ = judge(readings, limits, absolute=absolute)
-        worst = int(np.argmax(part.guarded_step_deg))
-        print(f"{path.stem}: {'pass' if passed.all() else 'fail'}, failed {np.flatnonzero(~passed).tolist()}, "
-              f"step into {worst} {part.step_error_deg[worst]:+.2f} ({part.guarded_step_deg[worst]:.2f}) deg, "
-              f"rms {np.sqrt(np.mean(part.error_deg ** 2)):.2f} ({part.rms_deg:.2f}) deg, "
-              f"spread {part.spread_db:.2f} dB, mean loss {part.mean_loss_db[0]:.2f} dB")
-        if path.stem.startswith("healthy") != passed.all():
-            misses.append(path.stem)
-    print("misses:", " ".join(misses) or "none")
+    for case in cases:
+        part = case.estimate
+        verdict = "pass" if case.passed.all() else f"fail {np.flatnonzero(~case.passed).tolist()}"
+        expected = "meets every row" if case.expected else "misses " + ", ".join(case.missed_rows)
+        if np.isfinite(part.mean_loss_db[0]):
+            figures = (f"worst step error at 27 C {np.max(np.abs(part.step_error_deg)):.2f} deg, "
+                       f"mean loss {part.mean_loss_db[0]:.2f} to {part.mean_loss_db[1]:.2f} dB")
+        else:
+            figures = "a detector dead"
+        print(f"{case.name}: {verdict}; own S21 {expected}; {figures}")
+
+    lists = {"false_rejects": [case.name for case in cases if case.expected and not case.passed.all()],
+             "escapes": [case.name for case in cases if not case.expected and case.passed.all()]}
+    for name, names in lists.items():
+        print(f"{name.replace('_', ' ')}: {' '.join(names) or 'none'}")
+        if write_lists:
+            with open(CASES / f"{name}.txt", "w") as listing:
+                listing.write(header("the cases in this folder, judged by foyvane.production against their own S21"))
+                listing.write("".join(f"{case}\n" for case in names))
 
 
 if __name__ == "__main__":
