@@ -65,10 +65,11 @@ crossings: $(BIN)/python netlist layout
 tables: $(BIN)/python
 	$(BIN)/python scripts/tables.py
 
-# one touchstone file a state and corner, for system simulators. signoff sim exits with an
+# one touchstone file a state and corner from 1 to 110 ghz, for system simulators. signoff sim exits with an
 # error for the rows on the pending list, and the script stops on any run that is missing
 touchstone: $(BIN)/python netlist layout
-	-signoff sim signoff/foyvane.toml sparams -j $(JOBS) --out build/signoff/touchstone
+	-signoff sim signoff/foyvane.toml sparams -j $(JOBS) --at fstart=1e9 --at fstop=110e9 --at points=219 \
+		--out build/signoff/touchstone
 	$(BIN)/python scripts/datasheet.py touchstone build/signoff/touchstone/spec
 
 # the datasheet's plots, from the last signoff run of make test

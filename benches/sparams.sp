@@ -1,5 +1,12 @@
 foyvane differential s-parameters, 16 states
 .param vdd=1.2 vddio=3.3
+
+* the rows' band. make touchstone widens it to 1 to 110 GHz in 0.5 GHz steps, which keeps
+* every point of this band
+.param fstart=55e9 fstop=65e9 points=21
+.csparam fstart={fstart}
+.csparam fstop={fstop}
+.csparam points={points}
 .include ../netlists/foyvane.spice
 
 * 100 ohm differential ports
@@ -68,7 +75,7 @@ while $state < 16
   alter vsin ac = -0.5
   alter vsop ac = 0
   alter vson ac = 0
-  ac lin 21 55g 65g
+  ac lin $&points $&fstart $&fstop
   let vin = v(rfin_p) - v(rfin_n)
   let vout = v(rfout_p) - v(rfout_n)
   wrdata forward_$state vin vout
@@ -78,7 +85,7 @@ while $state < 16
   alter vsin ac = 0
   alter vsop ac = 0.5
   alter vson ac = -0.5
-  ac lin 21 55g 65g
+  ac lin $&points $&fstart $&fstop
   let vin = v(rfin_p) - v(rfin_n)
   let vout = v(rfout_p) - v(rfout_n)
   wrdata reverse_$state vin vout

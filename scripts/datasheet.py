@@ -30,10 +30,19 @@ def shifter_networks(run):
     return networks
 
 
+def corner_run(spec, corner):
+    """A corner's sparams run, under its own name or under the band that make touchstone sets."""
+    runs = [spec / "sparams" / corner, *sorted((spec / "sparams").glob(f"{corner}_fstart_*"))]
+    found = [run for run in runs if run.is_dir()]
+    if len(found) != 1:
+        sys.exit(f"{len(found)} sparams runs of {corner} in {spec}")
+    return found[0]
+
+
 def write_touchstone(spec):
     TOUCHSTONE.mkdir(parents=True, exist_ok=True)
     for corner in CORNERS:
-        for network in shifter_networks(spec / "sparams" / corner):
+        for network in shifter_networks(corner_run(spec, corner)):
             network.write_touchstone(str(TOUCHSTONE / f"foyvane_{corner}_{network.name}"))
     print(f"wrote {STATES * len(CORNERS)} touchstone files in {TOUCHSTONE}")
 
