@@ -66,7 +66,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* every ladder node, the section controls and driver inputs, the quad's nodes
+* every ladder node, the section controls and driver inputs, the quad's nodes and gates
 save xdut.xshift.xs1.xc1.p xdut.xshift.xs1.xc1.n xdut.xshift.xs1.xc2.p xdut.xshift.xs1.xc2.n xdut.xshift.xs1.xc3.p xdut.xshift.xs1.xc3.n
 save xdut.xshift.xs2.xc1.p xdut.xshift.xs2.xc1.n xdut.xshift.xs2.xc2.p xdut.xshift.xs2.xc2.n xdut.xshift.xs2.xc3.p xdut.xshift.xs2.xc3.n
 save xdut.xshift.xs3.xc1.p xdut.xshift.xs3.xc1.n xdut.xshift.xs3.xc2.p xdut.xshift.xs3.xc2.n xdut.xshift.xs3.xc3.p xdut.xshift.xs3.xc3.n
@@ -77,6 +77,7 @@ save xdut.xshift.xs7.xc1.p xdut.xshift.xs7.xc1.n xdut.xshift.xs7.xc2.p xdut.xshi
 save xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
 save xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.swap_n xdut.swap_b_n
 save xdut.xshift.qap xdut.xshift.qan xdut.xshift.qbp xdut.xshift.qbn
+save xdut.xshift.xquad.gsp xdut.xshift.xquad.gsn xdut.xshift.xquad.gcp xdut.xshift.xquad.gcn
 save v(sip) v(sin)
 tran 0.25p 6.5n 0 0.25p
 
@@ -92,5 +93,6 @@ wrdata nodes emf
 + xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
 + xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.swap_n xdut.swap_b_n
 + xdut.xshift.qap xdut.xshift.qan xdut.xshift.qbp xdut.xshift.qbn
++ xdut.xshift.xquad.gsp xdut.xshift.xquad.gsn xdut.xshift.xquad.gcp xdut.xshift.xquad.gcn
 .endc
 .end

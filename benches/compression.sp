@@ -63,7 +63,7 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* every ladder node, the section controls and driver inputs, the quad's nodes
+* every ladder node, the section controls and driver inputs, the quad's nodes and gates
 save xdut.xshift.xs1.xc1.p xdut.xshift.xs1.xc1.n xdut.xshift.xs1.xc2.p xdut.xshift.xs1.xc2.n xdut.xshift.xs1.xc3.p xdut.xshift.xs1.xc3.n
 save xdut.xshift.xs2.xc1.p xdut.xshift.xs2.xc1.n xdut.xshift.xs2.xc2.p xdut.xshift.xs2.xc2.n xdut.xshift.xs2.xc3.p xdut.xshift.xs2.xc3.n
 save xdut.xshift.xs3.xc1.p xdut.xshift.xs3.xc1.n xdut.xshift.xs3.xc2.p xdut.xshift.xs3.xc2.n xdut.xshift.xs3.xc3.p xdut.xshift.xs3.xc3.n
@@ -74,6 +74,7 @@ save xdut.xshift.xs7.xc1.p xdut.xshift.xs7.xc1.n xdut.xshift.xs7.xc2.p xdut.xshi
 save xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
 save xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.swap_n xdut.swap_b_n
 save xdut.xshift.qap xdut.xshift.qan xdut.xshift.qbp xdut.xshift.qbn
+save xdut.xshift.xquad.gsp xdut.xshift.xquad.gsn xdut.xshift.xquad.gcp xdut.xshift.xquad.gcn
 save v(sip) v(sin) v(rfout_p) v(rfout_n)
 
 * Code 12 (line state 0) stops at +14 dBm and code 3 (line state 7) at +18 dBm. At +16 dBm
@@ -105,6 +106,7 @@ foreach code 12 3
   + xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.swap xdut.swap_b
   + xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.swap_n xdut.swap_b_n
   + xdut.xshift.qap xdut.xshift.qan xdut.xshift.qbp xdut.xshift.qbn
+  + xdut.xshift.xquad.gsp xdut.xshift.xquad.gsn xdut.xshift.xquad.gcp xdut.xshift.xquad.gcn
 end
 .endc
 .end

@@ -25,8 +25,16 @@ def quad_nodes(top="xdut"):
     return [f"{top}.xshift.{node}" for node in ("qap", "qan", "qbp", "qbn")]
 
 
+# each quad device's gate inside its gate resistor, with the two quad nodes it joins
+QUAD_DEVICES = {"gsp": ("qap", "qbp"), "gsn": ("qan", "qbn"), "gcp": ("qap", "qbn"), "gcn": ("qan", "qbp")}
+
+
+def quad_gates(top="xdut"):
+    return [f"{top}.xshift.xquad.{gate}" for gate in QUAD_DEVICES]
+
+
 def nodes(top="xdut"):
-    return ladder_nodes(top) + controls(top) + driver_inputs(top) + quad_nodes(top)
+    return ladder_nodes(top) + controls(top) + driver_inputs(top) + quad_nodes(top) + quad_gates(top)
 
 
 def pairs(top="xdut"):
@@ -37,9 +45,9 @@ def pairs(top="xdut"):
             for side in "pn":
                 node = f"{top}.xshift.xs{section}.xc{cell}.{side}"
                 found.append((f"section {section} cell {cell} {side}", node, f"{top}.c{section}"))
-    for gate in controls(top)[-2:]:
-        for channel in quad_nodes(top):
-            found.append((f"quad {gate.rsplit('.', 1)[1]} {channel.rsplit('.', 1)[1]}", gate, channel))
+    for gate, channels in QUAD_DEVICES.items():
+        for channel in channels:
+            found.append((f"quad {gate} {channel}", f"{top}.xshift.xquad.{gate}", f"{top}.xshift.{channel}"))
     for gate, drain in zip(driver_inputs(top), controls(top)):
         found.append((f"driver {drain.rsplit('.', 1)[1]}", gate, drain))
     return found
