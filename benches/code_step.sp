@@ -1,12 +1,15 @@
 foyvane code steps at the largest allowed input, gate voltage of every sg13_lv device
-.param vdd=1.2 vddio=3.3 pin_dbm=-6
+.param vdd=1.2 vddio=3.3 pin_dbm=-6 tone_deg=0 freq=60e9
 .param emf={sqrt(8 * 100 * 1e-3 * pow(10, pin_dbm / 10))}
+.param period={1/freq} tone_turn={tone_deg/360}
 .include ../netlists/foyvane.spice
 
 * tone at the largest allowed input from 100 ohm differential, ramped over 20 ps
+* the code edges sit on whole periods at 60 ghz, so tone_deg is the tone's phase at the
+* middle of every code edge
 venv envelope 0 pwl(0 0 20p {emf / 2})
-bsip sip 0 v = v(envelope) * sin(2 * pi * 60e9 * time)
-bsin sin 0 v = -v(envelope) * sin(2 * pi * 60e9 * time)
+bsip sip 0 v = v(envelope) * sin(2 * pi * (time / period + tone_turn))
+bsin sin 0 v = -v(envelope) * sin(2 * pi * (time / period + tone_turn))
 rip sip rfin_p 50
 rin sin rfin_n 50
 
@@ -20,13 +23,13 @@ rdd vdd_pin vdd 1
 vddio vddio_pin 0 {vddio}
 rddio vddio_pin vddio 1
 
-* code 12, 3, 4, 3, 11, 12 (line states 0, 7, 8, 7, 15, 0) from 0.5 ns, 1.2 ns a state,
-* 50 ps edges: every control rises together, falls together under the swap both ways,
-* and the swap turns alone
-vc0 s0 0 pwl(0 0 0.475n 0 0.525n {vdd} 1.675n {vdd} 1.725n 0 2.875n 0 2.925n {vdd} 5.275n {vdd} 5.325n 0)
-vc1 s1 0 pwl(0 0 0.475n 0 0.525n {vdd} 1.675n {vdd} 1.725n 0 2.875n 0 2.925n {vdd} 5.275n {vdd} 5.325n 0)
-vc2 s2 0 pwl(0 {vdd} 0.475n {vdd} 0.525n 0 1.675n 0 1.725n {vdd} 2.875n {vdd} 2.925n 0 5.275n 0 5.325n {vdd})
-vc3 s3 0 pwl(0 {vdd} 0.475n {vdd} 0.525n 0 4.075n 0 4.125n {vdd})
+* code 3, 12, 3, 4, 11, 4, 3, 11, 12 (line states 7, 0, 7, 8, 15, 8, 7, 15, 0) from 0.5 ns,
+* 1.2 ns a state, 50 ps edges: every control rises together and falls together, each both
+* with the swap straight and crossed, both ways under the swap, and the swap turns alone
+vc0 s0 0 pwl(0 {vdd} 0.475n {vdd} 0.525n 0 1.675n 0 1.725n {vdd} 2.875n {vdd} 2.925n 0 4.075n 0 4.125n {vdd} 5.275n {vdd} 5.325n 0 6.475n 0 6.525n {vdd} 8.875n {vdd} 8.925n 0)
+vc1 s1 0 pwl(0 {vdd} 0.475n {vdd} 0.525n 0 1.675n 0 1.725n {vdd} 2.875n {vdd} 2.925n 0 4.075n 0 4.125n {vdd} 5.275n {vdd} 5.325n 0 6.475n 0 6.525n {vdd} 8.875n {vdd} 8.925n 0)
+vc2 s2 0 pwl(0 0 0.475n 0 0.525n {vdd} 1.675n {vdd} 1.725n 0 2.875n 0 2.925n {vdd} 4.075n {vdd} 4.125n 0 5.275n 0 5.325n {vdd} 6.475n {vdd} 6.525n 0 8.875n 0 8.925n {vdd})
+vc3 s3 0 pwl(0 0 0.475n 0 0.525n {vdd} 1.675n {vdd} 1.725n 0 4.075n 0 4.125n {vdd} 5.275n {vdd} 5.325n 0 7.675n 0 7.725n {vdd})
 rc0 s0 code0 1k
 rc1 s1 code1 1k
 rc2 s2 code2 1k
@@ -79,7 +82,7 @@ save xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.swap_n xdut.sw
 save xdut.xshift.qap xdut.xshift.qan xdut.xshift.qbp xdut.xshift.qbn
 save xdut.xshift.xquad.gsp xdut.xshift.xquad.gsn xdut.xshift.xquad.gcp xdut.xshift.xquad.gcn
 save v(sip) v(sin)
-tran 0.25p 6.5n 0 0.25p
+tran 0.25p 10.1n 0 0.25p
 
 let emf = v(sip) - v(sin)
 wrdata nodes emf

@@ -7,11 +7,10 @@ import numpy as np
 from foyvane import gates
 from foyvane.measure import control_state, line_state, read_wrdata, tone
 
-FREQ = 60e9
 IMPEDANCE = 100.0
 SETTLED = 0.3e-9
-FIRST = 12
-CHANGES = [(0.5e-9, 3), (1.7e-9, 4), (2.9e-9, 3), (4.1e-9, 11), (5.3e-9, 12)]
+FIRST = 3
+CHANGES = [(0.5e-9, 12), (1.7e-9, 3), (2.9e-9, 4), (4.1e-9, 11), (5.3e-9, 4), (6.5e-9, 3), (7.7e-9, 11), (8.9e-9, 12)]
 EDGE = 25e-12
 
 run = Path(os.environ["SIGNOFF_DIR"])
@@ -20,18 +19,26 @@ try:
     t, emf, *columns = read_wrdata(run / "nodes", ["emf", *gates.nodes()])
     voltage = dict(zip(gates.nodes(), columns))
 
+    # The tone's frequency is taken from the source's rising crossings, so that a run at a
+    # band edge is read at its own frequency.
+    late = t >= SETTLED
+    rising = np.flatnonzero((emf[:-1] < 0) & (emf[1:] >= 0) & late[:-1])
+    if rising.size < 100:
+        raise ValueError(f"{rising.size} periods of the source tone")
+    crossings = t[rising] - emf[rising] * (t[rising + 1] - t[rising]) / (emf[rising + 1] - emf[rising])
+    freq = (crossings.size - 1) / (crossings[-1] - crossings[0])
+
     # input power from the source's own tone before the first change
-    source = abs(tone(t, emf, FREQ, SETTLED, CHANGES[0][0]))
+    source = abs(tone(t, emf, freq, SETTLED, CHANGES[0][0]))
     pin_dbm = 10 * np.log10(source**2 / (8 * IMPEDANCE) / 1e-3)
 
     # stress of every device, and the tone it would take to reach the limit
-    late = t >= SETTLED
     worst = {}
     scale = {}
     for device, gate, channel in gates.pairs():
         difference = voltage[gate][late] - voltage[channel][late]
         worst[device] = np.abs(difference).max()
-        _, slow, fast = gates.separate(t[late], difference, FREQ)
+        _, slow, fast = gates.separate(t[late], difference, freq)
         scale[device] = gates.tone_scale(slow, fast)
 
     # each code must have reached its line state on the controls before the next change
@@ -54,13 +61,14 @@ try:
     common = []
     ladder = gates.ladder_nodes()
     for p, n in zip(ladder[0::2], ladder[1::2]):
-        _, slow, _ = gates.separate(t[late], (voltage[p][late] + voltage[n][late]) / 2, FREQ)
+        _, slow, _ = gates.separate(t[late], (voltage[p][late] + voltage[n][late]) / 2, freq)
         common.append(np.abs(slow).max())
 except ValueError as failure:
     sys.exit(f"code_step: {failure}")
 
 device = max(worst, key=worst.get)
 limited = min(scale, key=scale.get)
+print(f"tone_ghz = {freq / 1e9:.3f}")
 print(f"pin_dbm = {pin_dbm:.2f}")
 for name, stress in by_change.items():
     first, second = (int(code) for code in name.split("_"))
