@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORE := varactor swap_quad driver
 
-.PHONY: all netlist layout pictures shifter test pytest signoff selftest-ss-hot crossings tables touchstone plots production-cases clean
+.PHONY: all netlist layout pictures shifter test pytest signoff selftest-ss-hot crossings tables touchstone plots production-cases tone-sweep clean
 
 all: shifter
 
@@ -70,6 +70,11 @@ tables: $(BIN)/python
 touchstone: $(BIN)/python netlist layout
 	-signoff sim signoff/foyvane.toml sparams -j $(JOBS) --out build/signoff/touchstone
 	$(BIN)/python scripts/datasheet.py touchstone build/signoff/touchstone/spec
+
+# code_step with the tone at every 30 degrees against the code edges, at ff_cold and ff_hot,
+# recorded outside ci. each run is one core, so JOBS sets how many run at once
+tone-sweep: $(BIN)/python netlist layout
+	$(BIN)/python scripts/tone_sweep.py -j $(JOBS)
 
 # the datasheet's plots, from the last signoff run of make test
 plots: $(BIN)/python
