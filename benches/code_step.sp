@@ -1,5 +1,5 @@
 foyvane code steps at the largest allowed input, gate voltage of every sg13_lv device
-.param vdd=1.2 vddio=3.3 pin_dbm=-6.5 tone_deg=90 freq=60e9
+.param vdd=1.2 vddio=3.3 pin_dbm=-7.5 tone_deg=90 freq=60e9
 .param emf={sqrt(8 * 100 * 1e-3 * pow(10, pin_dbm / 10))}
 .param period={1/freq} tone_turn={tone_deg/360}
 .include ../netlists/foyvane.spice
@@ -7,7 +7,8 @@ foyvane code steps at the largest allowed input, gate voltage of every sg13_lv d
 * tone at the largest allowed input from 100 ohm differential, ramped over 20 ps
 * the code edges sit on whole periods at 60 ghz, so tone_deg is the tone's phase at the
 * middle of every code edge. 90 degrees gives the lowest gate limit of a sweep over a whole
-* period at ff_cold, the corner with the least margin (make tone-sweep)
+* period at ff_cold, the corner with the least margin (make tone-sweep). the input is set by
+* the band edges, where the limit is about 0.8 db lower than here
 venv envelope 0 pwl(0 0 20p {emf / 2})
 bsip sip 0 v = v(envelope) * sin(2 * pi * (time / period + tone_turn))
 bsin sin 0 v = -v(envelope) * sin(2 * pi * (time / period + tone_turn))
