@@ -8,7 +8,7 @@ foyvane code steps at the largest allowed input, gate voltage of every sg13_lv d
 * the code edges sit on whole periods at 60 ghz, so tone_deg is the tone's phase at the
 * middle of every code edge. 90 degrees gives the lowest gate limit of a sweep over a whole
 * period at ff_cold, the corner with the least margin (make tone-sweep). the input is set by
-* the band edges, where the limit is about 0.8 db lower than here
+* the band edges, where the limit is 0.7 to 0.8 db lower than here
 venv envelope 0 pwl(0 0 20p {emf / 2})
 bsip sip 0 v = v(envelope) * sin(2 * pi * (time / period + tone_turn))
 bsin sin 0 v = -v(envelope) * sin(2 * pi * (time / period + tone_turn))

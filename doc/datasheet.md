@@ -28,18 +28,60 @@ Code k lags code 0 by 22.5 k degrees nominally. The logic drives line state (k +
 | temperature (C) | -40 | 27 | 125 |
 | frequency band of the phase rows (GHz) | 59 | | 62 |
 | source and load, differential (ohm) | | 100 | |
-| input power (dBm) | | -10 | -6 |
+| input power (dBm) | | -10 | -7.5 |
 
-The largest allowed input is the smallest of the 1 dB compression point, the input at which every sg13_lv gate stays within its 1.5 V rating with a code held, and the input at which it still does across the largest code changes. A code change kicks the line's common mode, and a gate whose control has not moved yet sees the kick on top of the control voltage and the tone. The code-change limit is the smallest at ff_cold, and -6 dBm is given with 0.53 dB of margin to it:
+The largest allowed input is the smallest of the 1 dB compression point, the input at which every sg13_lv gate stays within its 1.5 V rating with a code held, and the input at which it still does across the largest code changes. A code change kicks the line's common mode, and a gate whose control has not moved yet sees the kick on top of the control voltage and the tone. The code-change limit is the smallest, at ff_cold, and it moves with the tone's phase at the code edge and with frequency. The largest allowed input is -7.5 dBm, which holds 0.91 dB of margin to the lowest code-change limit found, -6.59 dBm at ff_cold and 55 GHz. At 60 GHz the margin is 1.71 dB. The table gives the limits at 60 GHz, with the tone at its worst phase against the code changes:
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | input 1 dB compression, worse of codes 12 and 3 (dBm) | 11.76 | 13.10 | 10.96 | 11.64 | 8.32 |
 | input with every sg13_lv gate within 1.5 V, codes 12 and 3 held (dBm) | 4.13 | 7.01 | 7.00 | -0.28 | -0.28 |
-| input with every sg13_lv gate within 1.5 V across the code changes (dBm) | 2.95 | 5.26 | 5.86 | -5.47 | -3.99 |
-| highest gate voltage across the code changes with a -6 dBm tone (V) | 1.340 | 1.216 | 1.201 | 1.495 | 1.478 |
+| input with every sg13_lv gate within 1.5 V across the code changes, tone at 90 degrees (dBm) | 2.45 | 5.13 | | -5.79 | -4.49 |
+| highest gate voltage across the code changes with a -6.5 dBm tone at 90 degrees (V) | 1.336 | 1.216 | | 1.492 | 1.477 |
 
-The first two rows are from the `compression` bench, which holds code 12 (no section on) and code 3 (every section on), steps the tone up to +14 and +18 dBm, and reads every varactor unit on its own ladder node against its control, every quad gate against the quad's nodes and every driver's input against its output, under the trapezoidal rule. Its post script takes the varactor units from the netlist that was run and stops when one is not read. The last two are from the `code_step` bench, which steps the code 12, 3, 4, 3, 11, 12 (line states 0, 7, 8, 7, 15, 0) with the tone on and reads the same nodes. Its input limit holds the code-change part of each gate voltage and scales the tone part. All are on the drawn core. The `code_step` figures at tt, ss_cold and ss_hot come from one `signoff sim` run of the bench at those corners on commit 5f0f30a, outside CI, because CI runs that bench at the fast corners only. Code 3 holds within 1 dB up to the +18 dBm top of its sweep at tt, ss_cold and ff_cold, and compresses at 17.63 dBm at ss_hot and 16.88 dBm at ff_hot. With a code held, the gate limit is set in code 3 by the first varactor unit of section 1, the one nearest the input, and in code 12 by the quad's gates.
+The first two rows are from the `compression` bench, which holds code 12 (no section on) and code 3 (every section on), steps the tone up to +14 and +18 dBm, and reads every varactor unit on its own ladder node against its control, every quad gate against the quad's nodes and every driver's input against its output, under the trapezoidal rule. Its post script takes the varactor units from the netlist that was run and stops when one is not read. Code 3 holds within 1 dB up to the +18 dBm top of its sweep at tt, ss_cold and ff_cold, and compresses at 17.63 dBm at ss_hot and 16.88 dBm at ff_hot. With a code held, the gate limit is set in code 3 by the first varactor unit of section 1, the one nearest the input, and in code 12 by the quad's gates.
+
+The last two rows are from the `code_step` bench, which steps the code 3, 12, 3, 4, 11, 4, 3, 11, 12 (line states 7, 0, 7, 8, 15, 8, 7, 15, 0) with the tone on. Every control rises and falls with the quad straight and crossed, and the quad turns both ways. The bench reads the same nodes as `compression`, except that each quad device is read on its own gate, inside its 4.7 kohm gate resistor. Its input limit holds the code-change part of each gate voltage and scales the tone part. The code edges fall on whole periods of the 60 GHz tone, and the deck's `tone_deg` sets the tone's phase at the middle of every edge. The figures come from `signoff sim` runs of the bench outside CI on commit d9ce216, one at each of tt, ss_cold, ff_cold and ff_hot, at 60 GHz with a -6.5 dBm tone at 90 degrees. ss_hot was not run on this sequence. CI runs the bench at ff_cold and ff_hot with the deck's own -7.5 dBm at 90 degrees, where the highest gate voltages are 1.484 V and 1.468 V. The limit is extrapolated from each run's own input, and a -7.5 dBm run reads it 0.1 dB lower than a -6.5 dBm run (-5.89 against -5.79 dBm at ff_cold), so the margins above are taken from the runs nearer the limit. Every figure here is on the drawn core, that is, the schematic with the varactor, swap quad and driver from their merged extraction, as in the other shifter benches.
+
+### Phase of the tone at the code edge
+
+`make tone-sweep` runs `code_step` at ff_cold and ff_hot with the tone at every 30 degrees against the code edges. The runs below are on commits 587dcab and 09cb24e, whose deck differs from the present one only in its -6 dBm input and its 0 degree default, with the phases around the worst added at ff_cold and every other phase left out at ff_hot. A rerun takes the deck's present -7.5 dBm, from which the limits read about 0.1 dB lower:
+
+| tone phase at the code edge (deg) | ff_cold gate (V) | ff_cold limit (dBm) | ff_hot gate (V) | ff_hot limit (dBm) |
+|---|---|---|---|---|
+| 0 | 1.496 | -5.60 | 1.484 | -4.59 |
+| 30 | 1.496 | -5.60 | | |
+| 45 | 1.496 | -5.65 | | |
+| 60 | 1.497 | -5.71 | 1.483 | -4.54 |
+| 75 | 1.497 | -5.75 | | |
+| 90 | 1.497 | -5.75 | | |
+| 105 | 1.497 | -5.71 | | |
+| 120 | 1.496 | -5.65 | 1.483 | -4.50 |
+| 150 | 1.494 | -5.46 | | |
+| 180 | 1.496 | -5.57 | 1.483 | -4.53 |
+| 210 | 1.496 | -5.57 | | |
+| 240 | 1.497 | -5.71 | 1.482 | -4.49 |
+| 270 | 1.497 | -5.72 | | |
+| 300 | 1.496 | -5.63 | 1.483 | -4.53 |
+| 330 | 1.495 | -5.47 | | |
+
+At ff_cold the limit spans 0.29 dB over the period and is lowest at 90 degrees (-5.751 dBm, against -5.746 at 75), where the first varactor unit of section 2 sets it on its p side during the change from code 3 to 12. Near 270 degrees the same unit's n side sets a limit 0.03 dB higher. At ff_hot the last unit of section 1 sets the limit at every phase, 1.0 to 1.2 dB above ff_cold's.
+
+### Band edges
+
+At 55 and 65 GHz the code edges fall on half periods, so the tone sits at `tone_deg` plus 180 degrees at every edge. Each row is one `code_step` run at ff_cold with `freq` set, on commit d9ce216 with -6.5 dBm or on commit be260e7 with -7.5 dBm:
+
+| frequency (GHz) | tone phase at the code edge (deg) | input (dBm) | highest gate voltage (V) | limit (dBm) | set by |
+|---|---|---|---|---|---|
+| 55 | 180 | -6.5 | 1.498 | -6.33 | section 2 cell 3 n |
+| 55 | 240 | -6.5 | 1.501 | -6.59 | section 2 cell 3 n |
+| 55 | 270 | -6.5 | 1.500 | -6.54 | section 2 cell 3 n |
+| 55 | 300 | -7.5 | 1.490 | -6.46 | section 2 cell 3 n |
+| 60 | 90 | -6.5 | 1.492 | -5.79 | section 2 cell 1 p |
+| 65 | 240 | -7.5 | 1.490 | -6.45 | section 2 cell 2 p |
+| 65 | 270 | -6.5 | 1.499 | -6.45 | section 2 cell 2 p |
+
+The band edges lower the limit by 0.7 to 0.8 dB against 60 GHz, and they set the largest allowed input. The tone was run at four phases over half a period at 55 GHz and at two at 65 GHz. At 60 GHz the two halves of the period differ by 0.03 dB, but the other half was not run at the band edges. The other corners were not run at the band edges, and no corner was run with mismatch.
 
 ## Performance
 
