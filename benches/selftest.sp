@@ -70,10 +70,10 @@ option numdgt=10
 * source, output, detector filter nodes, and both ends of every npn13G2 in the test mode
 save v(sip) v(sin) v(rfout_p) v(rfout_n) i(vddio)
 + v(xdut.xtest.xgilbert_i.out_p) v(xdut.xtest.xgilbert_i.out_n)
-+ v(xdut.xtest.xgilbert_i.node_a) v(xdut.xtest.xgilbert_i.node_b) v(xdut.xtest.xgilbert_i.tail)
++ v(xdut.xtest.xgilbert_i.node_a) v(xdut.xtest.xgilbert_i.node_b) v(xdut.xtest.xgilbert_i.tail) v(xdut.xtest.xgilbert_i.tail_b)
 + v(xdut.xtest.xgilbert_i.quad_bias) v(xdut.xtest.xgilbert_i.diode_low)
 + v(xdut.xtest.xgilbert_q.out_p) v(xdut.xtest.xgilbert_q.out_n)
-+ v(xdut.xtest.xgilbert_q.node_a) v(xdut.xtest.xgilbert_q.node_b) v(xdut.xtest.xgilbert_q.tail)
++ v(xdut.xtest.xgilbert_q.node_a) v(xdut.xtest.xgilbert_q.node_b) v(xdut.xtest.xgilbert_q.tail) v(xdut.xtest.xgilbert_q.tail_b)
 + v(xdut.xtest.xgilbert_q.quad_bias) v(xdut.xtest.xgilbert_q.diode_low)
 + v(xdut.xtest.ref_p) v(xdut.xtest.ref_n)
 + v(xdut.xtest.xtap_in.lower_p) v(xdut.xtest.xtap_in.lower_n) v(xdut.xtest.xtap_in.emitter)
@@ -110,14 +110,14 @@ let vce_gilbert_i_q2 = v(xdut.xtest.xgilbert_i.out_n) - v(xdut.xtest.xgilbert_i.
 let vce_gilbert_i_q3 = v(xdut.xtest.xgilbert_i.out_p) - v(xdut.xtest.xgilbert_i.node_b)
 let vce_gilbert_i_q4 = v(xdut.xtest.xgilbert_i.out_n) - v(xdut.xtest.xgilbert_i.node_b)
 let vce_gilbert_i_q5 = v(xdut.xtest.xgilbert_i.node_a) - v(xdut.xtest.xgilbert_i.tail)
-let vce_gilbert_i_q6 = v(xdut.xtest.xgilbert_i.node_b) - v(xdut.xtest.xgilbert_i.tail)
+let vce_gilbert_i_q6 = v(xdut.xtest.xgilbert_i.node_b) - v(xdut.xtest.xgilbert_i.tail_b)
 let vce_gilbert_i_qd = v(xdut.xtest.xgilbert_i.quad_bias) - v(xdut.xtest.xgilbert_i.diode_low)
 let vce_gilbert_q_q1 = v(xdut.xtest.xgilbert_q.out_p) - v(xdut.xtest.xgilbert_q.node_a)
 let vce_gilbert_q_q2 = v(xdut.xtest.xgilbert_q.out_n) - v(xdut.xtest.xgilbert_q.node_a)
 let vce_gilbert_q_q3 = v(xdut.xtest.xgilbert_q.out_p) - v(xdut.xtest.xgilbert_q.node_b)
 let vce_gilbert_q_q4 = v(xdut.xtest.xgilbert_q.out_n) - v(xdut.xtest.xgilbert_q.node_b)
 let vce_gilbert_q_q5 = v(xdut.xtest.xgilbert_q.node_a) - v(xdut.xtest.xgilbert_q.tail)
-let vce_gilbert_q_q6 = v(xdut.xtest.xgilbert_q.node_b) - v(xdut.xtest.xgilbert_q.tail)
+let vce_gilbert_q_q6 = v(xdut.xtest.xgilbert_q.node_b) - v(xdut.xtest.xgilbert_q.tail_b)
 let vce_gilbert_q_qd = v(xdut.xtest.xgilbert_q.quad_bias) - v(xdut.xtest.xgilbert_q.diode_low)
 let vce_bias_qr = v(xdut.xtest.xbias.reference)
 let vce_bias_qw = v(xdut.xtest.xbias.widlar) - v(xdut.xtest.xbias.degeneration)

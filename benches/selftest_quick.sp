@@ -38,8 +38,8 @@ cdqn det_q_n 0 10p
 .control
 save v(xselftest.xgilbert_i.out_p) v(xselftest.xgilbert_i.out_n)
 + v(xselftest.xgilbert_q.out_p) v(xselftest.xgilbert_q.out_n)
-+ v(xselftest.xgilbert_i.node_a) v(xselftest.xgilbert_i.node_b) v(xselftest.xgilbert_i.tail)
-+ v(xselftest.xgilbert_q.node_a) v(xselftest.xgilbert_q.node_b) v(xselftest.xgilbert_q.tail)
++ v(xselftest.xgilbert_i.node_a) v(xselftest.xgilbert_i.node_b) v(xselftest.xgilbert_i.tail) v(xselftest.xgilbert_i.tail_b)
++ v(xselftest.xgilbert_q.node_a) v(xselftest.xgilbert_q.node_b) v(xselftest.xgilbert_q.tail) v(xselftest.xgilbert_q.tail_b)
 + v(xselftest.rf_p) v(xselftest.rf_n) v(xselftest.ref_p) v(xselftest.ref_n)
 + v(xselftest.xtap_in.lower_p) v(xselftest.xtap_in.lower_n) v(xselftest.xtap_in.emitter)
 + v(xselftest.xtap_out.lower_p) v(xselftest.xtap_out.lower_n) v(xselftest.xtap_out.emitter)
@@ -68,13 +68,13 @@ let vce1 = vecmax(v(xselftest.xgilbert_i.out_n) - v(xselftest.xgilbert_i.node_a)
 let vce2 = vecmax(v(xselftest.xgilbert_i.out_p) - v(xselftest.xgilbert_i.node_b))
 let vce3 = vecmax(v(xselftest.xgilbert_i.out_n) - v(xselftest.xgilbert_i.node_b))
 let vce4 = vecmax(v(xselftest.xgilbert_i.node_a) - v(xselftest.xgilbert_i.tail))
-let vce5 = vecmax(v(xselftest.xgilbert_i.node_b) - v(xselftest.xgilbert_i.tail))
+let vce5 = vecmax(v(xselftest.xgilbert_i.node_b) - v(xselftest.xgilbert_i.tail_b))
 let vce6 = vecmax(v(xselftest.xgilbert_q.out_p) - v(xselftest.xgilbert_q.node_a))
 let vce7 = vecmax(v(xselftest.xgilbert_q.out_n) - v(xselftest.xgilbert_q.node_a))
 let vce8 = vecmax(v(xselftest.xgilbert_q.out_p) - v(xselftest.xgilbert_q.node_b))
 let vce9 = vecmax(v(xselftest.xgilbert_q.out_n) - v(xselftest.xgilbert_q.node_b))
 let vce10 = vecmax(v(xselftest.xgilbert_q.node_a) - v(xselftest.xgilbert_q.tail))
-let vce11 = vecmax(v(xselftest.xgilbert_q.node_b) - v(xselftest.xgilbert_q.tail))
+let vce11 = vecmax(v(xselftest.xgilbert_q.node_b) - v(xselftest.xgilbert_q.tail_b))
 let vce12 = vecmax(v(xselftest.ref_p) - v(xselftest.xtap_in.lower_p))
 let vce13 = vecmax(v(xselftest.ref_n) - v(xselftest.xtap_in.lower_n))
 let vce14 = vecmax(v(xselftest.xtap_in.lower_p) - v(xselftest.xtap_in.emitter))

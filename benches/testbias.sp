@@ -42,9 +42,9 @@ cdqn det_q_n 0 10p
 save v(vtest) v(nbias) i(vio) i(vmeter) v(ref_p) v(ref_n) v(rf_p) v(rf_n)
 + v(xtap_in.lower_p) v(xtap_in.lower_n) v(xtap_in.emitter) v(xtap_in.cascode_bias) v(xtap_in.diode_low)
 + v(xtap_out.lower_p) v(xtap_out.lower_n) v(xtap_out.emitter) v(xtap_out.cascode_bias) v(xtap_out.diode_low)
-+ v(xgilbert_i.out_p) v(xgilbert_i.out_n) v(xgilbert_i.node_a) v(xgilbert_i.node_b) v(xgilbert_i.tail)
++ v(xgilbert_i.out_p) v(xgilbert_i.out_n) v(xgilbert_i.node_a) v(xgilbert_i.node_b) v(xgilbert_i.tail) v(xgilbert_i.tail_b)
 + v(xgilbert_i.quad_bias) v(xgilbert_i.diode_low)
-+ v(xgilbert_q.out_p) v(xgilbert_q.out_n) v(xgilbert_q.node_a) v(xgilbert_q.node_b) v(xgilbert_q.tail)
++ v(xgilbert_q.out_p) v(xgilbert_q.out_n) v(xgilbert_q.node_a) v(xgilbert_q.node_b) v(xgilbert_q.tail) v(xgilbert_q.tail_b)
 + v(xgilbert_q.quad_bias) v(xgilbert_q.diode_low)
 + v(xbias.reference) v(xbias.widlar) v(xbias.degeneration)
 tran 50p 5.15u 0 2n
@@ -98,14 +98,14 @@ let vce_gilbert_i_q2 = v(xgilbert_i.out_n) - v(xgilbert_i.node_a)
 let vce_gilbert_i_q3 = v(xgilbert_i.out_p) - v(xgilbert_i.node_b)
 let vce_gilbert_i_q4 = v(xgilbert_i.out_n) - v(xgilbert_i.node_b)
 let vce_gilbert_i_q5 = v(xgilbert_i.node_a) - v(xgilbert_i.tail)
-let vce_gilbert_i_q6 = v(xgilbert_i.node_b) - v(xgilbert_i.tail)
+let vce_gilbert_i_q6 = v(xgilbert_i.node_b) - v(xgilbert_i.tail_b)
 let vce_gilbert_i_qd = v(xgilbert_i.quad_bias) - v(xgilbert_i.diode_low)
 let vce_gilbert_q_q1 = v(xgilbert_q.out_p) - v(xgilbert_q.node_a)
 let vce_gilbert_q_q2 = v(xgilbert_q.out_n) - v(xgilbert_q.node_a)
 let vce_gilbert_q_q3 = v(xgilbert_q.out_p) - v(xgilbert_q.node_b)
 let vce_gilbert_q_q4 = v(xgilbert_q.out_n) - v(xgilbert_q.node_b)
 let vce_gilbert_q_q5 = v(xgilbert_q.node_a) - v(xgilbert_q.tail)
-let vce_gilbert_q_q6 = v(xgilbert_q.node_b) - v(xgilbert_q.tail)
+let vce_gilbert_q_q6 = v(xgilbert_q.node_b) - v(xgilbert_q.tail_b)
 let vce_gilbert_q_qd = v(xgilbert_q.quad_bias) - v(xgilbert_q.diode_low)
 let vce_bias_qr = v(xbias.reference)
 let vce_bias_qw = v(xbias.widlar) - v(xbias.degeneration)

@@ -28,10 +28,17 @@ xq4 out_n lo_base_p node_b vss npn13G2 Nx=1 selft=0
 
 * rf pair at nx=1: each input loads the output tap with about 0.7 ms, against 1.9 ms at nx=3
 xq5 node_a rf_base_p tail vss npn13G2 Nx=1 selft=0
-xq6 node_b rf_base_n tail vss npn13G2 Nx=1 selft=0
+xq6 node_b rf_base_n tail_b vss npn13G2 Nx=1 selft=0
 
-* tail, six units of the reference
-xmt tail nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
+* emitter degeneration, 151 ohm between the split tails. undegenerated, the pair's input
+* capacitance grew with the tone and detuned the output tap's tank, so that the reading
+* turned 17 degrees from 15 to 60 mv at tt; 303 and 587 ohm turn it the other way through
+* the quad (note Detector linearity)
+xrd tail tail_b vss rppd w=2u l=0.9u
+
+* tails, three units of the reference each, so that no dc crosses the degeneration
+xmt tail nbias vss vss sg13_hv_nmos w=30u l=0.5u ng=6 as=6.45p ad=5.7p ps=37.6u pd=32.3u
+xmtb tail_b nbias vss vss sg13_hv_nmos w=30u l=0.5u ng=6 as=6.45p ad=5.7p ps=37.6u pd=32.3u
 
 * loads, 0.4 v drop at tt: conversion follows the drop over vt
 xrop vtest out_p vss rppd w=1u l=3.3u
@@ -65,7 +72,9 @@ xmo pair_bias off vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 * they gave -0.4 v collector to emitter
 xmna node_a off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xmnb node_b off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xmtl tail off vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
+* the tail pull-down split with the tail, half the width on each side
+xmtl tail off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmtlb tail_b off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 
 * diode emitter pulled down with the rest: left to its 9 um rppd it stayed above the
 * falling quad bias, -0.11 v collector to emitter at ff_cold

@@ -71,7 +71,7 @@ The unit's fingers are 1.25 um wide. The kit's RF card widens every device by ab
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 5f0f30a (24 December 2026), unless a table names another run. Later commits change only documents and the wording of the pending list. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers, decoupling and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input, the state table and the main curves. Every phase figure is taken against code 0, which has four sections on (line state 4).
+The figures below come from one `.ci/run` on a clean clone of commit 5f0f30a (24 December 2026), unless a table names another run. Later commits change only documents and the wording of the pending list. The Gilbert RF pairs have since been given emitter degeneration (note Detector linearity), which lowers the detector conversion: the `gilbert` bench gives 4.61 at ss_hot and 10.3 at tt against 4.98 and 12.65 before, and the `selftest` bench at tt a least I/Q distance of 107.7 mV against 126.0; the test-mode rows below are from before it. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers, decoupling and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input, the state table and the main curves. Every phase figure is taken against code 0, which has four sections on (line state 4).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
