@@ -20,7 +20,7 @@ The RF pair of each Gilbert cell has its tail split in two, three units of the r
 | 3 | 587 ohm (1 um by 2 um) | scratch, tt, 0 and 180 degrees only | -1.05 | 2.14 | 8.7 | no: AM-PM |
 | 4 | 119 ohm (2 um by 0.65 um) | bench deck in scratch, ss_27 / ff_27 | -0.29 / 0.10 | 2.96 / 4.88 | 8.28 / 14.9 | no: twice the spread over process, more compression |
 
-The scratch runs of attempts 2 and 3 read the I/Q vector at 0 and 180 degrees only, which gives 2.16 degrees a dB and 5.14 dB for the circuit as before at tt, and -0.25 and 3.65 dB for the 151 ohm pair. With attempt 1 the `gilbert` bench gives a conversion of 4.61 at ss_hot (4.98 before) and 10.3 at tt, tap input 14.67 fF at ss_hot and 13.61 fF at tt, output settling of 0.59 and 0.50 ns, and 6.03 mA of test current at tt (12.65, 0.47 ns and 6.03 mA at tt before). The `selftest` bench at tt gives a least I/Q distance of 107.7 mV (126.0 before), 6.23 mA and npn13G2 collector-emitter voltages of -0.052 to 1.22 V, and the `testbias` bench at ff_cold -0.048 to 1.27 V, as before the change. Halving the `detector` bench's time step at tt moved the AM-PM from -0.311 to -0.304 degree a dB and the compression from 3.72 to 3.70 dB, and the two halves of any averaging window differ by 1.24, 0.50 and 0.13 mV at most at ss_27, tt and ff_27, against readings of 128 to 430 mV.
+The scratch runs of attempts 2 and 3 read the I/Q vector at 0 and 180 degrees only, which gives 2.16 degrees a dB and 5.14 dB for the circuit as before at tt, and -0.25 and 3.65 dB for the 151 ohm pair. With attempt 1 the `gilbert` bench gives a conversion of 4.61 at ss_hot (4.98 before) and 10.3 at tt, tap input 14.67 fF at ss_hot and 13.61 fF at tt, output settling of 0.59 and 0.50 ns, and 6.03 mA of test current at tt (12.65, 0.47 ns and 6.03 mA at tt before). The `selftest` bench at tt gives a least I/Q distance of 107.7 mV (126.0 before) and 99.5 mV at least over its six mismatch samples (116.5 before), 6.23 mA and npn13G2 collector-emitter voltages of -0.052 to 1.22 V, and the `testbias` bench at ff_cold -0.048 to 1.27 V, as before the change. Halving the `detector` bench's time step at tt moved the AM-PM from -0.311 to -0.304 degree a dB and the compression from 3.72 to 3.70 dB, and the two halves of any averaging window differ by 1.24, 0.50 and 0.13 mV at most at ss_27, tt and ff_27, against readings of 128 to 430 mV.
 
 ## Compression
 
