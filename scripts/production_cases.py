@@ -27,9 +27,6 @@ PROCESSES = {"tt": ("tt", "tt_cold", "tt_hot"), "ss": ("ss_27", "ss_cold", "ss_h
 TEMPERATURES = ("27 C", "-40 C", "125 C")
 SAMPLES = 6
 
-# healthy parts read at the ends of the range, where no tester reads, with their samples
-OFF_TEMPERATURE = {"ss_cold": 0, "ss_hot": SAMPLES, "ff_cold": 0, "ff_hot": 0}
-
 # q of the section spirals in the lossy part, against 15 as designed. set by hand so that the
 # mean loss at 60 ghz rises by about 2 db at tt, which the case's own run reports
 LOSSY_Q = 10.3
@@ -151,9 +148,27 @@ class Job:
     folders: dict = field(default_factory=dict)
 
 
+def sim_name(bench, corner, samples):
+    return f"{bench}_{corner}_samples" if samples else f"{bench}_{corner}"
+
+
 def run_folders(folder, bench, corner, samples):
-    names = [corner] + [f"{corner}_sample_{k}" for k in range(1, samples + 1)]
+    """The runs of one sim: the corner itself, or its mismatch samples, which a sim with samples holds alone."""
+    names = [f"{corner}_sample_{k}" for k in range(1, samples + 1)] if samples else [corner]
     return [folder / "spec" / bench / name for name in names]
+
+
+def part_runs(home, bench, corner, samples):
+    """The corner's run and then its samples', from the job's folder."""
+    runs = run_folders(home / sim_name(bench, corner, 0), bench, corner, 0)
+    if samples:
+        runs += run_folders(home / sim_name(bench, corner, samples), bench, corner, samples)
+    return runs
+
+
+def sims(runs):
+    """Each (bench, corner, samples) as a sim of the corner and, with samples, a second sim of them."""
+    return [(bench, corner, count) for bench, corner, samples in runs for count in sorted({0, samples})]
 
 
 def finished(folder, bench, corner, samples):
@@ -185,8 +200,8 @@ def copy(destination):
 def execute(job, scratch, cores, keep):
     """Every run of a job that its folder does not hold yet, a fault's in its own copy of the project."""
     home = RUNS / job.name
-    missing = [(bench, corner, samples) for bench, corner, samples in job.runs
-               if not (keep and finished(home / f"{bench}_{corner}", bench, corner, samples))]
+    missing = [(bench, corner, samples) for bench, corner, samples in sims(job.runs)
+               if not (keep and finished(home / sim_name(bench, corner, samples), bench, corner, samples))]
     project = ROOT
     if missing and job.edit:
         project = scratch / job.name
@@ -194,17 +209,17 @@ def execute(job, scratch, cores, keep):
         job.edit(project)
     try:
         for bench, corner, samples in missing:
-            folder = project / "build" / "signoff" / "case" / f"{bench}_{corner}" if job.edit else \
-                home / f"{bench}_{corner}"
-            held = cores.take(samples + 1)
+            name = sim_name(bench, corner, samples)
+            folder = project / "build" / "signoff" / "case" / name if job.edit else home / name
+            held = cores.take(max(samples, 1))
             try:
                 shutil.rmtree(folder, ignore_errors=True)
                 simulate(project, bench, corner, samples, held, folder)
             finally:
                 cores.give(held)
             if job.edit:
-                shutil.rmtree(home / f"{bench}_{corner}", ignore_errors=True)
-                shutil.copytree(folder, home / f"{bench}_{corner}")
+                shutil.rmtree(home / name, ignore_errors=True)
+                shutil.copytree(folder, home / name)
     finally:
         if project != ROOT:
             shutil.rmtree(project, ignore_errors=True)
@@ -216,8 +231,6 @@ def jobs():
     for process, corners in PROCESSES.items():
         found.append(Job(f"healthy_{process}", [("selftest", corners[0], SAMPLES)] +
                          [("sparams", corner, SAMPLES) for corner in corners]))
-    for corner, samples in OFF_TEMPERATURE.items():
-        found.append(Job(f"healthy_{corner}", [("selftest", corner, samples)]))
     for name, process, _, edit in faults():
         corners = PROCESSES[process]
         found.append(Job(name, [("selftest", corners[0], 0)] + [("sparams", corner, 0) for corner in corners], edit))
@@ -267,34 +280,24 @@ def collect():
     nominal = {}
     for process, corners in PROCESSES.items():
         home = RUNS / f"healthy_{process}"
-        s21 = {corner: [read_sparams(run) for run in run_folders(home / f"sparams_{corner}", "sparams", corner, SAMPLES)]
+        s21 = {corner: [read_sparams(run) for run in part_runs(home, "sparams", corner, SAMPLES)]
                for corner in corners}
         nominal[process] = [s21[corner][0] for corner in corners]
-        selftests = run_folders(home / f"selftest_{corners[0]}", "selftest", corners[0], SAMPLES)
+        selftests = part_runs(home, "selftest", corners[0], SAMPLES)
         for sample, run in enumerate(selftests):
             shift, loss, _ = s21[corners[0]][sample]
             write_part(f"healthy_{run.name}", f"the selftest bench, {run.name.replace('_', ' ')}, no fault, with "
                        f"the S21 of the sparams bench at 60 GHz of the same part", read_selftest(run), shift, loss)
             truth[f"healthy_{run.name}"] = [s21[corner][sample][2] for corner in corners]
 
-        # the same parts read off the tester's temperature
-        for corner, samples in OFF_TEMPERATURE.items():
-            if corner not in corners:
-                continue
-            off = RUNS / f"healthy_{corner}"
-            for sample, run in enumerate(run_folders(off / f"selftest_{corner}", "selftest", corner, samples)):
-                write_part(f"healthy_{run.name}", f"the selftest bench, {run.name.replace('_', ' ')}, no fault, "
-                           "read where no tester reads", read_selftest(run))
-                truth[f"healthy_{run.name}"] = [s21[other][sample][2] for other in corners]
-
     for name, process, what, _ in faults():
         home = RUNS / name
         corners = PROCESSES[process]
-        results = [read_sparams(run_folders(home / f"sparams_{corner}", "sparams", corner, 0)[0])
+        results = [read_sparams(part_runs(home, "sparams", corner, 0)[0])
                    for corner in corners]
         write_part(name, f"the selftest bench at {corners[0]} with {what} (mean S21 loss "
                    f"{results[0][2]['mean_loss_db']:.2f} dB at 60 GHz in the sparams bench)",
-                   read_selftest(run_folders(home / f"selftest_{corners[0]}", "selftest", corners[0], 0)[0]))
+                   read_selftest(part_runs(home, "selftest", corners[0], 0)[0]))
         truth[name] = [figures for _, _, figures in results]
 
     typical = RUNS / "healthy_tt" / "selftest_tt" / "spec" / "selftest" / "tt"
@@ -324,8 +327,10 @@ def collect():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", nargs="+", help="only these jobs, by name (healthy_PROCESS, healthy_CORNER or a fault)")
+    parser.add_argument("--jobs", nargs="+", help="only these jobs, by name (healthy_PROCESS or a fault)")
     parser.add_argument("--keep", action="store_true", help="take runs already in their folders")
+    parser.add_argument("--benches", nargs="+", choices=("selftest", "sparams"),
+                        help="only the runs of these benches, and no cases written")
     parser.add_argument("--summary", action="store_true", help="judge the cases in the tree and print, no runs")
     parser.add_argument("-j", type=int, default=8, help="cores, one for each run")
     arguments = parser.parse_args()
@@ -335,6 +340,10 @@ def main():
 
     everything = jobs()
     chosen = [job for job in everything if not arguments.jobs or job.name in arguments.jobs]
+    if arguments.benches:
+        for job in chosen:
+            job.runs = [run for run in job.runs if run[0] in arguments.benches]
+        chosen = [job for job in chosen if job.runs]
     unknown = sorted(set(arguments.jobs or []) - {job.name for job in everything})
     if unknown:
         sys.exit(f"unknown jobs: {', '.join(unknown)}")
@@ -353,6 +362,8 @@ def main():
                 failures.append(str(error))
     if failures:
         sys.exit("\n".join(failures))
+    if arguments.benches:
+        return
     collect()
     summary(write_lists=True)
 
