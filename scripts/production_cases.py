@@ -119,18 +119,24 @@ def faults():
 
 
 class Cores:
-    """Counts the cores in use, so that a run of several samples waits for as many."""
+    """Counts the cores in use and hands them out in the order asked for, so that a run of several
+    samples is not kept waiting by single runs that free one core at a time."""
 
     def __init__(self, total):
         self.total = total
         self.free = total
+        self.queue = []
         self.condition = threading.Condition()
 
     def take(self, count):
         count = min(count, self.total)
+        ticket = object()
         with self.condition:
-            self.condition.wait_for(lambda: self.free >= count)
+            self.queue.append(ticket)
+            self.condition.wait_for(lambda: self.queue[0] is ticket and self.free >= count)
+            self.queue.pop(0)
             self.free -= count
+            self.condition.notify_all()
         return count
 
     def give(self, count):
