@@ -33,6 +33,12 @@ LOSSY_Q = 10.3
 
 SHORT_STEP = 0.9
 
+# fault cases whose selftest run finds no operating point, so that they have no readings. their
+# sparams runs are still made, and the summary prints them as not simulated
+UNSOLVED = {"ff_section_6_unit_stuck": "its selftest run at ff_27 stops at the operating point (timestep too "
+                                       "small at the bias reference's npn13G2), also with 1000 gmin and source "
+                                       "steps"}
+
 
 def replace(text, old, new, count=1):
     if text.count(old) != count:
@@ -239,7 +245,8 @@ def jobs():
                          [("sparams", corner, SAMPLES) for corner in corners]))
     for name, process, _, edit in faults():
         corners = PROCESSES[process]
-        found.append(Job(name, [("selftest", corners[0], 0)] + [("sparams", corner, 0) for corner in corners], edit))
+        readings = [] if name in UNSOLVED else [("selftest", corners[0], 0)]
+        found.append(Job(name, readings + [("sparams", corner, 0) for corner in corners], edit))
     return found
 
 
@@ -297,6 +304,8 @@ def collect():
             truth[f"healthy_{run.name}"] = [s21[corner][sample][2] for corner in corners]
 
     for name, process, what, _ in faults():
+        if name in UNSOLVED:
+            continue
         home = RUNS / name
         corners = PROCESSES[process]
         results = [read_sparams(part_runs(home, "sparams", corner, 0)[0])
@@ -405,6 +414,9 @@ def summary(write_lists=False):
         else:
             figures = "a detector dead"
         print(f"{case.name}: {verdict}; own S21 {expected}; {figures}")
+
+    for name, reason in UNSOLVED.items():
+        print(f"{name}: not simulated, {reason}")
 
     lists = {"false_rejects": [case.name for case in cases if case.expected and not case.passed.all()],
              "escapes": [case.name for case in cases if not case.expected and case.passed.all()]}
