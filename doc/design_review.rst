@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was reviewed again later on the plan and the specification alone. The first cut was reviewed a third time on its netlists, benches and one whole sign-off run (cases C1 to C6), and the drawn core a fourth time (cases D1 to D8). The ladder-section core was reviewed a fifth time (E1, E2, the reference state and lesser points), and the fixes are built. The table keeps each finding that held, with the run that covers it and the state of that run. Figures of R1 to R9 and S1 and S2 are from the schematic of the first cut, at the corner named; figures of C1 to C6 name their runs, and say whether the drawn core was in them.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was reviewed again later on the plan and the specification alone. The first cut was reviewed a third time on its netlists, benches and one whole sign-off run (cases C1 to C6), and the drawn core a fourth time (cases D1 to D8). The ladder-section core was reviewed a fifth time (E1, E2, the reference state and lesser points), and the fixes are built. The production test and the code-step ratings were reviewed a sixth time (F1 to F5 and lesser points), and the fixes are built, with the misses and aims that remain listed. The table keeps each finding that held, with the run that covers it and the state of that run. Figures of R1 to R9 and S1 and S2 are from the schematic of the first cut, at the corner named; figures of C1 to C6 name their runs, and say whether the drawn core was in them.
 
 .. list-table::
    :header-rows: 1
@@ -121,12 +121,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The production test accepted any part within the envelope of the simulated healthy parts plus 4 degrees or 4 % of scale, and that envelope held corners that miss the RMS row: a part with every step 13 % short passed, one varactor of section 5, 6 or 7 that does not switch passed, and any uniform extra loss passed.
      - high
      - Each state's S21 phase and relative loss are estimated from the readings by taking off the simulated offset of the test-mode phase and amplitude from S21, state by state. A state fails when its step, RMS contribution or loss spread, with the guard band of its estimate, misses the specification's row, and a part fails when its mean loss, read against the parts at the tester's temperature, exceeds 13 dB. The guard bands are half the range of each offset over the corners and mismatch samples.
-     - ``make production-cases`` (44 cases simulated with the circuits of commit a613b9c) and ``tests/test_production.py`` in CI: every stuck section, stuck swap and dead detector fails, and so does the 10 % short step. Listed misses: the healthy parts at ss_hot (corner and six samples), at ff_cold and three samples at tt fail, five of the seven stuck units pass (each meets the rows at tt by its own S21), and the part with 2 dB more loss passes, because the detectors compress and the conversion spreads by 1.7 dB over the tt samples. Run, with 17 misses listed (``doc/production-test.md``).
+     - Superseded by F1 to F3: the reference parts are now the ss, tt and ff corners at 27 C with their samples, the limits hold the drift to both ends, and every case is judged by its own S21. ``make production-cases`` on the circuits of 30817e1 and ``tests/test_production.py`` in CI: 53 cases, 6 false rejects and 4 escapes listed (F1 to F3). Run.
    * - D6
      - A code change kicked the line's common mode by up to 0.24 V at ff_cold, and varactor gates whose control had not yet moved stood up to 1.53 V from it with no tone (1.67 V with a 0.10 dBm tone), because the common mode returned only through the port inductors.
      - medium
      - A centre-tapped spiral tuned to 60 GHz (``cm_return``) at the joint of sections 4 and 5 returns the common mode through a quarter of its inductance while the differential line sees an open tank. It costs 0.04 dB of mean loss at ss_hot. More tanks or a centre-tapped port were tried and cost more loss for the gain (note Line common mode on a code change). The largest allowed input is lowered to -6 dBm.
-     - ``code_step`` bench at every corner: the code stepped 0, 7, 8, 7, 15, 0 with a -6 dBm tone, every varactor unit read on its own ladder node against its control, every quad gate and every driver, under the trapezoidal rule. A row of the project's own (``code_step_gate``, 1.5 V at most), at ff_cold and ff_hot in CI: 1.496 and 1.477 V, and 1.20 to 1.34 V at the other corners in the clean-clone run of 4622929. The gate limit across the code changes is -5.63 dBm at ff_cold, which sets the largest allowed input. Run and passed.
+     - ``code_step`` bench, now stepping codes 3, 12, 3, 4, 11, 4, 3, 11, 12 and reading the quad devices on their own gates (F5). A row of the project's own (``code_step_gate``, 1.5 V at most), at ff_cold and ff_hot in CI with the restated -7.5 dBm input at the worst tone phase; figures in the README. Run and passed.
    * - D7
      - With ``vddio`` up, removing ``vdd`` while the test mode was on left ``vtest`` at 3.26 V and 6 mA flowing, because the weak pull towards off could not overcome the latch.
      - medium
@@ -157,4 +157,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - The port spirals carry 8 fF/nH. The comment is corrected. The ``gilbert`` bench runs trapezoidal: at tt Gear had turned the hybrid by 0.7 degree and taken 0.9 % off the conversion.
      - ``gilbert`` at every corner under the trapezoidal rule on commit 748695c (README). ``chain`` at 0.5 and 0.25 ps and ``selftest`` at 1 and 0.5 ps on the ladder sections at tt, in the README's accuracy table. Run.
-
+   * - F1
+     - The mean-loss check could not tell loss from the detectors' conversion, which moves about 5 dB with process at 27 C, so a healthy ss part read as 14 to 16 dB and an ff part could hide 2 dB of extra loss.
+     - high
+     - The mean loss is printed with its band and not judged until a reading on the part cancels the conversion, and ``signoff/pending`` lists it (``production_mean_loss``).
+     - ``make production-cases`` on the circuits of 30817e1: conversion 58.87 to 64.83 dB over the 21 parts at 27 C. Every healthy part of every process passes. The three lossy lines and one ss sample (13.01 dB at 125 C) miss only the mean loss row and pass, listed as escapes. Run, pending.
+   * - F2
+     - The test was taken at 27 C, but its limits held no drift to the temperature ends, and its healthy references and cases were parts at -40 C and 125 C.
+     - high
+     - Reference parts are the ss, tt and ff corners at 27 C with six samples each (``benches/production.toml``). Each part's estimates are moved by every process's drift from 27 C to -40 C and to 125 C, and every row is held at 27 C and at each drift. Each case's expected verdict is its own ``sparams`` at its process at the three temperatures, and misses are listed as false rejects and escapes apart.
+     - ``make production-cases`` and ``tests/test_production.py`` in CI, which prints both lists and the windows code by code: the step grows by 4.5 to 5.5 degrees towards 125 C, so the half-turn windows are -7.2 to +4.3 degrees at 27 C. Stuck sections, stuck swaps, the short step and the stuck unit on an ss part (14.85 degrees at 125 C) fail. Four stuck units at tt that meet every row fail, listed as false rejects. The stuck unit on an ff part has no readings (pending ``production_unsolved``). Run.
+   * - F3
+     - The test mode's own error was as large as the step's margin: detector imbalance, and an amplitude-to-phase conversion of 1.0 to 2.8 degrees a dB that turned the 3 dB jump at the half-turn steps into a phase error that moved with process.
+     - high
+     - Each part's I/Q imbalance is taken out of its own 16 readings by whitening. Each Gilbert RF pair has its tail split with 151 ohm between the emitters, which keeps the RF pair from detuning the output tap's tank (note Detector linearity).
+     - ``detector`` bench at ss_27, tt and ff_27: -0.39, -0.31 and -0.18 degree a dB against 0.5 aimed at, met. Compression at 60 mV 2.86 to 4.40 dB against 0.2 dB aimed at, missed and listed (``detector_compression``). Step guard bands after the correction 0.55 to 1.50 degrees (1.77 to 3.52 before), in the production-test manual. A ``selftest`` run at ss_27 with every dwell doubled moved every step by 0.10 degree at most, so the readings settle. ``gilbert`` at ss_hot gives a conversion of 4.61 (3.5 at least) and ``make selftest-ss-hot`` a least I/Q distance of 34.49 mV over six samples. Run.
+   * - F4
+     - The half-turn steps were not centred over the corners: 9.57 degrees at ss_hot against 5.92 at ff_cold, 1.68 degrees of margin.
+     - medium
+     - Each section's line is 216 pH instead of 212 pH. Longer lines and the port and quad matching were tried against the mean loss at ss_hot (note Half-turn step against the mean loss).
+     - ``chain`` at ss_hot and ff_cold on commit d91b43c: 8.006 and 7.655 degrees, within 0.35 degree of each other, against 8.0 aimed at (missed by 0.006). ``sparams`` at every corner: mean loss 12.997 dB at ss_hot, every row met; figures of the clean-clone run in the README. Run and passed.
+   * - F5
+     - The largest allowed input held 0.14 dB of margin, not 0.53: the tone's phase against the code edge was not swept, the quad gates were read outside their gate resistors, and the changes 3 to 12 and 11 to 4 were not stepped.
+     - medium
+     - ``code_step`` steps every largest change and reads each quad device on its own gate. ``make tone-sweep`` turns the tone through a period at ff_cold and ff_hot, and the CI deck holds the worst phase, 90 degrees. The largest allowed input is restated as -7.5 dBm from the band edges.
+     - Outside CI: limit -5.75 dBm at 90 degrees at 60 GHz and -6.59 dBm at 55 GHz at ff_cold, so -7.5 dBm keeps 0.91 dB; in the datasheet. Only part of the period was run at the band edges, only ff_cold there, and no mismatch. ``code_step`` at ff_cold and ff_hot in CI. Run and passed.

@@ -161,7 +161,7 @@ A tester applies a -10 dBm tone at 60 GHz, raises `test_en`, clears the counter,
 | vddio current after vdd is removed with the test mode on (uA) | 1 or less, project row | 0.0096 | 0.0069 | 0.024 | 0.01 | 0.11 | schematic, `testbias` |
 | detector noise at the pins (uV rms) | | 33.6 | 29.2 | 37.7 | 30.4 | 39.0 | model, an estimate from `.noise` at the quiescent point |
 
-The test mode reads the output against incident plus reflected wave at the input tap, so its phase differs from S21 by up to 12 degrees over the corners and the tt mismatch samples. The production test (`foyvane/production.py`, described with its cases in `doc/production-test.md`) therefore takes the simulated offset of the test-mode phase and amplitude from S21 off each code's reading, judges the estimate against the specification's rows with the spread of that offset as its guard band, and reads the mean loss against simulated parts at 27 C. The detector noise leaves out what the switching quads fold down from the LO harmonics, because ngspice has no periodic noise analysis.
+The test mode reads the output against incident plus reflected wave at the input tap, so its phase differs from S21 code by code. The production test (`foyvane/production.py`, described with its cases in `doc/production-test.md`) reads a part at 27 C, takes the part's own I/Q imbalance out of its readings, takes the simulated offset of the test-mode phase and amplitude from S21 off each code, moves each estimate by the simulated drift to -40 C and to 125 C, and judges the step, RMS and loss spread rows at 27 C and at both ends with the spread of the offset as its guard band. The mean loss is printed and not judged. The detector noise leaves out what the switching quads fold down from the LO harmonics, because ngspice has no periodic noise analysis.
 
 ![test-mode readings of the 16 codes at every corner](datasheet-detector.png)
 

@@ -1,153 +1,162 @@
 # Production test
 
-The tester applies a -10 dBm tone at 60 GHz through 100 ohm, raises `test_en`, clears the counter with `rst_n`, and reads I and Q for each of the 16 states as the strobe steps them (see the datasheet). The test is taken at 27 C with `vdd` at 1.2 V and `vddio` at 3.3 V, the typical conditions of the datasheet. `foyvane/production.py` turns the 32 readings of a part into an estimate of the S21 phase and relative loss of every state, and fails a state where the specification's rows would be missed once the guard band of each estimate is applied: A state here is a code, 0 to 15, as the counter steps it. Code 0 drives the line state with four sections on, so every phase is taken from the middle of the line's delay range.
+The tester applies a -10 dBm tone at 60 GHz through 100 ohm, raises `test_en`, clears the counter with `rst_n`, and reads I and Q for each of the 16 codes as the strobe steps them (see the datasheet). The test is taken at 27 C with `vdd` at 1.2 V and `vddio` at 3.3 V. `foyvane/production.py` turns the 32 readings of a part into an estimate of the S21 phase and relative loss of every code at 27 C, moves each estimate by the simulated drift of its code to -40 C and to 125 C, and fails a code where the specification's step, RMS or loss spread row would be missed at 27 C or at either end once the guard band of the estimate is applied. Code 0 drives the line state with four sections on, and every phase is taken against it.
 
-    python -m foyvane.production --reference SIMULATED.csv ... --tester-reference SIMULATED.csv ... -- PART.csv ...
+    python -m foyvane.production --reference HEALTHY.csv ... --drift drift.csv -- PART.csv ...
 
-The `--` ends the reference lists. The command prints, for every part, pass or fail, its estimated figures and the reason of each failed state, and exits with status 1 when any state of any part fails.
+The `--` ends the reference list. The command prints, for every part, pass or fail, its worst guarded step and where it falls, its mean loss band (not judged), and the reason of each failed code, and exits with status 1 when any code of any part fails.
 
 | File | Columns | Contents |
 |---|---|---|
 | part under test | `state,i_mv,q_mv` | the 16 readings, I and Q in mV |
-| simulated healthy part | `state,i_mv,q_mv,s21_shift_deg,s21_loss_db` | the readings of one `selftest` run, with the S21 phase shift against state 0 and the insertion loss of each state from the same run |
+| reference part | `state,i_mv,q_mv,s21_shift_deg,s21_loss_db` | the readings of one `selftest` run at 27 C, with the S21 shift against code 0 and the loss of each code from the `sparams` run of the same part |
+| drift | `process,end,state,shift_deg,loss_db` | the change of each code's S21 shift and loss from 27 C to `cold` (-40 C) and `hot` (125 C), for every process |
 
-Lines that start with `#` are comments. A table with other columns, a state missing, repeated or outside 0 to 15, or a value that is not a finite number is rejected.
+Lines that start with `#` are comments. A table with other columns, a code missing, repeated or outside 0 to 15, a value that is not a finite number, a drift that moves code 0 or a drift table without both ends is rejected.
+
+## Reference parts
+
+The reference parts are the three process corners at the tester's conditions, each with six mismatch samples (seeds 1 to 6), 21 parts in all:
+
+| Corner | Process | Temperature | vdd, vddio | Passives |
+|---|---|---|---|---|
+| tt | typical | 27 C | 1.2 V, 3.3 V | typical |
+| ss_27 | slow | 27 C | 1.2 V, 3.3 V | worst case |
+| ff_27 | fast | 27 C | 1.2 V, 3.3 V | best case |
+
+The corners are in `benches/production.toml`, which is used only for the production cases. Every reference part is a `selftest` run and a `sparams` run with the same seed, on the schematic with the drawn core's merged extraction, as in the sign-off rows.
 
 ## Estimates
 
-The test mode reads the output against the voltage at the input node, which holds the reflected wave as well as the incident one, so its phase and amplitude are not those of S21. The simulated healthy parts carry both, and their difference is taken off a part's readings state by state.
+The test mode reads the output against the voltage at the input node, which holds the reflected wave as well as the incident one, so its phase and amplitude are not those of S21. The reference parts carry both, and their difference is taken off a part's readings code by code.
 
-Every reading is taken about the centre of the constellation. States k and k + 8 differ by the swap alone, so they lie opposite each other, and the centre is the median of their eight midpoints, which holds against a state or two out of place. Where the pairs are not opposite (a stuck swap) the circle through the readings is used instead. The angle of a reading about the centre falls as the lag grows, and the test-mode shift of state k is its angle against state 0, unwrapped across the states.
+1. The centre of the readings is the median of the midpoints of codes k and k + 8, which differ by the swap alone. Where those pairs are not opposite (a stuck swap) the circle through the readings is used.
+2. The part's own I/Q gain and quadrature imbalance are taken out of its 16 centred readings by whitening them with their covariance, which turns the ellipse that two unequal detectors draw back into a circle of the same area.
+3. The test-mode shift of code k is the angle of its corrected reading against code 0, unwrapped.
 
-| Estimate | From the readings | From the simulated healthy parts |
+| Estimate | From the readings | From the reference parts |
 |---|---|---|
-| S21 shift of state k | test-mode shift of state k, less its offset | offset: test-mode shift less S21 shift, middle of its range over the parts |
-| step into state k | step from state k - 1 in the test mode, less its step offset | step offset: the same for the step, the step into state 0 closing the turn from state 15 |
-| relative loss of state k | gain offset, less the size of the reading in dB against its mean over the states | gain offset: size of the reading in dB plus the S21 loss, less its mean over the states |
-| mean loss | mean size of the readings in dB, taken from the conversion | conversion: mean size plus mean S21 loss, at the tester's temperature only |
+| S21 shift error of code k | test-mode shift less its offset, less 22.5 k | offset: test-mode shift less S21 shift, middle of its range |
+| step error into code k | test-mode step from code k - 1 less its step offset, less 22.5 | step offset: the same for the step, the step into code 0 closing the turn from code 15 |
+| relative loss of code k | gain offset less the reading's size in dB against its mean | gain offset: size in dB plus S21 loss, less its mean over the codes |
+| mean loss | conversion band less the mean size, printed only | conversion: mean size plus mean S21 loss, range over the 21 parts |
 
-The guard band of each offset is half the width of its range over the simulated parts, so that a guarded estimate never falls below the true figure of any of them.
+The guard band of each estimate is half the width of its offset's range over the 21 reference parts.
+
+## Drift to the temperature ends
+
+The drift of each code is the change of its S21 shift and loss in `sparams` from 27 C to -40 C and to 125 C, for each process at its corner with no mismatch (tt against tt_cold and tt_hot, ss_27 against ss_cold and ss_hot, ff_27 against ff_cold and ff_hot). A part read at 27 C is judged seven times: as estimated, and with each of the six drifts added to its estimates. It fails where any of them misses a row, which holds every row at the worst drift over the processes, one side at a time. The drift of the mean loss is printed but, like the mean loss, not judged.
+
+| Drift | Phase (deg) | Step (deg) | Mean loss (dB) |
+|---|---|---|---|
+| tt to -40 C | -1.50 to +1.15 | -2.65 to +0.51 | -0.35 |
+| tt to 125 C | -1.96 to +2.56 | -0.83 to +4.52 | +0.69 |
+| ss to -40 C | -1.31 to +0.91 | -2.21 to +0.42 | +0.02 |
+| ss to 125 C | -2.44 to +3.10 | -1.16 to +5.54 | +1.12 |
+| ff to -40 C | -1.09 to +0.91 | -2.00 to +0.52 | -0.53 |
+| ff to 125 C | -2.10 to +2.80 | -0.80 to +4.89 | +0.48 |
 
 ## Checks
 
-| Row of the specification | Limit | Failed when | States failed |
+| Row of the specification | Limit | Failed when, at 27 C or with any drift | Codes failed |
 |---|---|---|---|
-| detectors alive | | span of I against span of Q outside 0.2 to 5 | every state, and no other check is made |
-| adjacent step | 11.25 deg off 22.5 deg | step error plus its step guard exceeds 11.25 deg | the one of its two states that lies further from its ideal phase |
-| RMS phase error against state 0 | 11 deg | RMS over the states of each phase error plus its guard exceeds 11 deg | every state whose guarded error exceeds 11 deg on its own |
-| loss spread | 7.5 dB | relative loss plus its guard, against the least relative loss less its guard, exceeds 7.5 dB | that state |
-| mean insertion loss | 13 dB | conversion of the weakest tester reference less the mean size exceeds 13 dB | every state |
+| detectors alive | | span of I against span of Q outside 0.2 to 5 | every code, and no other check is made |
+| adjacent step | 11.25 deg off 22.5 deg | step error plus its guard exceeds 11.25 deg | the one of its two codes that lies further from its ideal phase |
+| RMS phase error against code 0 | 11 deg | RMS over the codes of each guarded error exceeds 11 deg | every code whose guarded error exceeds 11 deg on its own |
+| loss spread | 7.5 dB | relative loss plus its guard, against the least relative loss less its guard, exceeds 7.5 dB | that code |
+| mean insertion loss | 13 dB | not judged | none |
 
-A step that misses is charged to one state, so that a state set apart fails alone rather than with its neighbours. State 0 is the reference of every phase, so a fault that moves state 0 alone shows on the other states. Once the guarded RMS error exceeds 11 degrees at least one state exceeds it on its own, so the RMS check always names a state. Only 60 GHz is tested, so the RMS row's band edges at 59 and 62 GHz rest on the design.
+Only 60 GHz is tested, so the RMS row's band edges at 59 and 62 GHz and the return loss rest on the design.
 
-## Reference parts and guard bands
+## Test limits code by code
 
-The reference parts are the `selftest` runs that `make production-cases` made on commit 80b5531, whose circuits later commits leave unchanged: the five corners, six mismatch samples at tt and six at ss_hot, 17 runs in `build/signoff/production_CORNER`. As in the sign-off rows they come from the schematic with the drawn core extracted: the varactor, swap quad and driver from their merged extractions with wiring resistance, every other block from its schematic with estimated wire loads. The offsets and guards below are taken over all 17.
+The guard bands before and after the I/Q correction, and the windows of the estimated step error (into the code) and phase error at 27 C that hold the row at 27 C and at both ends, are printed by `scripts/production_cases.py --summary` from the cases in the tree, and CI prints them at the end of its log. The figures below are from the cases made on commit 30817e1. A window is the row's limit less the guard band, moved in from each side by the largest drift of that code towards it.
 
-| Code | Offset (deg) | Guard (deg) | Step offset (deg) | Step guard (deg) | Gain (dB) | Guard (dB) |
-|---|---|---|---|---|---|---|
-| 0 | 0.00 | 0.00 | 4.74 | 2.02 | -0.31 | 0.88 |
-| 1 | 3.03 | 3.61 | 3.03 | 3.61 | -0.21 | 1.06 |
-| 2 | 2.09 | 6.55 | -0.94 | 2.94 | 0.38 | 0.78 |
-| 3 | 0.53 | 7.42 | -1.92 | 1.23 | 0.94 | 0.31 |
-| 4 | -5.55 | 6.63 | -5.49 | 3.04 | 0.01 | 1.28 |
-| 5 | -0.84 | 3.53 | 5.54 | 4.36 | -0.33 | 0.96 |
-| 6 | -4.54 | 3.90 | -4.42 | 2.59 | -0.63 | 0.54 |
-| 7 | -4.82 | 2.41 | -0.05 | 1.72 | -0.28 | 0.37 |
-| 8 | 0.64 | 1.00 | 5.02 | 2.97 | -0.22 | 0.76 |
-| 9 | 3.00 | 3.76 | 2.39 | 2.79 | 0.01 | 0.85 |
-| 10 | 2.03 | 5.98 | -1.30 | 2.55 | 0.50 | 0.67 |
-| 11 | 0.65 | 7.28 | -1.69 | 1.60 | 0.84 | 0.38 |
-| 12 | -3.69 | 8.27 | -5.30 | 3.22 | 0.09 | 1.35 |
-| 13 | 0.07 | 3.75 | 4.35 | 5.11 | -0.28 | 1.07 |
-| 14 | -5.31 | 2.45 | -4.99 | 3.46 | -0.69 | 0.60 |
-| 15 | -4.74 | 2.02 | 0.51 | 1.34 | -0.29 | 0.34 |
+| Code | Phase guard before / after (deg) | Step guard before / after (deg) | Loss guard before / after (dB) | Step error window at 27 C (deg) | Phase error window at 27 C (deg) |
+|---|---|---|---|---|---|
+| 0 | 0.00 / 0.00 | 2.61 / 0.94 | 0.50 / 0.11 | -9.49 to +9.90 | -11.00 to +11.00 |
+| 1 | 2.49 / 1.08 | 2.49 / 1.08 | 0.65 / 0.06 | -9.51 to +9.87 | -9.26 to +9.62 |
+| 2 | 4.68 / 2.12 | 2.40 / 1.07 | 0.55 / 0.10 | -9.48 to +9.76 | -7.58 to +8.18 |
+| 3 | 6.46 / 2.31 | 2.16 / 0.55 | 0.32 / 0.14 | -9.54 to +10.18 | -6.25 to +7.54 |
+| 4 | 6.90 / 2.64 | 1.77 / 1.42 | 0.78 / 0.41 | -7.19 to +4.29 | -6.87 to +5.26 |
+| 5 | 4.63 / 1.96 | 3.32 / 1.04 | 0.72 / 0.14 | -9.47 to +9.85 | -7.91 to +6.68 |
+| 6 | 3.79 / 2.72 | 2.89 / 1.07 | 0.55 / 0.21 | -9.27 to +9.79 | -7.54 to +6.83 |
+| 7 | 2.73 / 1.77 | 2.03 / 1.37 | 0.34 / 0.22 | -9.20 to +9.48 | -8.82 to +8.41 |
+| 8 | 1.02 / 0.92 | 2.49 / 1.46 | 0.50 / 0.15 | -8.97 to +9.38 | -10.08 to +10.08 |
+| 9 | 2.57 / 1.02 | 1.94 / 1.34 | 0.66 / 0.07 | -9.26 to +9.60 | -9.33 to +9.67 |
+| 10 | 4.62 / 1.82 | 2.15 / 1.01 | 0.57 / 0.12 | -9.55 to +9.82 | -7.88 to +8.48 |
+| 11 | 6.38 / 2.12 | 1.97 / 0.69 | 0.35 / 0.18 | -9.41 to +10.04 | -6.45 to +7.73 |
+| 12 | 6.39 / 2.57 | 2.01 / 1.45 | 0.63 / 0.40 | -7.15 to +4.27 | -6.93 to +5.33 |
+| 13 | 4.43 / 1.67 | 3.52 / 1.23 | 0.73 / 0.12 | -9.29 to +9.66 | -8.19 to +6.96 |
+| 14 | 3.71 / 2.22 | 2.88 / 0.90 | 0.58 / 0.23 | -9.43 to +9.96 | -8.03 to +7.33 |
+| 15 | 2.61 / 0.94 | 2.09 / 1.50 | 0.37 / 0.22 | -9.06 to +9.35 | -9.65 to +9.24 |
 
-In most codes ss_hot and its samples set one end of the offset's range and ff_cold the other, and the mismatch samples at ss_hot widen the phase guards of codes 2 to 4 and 10 to 12 to 6.0 to 8.3 degrees. The guard bands hold only the spread of the simulated parts. The time-step error of the bench is the same in every run and is not in them. Halving the step on the ladder sections at tt turned the angles between codes by up to 1.9 degrees (README, accuracy of the benches).
+After the correction every step guard is 1.50 degrees or less, against 3.52 degrees before, and the 2 degrees aimed at is met on every step. The phase guards of codes 3, 4, 6, 11, 12 and 14 stay above 2 degrees (2.12 to 2.72). The half-turn steps (into codes 4 and 12) have the narrowest windows because the sections' step grows by about 5 degrees from 27 C to 125 C at every process.
 
-The estimates are of S21 as the `selftest` bench takes it, with the test mode on and a 1 ps step. That S21 gives a mean loss of 12.09 dB at tt and 13.41 dB at ss_hot, and a worst step error of 7.92 degrees at ss_hot and 7.90 degrees at ff_cold, where the sign-off `sparams` and `chain` benches give their own figures (the README's results). The guard bands do not hold that difference either.
+## Detector linearity
+
+The reading's size jumps by about 3 dB at the half-turn steps, so the detector path must not turn its phase with level. The `detector` bench of `benches/production.toml` steps a weak tone at the output line through six levels, each at four phases, and takes each detector's response as one complex number. The figures are from its runs at ss_27, tt and ff_27 on the Gilbert cells with degenerated RF pairs (note Detector linearity). The angle is against the 15 mV level, and compression against the small-signal slope.
+
+| Tone at the output line (mV) | ss_27 reading I (mV), angle (deg), compression (dB) | tt | ff_27 |
+|---|---|---|---|
+| 15 | 128.2, 0.00, 0.19 | 167.6, 0.00, 0.25 | 201.7, 0.00, 0.30 |
+| 25 | 205.3, -0.82, 0.54 | 264.6, -1.02, 0.72 | 315.2, -1.12, 0.86 |
+| 35 | 271.4, -1.82, 1.03 | 342.8, -2.15, 1.39 | 401.0, -2.32, 1.69 |
+| 45 | 324.7, -2.79, 1.66 | 401.2, -3.03, 2.21 | 460.0, -2.87, 2.68 |
+| 60 | 382.0, -3.82, 2.75 | 458.8, -3.38, 3.55 | 514.8, -2.51, 4.20 |
+| 80 | 427.5, -4.19, 4.27 | 501.6, -2.65, 5.27 | 554.6, -1.20, 6.05 |
+
+| Figure, 25 to 60 mV | ss_27 | tt | ff_27 | Aim |
+|---|---|---|---|---|
+| amplitude-to-phase conversion, worse detector (deg/dB) | -0.39 | -0.31 | -0.18 | 0.5 or less, met |
+| compression at 60 mV, worse detector (dB) | 2.86 | 3.72 | 4.40 | 0.2 or less, missed |
+| small-signal conversion | 8.09 | 11.2 | 13.9 | |
+
+Before the degeneration the conversion was 0.60, 1.84 and 2.77 degrees a dB. The compression is set by the Gilbert cells' output range and is listed as pending. Because of it the readings' size follows the loss only in part, which is one reason why the mean loss is not judged.
+
+Each reading settles within its 2 ns dwell. A `selftest` run at ss_27 with every dwell doubled to 4 ns, in a scratch copy of the bench on the circuits of commit 30817e1, moved every step by 0.10 degree at most after the correction, and every reading's size by 0.012 dB at most, against the run with 2 ns.
 
 ## Mean loss
 
-The detectors' conversion moves far more over the corners than the loss does, so the mean loss can be read only against parts at the tester's temperature. The conversion below is the mean size of the readings in dB against 1 mV plus the mean S21 loss in dB, from the same runs.
-
-| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| conversion (dB) | 63.69 | 60.45 | 56.23 | 65.63 | 65.77 |
-| mean S21 loss in the run (dB) | 12.09 | 12.19 | 13.41 | 11.44 | 12.54 |
-
-The six mismatch samples at tt span 63.10 to 64.81 dB. The tester references are the parts at 27 C and typical supplies, the tt run and its six samples, and a part fails every state when the weakest of them puts its mean loss above 13 dB. The hot and cold corners are no reference for an absolute amplitude, and their healthy cases are judged without the mean-loss check. Process corners at 27 C were not simulated. Taking the conversion as linear in temperature between the cold and hot runs gives about 58.5 dB for ss and 65.9 dB for ff at 27 C (at their corners' supplies), so a slow part at 27 C can read about 5 dB below tt and be failed on its mean loss, and a fast part can hide about 2 dB of extra loss. The window needs `selftest` runs of the ss and ff corners at 27 C and typical supplies before it can be trusted across process.
-
-The detectors also compress. The lossy case lost 2.0 dB more than tt, and its readings shrank by about 1.2 dB, so the test reads extra loss about 40 % low. With the spread of 1.7 dB in conversion over the tt samples, the lossy case passes.
+The detectors' conversion (mean size of the readings in dB against 1 mV plus the mean S21 loss) spans 58.87 to 64.83 dB over the 21 reference parts, while their mean loss moves by less than 1 dB. No reading on the part cancels the conversion, so the mean loss is printed with its band (the conversion range less the mean size) and not judged, and `signoff/pending` lists it. A part that misses the mean loss row and no other passes.
 
 ## Cases
 
-`tests/test_production.py` judges every case in `tests/cases/production` against the reference parts there, and compares the cases that come out other than expected with `tests/cases/production/misses.txt`. Healthy cases are expected to pass and every other case to fail. The simulated fault cases are the `selftest` bench at tt on a copy of the netlists with one fault, from the schematic with the drawn core extracted like the reference. A stuck section has its driver's input tied so that its control stays at `vdd` (on) or at 0 V (off). A stuck unit is the varactor unit of the first cell of a section with its control tied to ground. The stuck swap ties both swap drivers' inputs, a dead detector has the tail of its Gilbert cell cut off, and the lossy line has every section spiral at a Q of 10.3 instead of 15, set by hand so that the mean loss rises by about 2 dB at tt. The short step is made from the readings of the tt run, each turned about their centre by a tenth of its ideal section phase. Each fault case carries only its readings, and the mean S21 loss of its run is in its first line. Every figure in the table is the procedure's estimate, and the guarded figure follows the estimate.
+`tests/test_production.py` judges every case in `tests/cases/production` against the reference parts and drift there, and compares the cases that come out other than their own S21 gives with two lists. A false reject (`false_rejects.txt`) is a case whose own S21 meets every row at 27 C and at both ends and that the test fails. An escape (`escapes.txt`) is a case whose own S21 misses a row at 27 C or at either end and that the test passes. Each case's S21 is its own `sparams` run at its process at 27 C, -40 C and 125 C, in `truth.csv`. A listed miss does not fail CI, and a miss that is not listed does.
 
-| Case | Expected | Judged | Codes failed | Worst step error, guarded (deg) | RMS error, guarded (deg) | Loss spread (dB) | Mean loss, estimated (dB) | Mean S21 loss in its run (dB) |
-|---|---|---|---|---|---|---|---|---|
-| dead_i_detector | fail | fail | every state | 167.80, 170.84 | 55.92, 60.60 | 47.50 | 20.39 | 12.09 |
-| dead_q_detector | fail | fail | every state | 152.65, 155.62 | 92.12, 95.83 | 21.52 | 15.91 | 12.09 |
-| healthy_ff_cold | pass | fail (miss) | 4, 12 | 11.05, 14.27 | 4.63, 8.80 | 2.96 | 8.91 | 11.44 |
-| healthy_ff_hot | pass | pass | none | 2.83, 6.29 | 2.72, 7.49 | 4.67 | 9.88 | 12.54 |
-| healthy_ss_cold | pass | pass | none | 1.04, 6.15 | 3.00, 7.84 | 4.10 | 14.85 | 12.19 |
-| healthy_ss_hot | pass | fail (miss) | 12 | 8.15, 11.37 | 2.40, 6.95 | 6.70 | 20.28 | 13.41 |
-| healthy_ss_hot_sample_1 | pass | fail (miss) | 4, 12 | 7.99, 13.11 | 5.47, 10.08 | 7.50 | 18.98 | 13.38 |
-| healthy_ss_hot_sample_2 | pass | fail (miss) | 3, 11 | 9.22, 12.44 | 2.57, 7.37 | 6.39 | 19.95 | 13.42 |
-| healthy_ss_hot_sample_3 | pass | fail (miss) | 3, 11 | 11.31, 14.34 | 3.37, 8.15 | 6.09 | 21.17 | 13.37 |
-| healthy_ss_hot_sample_4 | pass | fail (miss) | 4 | 6.93, 11.29 | 3.37, 7.79 | 6.96 | 20.47 | 13.38 |
-| healthy_ss_hot_sample_5 | pass | fail (miss) | 11 | 9.24, 12.46 | 2.74, 7.51 | 6.28 | 20.72 | 13.38 |
-| healthy_ss_hot_sample_6 | pass | fail (miss) | 3, 11 | 10.18, 13.40 | 2.78, 7.58 | 6.36 | 21.09 | 13.42 |
-| healthy_tt | pass | pass | none | 1.64, 6.75 | 3.18, 7.99 | 4.25 | 11.50 | 12.09 |
-| healthy_tt_sample_1 | pass | pass | none | 1.85, 6.96 | 2.76, 7.29 | 4.37 | 10.36 | 12.06 |
-| healthy_tt_sample_2 | pass | pass | none | 4.48, 7.93 | 4.65, 9.48 | 4.21 | 11.17 | 12.10 |
-| healthy_tt_sample_3 | pass | pass | none | 3.40, 8.52 | 3.90, 8.74 | 4.18 | 12.06 | 12.06 |
-| healthy_tt_sample_4 | pass | pass | none | 3.11, 6.33 | 2.42, 7.03 | 4.50 | 11.51 | 12.06 |
-| healthy_tt_sample_5 | pass | pass | none | 3.72, 8.83 | 3.77, 8.63 | 4.34 | 11.91 | 12.08 |
-| healthy_tt_sample_6 | pass | pass | none | 3.03, 7.39 | 3.28, 8.03 | 4.51 | 11.91 | 12.10 |
-| lossy_line | fail | pass (miss) | none | 1.49, 6.61 | 2.90, 7.75 | 4.97 | 12.72 | 14.11 |
-| section_1_stuck_off | fail | fail | 4, 6, 12 to 13 | 28.02, 32.38 | 7.92, 12.07 | 3.38 | 10.83 | 11.68 |
-| section_1_stuck_on | fail | fail | 4, 12 | 28.01, 32.37 | 8.42, 12.49 | 3.32 | 11.63 | 12.15 |
-| section_1_unit_stuck | fail | pass (miss) | none | 2.97, 6.43 | 2.81, 7.62 | 3.74 | 11.05 | 11.85 |
-| section_2_stuck_off | fail | fail | 4 to 5, 12 to 13 | 17.50, 20.96 | 6.24, 10.45 | 3.60 | 11.15 | 11.69 |
-| section_2_stuck_on | fail | fail | 4 to 5, 12 to 13 | 17.50, 20.96 | 7.71, 11.72 | 3.62 | 11.67 | 12.26 |
-| section_2_unit_stuck | fail | pass (miss) | none | 1.62, 6.74 | 1.98, 6.75 | 4.40 | 11.73 | 12.07 |
-| section_3_stuck_off | fail | fail | 4 to 6, 12 to 14 | 23.01, 24.34 | 12.14, 15.64 | 4.44 | 11.82 | 11.96 |
-| section_3_stuck_on | fail | fail | 4 to 6, 12 to 14 | 27.04, 30.26 | 14.28, 18.02 | 3.69 | 11.53 | 12.26 |
-| section_3_unit_stuck | fail | pass (miss) | none | 9.67, 11.01 | 4.57, 8.85 | 4.32 | 11.68 | 12.12 |
-| section_4_stuck_off | fail | fail | 4 to 7, 12 to 15 | 27.51, 30.48 | 17.60, 20.96 | 4.05 | 11.58 | 11.98 |
-| section_4_stuck_on | fail | fail | 4 to 7, 12 to 15 | 27.51, 30.48 | 17.08, 20.43 | 3.38 | 11.67 | 12.34 |
-| section_4_unit_stuck | fail | pass (miss) | none | 7.93, 10.90 | 4.37, 8.56 | 3.97 | 11.41 | 12.03 |
-| section_5_stuck_off | fail | fail | 1 to 4, 9 to 12 | 25.49, 29.09 | 15.62, 19.79 | 3.73 | 11.37 | 11.93 |
-| section_5_stuck_on | fail | fail | 1 to 4, 9 to 12 | 25.50, 29.11 | 16.61, 20.83 | 3.67 | 11.71 | 12.48 |
-| section_5_unit_stuck | fail | pass (miss) | none | 6.37, 9.98 | 5.40, 10.17 | 4.04 | 11.46 | 12.06 |
-| section_6_stuck_off | fail | fail | 2 to 4, 10 to 12 | 21.54, 24.48 | 11.79, 16.08 | 3.91 | 11.45 | 12.00 |
-| section_6_stuck_on | fail | fail | 2 to 3, 10 to 11 | 23.86, 27.08 | 12.40, 16.54 | 3.52 | 11.58 | 12.43 |
-| section_6_unit_stuck | fail | pass (miss) | none | 8.28, 11.22 | 5.56, 10.28 | 4.18 | 11.52 | 12.08 |
-| section_7_stuck_off | fail | fail | 3 to 4, 11 to 12 | 19.24, 22.46 | 9.25, 13.36 | 3.96 | 11.47 | 12.04 |
-| section_7_stuck_on | fail | fail | 2 to 4, 10 to 12 | 20.55, 23.77 | 11.15, 15.42 | 3.52 | 11.75 | 12.59 |
-| section_7_unit_stuck | fail | pass (miss) | none | 4.73, 7.95 | 4.67, 9.38 | 4.15 | 11.49 | 12.09 |
-| step_10_percent_short | fail | fail | 3, 11 | 13.73, 16.95 | 5.34, 10.04 | 4.25 | 11.50 |  |
-| swap_stuck_crossed | fail | fail | 2 to 12 | 173.82, 177.04 | 124.89, 128.06 | 3.28 | 11.06 | 12.09 |
-| swap_stuck_straight | fail | fail | 2 to 12 | 173.78, 177.00 | 124.89, 128.06 | 3.28 | 11.06 | 12.09 |
+A stuck section has its driver's input tied so that its control stays at `vdd` (on) or at 0 V (off). A stuck unit is the varactor unit of the first cell of a section with its control and well tied to ground. The stuck swap ties both swap drivers' inputs, a dead detector has the tail of its Gilbert cell cut off, and the lossy line has every section spiral at a Q of 10.3 instead of 15, which adds about 2 dB of mean loss. The short step is made from the readings of the tt part, each turned about the centre as if every section gave 10 % less of its step, and its S21 is that of the tt part turned the same way.
 
-Of 44 cases, 28 come out as expected and 16 are listed misses. Every stuck section, stuck swap and dead detector fails, and so does the short step. The misses fall in three groups.
+| Cases | Process | Verdict of the test | Own S21 |
+|---|---|---|---|
+| healthy, with six samples each | ss_27, tt, ff_27 | all 21 pass | 20 meet every row, ss sample 6 misses the mean loss at 125 C (13.01 dB) |
+| section 1 to 7 stuck on or off | tt | all 14 fail | all miss the step row |
+| section 4 stuck off | ss, ff | both fail | both miss the step and RMS rows |
+| stuck unit, sections 1 to 7 | tt | 3, 4, 6 and 7 fail, 1, 2 and 5 pass | all meet every row |
+| stuck unit, section 6 | ss | fails | misses the step row at 125 C (14.85 deg) |
+| swap stuck straight or crossed | tt | both fail | both miss the step and RMS rows |
+| dead I or Q detector | tt | both fail | both meet every S21 row |
+| lossy line | tt, ss, ff | all 3 pass | all miss the mean loss row |
+| step 10 % short | tt | fails | misses the step row at every temperature |
 
-- Healthy parts at ss_hot (the corner and its six samples) and at ff_cold fail. The corner and mismatch spread of the test-mode phase against S21 is as wide as the margin that these parts keep on the step row, and a part at the end of the range is estimated with an error of up to half the range, to which the guard adds the other half. They fail on the steps into or out of codes 3, 4, 11 and 12, which close each half turn. Every healthy part at tt, and its six mismatch samples, passes.
-- All seven stuck units pass. A stuck unit takes about a third of a section's step, and by the S21 of their own runs every stuck-unit part meets the step and RMS rows at tt (worst step error 5.1 to 8.5 degrees, RMS error 1.9 to 4.1 degrees), so passing them is right against the specification at 27 C, and they stand as misses because a fault case is expected to fail. With every phase taken from the middle of the line, the RMS error of these parts is about half what it was against a reference with no section on, so none of them reaches the RMS limit with its guard.
-- The lossy line passes, for the reasons under Mean loss.
+Of 53 cases, 43 come out as their own S21 gives. Every healthy part passes. The misses are these.
 
-A part with a stuck unit that also misses a row when hot can pass, because the test judges the rows at the tester's temperature only.
+| Case | List | Reason |
+|---|---|---|
+| dead_i_detector, dead_q_detector | false reject | their shifter meets every S21 row, but a part whose detector is dead misses the I/Q distance row, which the case table does not hold |
+| section_3_unit_stuck, section_4_unit_stuck, section_6_unit_stuck, section_7_unit_stuck | false reject | a stuck unit takes about a third of a section's step; these meet every row with less room than their guard band and the 4.5 to 5.5 degrees by which the half-turn step grows at 125 C |
+| lossy_line, ss_lossy_line, ff_lossy_line | escape | they miss only the mean loss row, which is not judged |
+| healthy_ss_27_sample_6 | escape | its own S21 gives 13.01 dB of mean loss at 125 C, and the mean loss is not judged |
+
+The stuck unit of section 6 on an ff part is not among the cases. Its `selftest` run at ff_27 stops at the operating point (timestep too small at the bias reference's npn13G2), also with 1000 gmin and source steps, so it has no readings. Its `sparams` runs were made, and it is listed in `signoff/pending`.
 
 ## Generating the cases
 
 `make production-cases` deletes the cases and makes them all again with `scripts/production_cases.py`, from the control netlist and the drawn core in `build`:
 
-| Cases | Runs |
+| Job | Runs |
 |---|---|
-| healthy, five corners | one `selftest` run at each corner, with six mismatch samples at tt and at ss_hot (17 runs) |
-| section 1 to 7 stuck on, stuck off, one unit stuck | 21 runs at tt |
-| swap stuck straight or crossed, dead I or Q detector, lossy line | 5 runs at tt |
-| step 10 % short | made from the tt run |
+| healthy_tt, healthy_ss, healthy_ff | `selftest` at the 27 C corner, `sparams` at 27 C, -40 C and 125 C, each at the corner and with six samples |
+| 32 fault jobs | `selftest` at the 27 C corner of its process, `sparams` at its three temperatures, each in its own copy of the project with the fault |
+| step 10 % short | made from the tt part |
 
-Each run keeps its folder in `build/signoff/production_CASE`, a fault's run being made in its own copy of the project. `-j` sets the cores, one for each run, and a corner with samples waits for as many cores as it has runs. A run takes 6 to 10 minutes, so the whole set takes about 320 CPU minutes. `--cases` makes some cases only, and `--keep` takes runs already in their folders. The script ends by judging every case as the tests do and printing the guard bands and the misses. `misses.txt` and this manual are brought up to date from that print by hand. The cases in the tree were made by one `make production-cases JOBS=6` on commit 80b5531, 67 minutes on six cores.
+Each job keeps its runs in `build/signoff/production/JOB`. A corner and its samples are two sims, because a sim with samples holds the samples alone. `-j` sets the cores, handed out in the order asked for, `--jobs` runs some jobs only, `--benches` runs the runs of one bench only, and `--keep` takes runs already in their folders. A `selftest` run takes about 5 to 6 minutes and a `sparams` run about 1 minute. The script ends by writing the cases, `drift.csv`, `truth.csv` and the two lists, and printing the guard bands, windows and every case. The cases in the tree were made on the circuits of commit 30817e1: the `sparams` runs on 2 to 3 cores, then the `selftest` runs on 8 cores in about 60 minutes.
