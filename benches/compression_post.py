@@ -68,8 +68,13 @@ try:
             above[code] = pin[-1]
         else:
             compression[code] = p1db(pin, pout)
-        limit[code] = limit_crossing(pin, stress, gates.LIMIT)
-        limited[code] = devices[np.flatnonzero(stress > gates.LIMIT)[0]]
+        # with every gate under the limit to the top level, the top level bounds the limit from below
+        if stress.max() > gates.LIMIT:
+            limit[code] = limit_crossing(pin, stress, gates.LIMIT)
+            limited[code] = devices[np.flatnonzero(stress > gates.LIMIT)[0]]
+        else:
+            limit[code] = pin[-1]
+            limited[code] = f"none up to the top of the sweep, {devices[int(np.argmax(stress))]} highest"
 
     # a state that never compresses only bounds the figure from below
     reached = {**above, **compression}
@@ -89,3 +94,5 @@ print(f"p1db_dbm = {reached[weakest]:.2f}")
 if weakest in above:
     print(f"p1db_dbm is a lower bound: code {weakest} holds within 1 dB up to the top of its sweep")
 print(f"gate_limit_dbm = {min(limit.values()):.2f}")
+if all(name.startswith("none") for name in limited.values()):
+    print("gate_limit_dbm is a lower bound: every gate stays within the limit up to the top of both sweeps")

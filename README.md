@@ -71,38 +71,38 @@ The unit's fingers are 1.25 um wide. The kit's RF card widens every device by ab
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 5f0f30a (24 December 2026), unless a table names another run. Later commits change only documents and the wording of the pending list. The Gilbert RF pairs have since been given emitter degeneration (note Detector linearity), which lowers the detector conversion: the `gilbert` bench gives 4.61 at ss_hot and 10.3 at tt against 4.98 and 12.65 before, and the `selftest` bench at tt a least I/Q distance of 107.7 mV against 126.0; the test-mode rows below are from before it. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers, decoupling and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input, the state table and the main curves. Every phase figure is taken against code 0, which has four sections on (line state 4).
+The figures below come from one `.ci/run` on a clean clone of commit 30817e1 (24 December 2026, 29 minutes 54 seconds wall on 8 cores), unless a table names another run. Later commits change documents, the pending list and the compression bench's post script. Read on the quad devices' own gates, code 12 keeps every gate within 1.5 V up to the 14 dBm top of its sweep, and the post script stopped there, so the CI run left the compression row not measured (a stretch row, which does not fail the run). The post script now takes the top of the sweep as a lower bound of that gate limit, and `compression` was run with it at every corner outside CI: its figures are in the compression row. The varactor, swap quad and driver are simulated from their merged extractions with wiring resistance in every shifter bench, and every other block from its schematic with estimated wire loads, with the logic, drivers, decoupling and test mode at transistor level. The sign-off tool labels such rows "on the schematic" because not every cell is drawn. `signoff run signoff/foyvane.toml` ends in SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives the same rows with the model's figures, the operating conditions, the largest allowed input, the state table and the main curves. Every phase figure is taken against code 0, which has four sections on (line state 4).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | 1.39 | 1.89 | 9.57 | 5.92 | 1.45 | met |
-| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 1.97 | 1.60 | 4.05 | 4.10 | 1.76 | met |
-| mean insertion loss at 60 GHz (dB) | 13 or less | 11.75 | 11.82 | 12.91 | 11.20 | 12.21 | met |
-| loss spread at 60 GHz (dB) | 7.5 or less | 3.20 | 3.40 | 3.62 | 2.77 | 2.95 | met |
-| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.11 | 11.33 | 11.76 | 10.65 | 11.05 | met |
-| least I/Q distance of adjacent codes, -10 dBm (mV) | 15 or more | 126.0 | 84.6 | 42.5 | 60.1 | 152.2 | met |
-| test-mode current from vddio (mA) | 12 or less at tt | 6.23 | 4.18 | 6.04 | 6.54 | 9.12 | met |
-| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.20 | 1.17 | 1.03 | 1.36 | 1.22 | met |
-| model against transistors on RMS phase error (deg) | 1.5 or less | 0.004 | 0.004 | 0.003 | 0.004 | 0.005 | met |
-| Bloch phase of a ladder cell at 65 GHz, larger state (deg), project row | 55 or less | 47.39 | 47.09 | 46.53 | 48.14 | 47.59 | met |
+| worst adjacent step error of the 16 codes, `chain` transient (deg) | 11.25 or less | 1.50 | 1.36 | 8.01 | 7.66 | 1.18 | met |
+| RMS phase error, worst of 59 to 62 GHz (deg) | 11 or less | 2.55 | 1.96 | 3.53 | 4.73 | 2.34 | met |
+| mean insertion loss at 60 GHz (dB) | 13 or less | 11.83 | 11.90 | 12.997 | 11.28 | 12.29 | met |
+| loss spread at 60 GHz (dB) | 7.5 or less | 3.23 | 3.44 | 3.66 | 2.79 | 2.98 | met |
+| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.18 | 11.39 | 11.82 | 10.76 | 11.15 | met |
+| least I/Q distance of adjacent codes, -10 dBm (mV) | 15 or more | 107.7 | 74.9 | 41.9 | 109.0 | 123.2 | met |
+| test-mode current from vddio (mA) | 12 or less at tt | 6.23 | 4.18 | 6.04 | 6.53 | 9.12 | met |
+| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.22 | 1.17 | 1.04 | 1.39 | 1.23 | met |
+| model against transistors on RMS phase error (deg) | 1.5 or less | 0.005 | 0.004 | 0.003 | 0.004 | 0.005 | met |
+| Bloch phase of a ladder cell at 65 GHz, larger state (deg), project row | 55 or less | 47.86 | 47.56 | 47.00 | 48.62 | 48.06 | met |
 | share of a finger's tuning from the RF card's width offset, project row | 0.333 or less | 0.294 | 0.293 | 0.292 | 0.296 | 0.294 | met |
-| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 5.09 | 5.41 | 7.69 | 7.48 | 5.19 | met at every corner (stretch) |
-| input 1 dB compression at 60 GHz, worse of codes 12 and 3 (dBm), stretch | 2 or more | 11.76 | 13.10 | 10.96 | 11.64 | 8.32 | met (code 3 holds past the 18 dBm top of its sweep at three corners) |
-| highest sg13_lv gate-to-channel voltage across the largest code changes, -6 dBm tone (V), project row | 1.5 or less | 1.340 | 1.216 | 1.201 | 1.495 | 1.478 | met (tt, ss_cold and ss_hot from one `signoff sim` run of the bench on commit 5f0f30a, outside CI) |
+| RMS phase error, worst of 55 to 65 GHz (deg), stretch | 11 or less | 5.75 | 5.05 | 7.23 | 8.16 | 5.56 | met at every corner (stretch) |
+| input 1 dB compression at 60 GHz, worse of codes 12 and 3 (dBm), stretch | 2 or more | 11.70 | 13.06 | 10.92 | 11.58 | 8.27 | met; from `compression` at every corner on commit 30817e1 with the post script fixed, outside CI, because the CI run left the row not measured (below) |
+| highest sg13_lv gate-to-channel voltage across the largest code changes, -7.5 dBm tone at 90 degrees (V), project row | 1.5 or less | | | | 1.484 | 1.468 | met (CI runs the fast corners; the other corners and the tone's phase and band edges are in the datasheet, outside CI) |
 | vddio current after `vdd` is removed with the test mode on (uA), project row | 1 or less | 0.0096 | 0.0069 | 0.024 | 0.01 | 0.11 | met |
 | control levels off their rail in the `drivers` bench, 1 nH and 1 ohm supply, project row | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| largest input with every sg13_lv gate within 1.5 V across the code changes (dBm) | | 2.95 | 5.26 | 5.86 | -5.47 | -3.99 | the largest allowed input is -6 dBm, set by ff_cold |
+| largest input with every sg13_lv gate within 1.5 V across the code changes (dBm) | | 2.45 | 5.13 | | -5.79 | -4.49 | outside CI at 60 GHz with the tone at 90 degrees; -6.59 dBm at ff_cold and 55 GHz sets the largest allowed input of -7.5 dBm (datasheet) |
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | 116.5 (sample 3), 140.2 at most | met |
+| least I/Q distance over mismatch, six samples at tt (mV) | 15 or more | 99.5 (sample 3), 123.9 at most | met |
 | failed checks of the self-checking RTL bench | 0 | 0 | met |
 | outputs unknown after reset | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.397 | met |
 | worst hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.171 | met |
 | violations left by the router | 0 | 0 | met |
 
-The worst steps are the two that close each half turn, from code 3 to 4 and from code 11 to 12 (line states 7 to 8 and 15 to 0): 9.57 degrees off 22.5 at ss_hot, where the unit's tuning range is 6.9 % below tt, and 5.92 degrees at ff_cold, where it is 4.9 % above. The step keeps 1.68 degrees of margin. Every phase is taken against code 0, which has four sections on, so the RMS error is 4.10 degrees at worst from 59 to 62 GHz (ff_cold) and 7.69 degrees from 55 to 65 GHz (ss_hot), which meets the stretch row at every corner. The worst adjacent step and the differences between codes do not depend on that choice, since the same pairs of line states stay adjacent. The mean loss at ss_hot keeps 0.09 dB with every computed wiring resistor at its temperature, short of the 0.4 dB aimed at (note Mean loss with the wiring at temperature), and the swap quad (4.4 dB there) is its largest single part. The compression bench reads every ladder node under the trapezoidal rule, and its gate limit with a code held (-0.28 dBm at ff_cold and ff_hot) lies above the code-step limit, which sets the largest allowed input. The planted faults, one in the logic, two in circuits and one in the drawn varactor, are each caught by the row that they aim at in the same run.
+The worst steps are the two that close each half turn, from code 3 to 4 and from code 11 to 12 (line states 7 to 8 and 15 to 0): 8.01 degrees off 22.5 at ss_hot, where the unit's tuning range is 6.9 % below tt, and 7.66 degrees at ff_cold, where it is 4.9 % above. Each section's line is 216 pH, which centres the step between the two corners (note Half-turn step against the mean loss), and the 8.0 degrees aimed at is missed by 0.006 degree because a longer line misses the mean loss row first. Every phase is taken against code 0, which has four sections on, so the RMS error is 4.73 degrees at worst from 59 to 62 GHz (ff_cold) and 8.16 degrees from 55 to 65 GHz (ff_cold), which meets the stretch row at every corner. The mean loss at ss_hot keeps 0.003 dB with every computed wiring resistor at its temperature, short of the 0.4 dB aimed at (note Mean loss with the wiring at temperature), and the swap quad (4.4 dB there) is its largest single part. The largest allowed input is -7.5 dBm, set by the code changes at ff_cold at the band edge (datasheet). The planted faults, one in the logic, two in circuits and one in the drawn varactor, are each caught by the row that they aim at in the same run.
 
 ### Test mode
 
@@ -110,14 +110,16 @@ The `selftest` bench runs the test mode at transistor level with the logic. The 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| least I/Q distance (mV), and the pair of codes | 126.0 (9, 10) | 84.6 (9, 10) | 42.5 (1, 2) | 60.1 (3, 4) | 152.2 (9, 10) |
-| worst test-mode phase against S21 (deg) | 9.99 | 8.80 | 7.89 | 11.19 | 9.59 |
-| largest drift within a reading (mV) | 0.04 | 4.33 | 2.32 | 0.10 | 0.06 |
-| npn13G2 collector-emitter voltage, whole run (V) | -0.05 to 1.20 | -0.05 to 1.17 | -0.04 to 1.03 | -0.06 to 1.36 | -0.05 to 1.22 |
+| least I/Q distance (mV), and the pair of codes | 107.7 (9, 10) | 74.9 (9, 10) | 41.9 (1, 2) | 109.0 (3, 4) | 123.2 (9, 10) |
+| worst test-mode phase against S21 (deg) | 5.62 | 5.30 | 6.93 | 5.72 | 5.41 |
+| largest drift within a reading (mV) | 0.03 | 4.32 | 2.55 | 0.05 | 0.03 |
+| npn13G2 collector-emitter voltage, whole run (V) | -0.05 to 1.22 | -0.05 to 1.17 | -0.04 to 1.04 | -0.06 to 1.39 | -0.05 to 1.23 |
 
-In the six mismatch samples at tt the test-mode phase stays within 7.4 to 12.1 degrees of S21. The test mode reads the output against incident plus reflected wave at the input, and with the ladder sections it differs from S21 by up to 11.2 degrees at ff_cold. The production test estimates each code's S21 from the readings with the simulated offsets, judges it against the specification's rows with guard bands from the corner and mismatch spread, and reads the mean loss against simulated parts at 27 C. Of its 44 simulated cases 16 are listed misses, among them healthy parts at ss_hot and ff_cold and all seven parts with one stuck varactor unit (`doc/production-test.md`).
+In the six mismatch samples at tt the test-mode phase stays within 4.85 to 8.31 degrees of S21.
 
-Six mismatch samples at ss_hot, where the margin is least, were run outside CI by `make production-cases` on commit 80b5531, whose circuits later commits leave unchanged: the least I/Q distance is 36.9 mV (sample 3) and at most 52.6 mV.
+The test mode reads the output against incident plus reflected wave at the input, so its phase differs from S21 code by code. The production test reads a part at 27 C, takes out the part's own I/Q imbalance, estimates each code's S21 with the offsets of simulated ss, tt and ff parts at 27 C, moves the estimates by the simulated drift to -40 C and 125 C, and judges the step, RMS and loss spread rows at 27 C and both ends. The mean loss is printed and not judged. Each Gilbert RF pair is degenerated, which brings the detector path's amplitude-to-phase conversion to -0.39 to -0.18 degree a dB at 27 C (note Detector linearity). Of the 53 simulated cases, made on the circuits of commit 30817e1, every healthy part passes, and 6 false rejects and 4 escapes are listed (`doc/production-test.md`).
+
+Six mismatch samples at ss_hot, where the margin is least, were run outside CI by `make selftest-ss-hot` on the circuits of commit 30817e1: the least I/Q distance is 34.49 mV (sample 3) and at most 50.97 mV.
 
 ### Accuracy of the benches
 
@@ -128,7 +130,7 @@ Six mismatch samples at ss_hot, where the margin is least, were run outside CI b
 | `selftest` step halved from 1 to 0.5 ps, tt, codes 0 to 4 | two runs of the selftest deck cut at 20.5 ns, in scratch copies of commit 80b5531 | adjacent I/Q distances moved by -2.7 to +4.5 %, the angles between states by 1.9 degrees at most, and the whole constellation turned by 8.4 to 10.3 degrees (-6.0 to +2.8 %, 2.0 and 8 to 10 degrees on commit c719f56, before the ladder sections) |
 | `selftest` tolerances (reltol 2e-3, vntol 10 uV) against reltol 1e-3, ss_cold, states 0 to 1 | two runs cut at 16 ns, on commit c719f56 | readings moved by 0.35 mV at most. Not repeated on the ladder sections |
 
-The constellation as a whole turns with the step because the reference and the output reach the detectors through different lengths of line. The production test compares a part's readings with the simulated readings of each corner, so a common turn does not enter, but its guard bands must hold the 2 degrees by which the angles between states move.
+The constellation as a whole turns with the step because the reference and the output reach the detectors through different lengths of line. The production test takes every phase against code 0, so a common turn does not enter, but the 1.9 degrees by which the angles between states move are not in its guard bands.
 
 ### Run cost
 
@@ -224,9 +226,10 @@ Two commands do all the set-up on a fresh machine:
 | `make selftest-ss-hot` | the self-test at ss_hot over six mismatch samples |
 | `make crossings` | the block benches at the crossings of the supply, temperature and process ranges |
 | `make tables` | the gm/ID, npn13G2 and driver sizing tables |
-| `make touchstone` | a Touchstone file for each state and corner in `build/touchstone`, from the `sparams` bench |
+| `make touchstone` | a Touchstone file for each state and corner from 1 to 110 GHz in `build/touchstone`, from the `sparams` bench |
 | `make plots` | the datasheet's plots, from the last `make test` |
-| `make production-cases` | the production-test cases from scratch: the self-test at every corner, with six mismatch samples at tt and at ss_hot, as healthy parts, and every stuck section, stuck varactor unit, stuck swap, dead detector and the lossy line simulated at tt (about 320 CPU minutes) |
+| `make production-cases` | the production-test cases from scratch: the self-test and S21 of ss, tt and ff parts at 27 C with six samples each, their S21 at -40 and 125 C, and every stuck section, stuck unit, stuck swap, dead detector and lossy line with its own S21 (about 480 CPU minutes) |
+| `make tone-sweep` | `code_step` at ff_cold and ff_hot with the tone at every 30 degrees against the code edges |
 
 The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which holds every row not met and every part of the specification not built yet.
 

@@ -2,7 +2,7 @@
 
 Foyvane is a 4-bit, 360-degree passive phase shifter for one receive path of a 60 GHz phased array, in IHP SG13G2. Seven varactor-loaded sections of a lumped 100 ohm differential line, each a ladder of three L-C cells with a varactor unit at every node, give eight states 22.5 degrees apart, and a cross-coupled NMOS quad adds 180 degrees. Code 0 has four sections on, so that every code is measured from the middle of the line's delay range. A centre-tapped spiral at the middle of the line returns its common mode to ground. In normal operation the shifter draws only the gate leakage of its decoupling and, on a code change, the charge of its controls (see Supply current). A test mode, powered from `vddio`, mixes the input and output signals in two Gilbert cells and gives I and Q as DC voltages for a production tester.
 
-Every figure here names its source. "Drawn core" means the varactor, swap quad and driver simulated from their extracted layouts, with every other block from its schematic and estimated wire loads. Unless a table says otherwise, the figures come from one `.ci/run` on a clean clone of commit 5f0f30a (24 December 2026). The drawn cells carry the series resistance of their RF paths, computed from their drawing.
+Every figure here names its source. "Drawn core" means the varactor, swap quad and driver simulated from their extracted layouts, with every other block from its schematic and estimated wire loads. Unless a table says otherwise, the figures come from one `.ci/run` on a clean clone of commit 30817e1 (24 December 2026). Model rows (noise figure, pointing error) were not run again since 5f0f30a. The drawn cells carry the series resistance of their RF paths, computed from their drawing.
 
 ## Ports
 
@@ -34,12 +34,12 @@ The largest allowed input is the smallest of the 1 dB compression point, the inp
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| input 1 dB compression, worse of codes 12 and 3 (dBm) | 11.76 | 13.10 | 10.96 | 11.64 | 8.32 |
-| input with every sg13_lv gate within 1.5 V, codes 12 and 3 held (dBm) | 4.13 | 7.01 | 7.00 | -0.28 | -0.28 |
+| input 1 dB compression, worse of codes 12 and 3 (dBm) | 11.70 | 13.06 | 10.92 | 11.58 | 8.27 |
+| input with every sg13_lv gate within 1.5 V, codes 12 and 3 held (dBm) | 4.09 | 6.94 | 6.94 | -0.32 | -0.32 |
 | input with every sg13_lv gate within 1.5 V across the code changes, tone at 90 degrees (dBm) | 2.45 | 5.13 | | -5.79 | -4.49 |
 | highest gate voltage across the code changes with a -6.5 dBm tone at 90 degrees (V) | 1.336 | 1.216 | | 1.492 | 1.477 |
 
-The first two rows are from the `compression` bench, which holds code 12 (no section on) and code 3 (every section on), steps the tone up to +14 and +18 dBm, and reads every varactor unit on its own ladder node against its control, every quad gate against the quad's nodes and every driver's input against its output, under the trapezoidal rule. Its post script takes the varactor units from the netlist that was run and stops when one is not read. Code 3 holds within 1 dB up to the +18 dBm top of its sweep at tt, ss_cold and ff_cold, and compresses at 17.63 dBm at ss_hot and 16.88 dBm at ff_hot. With a code held, the gate limit is set in code 3 by the first varactor unit of section 1, the one nearest the input, and in code 12 by the quad's gates.
+The first two rows are from `compression` runs at every corner on commit 30817e1 with the post script that bounds a gate limit beyond the sweep, outside CI. Code 12 keeps every gate within 1.5 V up to the 14 dBm top of its sweep, so code 3 sets the held-code limit. The bench holds code 12 (no section on) and code 3 (every section on), steps the tone up to +14 and +18 dBm, and reads every varactor unit on its own ladder node against its control, every quad device on its own gate inside its gate resistor and every driver's input against its output, under the trapezoidal rule. Its post script takes the varactor units from the netlist that was run and stops when one is not read. Code 3 holds within 1 dB up to the +18 dBm top of its sweep at tt, ss_cold and ff_cold, and compresses at 17.59 dBm at ss_hot and 16.97 dBm at ff_hot.
 
 The last two rows are from the `code_step` bench, which steps the code 3, 12, 3, 4, 11, 4, 3, 11, 12 (line states 7, 0, 7, 8, 15, 8, 7, 15, 0) with the tone on. Every control rises and falls with the quad straight and crossed, and the quad turns both ways. The bench reads the same nodes as `compression`, except that each quad device is read on its own gate, inside its 4.7 kohm gate resistor. Its input limit holds the code-change part of each gate voltage and scales the tone part. The code edges fall on whole periods of the 60 GHz tone, and the deck's `tone_deg` sets the tone's phase at the middle of every edge. The figures come from `signoff sim` runs of the bench outside CI on commit d9ce216, one at each of tt, ss_cold, ff_cold and ff_hot, at 60 GHz with a -6.5 dBm tone at 90 degrees. ss_hot was not run on this sequence. CI runs the bench at ff_cold and ff_hot with the deck's own -7.5 dBm at 90 degrees, where the highest gate voltages are 1.484 V and 1.468 V. The limit is extrapolated from each run's own input, and a -7.5 dBm run reads it 0.1 dB lower than a -6.5 dBm run (-5.89 against -5.79 dBm at ff_cold), so the margins above are taken from the runs nearer the limit. Every figure here is on the drawn core, that is, the schematic with the varactor, swap quad and driver from their merged extraction, as in the other shifter benches.
 
@@ -87,15 +87,15 @@ The band edges lower the limit by 0.7 to 0.8 dB against 60 GHz, and they set the
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| worst adjacent step error of the 16 codes (deg) | 11.25 or less | 1.39 | 1.89 | 9.57 | 5.92 | 1.45 | drawn core, `chain` transient with the logic |
-| RMS phase error against code 0, worst of 59 to 62 GHz (deg) | 11 or less | 1.97 | 1.60 | 4.05 | 4.10 | 1.76 | drawn core, `sparams` |
-| RMS phase error against code 0, worst of 55 to 65 GHz (deg) | 11 or less, stretch | 5.09 | 5.41 | 7.69 | 7.48 | 5.19 | drawn core, `sparams` |
-| mean insertion loss at 60 GHz (dB) | 13 or less | 11.75 | 11.82 | 12.91 | 11.20 | 12.21 | drawn core, `sparams` |
-| loss spread of the 16 codes at 60 GHz (dB) | 7.5 or less | 3.20 | 3.40 | 3.62 | 2.77 | 2.95 | drawn core, `sparams` |
-| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.11 | 11.33 | 11.76 | 10.65 | 11.05 | drawn core, `sparams` |
+| worst adjacent step error of the 16 codes (deg) | 11.25 or less | 1.50 | 1.36 | 8.01 | 7.66 | 1.18 | drawn core, `chain` transient with the logic |
+| RMS phase error against code 0, worst of 59 to 62 GHz (deg) | 11 or less | 2.55 | 1.96 | 3.53 | 4.73 | 2.34 | drawn core, `sparams` |
+| RMS phase error against code 0, worst of 55 to 65 GHz (deg) | 11 or less, stretch | 5.75 | 5.05 | 7.23 | 8.16 | 5.56 | drawn core, `sparams` |
+| mean insertion loss at 60 GHz (dB) | 13 or less | 11.83 | 11.90 | 12.997 | 11.28 | 12.29 | drawn core, `sparams` |
+| loss spread of the 16 codes at 60 GHz (dB) | 7.5 or less | 3.23 | 3.44 | 3.66 | 2.79 | 2.98 | drawn core, `sparams` |
+| differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.18 | 11.39 | 11.82 | 10.76 | 11.15 | drawn core, `sparams` |
 | noise figure, code 12 / code 3 at 60 GHz (dB) | | 10.0 / 13.2 | 9.9 / 13.3 | 10.9 / 14.5 | 9.6 / 12.4 | 10.5 / 13.5 | model, the loss of a passive network less its mismatch part |
 | worst pointing error of a four-element array (deg) | | 0.18 | 0.20 | 0.84 | 0.73 | 0.12 | model |
-| model against transistors on RMS phase error (deg) | 1.5 or less | 0.004 | 0.004 | 0.003 | 0.004 | 0.005 | model and drawn core |
+| model against transistors on RMS phase error (deg) | 1.5 or less | 0.005 | 0.004 | 0.003 | 0.004 | 0.005 | model and drawn core |
 
 No row misses its limit. Every phase is taken against code 0, which drives the line state with four sections on, the middle of the line's delay range. Against the line state with no section on, as in the clean-clone run of fe63b7c, the RMS error was 7.15 degrees at ss_hot from 59 to 62 GHz and 13.58 degrees from 55 to 65 GHz. The worst adjacent step and the differences between codes do not depend on the reference, since the same pairs of line states stay adjacent. The pointing error is computed on codes, element n at code n m, so it does depend on it, and it moved from 1.40 to 0.84 degrees at ss_hot between the two runs, which also differ in the varactor unit. The step is centred between ss_hot and ff_cold, where the varactor's tuning range lies 6.9 % below and 4.9 % above tt, so the steps that close each half turn (code 3 to 4 and 11 to 12) carry seven times that error. The mean loss includes 0.04 dB at ss_hot for the common-mode return, and the computed wiring of the drawn cells at each corner's temperature.
 
@@ -150,11 +150,11 @@ A tester applies a -10 dBm tone at 60 GHz, raises `test_en`, clears the counter,
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| least I/Q distance of adjacent codes (mV) | 15 or more | 126.0 | 84.6 | 42.5 | 60.1 | 152.2 | drawn core, `selftest` |
+| least I/Q distance of adjacent codes (mV) | 15 or more | 107.7 | 74.9 | 41.9 | 109.0 | 123.2 | drawn core, `selftest` |
 | least I/Q distance over six mismatch samples (mV) | 15 or more | 116.5 | | 36.9 | | | drawn core, `selftest` (ss_hot outside CI, by `make production-cases` on commit 80b5531) |
 | worst test-mode phase against S21 (deg) | | 9.99 | 8.80 | 7.89 | 11.19 | 9.59 | drawn core, `selftest` |
-| current from vddio in test mode (mA) | 12 or less at tt | 6.23 | 4.18 | 6.04 | 6.54 | 9.12 | drawn core, `selftest` |
-| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.20 | 1.17 | 1.03 | 1.36 | 1.22 | drawn core, `selftest` |
+| current from vddio in test mode (mA) | 12 or less at tt | 6.23 | 4.18 | 6.04 | 6.53 | 9.12 | drawn core, `selftest` |
+| highest npn13G2 collector-emitter voltage (V) | 1.5 or less | 1.22 | 1.17 | 1.04 | 1.39 | 1.23 | drawn core, `selftest` |
 | detectors within 2 % after test_en (ns) | | 6.25 | 7.0 | 11.25 | 6.75 | 5.5 | schematic, `gilbert` bench, trapezoidal, on commit 748695c |
 | vddio current with vdd at 0 V and test_en high (uA) | | 0.0009 | 0.0004 | 0.016 | 0.0019 | 0.097 | schematic, `testbias` |
 | vtest under 0.1 V after vdd is removed with the test mode on (ns) | | 47.7 | 45.6 | 53.1 | 46.7 | 54.4 | schematic, `testbias` |
@@ -177,4 +177,4 @@ The design holds no feedback amplifier. The only bias reference, a delta-VBE cel
 
 ## Models for system simulation
 
-`make touchstone` runs the `sparams` bench at every corner and writes one 2-port Touchstone file for each code and corner into `build/touchstone`, named `foyvane_CORNER_codeK.s2p`, as differential S-parameters referred to 100 ohm from 55 to 65 GHz. The first line of each file names its code, line state and run. `make plots` draws the plots of this page again from the last `make test`.
+`make touchstone` runs the `sparams` bench at every corner and writes one 2-port Touchstone file for each code and corner into `build/touchstone`, named `foyvane_CORNER_codeK.s2p`, as differential S-parameters referred to 100 ohm from 1 to 110 GHz in 0.5 GHz steps. The rows' band stays 55 to 65 GHz. Every file of the tt run on commit 7118d4f is passive, with a largest singular value of 0.989. The first line of each file names its code, line state and run. `make plots` draws the plots of this page again from the last `make test`.
