@@ -140,7 +140,7 @@ Each run is one ngspice process on one core. The minutes are the wall time of ea
 |---|---|---|---|
 | `selftest` | 5 corners and 6 mismatch samples at tt | 7.1 | 9.7 (ff_cold) |
 | `chain` | 5 corners | 5.8 | 5.8 (four corners) |
-| `code_step` | ff_cold and ff_hot | | 3.7 (ff_hot) |
+| `code_step` | ff_cold and ff_hot | | 3.7 (ff_hot), 6.4 (ff_cold) in the run of 30817e1 |
 | `compression` | 5 corners | 2.9 | 3.1 (ss_cold) |
 | `drivers` | 5 corners | 1.3 | 1.7 (ss_cold) |
 | `model` | 5 corners, and 5 more for its planted fault | 0.9 | 1.0 (four corners) |
@@ -150,7 +150,7 @@ Each run is one ngspice process on one core. The minutes are the wall time of ea
 
 The `gilbert`, `selftest_quick` and `varactor` and `swap_quad` benches of `signoff/foyvane.toml` carry no row there, so `signoff run` does not run them. They are block benches for design work.
 
-The whole `.ci/run` on that clean clone took 25.0 minutes of wall time on this 8-core machine and 161 CPU minutes (`time CI=true bash .ci/run` with an empty HOME, exit 0, pytest 147 passed), within the 30 minutes aimed at and the two hours of CI. The slowest single run is `selftest` at ff_cold, 9.7 minutes, under the 15 CPU minutes allowed a run. The compression bench, now under the trapezoidal rule and reading every ladder node, took 2.9 minutes at tt against 3.8 in the earlier run under Gear. A second clean-clone run, of commit bbd9883, took 27.1 minutes and 173 CPU minutes. A third, of commit 80bc73b, the last change to code, which writes the merge script's header from its coefficient and leaves the merged netlists unchanged, took 28.7 minutes and 183 CPU minutes. Both exited 0 with the same verdicts and the same figures as the first.
+The table is from the clean-clone run of 5f0f30a. In the run of 30817e1 a `selftest` run took 8.1 minutes at tt and 9.8 at ff_cold, `chain` 6.8 at tt, and `code_step`, which now steps nine codes, 6.4 at ff_cold. The whole `.ci/run` on the clean clone of 30817e1 took 29.9 minutes of wall time on this 8-core machine and 182 CPU minutes (`time CI=true bash .ci/run` with an empty HOME, exit 0, pytest 173 passed), within the 30 minutes aimed at, with no other job on the machine.
 
 ### Blocks
 
