@@ -47,6 +47,7 @@ compression = {}
 above = {}
 limit = {}
 limited = {}
+unreached = set()
 try:
     # every varactor gate of the netlist that was run must be among the nodes read
     missing = gates.missing_varactors(run / "run.sp")
@@ -74,6 +75,7 @@ try:
             limited[code] = devices[np.flatnonzero(stress > gates.LIMIT)[0]]
         else:
             limit[code] = pin[-1]
+            unreached.add(code)
             limited[code] = f"none up to the top of the sweep, {devices[int(np.argmax(stress))]} highest"
 
     # a state that never compresses only bounds the figure from below
@@ -94,5 +96,5 @@ print(f"p1db_dbm = {reached[weakest]:.2f}")
 if weakest in above:
     print(f"p1db_dbm is a lower bound: code {weakest} holds within 1 dB up to the top of its sweep")
 print(f"gate_limit_dbm = {min(limit.values()):.2f}")
-if all(name.startswith("none") for name in limited.values()):
+if unreached == set(LEVELS):
     print("gate_limit_dbm is a lower bound: every gate stays within the limit up to the top of both sweeps")
