@@ -182,3 +182,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - ``code_step`` steps every largest change and reads each quad device on its own gate. ``make tone-sweep`` turns the tone through a period at ff_cold and ff_hot, and the CI deck holds the worst phase, 90 degrees. The largest allowed input is restated as -7.5 dBm from the band edges.
      - Outside CI: limit -5.75 dBm at 90 degrees at 60 GHz and -6.59 dBm at 55 GHz at ff_cold, so -7.5 dBm keeps 0.91 dB; in the datasheet. Only part of the period was run at the band edges, only ff_cold there, and no mismatch. ``code_step`` at ff_cold and ff_hot in CI. Run and passed.
+   * - G1
+     - The datasheet gave the noise figure as the loss at every corner, which holds only at 290 K.
+     - low
+     - The row names 290 K and gives 1 + (L - 1) T / 290.
+     - Documents only; no run.

@@ -93,7 +93,7 @@ The band edges lower the limit by 0.7 to 0.8 dB against 60 GHz, and they set the
 | mean insertion loss at 60 GHz (dB) | 13 or less | 11.83 | 11.90 | 12.997 | 11.28 | 12.29 | drawn core, `sparams` |
 | loss spread of the 16 codes at 60 GHz (dB) | 7.5 or less | 3.23 | 3.44 | 3.66 | 2.79 | 2.98 | drawn core, `sparams` |
 | differential return loss, both ports, 59 to 62 GHz (dB) | 8 or more | 11.18 | 11.39 | 11.82 | 10.76 | 11.15 | drawn core, `sparams` |
-| noise figure, code 12 / code 3 at 60 GHz (dB) | | 10.0 / 13.2 | 9.9 / 13.3 | 10.9 / 14.5 | 9.6 / 12.4 | 10.5 / 13.5 | model, the loss of a passive network less its mismatch part |
+| noise figure, code 12 / code 3 at 60 GHz (dB) | | 10.0 / 13.2 | 9.9 / 13.3 | 10.9 / 14.5 | 9.6 / 12.4 | 10.5 / 13.5 | model, the inverse available gain L (the loss less its mismatch part), which is the noise figure with the network at 290 K; at a physical temperature T a passive network's noise figure is 1 + (L - 1) T / 290 |
 | worst pointing error of a four-element array (deg) | | 0.18 | 0.20 | 0.84 | 0.73 | 0.12 | model |
 | model against transistors on RMS phase error (deg) | 1.5 or less | 0.005 | 0.004 | 0.003 | 0.004 | 0.005 | model and drawn core |
 
