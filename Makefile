@@ -57,9 +57,10 @@ signoff: $(BIN)/python netlist layout
 selftest-ss-hot: $(BIN)/python netlist layout
 	signoff sim signoff/foyvane.toml selftest --corner ss_hot --samples 6 -j $(JOBS) --out build/signoff/selftest-ss-hot
 
-# block benches at the crossings of the ranges, recorded outside ci
+# block benches at the crossings of the ranges, and the shifter's mean loss at the crossings
+# of slow transistors and fast passives, recorded outside ci
 crossings: $(BIN)/python netlist layout
-	signoff sim benches/crossings.toml varactor section swap_quad drivers gilbert testbias -j $(JOBS) --out build/signoff/crossings
+	signoff sim benches/crossings.toml varactor section swap_quad sparams drivers gilbert testbias -j $(JOBS) --out build/signoff/crossings
 
 # gm/id, npn13G2 and driver tables at tt, ss_hot and ff_cold, recorded outside ci
 tables: $(BIN)/python

@@ -261,12 +261,14 @@ def switch_landings():
             "source": (source_contacts, source_vias, source_metal1, (-SOURCE_REACH, max(source_vias) + 0.145))}
 
 
+# gate feeds, straight along x, with the control tracks beyond their far ends
 TRACK = 4.0
 RESISTORS = 5
 RESISTOR_PITCH = 1.5
-RESISTOR_X = -10.8
+RESISTOR_LENGTH = 18.0
+RESISTOR_X = -1.8 - RESISTOR_LENGTH
 GATE_BARS = (-1.0, -0.45)
-CONTROLS = {"swap": -12.0, "swap_b": -13.0}
+CONTROLS = {"swap": RESISTOR_X - 1.2, "swap_b": RESISTOR_X - 2.2}
 
 KIT_SCRIPT = """
 import pya
@@ -281,13 +283,15 @@ layout.write(out)
 
 
 def kit_cell(name, device, params, folder):
-    path = folder / f"{name}.gds"
-    if not path.exists():
+    # a drawing is kept only for the parameters that made it
+    path, made = folder / f"{name}.gds", folder / f"{name}.params"
+    if not path.exists() or not made.exists() or made.read_text() != repr(params):
         script = folder / f"{name}.py"
         script.write_text(KIT_SCRIPT)
         env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
         subprocess.run(["klayout", "-zz", "-rd", f"name={name}", "-rd", f"device={device}", "-rd", f"params={params!r}",
                         "-rd", f"out={path}", "-r", str(script)], check=True, env=env)
+        made.write_text(repr(params))
     return next(cell for cell in gdstk.read_gds(path).cells if cell.name == name)
 
 
@@ -337,7 +341,7 @@ def gate_feeds(cell, resistor, centres, strap, bar_x, control_x):
     heads = [centre - 0.25 for centre in centres]
     for head in heads:
         square(cell, VIA1, bar_x, head, VIA)
-        box(cell, METAL1, RESISTOR_X + 9.13, head - 0.15, bar_x + 0.15, head + 0.15)
+        box(cell, METAL1, RESISTOR_X + RESISTOR_LENGTH + 0.13, head - 0.15, bar_x + 0.15, head + 0.15)
 
     # a strap that meets a head of its own joins it on metal1 at the bar
     near = min(heads, key=lambda head: abs(head - strap))
@@ -538,7 +542,7 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    resistor = kit_cell("rppd_feed", "rppd", {"w": "0.5u", "l": "9u", "b": "0"}, out)
+    resistor = kit_cell("rppd_feed", "rppd", {"w": "0.5u", "l": f"{RESISTOR_LENGTH:g}u", "b": "0"}, out)
     nmos = kit_cell("driver_nmos", "nmos", DRIVER_NMOS, out)
     pmos = kit_cell("driver_pmos", "pmos", DRIVER_PMOS, out)
     cells = {
