@@ -187,3 +187,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - The row names 290 K and gives 1 + (L - 1) T / 290.
      - Documents only; no run.
+   * - G2
+     - Fast resistors at ss, 1.08 V, 125 C lowered the quad's gate feeds and gave 13.065 dB mean loss.
+     - medium
+     - Gate feeds of 9.3 kohm.
+     - ``sparams`` of ``benches/crossings.toml``: 12.951 dB at worst. Run and passed.

@@ -59,7 +59,7 @@ The reference line ends in an rppd of about 335 ohm to `vtest` on each side in p
 
 ## Drawn core
 
-The varactor unit, the swap quad and the control driver are drawn by `scripts/draw_core.py` with gdstk, and `make layout` draws them, extracts them with `signoff extract` (Magic, C only) and merges their parallel fingers into one device each with `scripts/merge_fingers.py`. Because Magic's extraction holds capacitance only, the drawing script also computes the series resistance of every RF path from its own cut counts and squares with the kit's typical sheet and cut resistances, and the merge script puts it in series with the merged devices' terminals and says so in the netlist's header. The merged netlists hold all of Magic's capacitance and that resistance, match the schematic, and stand as the project's own extractions. Every computed wiring resistor carries the temperature coefficient of the kit's parasitic resistor model (TC1 = 0.00353 about 27 C). Magic's resistance extraction (`parasitics = "rc"`), run finger by finger as a check outside CI on the earlier unit of 14 fingers of 1.5 um and on the quad, without the coefficient, gave a Qmax of 14.01 and 12.96 at tt and ss_hot against 14.10 and 13.04 from the merged unit, and a quad loss of 3.56 and 4.37 dB against 3.49 and 4.33 dB. It was not repeated on the unit of 16 fingers. Every shifter bench of `signoff/foyvane.toml` simulates these three cells from their merged extractions at every corner, and the line, ports, taps, hybrid, Gilbert cells, bias and routes stay schematic with estimated wire loads. The n-well junction of each unit, which Magic does not extract, is carried on its control by the kit's `ddnwpsub` diode sized to the drawn well.
+The varactor unit, the swap quad and the control driver are drawn by `scripts/draw_core.py` with gdstk, and `make layout` draws them, extracts them with `signoff extract` (Magic, C only) and merges their parallel fingers into one device each with `scripts/merge_fingers.py`. Because Magic's extraction holds capacitance only, the drawing script also computes the series resistance of every RF path from its own cut counts and squares with the kit's typical sheet and cut resistances, and the merge script puts it in series with the merged devices' terminals and says so in the netlist's header. The merged netlists hold all of Magic's capacitance and that resistance, match the schematic, and stand as the project's own extractions. Every computed wiring resistor carries the temperature coefficient of the kit's parasitic resistor model (TC1 = 0.00353 about 27 C). Magic's resistance extraction (`parasitics = "rc"`), run finger by finger as a check outside CI on the earlier unit of 14 fingers of 1.5 um and on the quad with its earlier 4.7 kohm gate feeds, without the coefficient, gave a Qmax of 14.01 and 12.96 at tt and ss_hot against 14.10 and 13.04 from the merged unit, and a quad loss of 3.56 and 4.37 dB against 3.49 and 4.33 dB. It was not repeated on the unit of 16 fingers or on the quad's 9.3 kohm feeds. Every shifter bench of `signoff/foyvane.toml` simulates these three cells from their merged extractions at every corner, and the line, ports, taps, hybrid, Gilbert cells, bias and routes stay schematic with estimated wire loads. The n-well junction of each unit, which Magic does not extract, is carried on its control by the kit's `ddnwpsub` diode sized to the drawn well.
 
 Each drawn cell has its own analog configuration, which runs the kit's KLayout DRC, LVS, the extraction and the cell's block bench at every corner. Their layouts are described in `doc/varactor-layout.md`, `doc/swap-quad-layout.md` and `doc/driver-layout.md`, and `make pictures` draws the pictures below from the GDS.
 
@@ -117,7 +117,7 @@ The `selftest` bench runs the test mode at transistor level with the logic. The 
 
 In the six mismatch samples at tt the test-mode phase stays within 4.85 to 8.31 degrees of S21.
 
-The test mode reads the output against incident plus reflected wave at the input, so its phase differs from S21 code by code. The production test reads a part at 27 C, takes out the part's own I/Q imbalance, estimates each code's S21 with the offsets of simulated ss, tt and ff parts at 27 C, moves the estimates by the simulated drift to -40 C and 125 C, and judges the step, RMS and loss spread rows at 27 C and both ends. The mean loss is printed and not judged. Each Gilbert RF pair is degenerated, which brings the detector path's amplitude-to-phase conversion to -0.39 to -0.18 degree a dB at 27 C (note Detector linearity). Of the 53 simulated cases, made on the circuits of commit 30817e1, every healthy part passes, and 6 false rejects and 4 escapes are listed (`doc/production-test.md`).
+The test mode reads the output against incident plus reflected wave at the input, so its phase differs from S21 code by code. The production test reads a part at 27 C, takes out the part's own I/Q imbalance, estimates each code's S21 with the offsets of simulated ss, tt and ff parts at 27 C, moves the estimates by the simulated drift to -40 C and 125 C, and judges the step, RMS and loss spread rows at 27 C and both ends. The mean loss is printed and not judged. Each Gilbert RF pair is degenerated, which brings the detector path's amplitude-to-phase conversion to -0.39 to -0.18 degree a dB at 27 C (note Detector linearity). Of the 53 simulated cases, made on the circuits of commit 8545388, every healthy part passes, and 6 false rejects and 3 escapes are listed (`doc/production-test.md`).
 
 Six mismatch samples at ss_hot, where the margin is least, were run outside CI by `make selftest-ss-hot` on the circuits of commit 30817e1: the least I/Q distance is 34.49 mV (sample 3) and at most 50.97 mV.
 
@@ -196,7 +196,7 @@ The `gilbert` rows come from `signoff sim signoff/foyvane.toml gilbert` on commi
 | drivers | droop of the drivers' rail (mV) | 16.3 | 12.8 | 13.2 | 19.0 | 19.5 | 1.5 % of vdd |
 | drivers | leakage of the decoupling, idle (uA) | 1.8 | 0.28 | 0.77 | 4.9 | 19.9 | |
 
-At the crossings of the ranges (`make crossings` on commit ef80cae, five corners of `benches/crossings.toml`, the drawn cells from their extractions, with the earlier varactor unit of 14 fingers of 1.5 um and no temperature coefficient on the wiring, not repeated since), every block worked: the varactor's Qmax is 13.0 at least, the section step lies between 21.5 and 23.6 degrees at 60.5 GHz with every cell at 48.0 degrees or less at 65 GHz, the Gilbert conversion is 11.3 at least with the hybrid within 82.7 to 87.4 degrees, and the test bias keeps every npn13G2 within -0.05 to 1.30 V. The `drivers` bench, whose loads are capacitor estimates of 370 fF a control, decodes every state at every crossing with its 1 nH and 1 ohm supply and the decoupling, but its slowest edge is 106.0 ps at slow MOS with fast passives, as at ss_hot, against 94.9 ps on the drawn units in the `driver` bench (`signoff sim benches/crossings.toml drivers testbias` with the circuits of commit a613b9c). The level shifter at ss, -40 C, 1.08 V core and a 3.6 V rail stays off without `vdd` in all six mismatch samples (0.0004 uA), and turns off 41.4 to 41.8 ns after `vdd` starts to fall with the test mode on, drawing 0.0076 uA at most after it (same run). The swap quad loses 4.4 dB at its worst crossing (slow MOS with fast passives), on the pending list with its budget.
+At the crossings of the ranges (`make crossings` on commit ef80cae, five corners of `benches/crossings.toml`, the drawn cells from their extractions, with the earlier varactor unit of 14 fingers of 1.5 um and no temperature coefficient on the wiring, not repeated since), every block worked: the varactor's Qmax is 13.0 at least, the section step lies between 21.5 and 23.6 degrees at 60.5 GHz with every cell at 48.0 degrees or less at 65 GHz, the Gilbert conversion is 11.3 at least with the hybrid within 82.7 to 87.4 degrees, and the test bias keeps every npn13G2 within -0.05 to 1.30 V. The `drivers` bench, whose loads are capacitor estimates of 370 fF a control, decodes every state at every crossing with its 1 nH and 1 ohm supply and the decoupling, but its slowest edge is 106.0 ps at slow MOS with fast passives, as at ss_hot, against 94.9 ps on the drawn units in the `driver` bench (`signoff sim benches/crossings.toml drivers testbias` with the circuits of commit a613b9c). The level shifter at ss, -40 C, 1.08 V core and a 3.6 V rail stays off without `vdd` in all six mismatch samples (0.0004 uA), and turns off 41.4 to 41.8 ns after `vdd` starts to fall with the test mode on, drawing 0.0076 uA at most after it (same run). At slow MOS with fast resistors and capacitors, 1.08 V and 125 C, the crossing configuration holds the shifter's mean loss to 13 dB with the `sparams` bench, with a fast npn13G2 (`ss_mos_fast_passives`) and a slow one (`ss_mos_fast_passives_slow_hbt`), because there the quad's gate feeds are at their lowest resistance while its channels are slowest: 12.893 and 12.951 dB, met. The swap quad loses 4.35 dB at its worst crossing (slow MOS with fast passives), on the pending list with its budget. These figures are from `signoff sim benches/crossings.toml sparams swap_quad` on commit 8545388, and the other block benches were not run at the sixth corner.
 
 The varactor, the swap quad and the Gilbert stack miss parts of their budgets or rows. Each miss, with its attempts, is kept in `doc/failures/` and stands on the pending list. The design review and the run that covers each of its findings are in `doc/design_review.rst`.
 
@@ -224,7 +224,7 @@ Two commands do all the set-up on a fresh machine:
 | `make layout` | draws, extracts and merges the varactor, swap quad and driver, with their wiring resistance |
 | `make pictures` | the pictures of the drawn cells in `doc/`, from their GDS |
 | `make selftest-ss-hot` | the self-test at ss_hot over six mismatch samples |
-| `make crossings` | the block benches at the crossings of the supply, temperature and process ranges |
+| `make crossings` | the block benches, and the shifter's mean loss, at the crossings of the supply, temperature and process ranges |
 | `make tables` | the gm/ID, npn13G2 and driver sizing tables |
 | `make touchstone` | a Touchstone file for each state and corner from 1 to 110 GHz in `build/touchstone`, from the `sparams` bench |
 | `make plots` | the datasheet's plots, from the last `make test` |

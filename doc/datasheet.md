@@ -41,7 +41,7 @@ The largest allowed input is the smallest of the 1 dB compression point, the inp
 
 The first two rows are from `compression` runs at every corner on commit 30817e1 with the post script that bounds a gate limit beyond the sweep, outside CI. Code 12 keeps every gate within 1.5 V up to the 14 dBm top of its sweep, so code 3 sets the held-code limit. The bench holds code 12 (no section on) and code 3 (every section on), steps the tone up to +14 and +18 dBm, and reads every varactor unit on its own ladder node against its control, every quad device on its own gate inside its gate resistor and every driver's input against its output, under the trapezoidal rule. Its post script takes the varactor units from the netlist that was run and stops when one is not read. Code 3 holds within 1 dB up to the +18 dBm top of its sweep at tt, ss_cold and ff_cold, and compresses at 17.59 dBm at ss_hot and 16.97 dBm at ff_hot.
 
-The last two rows are from the `code_step` bench, which steps the code 3, 12, 3, 4, 11, 4, 3, 11, 12 (line states 7, 0, 7, 8, 15, 8, 7, 15, 0) with the tone on. Every control rises and falls with the quad straight and crossed, and the quad turns both ways. The bench reads the same nodes as `compression`, except that each quad device is read on its own gate, inside its 4.7 kohm gate resistor. Its input limit holds the code-change part of each gate voltage and scales the tone part. The code edges fall on whole periods of the 60 GHz tone, and the deck's `tone_deg` sets the tone's phase at the middle of every edge. The figures come from `signoff sim` runs of the bench outside CI on commit d9ce216, one at each of tt, ss_cold, ff_cold and ff_hot, at 60 GHz with a -6.5 dBm tone at 90 degrees. ss_hot was not run on this sequence. CI runs the bench at ff_cold and ff_hot with the deck's own -7.5 dBm at 90 degrees, where the highest gate voltages are 1.484 V and 1.468 V. The limit is extrapolated from each run's own input, and a -7.5 dBm run reads it 0.1 dB lower than a -6.5 dBm run (-5.89 against -5.79 dBm at ff_cold), so the margins above are taken from the runs nearer the limit. Every figure here is on the drawn core, that is, the schematic with the varactor, swap quad and driver from their merged extraction, as in the other shifter benches.
+The last two rows are from the `code_step` bench, which steps the code 3, 12, 3, 4, 11, 4, 3, 11, 12 (line states 7, 0, 7, 8, 15, 8, 7, 15, 0) with the tone on. Every control rises and falls with the quad straight and crossed, and the quad turns both ways. The bench reads the same nodes as `compression`, except that each quad device is read on its own gate, inside its gate resistor. Its input limit holds the code-change part of each gate voltage and scales the tone part. The code edges fall on whole periods of the 60 GHz tone, and the deck's `tone_deg` sets the tone's phase at the middle of every edge. The figures come from `signoff sim` runs of the bench outside CI on commit d9ce216, with the quad's earlier 4.7 kohm gate feeds, one at each of tt, ss_cold, ff_cold and ff_hot, at 60 GHz with a -6.5 dBm tone at 90 degrees. ss_hot was not run on this sequence. CI runs the bench at ff_cold and ff_hot with the deck's own -7.5 dBm at 90 degrees, where the highest gate voltages are 1.484 V and 1.468 V. The limit is extrapolated from each run's own input, and a -7.5 dBm run reads it 0.1 dB lower than a -6.5 dBm run (-5.89 against -5.79 dBm at ff_cold), so the margins above are taken from the runs nearer the limit. Every figure here is on the drawn core, that is, the schematic with the varactor, swap quad and driver from their merged extraction, as in the other shifter benches.
 
 ### Phase of the tone at the code edge
 

@@ -49,12 +49,12 @@ The drift of each code is the change of its S21 shift and loss in `sparams` from
 
 | Drift | Phase (deg) | Step (deg) | Mean loss (dB) |
 |---|---|---|---|
-| tt to -40 C | -1.50 to +1.15 | -2.65 to +0.51 | -0.35 |
-| tt to 125 C | -1.96 to +2.56 | -0.83 to +4.52 | +0.69 |
-| ss to -40 C | -1.31 to +0.91 | -2.21 to +0.42 | +0.02 |
-| ss to 125 C | -2.44 to +3.10 | -1.16 to +5.54 | +1.12 |
-| ff to -40 C | -1.09 to +0.91 | -2.00 to +0.52 | -0.53 |
-| ff to 125 C | -2.10 to +2.80 | -0.80 to +4.89 | +0.48 |
+| tt to -40 C | -1.50 to +1.15 | -2.65 to +0.51 | -0.36 |
+| tt to 125 C | -1.96 to +2.56 | -0.83 to +4.51 | +0.69 |
+| ss to -40 C | -1.30 to +0.90 | -2.20 to +0.42 | +0.02 |
+| ss to 125 C | -2.44 to +3.11 | -1.16 to +5.54 | +1.12 |
+| ff to -40 C | -1.09 to +0.90 | -1.99 to +0.52 | -0.53 |
+| ff to 125 C | -2.09 to +2.80 | -0.79 to +4.89 | +0.49 |
 
 ## Checks
 
@@ -70,28 +70,28 @@ Only 60 GHz is tested, so the RMS row's band edges at 59 and 62 GHz and the retu
 
 ## Test limits code by code
 
-The guard bands before and after the I/Q correction, and the windows of the estimated step error (into the code) and phase error at 27 C that hold the row at 27 C and at both ends, are printed by `scripts/production_cases.py --summary` from the cases in the tree, and CI prints them at the end of its log. The figures below are from the cases made on commit 30817e1. A window is the row's limit less the guard band, moved in from each side by the largest drift of that code towards it.
+The guard bands before and after the I/Q correction, and the windows of the estimated step error (into the code) and phase error at 27 C that hold the row at 27 C and at both ends, are printed by `scripts/production_cases.py --summary` from the cases in the tree, and CI prints them at the end of its log. The figures below are from the cases made on the circuits of commit 8545388. A window is the row's limit less the guard band, moved in from each side by the largest drift of that code towards it.
 
 | Code | Phase guard before / after (deg) | Step guard before / after (deg) | Loss guard before / after (dB) | Step error window at 27 C (deg) | Phase error window at 27 C (deg) |
 |---|---|---|---|---|---|
-| 0 | 0.00 / 0.00 | 2.61 / 0.94 | 0.50 / 0.11 | -9.49 to +9.90 | -11.00 to +11.00 |
-| 1 | 2.49 / 1.08 | 2.49 / 1.08 | 0.65 / 0.06 | -9.51 to +9.87 | -9.26 to +9.62 |
-| 2 | 4.68 / 2.12 | 2.40 / 1.07 | 0.55 / 0.10 | -9.48 to +9.76 | -7.58 to +8.18 |
-| 3 | 6.46 / 2.31 | 2.16 / 0.55 | 0.32 / 0.14 | -9.54 to +10.18 | -6.25 to +7.54 |
-| 4 | 6.90 / 2.64 | 1.77 / 1.42 | 0.78 / 0.41 | -7.19 to +4.29 | -6.87 to +5.26 |
-| 5 | 4.63 / 1.96 | 3.32 / 1.04 | 0.72 / 0.14 | -9.47 to +9.85 | -7.91 to +6.68 |
-| 6 | 3.79 / 2.72 | 2.89 / 1.07 | 0.55 / 0.21 | -9.27 to +9.79 | -7.54 to +6.83 |
-| 7 | 2.73 / 1.77 | 2.03 / 1.37 | 0.34 / 0.22 | -9.20 to +9.48 | -8.82 to +8.41 |
-| 8 | 1.02 / 0.92 | 2.49 / 1.46 | 0.50 / 0.15 | -8.97 to +9.38 | -10.08 to +10.08 |
-| 9 | 2.57 / 1.02 | 1.94 / 1.34 | 0.66 / 0.07 | -9.26 to +9.60 | -9.33 to +9.67 |
-| 10 | 4.62 / 1.82 | 2.15 / 1.01 | 0.57 / 0.12 | -9.55 to +9.82 | -7.88 to +8.48 |
-| 11 | 6.38 / 2.12 | 1.97 / 0.69 | 0.35 / 0.18 | -9.41 to +10.04 | -6.45 to +7.73 |
-| 12 | 6.39 / 2.57 | 2.01 / 1.45 | 0.63 / 0.40 | -7.15 to +4.27 | -6.93 to +5.33 |
-| 13 | 4.43 / 1.67 | 3.52 / 1.23 | 0.73 / 0.12 | -9.29 to +9.66 | -8.19 to +6.96 |
-| 14 | 3.71 / 2.22 | 2.88 / 0.90 | 0.58 / 0.23 | -9.43 to +9.96 | -8.03 to +7.33 |
-| 15 | 2.61 / 0.94 | 2.09 / 1.50 | 0.37 / 0.22 | -9.06 to +9.35 | -9.65 to +9.24 |
+| 0 | 0.00 / 0.00 | 2.58 / 0.91 | 0.51 / 0.11 | -9.52 to +9.93 | -11.00 to +11.00 |
+| 1 | 2.51 / 1.13 | 2.51 / 1.13 | 0.65 / 0.06 | -9.47 to +9.82 | -9.22 to +9.57 |
+| 2 | 4.65 / 2.15 | 2.38 / 1.04 | 0.55 / 0.09 | -9.51 to +9.80 | -7.55 to +8.15 |
+| 3 | 6.41 / 2.30 | 2.09 / 0.54 | 0.31 / 0.14 | -9.55 to +10.19 | -6.26 to +7.56 |
+| 4 | 6.75 / 2.61 | 1.83 / 1.40 | 0.79 / 0.42 | -7.21 to +4.31 | -6.89 to +5.29 |
+| 5 | 4.37 / 2.00 | 3.36 / 1.03 | 0.71 / 0.14 | -9.48 to +9.85 | -7.87 to +6.64 |
+| 6 | 3.74 / 2.70 | 2.82 / 1.05 | 0.54 / 0.21 | -9.28 to +9.81 | -7.56 to +6.86 |
+| 7 | 2.61 / 1.72 | 1.88 / 1.40 | 0.34 / 0.22 | -9.16 to +9.45 | -8.87 to +8.47 |
+| 8 | 0.97 / 0.88 | 2.42 / 1.45 | 0.51 / 0.16 | -8.99 to +9.39 | -10.12 to +10.12 |
+| 9 | 2.55 / 1.07 | 1.93 / 1.38 | 0.66 / 0.06 | -9.21 to +9.56 | -9.27 to +9.62 |
+| 10 | 4.57 / 1.87 | 2.12 / 1.02 | 0.57 / 0.12 | -9.54 to +9.81 | -7.83 to +8.43 |
+| 11 | 6.32 / 2.13 | 1.90 / 0.70 | 0.34 / 0.19 | -9.39 to +10.03 | -6.44 to +7.72 |
+| 12 | 6.23 / 2.55 | 1.95 / 1.40 | 0.66 / 0.40 | -7.20 to +4.31 | -6.95 to +5.34 |
+| 13 | 4.15 / 1.68 | 3.57 / 1.19 | 0.72 / 0.12 | -9.32 to +9.69 | -8.19 to +6.95 |
+| 14 | 3.74 / 2.25 | 2.84 / 0.85 | 0.57 / 0.22 | -9.48 to +10.01 | -8.01 to +7.30 |
+| 15 | 2.58 / 0.91 | 1.95 / 1.51 | 0.38 / 0.21 | -9.05 to +9.34 | -9.68 to +9.27 |
 
-After the correction every step guard is 1.50 degrees or less, against 3.52 degrees before, and the 2 degrees aimed at is met on every step. The phase guards of codes 3, 4, 6, 11, 12 and 14 stay above 2 degrees (2.12 to 2.72). The half-turn steps (into codes 4 and 12) have the narrowest windows because the sections' step grows by about 5 degrees from 27 C to 125 C at every process.
+After the correction every step guard is 1.51 degrees or less, against 3.57 degrees before, and the 2 degrees aimed at is met on every step. The phase guards of codes 2, 3, 4, 6, 11, 12 and 14 stay above 2 degrees (2.13 to 2.70). The half-turn steps (into codes 4 and 12) have the narrowest windows because the sections' step grows by about 5 degrees from 27 C to 125 C at every process.
 
 ## Detector linearity
 
@@ -118,7 +118,7 @@ Each reading settles within its 2 ns dwell. A `selftest` run at ss_27 with every
 
 ## Mean loss
 
-The detectors' conversion (mean size of the readings in dB against 1 mV plus the mean S21 loss) spans 58.87 to 64.83 dB over the 21 reference parts, while their mean loss moves by less than 1 dB. No reading on the part cancels the conversion, so the mean loss is printed with its band (the conversion range less the mean size) and not judged, and `signoff/pending` lists it. A part that misses the mean loss row and no other passes.
+The detectors' conversion (mean size of the readings in dB against 1 mV plus the mean S21 loss) spans 58.84 to 64.78 dB over the 21 reference parts, while their mean loss moves by less than 1 dB. No reading on the part cancels the conversion, so the mean loss is printed with its band (the conversion range less the mean size) and not judged, and `signoff/pending` lists it. A part that misses the mean loss row and no other passes.
 
 ## Cases
 
@@ -128,24 +128,23 @@ A stuck section has its driver's input tied so that its control stays at `vdd` (
 
 | Cases | Process | Verdict of the test | Own S21 |
 |---|---|---|---|
-| healthy, with six samples each | ss_27, tt, ff_27 | all 21 pass | 20 meet every row, ss sample 6 misses the mean loss at 125 C (13.01 dB) |
+| healthy, with six samples each | ss_27, tt, ff_27 | all 21 pass | all meet every row, the highest mean loss being 12.92 dB (ss sample 6 at 125 C) |
 | section 1 to 7 stuck on or off | tt | all 14 fail | all miss the step row |
 | section 4 stuck off | ss, ff | both fail | both miss the step and RMS rows |
 | stuck unit, sections 1 to 7 | tt | 3, 4, 6 and 7 fail, 1, 2 and 5 pass | all meet every row |
-| stuck unit, section 6 | ss | fails | misses the step row at 125 C (14.85 deg) |
+| stuck unit, section 6 | ss | fails | misses the step row at 125 C (14.86 deg) |
 | swap stuck straight or crossed | tt | both fail | both miss the step and RMS rows |
 | dead I or Q detector | tt | both fail | both meet every S21 row |
 | lossy line | tt, ss, ff | all 3 pass | all miss the mean loss row |
 | step 10 % short | tt | fails | misses the step row at every temperature |
 
-Of 53 cases, 43 come out as their own S21 gives. Every healthy part passes. The misses are these.
+Of 53 cases, 44 come out as their own S21 gives. Every healthy part passes. The misses are these.
 
 | Case | List | Reason |
 |---|---|---|
 | dead_i_detector, dead_q_detector | false reject | their shifter meets every S21 row, but a part whose detector is dead misses the I/Q distance row, which the case table does not hold |
 | section_3_unit_stuck, section_4_unit_stuck, section_6_unit_stuck, section_7_unit_stuck | false reject | a stuck unit takes about a third of a section's step; these meet every row with less room than their guard band and the 4.5 to 5.5 degrees by which the half-turn step grows at 125 C |
 | lossy_line, ss_lossy_line, ff_lossy_line | escape | they miss only the mean loss row, which is not judged |
-| healthy_ss_27_sample_6 | escape | its own S21 gives 13.01 dB of mean loss at 125 C, and the mean loss is not judged |
 
 The stuck unit of section 6 on an ff part is not among the cases. Its `selftest` run at ff_27 stops at the operating point (timestep too small at the bias reference's npn13G2), also with 1000 gmin and source steps, so it has no readings. Its `sparams` runs were made, and it is listed in `signoff/pending`.
 
@@ -159,4 +158,4 @@ The stuck unit of section 6 on an ff part is not among the cases. Its `selftest`
 | 32 fault jobs | `selftest` at the 27 C corner of its process, `sparams` at its three temperatures, each in its own copy of the project with the fault |
 | step 10 % short | made from the tt part |
 
-Each job keeps its runs in `build/signoff/production/JOB`. A corner and its samples are two sims, because a sim with samples holds the samples alone. `-j` sets the cores, handed out in the order asked for, `--jobs` runs some jobs only, `--benches` runs the runs of one bench only, and `--keep` takes runs already in their folders. A `selftest` run takes about 5 to 6 minutes and a `sparams` run about 1 minute. The script ends by writing the cases, `drift.csv`, `truth.csv` and the two lists, and printing the guard bands, windows and every case. The cases in the tree were made on the circuits of commit 30817e1: the `sparams` runs on 2 to 3 cores, then the `selftest` runs on 8 cores in about 60 minutes.
+Each job keeps its runs in `build/signoff/production/JOB`. A corner and its samples are two sims, because a sim with samples holds the samples alone. `-j` sets the cores, handed out in the order asked for, `--jobs` runs some jobs only, `--benches` runs the runs of one bench only, and `--keep` takes runs already in their folders. A `selftest` run takes about 5 to 6 minutes and a `sparams` run about 1 minute. The script ends by writing the cases, `drift.csv`, `truth.csv` and the two lists, and printing the guard bands, windows and every case. The cases in the tree were made on the circuits of commit 8545388 by one `make production-cases JOBS=6`, which took 4 hours 20 minutes of wall time, since a sim of six samples waits for six free cores while single `selftest` runs of 11 to 16 minutes hold them.

@@ -4,7 +4,7 @@ The swap quad is drawn by `scripts/draw_core.py` as four identical rows, one a d
 
 Drains are contacted in the upper part of each finger and sources in the lower part, so the drain and source Metal1 stubs run side by side over 0.3 um only. Every stub carries its own column of Via1 cuts over its diffusion (five on a drain, four on a source) and goes on as a Metal2 stub to its bus. Each bus is 2 um wide, as long as the row (5.4 um), and drawn on Metal2 and Metal3 joined by 44 Via2 cuts. The `ap`, `an` and `bn` pins sit on Metal3 in the middle of their buses. The two outer `bp` buses meet on a 4 um wide Metal3 track at the right, with the `bp` pin in the middle of that track. A substrate tie runs under the track to the `vss` pin.
 
-The gate fingers of a row are joined by a poly strip between the drain landings and the drain bus, and contacted to a Metal1 strap that the drain stubs cross on Metal2. The straps run out to the left, where 20 rppd resistors of 0.5 um by 9 um (the kit's PCell, straight) stand in one column, five a row, so that each device's gate is fed through 4.7 kohm a unit as in the schematic. The gate ends of a group are joined on a Metal2 bar, and the control ends on a Metal1 bar that reaches the `swap` or `swap_b` track. The column is shifted off centre by as little as keeps every strap clear of the other groups' head links.
+The gate fingers of a row are joined by a poly strip between the drain landings and the drain bus, and contacted to a Metal1 strap that the drain stubs cross on Metal2. The straps run out to the left, where 20 rppd resistors of 0.5 um by 18 um (the kit's PCell, straight) stand in one column, five a row, so that each device's gate is fed through 9.3 kohm a unit as in the schematic (8.5 kohm with fast resistors at 125 C). The gate ends of a group are joined on a Metal2 bar, and the control ends on a Metal1 bar that reaches the `swap` or `swap_b` track. The column is shifted off centre by as little as keeps every strap clear of the other groups' head links.
 
 Every row is drawn alike. Each path holds one device with both buses shared (xcp in the crossed path, xsn in the straight one) and one with its source on an outer `bp` bus (xsp and xcn), so the straight and crossed paths carry the same wiring.
 
@@ -15,7 +15,7 @@ Every row is drawn alike. Each path holds one device with both buses shared (xcp
 | swap, swap_b | Metal3 | two tracks on the far left |
 | vss | Metal1 | substrate tie under the `bp` track, bottom end |
 
-The cell measures 23.0 um by 29.4 um (675 um²), most of it the resistors.
+The cell measures 32.0 um by 29.4 um (939 um²), most of it the resistors.
 
 ![swap quad](swap_quad.png)
 
@@ -33,7 +33,7 @@ The totals include 0.04 ohm of Metal1 between the contacts and the vias. A devic
 
 This is more than the 10 % aimed at, and stands on the pending list with the quad's budget. The quad of 30 fingers of 1 um on the same buses met it (8.3 to 9.5 %) but lost 0.7 dB more, because each finger carries the RF card's charge-width offset (note Drawn swap quad loss).
 
-As a check outside CI, the quad was extracted again with Magic's resistance extraction (`parasitics = "rc"` in a scratch copy of its configuration, 278 resistors, every finger its own device) and run on the `swap_quad` bench: 3.56 dB at tt and 4.37 dB at ss_hot in the worse path, against 3.49 and 4.33 dB from the merged netlist with the computed resistance, so the computed resistance is about 0.05 dB optimistic. Magic's netlist also shows 0.08 to 0.10 degree between the paths, where the merged one shows none.
+As a check outside CI, the quad with its earlier 4.7 kohm gate feeds (rppd of 0.5 um by 9 um) was extracted again with Magic's resistance extraction (`parasitics = "rc"` in a scratch copy of its configuration, 278 resistors, every finger its own device) and run on the `swap_quad` bench: 3.56 dB at tt and 4.37 dB at ss_hot in the worse path, against 3.49 and 4.33 dB from the merged netlist with the computed resistance, so the computed resistance is about 0.05 dB optimistic. Magic's netlist also shows 0.08 to 0.10 degree between the paths, where the merged one shows none. The check was not repeated with the 18 um feeds, which leave every device, bus and gate strap as it was.
 
 ## Extracted netlist
 
@@ -64,12 +64,12 @@ With 1 um fingers the shared-bus drawing keeps its wiring at 8.3 to 9.5 % of the
 
 ## Sign-off
 
-`signoff run signoff/swap_quad.toml` (clean-clone CI run of commit 5f0f30a, the wiring resistance at each corner's temperature) judges the worse of the two paths' loss on the `swap_quad` bench against 3.2 dB at every corner, on the merged extraction with the wiring resistance. The matching lines in that bench are the schematic `line` cell (110 pH, 4 fF), included by the bench as a fixture. DRC and LVS are clean.
+`signoff run signoff/swap_quad.toml` (CLEANRUN, the wiring resistance at each corner's temperature) judges the worse of the two paths' loss on the `swap_quad` bench against 3.2 dB at every corner, on the merged extraction with the wiring resistance. The matching lines in that bench are the schematic `line` cell (110 pH, 4 fF), included by the bench as a fixture. DRC and LVS are clean.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Loss (dB) | 3.49 | 3.66 | 4.40 | 3.07 | 3.74 |
-| Return loss (dB) | 16.4 | 16.4 | 16.1 | 16.6 | 16.6 |
+| Loss (dB) | 3.41 | 3.59 | 4.33 | 2.97 | 3.64 |
+| Return loss (dB) | 15.4 | 15.4 | 15.1 | 15.5 | 15.5 |
 | Path error (degree) | < 1e-5 | < 1e-5 | < 1e-5 | < 1e-5 | < 1e-5 |
 
-The straight and crossed losses agree within 1e-6 dB. The row misses at four corners and stands on the pending list. At the crossings of `benches/crossings.toml` the loss is 3.06 dB (fast MOS, slow passives) to 4.38 dB (slow MOS, fast passives).
+The straight and crossed losses agree within 1e-6 dB. The row misses at four corners and stands on the pending list. At the crossings of `benches/crossings.toml` the loss is 2.94 dB (fast MOS, slow passives) to 4.35 dB (slow MOS, fast passives), from `signoff sim benches/crossings.toml sparams swap_quad` on commit 8545388.
